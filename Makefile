@@ -1,0 +1,39 @@
+# ============================================================================
+# Makefile: build every cell, run the tests and sign-off
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+KLAYOUT  ?= klayout
+
+export PDK_ROOT
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS   := $(basename $(notdir $(wildcard params/*.py)))
+SOURCES := $(wildcard goose_bias/*.py goose_bias/*/*.py)
+STAMPS  := $(CELLS:%=build/%.built)
+
+.PHONY: all test pytest signoff views clean
+
+all: $(STAMPS)
+
+build/%.built: params/%.py $(SOURCES)
+	@mkdir -p build
+	$(KLAYOUT) -zz -r goose_bias/build.py -rd params=$< -rd out=build
+	@touch $@
+
+# Committed LEF and pin lists, renewed from the build
+views: all
+	@mkdir -p lef pins
+	for cell in $(CELLS); do cp build/$$cell/$$cell.lef lef/; cp build/$$cell/$$cell.pins pins/; done
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/readout.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build

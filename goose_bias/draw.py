@@ -1,0 +1,83 @@
+# ============================================================================
+# draw.py: rectangles, contacts, vias and port labels
+# ============================================================================
+
+import klayout.db as db
+
+from goose_bias import kit
+from goose_bias.kit import um
+
+
+class Canvas:
+    """A cell with its layout, its ports and its record of placed devices."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.ports = {}
+        self.devices = []
+        self._layers = {}
+
+    def layer(self, name, purpose=None):
+        number, datatype = kit.LAYERS[name]
+        key = (number, datatype if purpose is None else purpose)
+        if key not in self._layers:
+            self._layers[key] = self.layout.layer(*key)
+        return self._layers[key]
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
+        self.cell.shapes(self.layer(layer)).insert(box)
+        return box
+
+    def place(self, child, x, y, rotation=0):
+        trans = db.Trans(rotation, False, um(x), um(y))
+        return self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+    # ------------------------------------------------------------------------
+    # Contacts and vias
+    # ------------------------------------------------------------------------
+
+    def cut_column(self, layer, x, y0, y1, size, space):
+        """Cuts of one size centred on x, spread evenly between y0 and y1."""
+        count = max(1, int((y1 - y0 + space) // (size + space)))
+        span = count * size + (count - 1) * space
+        start = (y0 + y1 - span) / 2
+        for index in range(count):
+            bottom = start + index * (size + space)
+            self.rect(layer, x - size / 2, bottom, x + size / 2, bottom + size)
+        return count
+
+    def via(self, layer, x, y):
+        half = kit.VIA_SIZE / 2
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def via_stack(self, x, y, bottom, top, pad=0.3):
+        """Vias from Metal<bottom> up to Metal<top>, with square pads between."""
+        half = pad / 2
+        for level in range(bottom, top):
+            self.via(f"Via{level}", x, y)
+            if level > bottom:
+                self.rect(f"Metal{level}", x - half, y - half, x + half, y + half)
+
+    def move_to_origin(self):
+        """Shift the cell, its ports and its record so that the lower left corner is at 0, 0."""
+        box = self.cell.bbox()
+        shift = db.Trans(-box.left, -box.bottom)
+        self.cell.transform(shift)
+        for port in self.ports.values():
+            port["box"] = port["box"].transformed(shift)
+        for device in self.devices:
+            device["x_um"] -= box.left * kit.DBU_UM
+            device["y_um"] -= box.bottom * kit.DBU_UM
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+
+    def port(self, name, metal, box, direction):
+        """A port: pin shape and label text on the metal, in this top cell."""
+        self.cell.shapes(self.layer(metal, kit.PIN_PURPOSE)).insert(box)
+        text = db.Text(name, db.Trans(box.center().x, box.center().y))
+        self.cell.shapes(self.layer(metal, kit.LABEL_PURPOSE)).insert(text)
+        self.ports[name] = {"metal": metal, "box": box, "direction": direction}

@@ -1,0 +1,93 @@
+# ============================================================================
+# kit.py: SG13G2 layers, rules and PCell access
+# ============================================================================
+
+import os
+
+KIT = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+DBU_UM = 0.001
+GRID_UM = 0.005
+
+# ----------------------------------------------------------------------------
+# Layers (layer, datatype)
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "nSD":       (7, 0),
+    "Metal1":    (8, 0),
+    "Metal2":    (10, 0),
+    "pSD":       (14, 0),
+    "Via1":      (19, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "NWell":     (31, 0),
+    "Substrate": (40, 0),
+}
+
+PIN_PURPOSE = 2
+LABEL_PURPOSE = 25
+METALS = ("Metal1", "Metal2", "Metal3")
+
+# ----------------------------------------------------------------------------
+# Rules used by the generators (um)
+# ----------------------------------------------------------------------------
+
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+CONT_POLY_ENCLOSURE = 0.07
+CONT_POLY_TO_ACTIV = 0.14
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+POLY_SPACE = 0.18
+POLY_ENDCAP = 0.18
+METAL1_SPACE = 0.18
+METAL_SPACE = 0.21
+
+# ----------------------------------------------------------------------------
+# Device limits of the PCells
+# ----------------------------------------------------------------------------
+
+MOS_WIDTH_UM = (0.15, 10.0)
+MOS_LENGTH_UM = (0.13, 10.0)
+TAP_SIDE_MIN_UM = 0.78
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise ValueError(f"kit: {kit!r} is not a kit of this library (only {KIT!r})")
+
+
+def check_range(field, value, limits, unit="um"):
+    low, high = limits
+    if not low <= value <= high:
+        raise ValueError(f"{field}: {value} {unit} is outside the kit's limits {low} to {high} {unit}")
+
+
+def check_grid(field, value):
+    steps = value / GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise ValueError(f"{field}: {value} um is off the {GRID_UM} um grid")
+
+
+def klayout_path():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.join(root, KIT, "libs.tech", "klayout")
+
+
+def um(value):
+    """Database units of a length in um, snapped to the manufacturing grid."""
+    return int(round(value / GRID_UM)) * int(round(GRID_UM / DBU_UM))
+
+
+def pcell(layout, name, **params):
+    """One SG13_dev PCell variant; parameters are strings with units, as the kit expects."""
+    cell = layout.create_cell(name, PCELL_LIBRARY, {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise RuntimeError(f"PCell {PCELL_LIBRARY}.{name} is not available: run under klayout -zz "
+                           f"with KLAYOUT_PATH={klayout_path()}")
+    return cell

@@ -1,0 +1,95 @@
+# ============================================================================
+# views.py: GDS, SPICE, LEF and pin list of a cell
+# ============================================================================
+
+import os
+
+from goose_bias import kit
+
+LEF_HEADER = """VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+"""
+
+USE = {"supply": "POWER", "ground": "GROUND"}
+LEF_DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "supply": "INOUT"}
+
+
+def _um(value):
+    return f"{value * kit.DBU_UM:.3f}"
+
+
+def lef_text(name, width, height, ports, obstructions):
+    """A LEF macro; boxes are in database units with the cell's origin at its lower left."""
+    lines = [LEF_HEADER.rstrip("\n"), f"MACRO {name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
+             f"  FOREIGN {name} 0 0 ;", f"  SIZE {_um(width)} BY {_um(height)} ;"]
+    for port_name, port in ports.items():
+        box = port["box"]
+        use = "GROUND" if port_name.upper().startswith("VSS") else USE.get(port["direction"], "SIGNAL")
+        lines += [f"  PIN {port_name}", f"    DIRECTION {LEF_DIRECTION[port['direction']]} ;",
+                  f"    USE {use} ;", "    PORT", f"      LAYER {port['metal']} ;",
+                  f"        RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;",
+                  "    END", f"  END {port_name}"]
+    lines.append("  OBS")
+    for metal, boxes in obstructions.items():
+        if not boxes:
+            continue
+        lines.append(f"    LAYER {metal} ;")
+        for box in boxes:
+            lines.append(f"      RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
+    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def pins_text(name, ports):
+    """Pin list: one row for each port, centre in um."""
+    lines = [f"# pins of {name}: port, direction, metal, centre x and y (um)"]
+    width = max(len(port_name) for port_name in ports)
+    for port_name, port in ports.items():
+        centre = port["box"].center()
+        lines.append(f"{port_name:<{width}}  {port['direction']:<6}  {port['metal']:<6}  "
+                     f"{_um(centre.x):>9}  {_um(centre.y):>9}")
+    return "\n".join(lines) + "\n"
+
+
+def obstructions(canvas):
+    """Each metal's merged shapes, less the pins, as rectangles."""
+    import klayout.db as db
+
+    result = {}
+    for metal in kit.METALS:
+        region = db.Region(canvas.cell.begin_shapes_rec(canvas.layer(metal))).merged()
+        pins = db.Region()
+        for port in canvas.ports.values():
+            if port["metal"] == metal:
+                pins.insert(port["box"])
+        region = (region - pins).merged()
+        boxes = [polygon.bbox() for polygon in region.decompose_trapezoids_to_region().each()]
+        result[metal] = sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+    return result
+
+
+def write_views(canvas, spice, folder):
+    """CELL.gds, CELL.spice, CELL.lef and CELL.pins of a built cell, moved to the origin."""
+    import klayout.db as db
+
+    canvas.move_to_origin()
+    cell = canvas.cell
+    box = cell.bbox()
+    os.makedirs(folder, exist_ok=True)
+    base = os.path.join(folder, cell.name)
+
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.add_cell(cell.cell_index())
+    canvas.layout.write(base + ".gds", options)
+    with open(base + ".spice", "w") as stream:
+        stream.write(f"* {cell.name}: written from its parameter set by goose_bias\n")
+        stream.write(spice)
+    with open(base + ".lef", "w") as stream:
+        stream.write(lef_text(cell.name, box.width(), box.height(), canvas.ports, obstructions(canvas)))
+    with open(base + ".pins", "w") as stream:
+        stream.write(pins_text(cell.name, canvas.ports))

@@ -1,0 +1,14 @@
+# ============================================================================
+# mirror_n3_r1.py: 3-bit mirror array in one row
+# ============================================================================
+
+from goose_bias.primitives.mirror_array import MirrorArray
+
+PARAMS = MirrorArray(
+    name            = "mirror_n3_r1",
+    bits            = 3,
+    rows            = 1,
+    unit_width_um   = 2.5,
+    unit_length_um  = 10.0,
+    reference_units = 2,
+)
