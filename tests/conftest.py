@@ -1,0 +1,9 @@
+# ============================================================================
+# conftest.py: repository root on the import path
+# ============================================================================
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
