@@ -17,9 +17,11 @@ STAMPS  := $(CELLS:%=build/%.built)
 
 all: $(STAMPS)
 
+# The kit's PCell library writes preprocessed code under fixed names in the
+# temporary folder, so each build gets a folder of its own to avoid races.
 build/%.built: params/%.py $(SOURCES)
-	@mkdir -p build
-	$(KLAYOUT) -zz -r goose_bias/build.py -rd params=$< -rd out=build
+	@mkdir -p build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r goose_bias/build.py -rd params=$< -rd out=build
 	@touch $@
 
 # Committed LEF and pin lists, renewed from the build

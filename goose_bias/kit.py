@@ -56,6 +56,10 @@ MOS_WIDTH_UM = (0.15, 10.0)
 MOS_LENGTH_UM = (0.13, 10.0)
 TAP_SIDE_MIN_UM = 0.78
 
+# Below this width the MOS PCells draw a widened source and drain, which the
+# primitives' gate pads do not clear.
+MOS_RECTANGLE_WIDTH_UM = 0.3
+
 
 def check_kit(kit):
     if kit != KIT:
@@ -66,6 +70,16 @@ def check_range(field, value, limits, unit="um"):
     low, high = limits
     if not low <= value <= high:
         raise ValueError(f"{field}: {value} {unit} is outside the kit's limits {low} to {high} {unit}")
+
+
+def check_mos(prefix, width, length):
+    check_range(f"{prefix}_width_um", width, MOS_WIDTH_UM)
+    check_range(f"{prefix}_length_um", length, MOS_LENGTH_UM)
+    if width < MOS_RECTANGLE_WIDTH_UM:
+        raise ValueError(f"{prefix}_width_um: {width} um is below the {MOS_RECTANGLE_WIDTH_UM} um "
+                         f"from which the PCell draws a plain rectangle of Activ")
+    check_grid(f"{prefix}_width_um", width)
+    check_grid(f"{prefix}_length_um", length)
 
 
 def check_grid(field, value):

@@ -12,7 +12,9 @@ CASES = os.path.join(ROOT, "tests", "cases", "params")
 
 
 def run_build(paths, output):
-    environment = dict(os.environ, KLAYOUT_PATH=kit.klayout_path())
+    scratch = os.path.join(output, "tmp")
+    os.makedirs(scratch)
+    environment = dict(os.environ, KLAYOUT_PATH=kit.klayout_path(), TMPDIR=scratch)
     command = ["klayout", "-zz", "-r", "goose_bias/build.py", "-rd", f"params={' '.join(paths)}",
                "-rd", f"out={output}"]
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
@@ -49,7 +51,7 @@ def test_garbled_module_stops_the_build(tmp_path):
     result = run_build([os.path.join(CASES, "garbled_syntax.py")], tmp_path)
     assert result.returncode == 1
     assert "garbled_syntax.py: cannot be read (SyntaxError" in result.stdout
-    assert not os.listdir(tmp_path)
+    assert os.listdir(tmp_path) == ["tmp"]
 
 
 def test_build_without_modules_fails(tmp_path):

@@ -31,13 +31,14 @@ def ring(**changes):
 # ----------------------------------------------------------------------------
 
 def test_mirror_limits_hold_at_the_edges():
-    mirror(unit_length_um=10.0, unit_width_um=0.15)
+    mirror(unit_length_um=10.0, unit_width_um=0.3)
     mirror(unit_length_um=0.5, unit_width_um=10.0)
 
 
 @pytest.mark.parametrize("changes, field, limit", [
     (dict(unit_length_um=10.005), "unit_length_um", "0.13 to 10.0"),
     (dict(unit_width_um=0.145), "unit_width_um", "0.15 to 10.0"),
+    (dict(unit_width_um=0.295), "unit_width_um", "0.3 um from which"),
     (dict(unit_width_um=10.005), "unit_width_um", "0.15 to 10.0"),
     (dict(unit_length_um=0.495), "unit_length_um", "0.5 um"),
     (dict(unit_width_um=2.502), "unit_width_um", "grid"),
@@ -69,6 +70,8 @@ def test_mirror_rows_beyond_units():
     (dict(device="npn"), "device", "nmos"),
     (dict(device_length_um=10.005), "device_length_um", "0.13 to 10.0"),
     (dict(device_width_um=0.145), "device_width_um", "0.15 to 10.0"),
+    (dict(device_width_um=0.295), "device_width_um", "0.3 um from which"),
+    (dict(device_length_um=0.1275), "device_length_um", "0.13 to 10.0"),
     (dict(kit="nokit"), "kit", "ihp-sg13g2"),
 ])
 def test_ring_outside_limits(changes, field, limit):
@@ -77,8 +80,9 @@ def test_ring_outside_limits(changes, field, limit):
     assert field in str(error.value) and limit in str(error.value)
 
 
-def test_ring_width_at_the_minimum():
-    ring(ring_width_um=0.78)
+def test_ring_limits_hold_at_the_edges():
+    ring(ring_width_um=0.78, device_width_um=0.3, device_length_um=0.13)
+    ring(device_width_um=10.0, device_length_um=10.0)
 
 
 # ----------------------------------------------------------------------------

@@ -16,6 +16,9 @@ WELL_TO_RING_UM = 1.0
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 CLEARANCE_UM = 1.0
 TAP_TO_DEVICE_UM = 1.0
+GATE_HEAD_MIN_UM = 0.3
+GATE_METAL_MIN_UM = 0.36
+STRIPE_MIN_UM = 0.6
 
 
 @dataclass(frozen=True)
@@ -31,13 +34,11 @@ class GuardRing:
         kit.check_kit(self.kit)
         if self.device not in DEVICES:
             raise ValueError(f"device: {self.device!r} is not one of {sorted(DEVICES)}")
-        kit.check_range("device_width_um", self.device_width_um, kit.MOS_WIDTH_UM)
-        kit.check_range("device_length_um", self.device_length_um, kit.MOS_LENGTH_UM)
+        kit.check_mos("device", self.device_width_um, self.device_length_um)
         if self.ring_width_um < kit.TAP_SIDE_MIN_UM:
             raise ValueError(f"ring_width_um: {self.ring_width_um} um is below the ptap1 minimum "
                              f"{kit.TAP_SIDE_MIN_UM} um")
-        for field in ("device_width_um", "device_length_um", "ring_width_um"):
-            kit.check_grid(field, getattr(self, field))
+        kit.check_grid("ring_width_um", self.ring_width_um)
 
     @property
     def ports(self):
@@ -85,20 +86,26 @@ def guarded_device(canvas, device, width, length, x, y):
     """A single-finger MOS with its gate contacted above; returns its S, D and G Metal1."""
     cell = kit.pcell(canvas.layout, device, w=f"{width:g}u", l=f"{length:g}u", ng=1)
     canvas.place(cell, x, y)
-    gate_left = x + 0.34
-    gate_right = gate_left + length
     top = y + width
-    canvas.rect("GatPoly", gate_left, top, gate_right, top + 0.48)
+
+    # gate head, widened to hold a contact where the gate is short
+    centre = x + 0.34 + length / 2
+    head = max(length, GATE_HEAD_MIN_UM)
+    canvas.rect("GatPoly", x + 0.34, top, x + 0.34 + length, top + 0.18)
+    canvas.rect("GatPoly", centre - head / 2, top + 0.18, centre + head / 2, top + 0.48)
     cut = kit.CONT_SIZE
-    count = max(1, int((length - 2 * kit.CONT_POLY_ENCLOSURE + kit.CONT_SPACE) // (cut + kit.CONT_SPACE)))
+    count = max(1, int((head - 2 * kit.CONT_POLY_ENCLOSURE + kit.CONT_SPACE) // (cut + kit.CONT_SPACE)))
     span = count * cut + (count - 1) * kit.CONT_SPACE
-    first = (gate_left + gate_right - span) / 2
+    first = centre - span / 2
     for index in range(count):
         left = first + index * (cut + kit.CONT_SPACE)
         canvas.rect("Cont", left, top + 0.25, left + cut, top + 0.25 + cut)
-    gate = canvas.rect("Metal1", first - 0.05, top + 0.2, first + span + 0.05, top + 0.46)
-    source = canvas.rect("Metal1", x + 0.07, y, x + 0.23, top)
-    drain = canvas.rect("Metal1", x + length + 0.45, y, x + length + 0.61, top)
+    pad = max(span + 0.1, GATE_METAL_MIN_UM)
+    gate = canvas.rect("Metal1", centre - pad / 2, top + 0.2, centre + pad / 2, top + 0.46)
+    # source and drain stripes, lengthened below narrow devices for Metal1 area
+    bottom = min(y, top - STRIPE_MIN_UM)
+    source = canvas.rect("Metal1", x + 0.07, bottom, x + 0.23, top)
+    drain = canvas.rect("Metal1", x + length + 0.45, bottom, x + length + 0.61, top)
     return source, drain, gate
 
 

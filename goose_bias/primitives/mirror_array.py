@@ -51,13 +51,10 @@ class MirrorArray:
         if not isinstance(self.rows, int) or self.rows < 1 or self.rows % 2 == 0:
             raise ValueError(f"rows: {self.rows!r} must be odd, so that the fold keeps every bit "
                              f"point-symmetric about the centre")
-        kit.check_range("unit_width_um", self.unit_width_um, kit.MOS_WIDTH_UM)
-        kit.check_range("unit_length_um", self.unit_length_um, kit.MOS_LENGTH_UM)
+        kit.check_mos("unit", self.unit_width_um, self.unit_length_um)
         if self.unit_length_um < MIN_UNIT_LENGTH_UM:
             raise ValueError(f"unit_length_um: {self.unit_length_um} um is below the "
                              f"{MIN_UNIT_LENGTH_UM} um that the gate contact pad needs")
-        kit.check_grid("unit_width_um", self.unit_width_um)
-        kit.check_grid("unit_length_um", self.unit_length_um)
         if (not isinstance(self.reference_units, int) or self.reference_units < 2
                 or self.reference_units % 2):
             raise ValueError(f"reference_units: {self.reference_units!r} must be even and at least 2, "

@@ -39,11 +39,17 @@ The cells built now are listed below, with the areas that `signoff run signoff/r
 
 | cell             | primitive    | configuration                                            | area (um2) |
 |------------------|--------------|----------------------------------------------------------|------------|
-| mirror_n3_r1     | mirror array | 3 bits, one row, 2.5/10 um units, 2 reference units      | 880        |
+| mirror_n3_r1     | mirror array | 3 bits, 1 row, 2.5/10 um units, 2 reference units        | 880        |
 | mirror_n7_r3     | mirror array | 7 bits, 3 rows, 2.5/10 um units, 8 reference units       | 10177      |
 | mirror_n7_r5     | mirror array | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)   | 9327       |
+| mirror_n8_r7     | mirror array | 8 bits, 7 rows, 0.5/2 um units, 6 reference units        | 5838       |
+| mirror_n2_max    | mirror array | 2 bits, 1 row, 10/10 um units (PCell maximum)            | 1538       |
+| mirror_n3_min    | mirror array | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)     | 324        |
 | guard_ring_nmos  | guard ring   | ptap ring around one 2/1 um sg13_lv_nmos                 | 36         |
 | guard_ring_nwell | guard ring   | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell | 89         |
+| guard_ring_min   | guard ring   | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos           | 20         |
+
+The primitives hold two rules of their own beyond the kit's device limits. A unit or guarded device is at least 0.3 um wide, because narrower PCells widen their source and drain around the gate pad. A mirror unit is at least 0.5 um long, so that its gate pad holds a contact.
 
 ## 4 Mirror array
 
