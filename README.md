@@ -21,7 +21,7 @@ The project needs these tools on the path, with the kit in `$PDK_ROOT` (default 
 
 - KLayout 0.30 with the ihp-sg13g2 PCells and decks;
 - `signoff`, the sign-off command, which runs the kit's DRC, Magic and Netgen LVS, extraction and the specification's benches;
-- Python 3.11 with numpy, scipy, pytest and the klayout module (`pip install -e ".[test]" klayout`).
+- Python 3.11 with numpy, scipy, pytest and the klayout module (`pip install -e ".[test]"`).
 
 SciPy drives the sizing in place of Optuna, because it is smaller and its optimizers take a fixed seed.
 
