@@ -1,0 +1,184 @@
+.. ======================================================================
+   design_review.rst
+   Faults found in the readout tile plan
+   ======================================================================
+
+=============
+Design review
+=============
+
+1  First review
+===============
+
+The architecture of the readout tile was reviewed before any design work by
+reviewers who were given only the requirements and the plan. Each reviewer
+hunted one kind of failure (ordinary operation, limits and mode changes, or the
+budgets) and worked concrete cases through the plan by hand and with small
+ngspice decks on the kit's models. Thirteen faults were found. The plan was
+changed for each of them, and no requirement was eased.
+
+The folded mirror array and its slot test are the only parts built so far, and
+they cover R8 in part. The DAC, the front end, the tile, the benches and the
+SNR stack do not exist yet, and every other row names the testbench, row or
+test that will cover it.
+
+The faults of the first review are listed in table 1.
+
+.. table:: Table 1. Faults of the first review
+
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | id   | severity | failing case                                   | fix                                    | covered by                         |
+   +======+==========+================================================+========================================+====================================+
+   | R1   | high     | A plain NMOS sink at 5 nA per unit is in deep  | Each bit gets a cascode sized by its   | ``dac_compliance`` row at tt, slow |
+   |      |          | weak inversion. At code 64 over 0.3 V to 1.0 V | weight and biased from a replica of    | and fast, and the                  |
+   |      |          | a 2.5/10 um unit moves by 21 % (tt), 15 %      | the reference, and the cascode is the  | ``output_length_short`` fault. Not |
+   |      |          | (slow) and 27 % (fast), and a 0.5/50 um unit   | output device.                         | built yet.                         |
+   |      |          | by 6 to 10 %, against the 2 % row, so the      |                                        |                                    |
+   |      |          | clean design already fails and                 |                                        |                                    |
+   |      |          | ``output_length_short`` could never be caught. |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R2   | high     | Equal 1/0.13 um switches in every bit give a   | The switches are sized by bit weight.  | ``dac_dnl`` row at tt, slow and    |
+   |      |          | DNL of -1.03 LSB at the 63 to 64 step at slow, |                                        | fast. Not built yet.               |
+   |      |          | and 410 to 460 nA at mid code instead of       |                                        |                                    |
+   |      |          | 320 nA.                                        |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R3   | high     | With the sensor's far end on a fixed source,   | The sensor is a 1 nA current plus the  | Calibration step of the SNR bench, |
+   |      |          | VIN is a divider between it and V_B, and the   | step beside a noiseless 133 kOhm G     | and a test case whose target lies  |
+   |      |          | code range moves the Q0 current by -20 % to    | element to VIN's operating point, and  | outside the code range. Not built  |
+   |      |          | +8 % around mid code. At slow the planned      | a code bisection that cannot bracket   | yet.                               |
+   |      |          | current lies 24 % above code 127 and the       | its target stops the bench with an     |                                    |
+   |      |          | sensor carries -35 to +17 nA instead of 1 nA.  | error.                                 |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R4   | high     | With C1 integrating at the first node and C2   | Noise sources are grouped where they   | Static noise test, SNR bench and   |
+   |      |          | at 100 fF, the second stage adds 0.58 mV rms   | enter (VIN and the second stage input) | matched-filter comparison. Not     |
+   |      |          | against a 2.03 mV step and the true SNR is     | and sized from .noise, and the         | built yet.                         |
+   |      |          | about 4 dB. A white plus 1/f source at VIN     | integration moves to R2 C2 near the    |                                    |
+   |      |          | cannot follow the input-referred density,      | symbol time.                           |                                    |
+   |      |          | which rises as f^2 above the first node's      |                                        |                                    |
+   |      |          | pole, and the bench would print about 11.7 dB. |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R5   | high     | ngspice's trnoise draws a new sequence on      | Gaussian trrandom sources, which       | A test that runs the SNR bench     |
+   |      |          | every run, even with a seed (three runs of one | repeat, are sized from .noise, and the | twice and expects the same figure. |
+   |      |          | deck gave -0.112 V, -0.046 V and +0.257 V at   | 1/f part (0.02 dB of SNR) is reported  | Not built yet.                     |
+   |      |          | one time point). Every landing would then draw | but not injected.                      |                                    |
+   |      |          | a new SNR.                                     |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R6   | high     | The noise budget took beta = 80 from a probe   | The budget is redone for each corner   | ``snr_100k`` row at tt, slow and   |
+   |      |          | that summed two base currents, where the kit   | with the kit's beta, Rb is an rppd     | fast, and the sizing study. Not    |
+   |      |          | gives 630 to 700 (typ), 360 to 400 (wcs) and   | bank (10 % spread instead of 25 %),    | built yet.                         |
+   |      |          | 1140 to 1300 (bcs). An rhigh Rb falls to       | and the sizing works to the fast       |                                    |
+   |      |          | 0.75 MOhm at fast, its noise rises to 2.21e-26 | corner.                                |                                    |
+   |      |          | A^2/Hz, and the fast corner is left at about   |                                        |                                    |
+   |      |          | 9.9 dB after losses.                           |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R7   | high     | A DAC mirror gain of 8 multiplies the          | V_B gets no capacitor, and the sizing  | Bias-path share printed by the SNR |
+   |      |          | reference noise power by 64, and .noise then   | lowers the mirror gain (1:1 cut the    | bench, and the sizing study. Not   |
+   |      |          | gives an ideal SNR of 10.52 dB at fast instead | fast-corner penalty from 1.14 to       | built yet.                         |
+   |      |          | of 11.66 dB with a noiseless bias. The planned | 0.27 dB) or filters the mirror gate    |                                    |
+   |      |          | V_B capacitor sits on about 90 kOhm (1/gm of   | (10 pF gave 12.56 dB).                 |                                    |
+   |      |          | Qd), and 30 pF there moves the SNR only from   |                                        |                                    |
+   |      |          | 12.32 to 12.36 dB.                             |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R8   | high     | One row of 137 units of 2.5/10 um is 1.49 mm   | The mirror sequence is folded in       | Partly. The folded mirror array    |
+   |      |          | long, and 30 pF of MIM with a dummy ring takes | serpentine order into an odd number of | (N = 7 in 3 rows and in 5 rows) is |
+   |      |          | 35,000 to 41,000 um2. Together they need       | rows, integrating capacitors get no    | built and passes ``signoff run``   |
+   |      |          | 88,000 to 94,000 um2 against 80,000 um2 before | dummy ring, the integration moves to   | for drc, lvs, pex and lef, and     |
+   |      |          | any bounding-box loss.                         | R2 (about 10 pF instead of 48 pF at    | ``tests/test_mirror_slots.py``     |
+   |      |          |                                                | R1), and the area budget is a          | checks that the fold keeps every   |
+   |      |          |                                                | floorplan.                             | bit point-symmetric about the      |
+   |      |          |                                                |                                        | array centre.                      |
+   |      |          |                                                |                                        |                                    |
+   |      |          |                                                |                                        | The interleave check and the       |
+   |      |          |                                                |                                        | ``tile_area`` row are not built    |
+   |      |          |                                                |                                        | yet.                               |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R9   | medium   | An npn array with common collector and base    | Named device groups have their own     | LVS of the front end, and a        |
+   |      |          | straps, holding Q0 and Qd, shorts the first    | collector and base straps and share    | primitive test with two groups.    |
+   |      |          | stage's output and VIN to V_B. A schematic     | one emitter strap, and dummies have    | Not built yet.                     |
+   |      |          | written from the same parameters would copy    | every terminal on VSS.                 |                                    |
+   |      |          | the short and LVS would pass.                  |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R10  | medium   | With 200 symbols of each state the SNR         | The bench prints the standard error,   | Standard error printed by the SNR  |
+   |      |          | estimate spreads by 0.33 dB, and a filter with | the comparison allows three standard   | bench, and the matched-filter      |
+   |      |          | tau = T is 0.34 dB below the matched filter. A | errors, and CI runs about 500 symbols  | comparison test. Not built yet.    |
+   |      |          | rule that the histogram SNR never exceeds the  | of each state (0.25 dB or less)        |                                    |
+   |      |          | matched-filter SNR would fail in about 16 % of | against 2000 in the long form.         |                                    |
+   |      |          | seeds at each corner on a correct design.      |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R11  | medium   | A 100-symbol transient took 121 s with the 152 | The SNR bench is timed on the          | CI time measured on the extracted  |
+   |      |          | DAC devices in the netlist and 5 s with the    | extracted tile before its symbol count | tile, entered in section 9.4 (CI   |
+   |      |          | front end alone. At 400 symbols and three      | is fixed, the trrandom step is the     | time) of the architecture of the   |
+   |      |          | corners the SNR runs alone take 24 CPU         | coarsest that passes the static test   | readout tile and stated in each    |
+   |      |          | minutes.                                       | (bounded further by S1), and the       | closing note. Not measured yet.    |
+   |      |          |                                                | corners run in parallel.               |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R12  | medium   | At 5 nA the kit's sg13_lv_nmos needs almost no | Unit L stays between 5 and 10 um (the  | ``dac_dnl`` and ``dac_inl`` rows   |
+   |      |          | V_GS. A 12.5/2 um unit has -0.005 V of V_GS at | PCell maximum).                        | at the fast corner, and the sizing |
+   |      |          | tt and puts 1.55 uA at code 64 at fast instead |                                        | study. Not built yet.              |
+   |      |          | of 0.32 uA.                                    |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | R13  | medium   | The variance of a noise record of length T_rec | The static record lasts at least 1800  | Static noise test. Not built yet.  |
+   |      |          | spreads by sqrt(2 tau / T_rec). With           | time constants (S2 moves the test from |                                    |
+   |      |          | tau = 10 us a 4 ms static record spreads by    | the front end alone onto the tile with |                                    |
+   |      |          | 7.1 % and fails a 10 % bound in 16 % of runs.  | its DAC).                              |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+
+2  Second review
+================
+
+A second review worked further cases from the plan and the specification,
+without simulation. Its two cases on the SNR bench were then simulated on
+stand-alone testbenches, reported in "Second-review studies: trrandom hold loss
+and filtered reference noise". Two of its fixes tighten rules of the first
+review. S1 bounds the trrandom step of R11, and S2 moves the static noise test
+of R13 onto the tile.
+
+The faults of the second review are listed in table 2.
+
+.. table:: Table 2. Faults of the second review
+
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | id   | severity | failing case                                   | fix                                    | covered by                         |
+   +======+==========+================================================+========================================+====================================+
+   | S1   | high     | Taking the coarsest trrandom step that passes  | The trrandom step is also held to at   | Held for a single RC in the        |
+   |      |          | the static test lets the SNR row read about    | most 0.046 of R2 C2, which keeps the   | second-review study, section 2     |
+   |      |          | 0.6 dB high. With R2 C2 = 10 us a 3 us step    | sampled loss under 2 % (0.05 gives     | (0.55 to 0.56 dB high at 3 us).    |
+   |      |          | keeps 0.907 of the true static variance, but   | 2.17 %).                               | The SNR bench is not built yet.    |
+   |      |          | sampled with a reset every 10 us only about    |                                        |                                    |
+   |      |          | 0.876, and the SNR reads 0.58 dB high.         |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | S2   | high     | One white source per group misses the filtered | The bias group's source carries the    | Held, and larger than filed, in    |
+   |      |          | DAC reference noise when the sizing picks a    | shape of its .noise density, or is     | the second-review study, section   |
+   |      |          | mirror gain of 8 with a 10 pF gate filter. The | sized from its integrate-and-reset     | 3: the integrate-and-dump keeps    |
+   |      |          | static test runs the front end alone and       | weighted integral, and the static test | 0.36 of the reference noise and    |
+   |      |          | cannot see it.                                 | runs on the tile with its DAC.         | passes 4.0 times the power of the  |
+   |      |          |                                                |                                        | 100 kHz density. The SNR bench and |
+   |      |          |                                                |                                        | the static test are not built yet. |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | S3   | high     | The library's only MOS primitive is the mirror | An sg13_lv device-array primitive with | Not built yet. The primitive is    |
+   |      |          | array, with every gate on one strap and every  | its own gate, source and drain nets    | listed as pending under the        |
+   |      |          | source on the rail. It cannot build the DAC's  | for each named group builds them and   | ``bias_dac`` and ``frontend``      |
+   |      |          | cascodes (a source net per bit), its switches  | holds the same invariants.             | cells.                             |
+   |      |          | (a gate and source per bit), P0 (source on     |                                        |                                    |
+   |      |          | Rs2) or the reset transmission gate, and these |                                        |                                    |
+   |      |          | would be drawn directly in the blocks.         |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | S4   | high     | The separation checks pass when a switching    | The ring check fails unless every      | Not built yet. The ring check is   |
+   |      |          | NMOS sits inside the analog ptap ring. An NMOS | analog group and every switch or       | pending.                           |
+   |      |          | lies in no NWell, so the wells check sees      | buffer group has its own closed ring   |                                    |
+   |      |          | nothing, and the ring check only asks for one  | with no device of another group        |                                    |
+   |      |          | polygon with one hole around the guarded       | inside, NMOS and npn devices included. |                                    |
+   |      |          | devices.                                       |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+
+3  Readings of the requirements
+===============================
+
+Two readings of the requirements shape the plan. The 1 MOhm bias resistor of
+the testbench's sensor model is taken to be the tile's own Rb, as in the
+amplifier of "A SiGe BiCMOS amplifier for spin-qubits low-frequency readout"
+(section 4.1.1, table 4.1), and its thermal noise at 27 C therefore counts in
+every SNR figure. The requirements name trnoise for the transient noise
+sources, and that is met by trrandom, the form of ngspice transient noise that
+repeats from run to run, because trnoise gives a new record on every run even
+with a fixed seed (R5).
