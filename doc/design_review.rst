@@ -10,8 +10,8 @@ Design review
 1  First review
 ===============
 
-The architecture of the readout tile was reviewed before any design work by
-reviewers who were given only the requirements and the plan. Each reviewer
+The architecture of the readout tile went through a design review before any
+design work, by reviewers who were given only the requirements and the plan. Each reviewer
 hunted one kind of failure (ordinary operation, limits and mode changes, or the
 budgets) and worked concrete cases through the plan by hand and with small
 ngspice decks on the kit's models. Thirteen faults were found. The plan was

@@ -27,62 +27,50 @@ def ring(**changes):
 
 
 # ----------------------------------------------------------------------------
-# Mirror array
+# Limits of the primitives
 # ----------------------------------------------------------------------------
 
-def test_mirror_limits_hold_at_the_edges():
+OUTSIDE = [
+    (mirror, dict(unit_length_um=10.005),  "unit_length_um",   "0.13 to 10.0"),
+    (mirror, dict(unit_width_um=0.145),    "unit_width_um",    "0.15 to 10.0"),
+    (mirror, dict(unit_width_um=0.295),    "unit_width_um",    "0.3 um from which"),
+    (mirror, dict(unit_width_um=10.005),   "unit_width_um",    "0.15 to 10.0"),
+    (mirror, dict(unit_length_um=0.495),   "unit_length_um",   "0.5 um"),
+    (mirror, dict(unit_width_um=2.502),    "unit_width_um",    "grid"),
+    (mirror, dict(rows=2),                 "rows",             "odd"),
+    (mirror, dict(rows=0),                 "rows",             "odd"),
+    (mirror, dict(bits=0),                 "bits",             "1 to 8"),
+    (mirror, dict(bits=9),                 "bits",             "1 to 8"),
+    (mirror, dict(reference_units=7),      "reference_units",  "even"),
+    (mirror, dict(reference_units=0),      "reference_units",  "at least 2"),
+    (mirror, dict(kit="nokit"),            "kit",              "ihp-sg13g2"),
+    (ring,   dict(ring_width_um=0.775),    "ring_width_um",    "0.78"),
+    (ring,   dict(device="npn"),           "device",           "nmos"),
+    (ring,   dict(device_length_um=10.005), "device_length_um", "0.13 to 10.0"),
+    (ring,   dict(device_length_um=0.1275), "device_length_um", "0.13 to 10.0"),
+    (ring,   dict(device_width_um=0.145),  "device_width_um",  "0.15 to 10.0"),
+    (ring,   dict(device_width_um=0.295),  "device_width_um",  "0.3 um from which"),
+    (ring,   dict(kit="nokit"),            "kit",              "ihp-sg13g2"),
+]
+
+
+@pytest.mark.parametrize("make, changes, field, limit", OUTSIDE)
+def test_outside_limits(make, changes, field, limit):
+    with pytest.raises(ValueError) as error:
+        make(**changes)
+    assert field in str(error.value) and limit in str(error.value)
+
+
+def test_limits_hold_at_the_edges():
     mirror(unit_length_um=10.0, unit_width_um=0.3)
     mirror(unit_length_um=0.5, unit_width_um=10.0)
-
-
-@pytest.mark.parametrize("changes, field, limit", [
-    (dict(unit_length_um=10.005), "unit_length_um", "0.13 to 10.0"),
-    (dict(unit_width_um=0.145), "unit_width_um", "0.15 to 10.0"),
-    (dict(unit_width_um=0.295), "unit_width_um", "0.3 um from which"),
-    (dict(unit_width_um=10.005), "unit_width_um", "0.15 to 10.0"),
-    (dict(unit_length_um=0.495), "unit_length_um", "0.5 um"),
-    (dict(unit_width_um=2.502), "unit_width_um", "grid"),
-    (dict(rows=2), "rows", "odd"),
-    (dict(rows=0), "rows", "odd"),
-    (dict(bits=0), "bits", "1 to 8"),
-    (dict(bits=9), "bits", "1 to 8"),
-    (dict(reference_units=7), "reference_units", "even"),
-    (dict(reference_units=0), "reference_units", "at least 2"),
-    (dict(kit="nokit"), "kit", "ihp-sg13g2"),
-])
-def test_mirror_outside_limits(changes, field, limit):
-    with pytest.raises(ValueError) as error:
-        mirror(**changes)
-    assert field in str(error.value) and limit in str(error.value)
+    ring(ring_width_um=0.78, device_width_um=0.3, device_length_um=0.13)
+    ring(device_width_um=10.0, device_length_um=10.0)
 
 
 def test_mirror_rows_beyond_units():
     with pytest.raises(ValueError, match="rows"):
         mirror(bits=1, reference_units=2, rows=5)
-
-
-# ----------------------------------------------------------------------------
-# Guard ring
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("changes, field, limit", [
-    (dict(ring_width_um=0.775), "ring_width_um", "0.78"),
-    (dict(device="npn"), "device", "nmos"),
-    (dict(device_length_um=10.005), "device_length_um", "0.13 to 10.0"),
-    (dict(device_width_um=0.145), "device_width_um", "0.15 to 10.0"),
-    (dict(device_width_um=0.295), "device_width_um", "0.3 um from which"),
-    (dict(device_length_um=0.1275), "device_length_um", "0.13 to 10.0"),
-    (dict(kit="nokit"), "kit", "ihp-sg13g2"),
-])
-def test_ring_outside_limits(changes, field, limit):
-    with pytest.raises(ValueError) as error:
-        ring(**changes)
-    assert field in str(error.value) and limit in str(error.value)
-
-
-def test_ring_limits_hold_at_the_edges():
-    ring(ring_width_um=0.78, device_width_um=0.3, device_length_um=0.13)
-    ring(device_width_um=10.0, device_length_um=10.0)
 
 
 # ----------------------------------------------------------------------------
