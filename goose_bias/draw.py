@@ -52,7 +52,7 @@ class Canvas:
         half = kit.VIA_SIZE / 2
         self.rect(layer, x - half, y - half, x + half, y + half)
 
-    def via_stack(self, x, y, bottom, top, pad=0.3):
+    def via_stack(self, x, y, bottom, top, pad):
         """Vias from Metal<bottom> up to Metal<top>, with square pads between."""
         half = pad / 2
         for level in range(bottom, top):

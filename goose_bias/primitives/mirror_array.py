@@ -16,6 +16,7 @@ DEVICE = "sg13_lv_nmos"
 
 UNIT_GAP = 1.02
 SD_EXTENSION = 0.34
+SD_STRIPE = (0.07, 0.23)
 GATE_PAD_LEFT = 0.65
 GATE_CONTACT_X = 0.50
 GATE_STRIP = (0.63, 0.37)
@@ -32,6 +33,8 @@ BUS_WIDTH = 0.3
 BUS_PITCH = 0.7
 BUS_OFFSET = 1.0
 RING_CLEARANCE = 0.8
+RAIL_OVERHANG = 0.3
+VIA_PAD = 0.4
 
 
 @dataclass(frozen=True)
@@ -193,11 +196,12 @@ def _draw_unit(canvas, frame, unit_cell, row, column, net):
 
     # source to rail
     rail = frame.rail_y(row)
-    canvas.rect("Metal1", x, rail + RAIL_METAL[0], x + width, y + 0.23)
+    canvas.rect("Metal1", x, rail + RAIL_METAL[0], x + width, y + SD_STRIPE[1])
 
+    # dummy: gate strip down to the rail and bridged to the drain stripe
     if net is None:
-        canvas.rect("Metal1", strip_left, rail + RAIL_METAL[0], strip_right, top - 0.07)
-        canvas.rect("Metal1", strip_left, top - 0.23, x + 0.16, top - 0.07)
+        canvas.rect("Metal1", strip_left, rail + RAIL_METAL[0], strip_right, top - SD_STRIPE[0])
+        canvas.rect("Metal1", strip_left, top - SD_STRIPE[1], x + SD_STRIPE[1], top - SD_STRIPE[0])
         return
 
     gate_track = frame.track_y(row, "G")
@@ -206,7 +210,7 @@ def _draw_unit(canvas, frame, unit_cell, row, column, net):
 
     drain_track = frame.track_y(row, net)
     centre = x + width / 2
-    canvas.rect("Metal1", centre - STUB_HALF, top - 0.23, centre + STUB_HALF, drain_track + STUB_HALF)
+    canvas.rect("Metal1", centre - STUB_HALF, top - SD_STRIPE[1], centre + STUB_HALF, drain_track + STUB_HALF)
     canvas.via("Via1", centre, drain_track)
 
 
@@ -216,7 +220,7 @@ def build(layout, params):
 
     canvas = Canvas(layout, params.name)
     margin = RING_WIDTH_UM + RING_CLEARANCE
-    frame = _Frame(params, margin + 0.3, margin)
+    frame = _Frame(params, margin + RAIL_OVERHANG, margin)
     unit_cell = kit.pcell(layout, "nmos", w=f"{params.unit_width_um:g}u", l=f"{params.unit_length_um:g}u", ng=1)
 
     # units
@@ -231,11 +235,13 @@ def build(layout, params):
     bottom = frame.y_origin
     for row in range(params.rows):
         rail = frame.rail_y(row)
-        tap = kit.pcell(layout, "ptap1", w=f"{frame.row_end - frame.x_origin + 0.6:.3f}u", l=f"{RAIL:.3f}u")
-        canvas.place(tap, frame.x_origin - 0.3, rail)
-        canvas.rect("Metal1", frame.x_origin - 0.3 + RAIL_METAL[0], rail + RAIL_METAL[0],
+        rail_left = frame.x_origin - RAIL_OVERHANG
+        rail_length = frame.row_end + RAIL_OVERHANG - rail_left
+        tap = kit.pcell(layout, "ptap1", w=f"{rail_length:.3f}u", l=f"{RAIL:.3f}u")
+        canvas.place(tap, rail_left, rail)
+        canvas.rect("Metal1", rail_left + RAIL_METAL[0], rail + RAIL_METAL[0],
                     frame.bus_x("VSS") + BUS_WIDTH / 2, rail + RAIL_METAL[1])
-        canvas.via_stack(frame.bus_x("VSS"), rail + RAIL / 2, 1, 3, pad=0.4)
+        canvas.via_stack(frame.bus_x("VSS"), rail + RAIL / 2, 1, 3, pad=VIA_PAD)
         for net in params.nets:
             y = frame.track_y(row, net)
             canvas.rect("Metal2", frame.x_origin, y - TRACK_WIDTH / 2, frame.right, y + TRACK_WIDTH / 2)
@@ -245,11 +251,11 @@ def build(layout, params):
     ring_top = frame.top + RING_CLEARANCE + RING_WIDTH_UM
     ring_right = frame.right + RING_CLEARANCE + RING_WIDTH_UM
     ptap_ring(canvas, 0.0, 0.0, ring_right, ring_top)
-    canvas.via_stack(frame.bus_x("VSS"), RING_WIDTH_UM / 2, 1, 3, pad=0.4)
+    canvas.via_stack(frame.bus_x("VSS"), RING_WIDTH_UM / 2, 1, 3, pad=VIA_PAD)
 
     for net in frame.buses:
         x = frame.bus_x(net)
-        low = RING_WIDTH_UM / 2 - 0.2 if net == "VSS" else bottom
+        low = (RING_WIDTH_UM - VIA_PAD) / 2 if net == "VSS" else bottom
         box = canvas.rect("Metal3", x - BUS_WIDTH / 2, low, x + BUS_WIDTH / 2, frame.top)
         canvas.port(net, "Metal3", box, {"G": "input", "REF": "input", "VSS": "supply"}.get(net, "output"))
     return canvas
