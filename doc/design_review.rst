@@ -112,10 +112,11 @@ The faults of the first review are listed in table 1.
    |      |          | minutes.                                       | (bounded further by S1), and the       | closing note. Not measured yet.    |
    |      |          |                                                | corners run in parallel.               |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R12  | medium   | At 5 nA the kit's sg13_lv_nmos needs almost no | Unit L stays between 5 and 10 um (the  | ``dac_dnl`` and ``dac_inl`` rows   |
-   |      |          | V_GS. A 12.5/2 um unit has -0.005 V of V_GS at | PCell maximum).                        | at the fast corner, and the sizing |
-   |      |          | tt and puts 1.55 uA at code 64 at fast instead |                                        | study. Not built yet.              |
-   |      |          | of 0.32 uA.                                    |                                        |                                    |
+   | R12  | medium   | At 5 nA the kit's sg13_lv_nmos needs almost no | Unit L stays between 5 and 10 um (the  | The sizing study, and the DAC      |
+   |      |          | V_GS. A 12.5/2 um unit has -0.005 V of V_GS at | PCell maximum).                        | bench's code-64 current at the     |
+   |      |          | tt and puts 1.55 uA at code 64 at fast instead |                                        | fast corner. DNL and INL are       |
+   |      |          | of 0.32 uA.                                    |                                        | relative and cannot show this      |
+   |      |          |                                                |                                        | error alone. Not built yet.        |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R13  | medium   | The variance of a noise record of length T_rec | The static record lasts at least 1800  | Static noise test. Not built yet.  |
    |      |          | spreads by sqrt(2 tau / T_rec). With           | time constants (S2 moves the test from |                                    |
