@@ -8,6 +8,15 @@ from goose_bias import kit
 from goose_bias.kit import um
 
 
+def cut_starts(low, high, size, space):
+    """Lower edges of as many cuts as fit between low and high, centred, at least one."""
+    # The tolerance keeps an exact fit from losing a cut to float rounding
+    count = max(1, int((high - low + space) / (size + space) + 1e-9))
+    span = count * size + (count - 1) * space
+    start = (low + high - span) / 2
+    return [start + index * (size + space) for index in range(count)]
+
+
 class Canvas:
     """A cell with its layout, its ports and its record of placed devices."""
 
@@ -39,14 +48,18 @@ class Canvas:
     # ------------------------------------------------------------------------
 
     def cut_column(self, layer, x, y0, y1, size, space):
-        """Cuts of one size centred on x, spread evenly between y0 and y1."""
-        count = max(1, int((y1 - y0 + space) // (size + space)))
-        span = count * size + (count - 1) * space
-        start = (y0 + y1 - span) / 2
-        for index in range(count):
-            bottom = start + index * (size + space)
+        """Cuts of one size centred on x, spread evenly between y0 and y1; returns their span."""
+        starts = cut_starts(y0, y1, size, space)
+        for bottom in starts:
             self.rect(layer, x - size / 2, bottom, x + size / 2, bottom + size)
-        return count
+        return starts[0], starts[-1] + size
+
+    def cut_row(self, layer, y, x0, x1, size, space):
+        """Cuts of one size with their bottom on y, spread evenly between x0 and x1; returns their span."""
+        starts = cut_starts(x0, x1, size, space)
+        for left in starts:
+            self.rect(layer, left, y, left + size, y + size)
+        return starts[0], starts[-1] + size
 
     def via(self, layer, x, y):
         half = kit.VIA_SIZE / 2

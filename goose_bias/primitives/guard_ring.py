@@ -93,14 +93,9 @@ def guarded_device(canvas, device, width, length, x, y):
     head = max(length, GATE_HEAD_MIN_UM)
     canvas.rect("GatPoly", x + 0.34, top, x + 0.34 + length, top + 0.18)
     canvas.rect("GatPoly", centre - head / 2, top + 0.18, centre + head / 2, top + 0.48)
-    cut = kit.CONT_SIZE
-    count = max(1, int((head - 2 * kit.CONT_POLY_ENCLOSURE + kit.CONT_SPACE) // (cut + kit.CONT_SPACE)))
-    span = count * cut + (count - 1) * kit.CONT_SPACE
-    first = centre - span / 2
-    for index in range(count):
-        left = first + index * (cut + kit.CONT_SPACE)
-        canvas.rect("Cont", left, top + 0.25, left + cut, top + 0.25 + cut)
-    pad = max(span + 0.1, GATE_METAL_MIN_UM)
+    first, last = canvas.cut_row("Cont", top + 0.25, centre - head / 2 + kit.CONT_POLY_ENCLOSURE,
+                                 centre + head / 2 - kit.CONT_POLY_ENCLOSURE, kit.CONT_SIZE, kit.CONT_SPACE)
+    pad = max(last - first + 0.1, GATE_METAL_MIN_UM)
     gate = canvas.rect("Metal1", centre - pad / 2, top + 0.2, centre + pad / 2, top + 0.46)
     # source and drain stripes, lengthened below narrow devices for Metal1 area
     bottom = min(y, top - STRIPE_MIN_UM)
