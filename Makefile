@@ -12,8 +12,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS   := $(basename $(notdir $(wildcard params/*.py)))
 SOURCES := $(wildcard goose_bias/*.py goose_bias/*/*.py)
 STAMPS  := $(CELLS:%=build/%.built)
+KIT_LVS := $(CELLS:%=build/kit_lvs/%.match)
 
-.PHONY: all test pytest signoff views clean
+.PHONY: all test pytest kit-lvs signoff views clean
 
 all: $(STAMPS)
 
@@ -32,10 +33,18 @@ views: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# Every cell against its CDL on the kit's KLayout LVS deck, which signoff does not run
+build/kit_lvs/%.match: build/%.built goose_bias/checks/kit_lvs.py
+	@mkdir -p build/kit_lvs
+	$(PYTHON) -m goose_bias.checks.kit_lvs $*
+	@touch $@
+
+kit-lvs: $(KIT_LVS)
+
 signoff: all
 	signoff run signoff/readout.toml
 
-test: pytest signoff
+test: pytest kit-lvs signoff
 
 clean:
 	rm -rf build

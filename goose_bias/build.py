@@ -18,7 +18,8 @@ def build(path, output):
     layout = db.Layout()
     layout.technology_name = kit.TECHNOLOGY
     canvas = generator.build(layout, params)
-    views.write_views(canvas, generator.schematic(params), os.path.join(output, params.name))
+    views.write_views(canvas, generator.schematic(params), generator.cdl(params),
+                      os.path.join(output, params.name))
     print(f"built {params.name}: {len(canvas.devices)} units, "
           f"{canvas.cell.dbbox().width():.2f} x {canvas.cell.dbbox().height():.2f} um")
 

@@ -9,11 +9,13 @@ from goose_bias.kit import um
 
 
 def cut_starts(low, high, size, space):
-    """Lower edges of as many cuts as fit between low and high, centred, at least one."""
+    """Lower edges of as many cuts as fit between low and high, centred on the grid, at least one."""
     # The tolerance keeps an exact fit from losing a cut to float rounding
     count = max(1, int((high - low + space) / (size + space) + 1e-9))
     span = count * size + (count - 1) * space
-    start = (low + high - span) / 2
+
+    # A centre half a grid step off would round the two edges of each cut apart
+    start = kit.snap_down((low + high - span) / 2)
     return [start + index * (size + space) for index in range(count)]
 
 
@@ -62,6 +64,7 @@ class Canvas:
         return starts[0], starts[-1] + size
 
     def via(self, layer, x, y):
+        x, y = kit.snap(x), kit.snap(y)
         half = kit.VIA_SIZE / 2
         self.rect(layer, x - half, y - half, x + half, y + half)
 

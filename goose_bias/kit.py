@@ -2,6 +2,7 @@
 # kit.py: SG13G2 layers, rules and PCell access
 # ============================================================================
 
+import math
 import os
 
 KIT = "ihp-sg13g2"
@@ -96,6 +97,16 @@ def klayout_path():
 def um(value):
     """Database units of a length in um, snapped to the manufacturing grid."""
     return int(round(value / GRID_UM)) * int(round(GRID_UM / DBU_UM))
+
+
+def snap(value):
+    """A coordinate in um on the nearest grid point."""
+    return round(value / GRID_UM) * GRID_UM
+
+
+def snap_down(value):
+    """A coordinate in um on the grid point at or below it."""
+    return math.floor(value / GRID_UM + 1e-6) * GRID_UM
 
 
 def pcell(layout, name, **params):

@@ -1,5 +1,5 @@
 # ============================================================================
-# views.py: GDS, SPICE, LEF and pin list of a cell
+# views.py: GDS, SPICE, CDL, LEF and pin list of a cell
 # ============================================================================
 
 import os
@@ -55,6 +55,22 @@ def pins_text(name, ports):
     return "\n".join(lines) + "\n"
 
 
+def _decimal(value, places):
+    text = f"{value:.{places}f}".rstrip("0")
+    return text.rstrip(".") if text.endswith(".") else text
+
+
+def mos_line(name, drain, gate, source, bulk, model, width_um, length_um, count=1):
+    """A CDL M line; the kit's LVS deck reads MOS devices only in this form."""
+    return (f"{name} {drain} {gate} {source} {bulk} {model} W={_decimal(width_um, 3)}u "
+            f"L={_decimal(length_um, 3)}u M={count}")
+
+
+def tap_line(name, tie, well, model, area_um2, perimeter_um):
+    """A CDL line for a ptap1 or ntap1, which the kit's LVS deck extracts as a device."""
+    return f"{name} {tie} {well} {model} A={_decimal(area_um2, 6)}p P={_decimal(perimeter_um, 4)}u"
+
+
 def obstructions(canvas):
     """Each metal's merged shapes, less the pins, as rectangles."""
     import klayout.db as db
@@ -72,8 +88,8 @@ def obstructions(canvas):
     return result
 
 
-def write_views(canvas, spice, folder):
-    """CELL.gds, CELL.spice, CELL.lef and CELL.pins of a built cell, moved to the origin."""
+def write_views(canvas, spice, cdl, folder):
+    """CELL.gds, CELL.spice, CELL.cdl, CELL.lef and CELL.pins of a built cell, moved to the origin."""
     import klayout.db as db
 
     canvas.move_to_origin()
@@ -89,6 +105,9 @@ def write_views(canvas, spice, folder):
     with open(base + ".spice", "w") as stream:
         stream.write(f"* {cell.name}: written from its parameter set by goose_bias\n")
         stream.write(spice)
+    with open(base + ".cdl", "w") as stream:
+        stream.write(f"* {cell.name}: written from its parameter set by goose_bias for the kit's LVS deck\n")
+        stream.write(cdl)
     with open(base + ".lef", "w") as stream:
         stream.write(lef_text(cell.name, box.width(), box.height(), canvas.ports, obstructions(canvas)))
     with open(base + ".pins", "w") as stream:

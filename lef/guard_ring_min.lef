@@ -38,17 +38,14 @@ MACRO guard_ring_min
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.170 0.170 4.260 0.670 ;
+        RECT 0.030 0.030 4.400 0.810 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.265 0.120 4.165 0.170 ;
-      RECT 0.170 0.670 4.260 0.720 ;
-      RECT 0.170 0.720 0.670 3.880 ;
-      RECT 3.760 0.720 4.260 3.880 ;
-      RECT 0.170 3.880 4.260 4.430 ;
-      RECT 0.265 4.430 4.165 4.480 ;
+      RECT 0.030 0.810 0.810 3.790 ;
+      RECT 3.620 0.810 4.400 3.790 ;
+      RECT 0.030 3.790 4.400 4.570 ;
   END
 END guard_ring_min
 

@@ -38,16 +38,14 @@ MACRO guard_ring_nmos
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.170 0.170 5.330 0.770 ;
+        RECT 0.030 0.030 5.470 0.910 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.120 0.170 0.170 0.770 ;
-      RECT 5.330 0.170 5.380 0.770 ;
-      RECT 0.170 0.770 0.770 5.730 ;
-      RECT 4.730 0.770 5.330 5.730 ;
-      RECT 0.120 5.730 5.380 6.330 ;
+      RECT 0.030 0.910 0.910 5.590 ;
+      RECT 4.590 0.910 5.470 5.590 ;
+      RECT 0.030 5.590 5.470 6.470 ;
   END
 END guard_ring_nmos
 

@@ -14,7 +14,7 @@ MACRO guard_ring_nwell
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 2.550 2.550 3.270 6.770 ;
+        RECT 2.410 2.410 3.410 6.910 ;
     END
   END VDD
   PIN S
@@ -46,18 +46,14 @@ MACRO guard_ring_nwell
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.170 0.170 9.330 0.770 ;
+        RECT 0.030 0.030 9.470 0.910 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.170 0.770 0.770 8.550 ;
-      RECT 8.730 0.770 9.330 8.550 ;
-      RECT 2.490 2.490 3.330 2.550 ;
-      RECT 2.490 2.550 2.550 6.770 ;
-      RECT 3.270 2.550 3.330 6.770 ;
-      RECT 2.490 6.770 3.330 6.830 ;
-      RECT 0.170 8.550 9.330 9.150 ;
+      RECT 0.030 0.910 0.910 8.410 ;
+      RECT 8.590 0.910 9.470 8.410 ;
+      RECT 0.030 8.410 9.470 9.290 ;
   END
 END guard_ring_nwell
 

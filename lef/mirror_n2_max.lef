@@ -51,9 +51,9 @@ MACRO mirror_n2_max
   END D1
   OBS
     LAYER Metal1 ;
-      RECT 0.170 0.170 84.400 0.770 ;
-      RECT 0.170 0.770 0.770 17.410 ;
-      RECT 83.800 0.770 84.400 17.410 ;
+      RECT 0.030 0.030 84.540 0.910 ;
+      RECT 0.030 0.910 0.910 17.270 ;
+      RECT 83.660 0.910 84.540 17.270 ;
       RECT 1.850 1.850 80.060 2.450 ;
       RECT 2.010 2.450 2.270 13.540 ;
       RECT 2.640 2.450 12.640 3.320 ;
@@ -81,7 +81,7 @@ MACRO mirror_n2_max
       RECT 40.550 13.700 40.850 15.870 ;
       RECT 51.570 13.700 51.870 16.470 ;
       RECT 62.590 13.700 62.890 15.270 ;
-      RECT 0.170 17.410 84.400 18.010 ;
+      RECT 0.030 17.270 84.540 18.150 ;
     LAYER Metal2 ;
       RECT 79.710 0.270 80.110 0.670 ;
       RECT 79.710 1.950 80.110 2.350 ;

@@ -59,9 +59,9 @@ MACRO mirror_n3_min
   END D2
   OBS
     LAYER Metal1 ;
-      RECT 0.145 0.170 14.585 0.770 ;
-      RECT 0.170 0.770 0.770 21.230 ;
-      RECT 13.960 0.770 14.560 21.230 ;
+      RECT 0.030 0.030 14.700 0.910 ;
+      RECT 0.030 0.910 0.910 21.090 ;
+      RECT 13.820 0.910 14.700 21.090 ;
       RECT 1.805 1.850 9.520 2.450 ;
       RECT 2.010 2.450 2.270 4.040 ;
       RECT 2.640 2.450 2.940 3.320 ;
@@ -110,7 +110,7 @@ MACRO mirror_n3_min
       RECT 5.280 16.760 5.580 20.290 ;
       RECT 6.600 16.760 6.900 18.490 ;
       RECT 7.290 16.760 8.220 16.920 ;
-      RECT 0.145 21.230 14.585 21.830 ;
+      RECT 0.030 21.090 14.700 21.970 ;
     LAYER Metal2 ;
       RECT 9.170 0.270 9.570 0.670 ;
       RECT 9.170 1.950 9.570 2.350 ;

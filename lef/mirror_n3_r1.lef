@@ -59,9 +59,9 @@ MACRO mirror_n3_r1
   END D2
   OBS
     LAYER Metal1 ;
-      RECT 0.170 0.170 46.680 0.770 ;
-      RECT 0.170 0.770 0.770 18.010 ;
-      RECT 46.080 0.770 46.680 18.010 ;
+      RECT 0.030 0.030 46.820 0.910 ;
+      RECT 0.030 0.910 0.910 17.870 ;
+      RECT 45.940 0.910 46.820 17.870 ;
       RECT 1.850 1.850 41.640 2.450 ;
       RECT 2.010 2.450 2.270 13.540 ;
       RECT 2.640 2.450 5.140 3.320 ;
@@ -105,7 +105,7 @@ MACRO mirror_n3_r1
       RECT 28.380 13.700 28.680 16.470 ;
       RECT 31.900 13.700 32.200 17.070 ;
       RECT 35.420 13.700 35.720 15.270 ;
-      RECT 0.170 18.010 46.680 18.610 ;
+      RECT 0.030 17.870 46.820 18.750 ;
     LAYER Metal2 ;
       RECT 41.290 0.270 41.690 0.670 ;
       RECT 41.290 1.950 41.690 2.350 ;

@@ -91,9 +91,9 @@ MACRO mirror_n7_r3
   END D6
   OBS
     LAYER Metal1 ;
-      RECT 0.170 0.170 176.200 0.770 ;
-      RECT 0.170 0.770 0.770 56.930 ;
-      RECT 175.600 0.770 176.200 56.930 ;
+      RECT 0.030 0.030 176.340 0.910 ;
+      RECT 0.030 0.910 0.910 56.790 ;
+      RECT 175.460 0.910 176.340 56.790 ;
       RECT 1.835 1.850 168.360 2.450 ;
       RECT 2.010 2.450 2.270 13.540 ;
       RECT 2.640 2.450 5.140 3.320 ;
@@ -655,7 +655,7 @@ MACRO mirror_n7_r3
       RECT 155.100 50.220 155.400 51.790 ;
       RECT 158.620 50.220 158.920 51.790 ;
       RECT 162.140 50.220 162.440 51.790 ;
-      RECT 0.170 56.930 176.200 57.530 ;
+      RECT 0.030 56.790 176.340 57.670 ;
     LAYER Metal2 ;
       RECT 168.010 0.270 168.410 0.670 ;
       RECT 168.010 1.950 168.410 2.350 ;

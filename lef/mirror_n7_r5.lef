@@ -91,9 +91,9 @@ MACRO mirror_n7_r5
   END D6
   OBS
     LAYER Metal1 ;
-      RECT 0.145 0.170 134.605 0.770 ;
-      RECT 0.170 0.770 0.770 68.450 ;
-      RECT 133.980 0.770 134.580 68.450 ;
+      RECT 0.030 0.030 134.720 0.910 ;
+      RECT 0.030 0.910 0.910 68.310 ;
+      RECT 133.840 0.910 134.720 68.310 ;
       RECT 1.850 1.850 126.740 2.450 ;
       RECT 2.010 2.450 2.270 8.540 ;
       RECT 2.640 2.450 4.640 3.320 ;
@@ -905,7 +905,7 @@ MACRO mirror_n7_r5
       RECT 109.190 61.740 109.490 63.310 ;
       RECT 112.210 61.740 112.510 63.310 ;
       RECT 115.230 61.740 115.530 63.310 ;
-      RECT 0.145 68.450 134.605 69.050 ;
+      RECT 0.030 68.310 134.720 69.190 ;
     LAYER Metal2 ;
       RECT 126.390 0.270 126.790 0.670 ;
       RECT 126.390 1.950 126.790 2.350 ;

@@ -25,10 +25,12 @@ def test_builds_every_view(tmp_path):
     result = run_build([path], tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     folder = tmp_path / "guard_ring_nwell"
-    assert sorted(os.listdir(folder)) == [f"guard_ring_nwell.{view}" for view in ("gds", "lef", "pins", "spice")]
+    assert sorted(os.listdir(folder)) == [f"guard_ring_nwell.{view}" for view in ("cdl", "gds", "lef", "pins", "spice")]
     params = cells.load(path)
     spice = (folder / "guard_ring_nwell.spice").read_text()
     assert spice.endswith(cells.generator(params).schematic(params))
+    cdl = (folder / "guard_ring_nwell.cdl").read_text()
+    assert cdl.endswith(cells.generator(params).cdl(params))
     pins = (folder / "guard_ring_nwell.pins").read_text().splitlines()[1:]
     assert [line.split()[0] for line in pins] == ["VDD", "S", "D", "G", "VSS"]
     assert all(line.split()[2] == "Metal1" for line in pins)

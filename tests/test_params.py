@@ -95,3 +95,12 @@ def test_bad_module_fails(case, message):
     with pytest.raises(cells.ParameterError) as error:
         cells.load(os.path.join(CASES, case))
     assert message in str(error.value)
+
+
+def test_every_module_is_signed_off():
+    import tomllib
+
+    with open(os.path.join(ROOT, "signoff", "readout.toml"), "rb") as stream:
+        listed = tomllib.load(stream)["library"]["cells"]
+    modules = [os.path.splitext(os.path.basename(path))[0] for path in glob.glob(os.path.join(ROOT, "params", "*.py"))]
+    assert sorted(listed) == sorted(modules)

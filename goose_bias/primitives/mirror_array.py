@@ -4,7 +4,8 @@
 
 from dataclasses import dataclass
 
-from goose_bias import kit
+from goose_bias import kit, views
+from goose_bias.primitives.guard_ring import RING_WIDTH_UM, ptap_ring, ring_lines, tap_figures
 
 MAX_BITS = 8
 MIN_UNIT_LENGTH_UM = 0.5
@@ -133,6 +134,30 @@ def schematic(params):
     return "\n".join(lines) + "\n"
 
 
+def dummy_count(params):
+    """An edge dummy at both ends of every row, and the padding that fills the last places."""
+    return 2 * params.rows + params.rows * params.columns - params.sequence_length
+
+
+def cdl(params):
+    """The kit deck's view: every dummy kept, bulks on the substrate, each tap a ptap1 device."""
+    lines = [f".SUBCKT {params.name} {' '.join(params.ports)}"]
+    size = (DEVICE, params.unit_width_um, params.unit_length_um)
+    lines.append(views.mos_line("MREF", "REF", "G", "VSS", "sub", *size, params.reference_units))
+    for bit in range(params.bits):
+        lines.append(views.mos_line(f"MB{bit}", f"D{bit}", "G", "VSS", "sub", *size, 2 ** bit))
+    lines.append(views.mos_line("MDUMMY", "VSS", "VSS", "VSS", "sub", *size, dummy_count(params)))
+
+    frame = frame_of(params)
+    lines += ring_lines(*frame.ring_corner)
+    rail_left, rail_right = frame.rail_span
+    for row in range(params.rows):
+        lines.append(views.tap_line(f"RRAIL{row}", "VSS", "sub", "ptap1",
+                                    *tap_figures(rail_right - rail_left, RAIL)))
+    lines.append(f".ENDS {params.name}")
+    return "\n".join(lines) + "\n"
+
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
@@ -177,6 +202,20 @@ class _Frame:
     def right(self):
         return self.bus_x(self.buses[-1]) + BUS_WIDTH / 2
 
+    @property
+    def rail_span(self):
+        return self.x_origin - RAIL_OVERHANG, self.row_end + RAIL_OVERHANG
+
+    @property
+    def ring_corner(self):
+        return self.right + RING_CLEARANCE + RING_WIDTH_UM, self.top + RING_CLEARANCE + RING_WIDTH_UM
+
+
+def frame_of(params):
+    """The frame of an array whose ring's lower left corner is at the origin."""
+    margin = RING_WIDTH_UM + RING_CLEARANCE
+    return _Frame(params, margin + RAIL_OVERHANG, margin)
+
 
 def _draw_unit(canvas, frame, unit_cell, row, column, net):
     """One unit with its gate pad; net None makes it a dummy tied to the rail."""
@@ -209,18 +248,16 @@ def _draw_unit(canvas, frame, unit_cell, row, column, net):
     canvas.via("Via1", (strip_left + strip_right) / 2, gate_track)
 
     drain_track = frame.track_y(row, net)
-    centre = x + width / 2
+    centre = kit.snap(x + width / 2)
     canvas.rect("Metal1", centre - STUB_HALF, top - SD_STRIPE[1], centre + STUB_HALF, drain_track + STUB_HALF)
     canvas.via("Via1", centre, drain_track)
 
 
 def build(layout, params):
     from goose_bias.draw import Canvas
-    from goose_bias.primitives.guard_ring import ptap_ring, RING_WIDTH_UM
 
     canvas = Canvas(layout, params.name)
-    margin = RING_WIDTH_UM + RING_CLEARANCE
-    frame = _Frame(params, margin + RAIL_OVERHANG, margin)
+    frame = frame_of(params)
     unit_cell = kit.pcell(layout, "nmos", w=f"{params.unit_width_um:g}u", l=f"{params.unit_length_um:g}u", ng=1)
 
     # units
@@ -235,8 +272,8 @@ def build(layout, params):
     bottom = frame.y_origin
     for row in range(params.rows):
         rail = frame.rail_y(row)
-        rail_left = frame.x_origin - RAIL_OVERHANG
-        rail_length = frame.row_end + RAIL_OVERHANG - rail_left
+        rail_left, rail_right = frame.rail_span
+        rail_length = rail_right - rail_left
         tap = kit.pcell(layout, "ptap1", w=f"{rail_length:.3f}u", l=f"{RAIL:.3f}u")
         canvas.place(tap, rail_left, rail)
         canvas.rect("Metal1", rail_left + RAIL_METAL[0], rail + RAIL_METAL[0],
@@ -248,9 +285,7 @@ def build(layout, params):
             canvas.via("Via2", frame.bus_x(net), y)
 
     # guard ring around everything
-    ring_top = frame.top + RING_CLEARANCE + RING_WIDTH_UM
-    ring_right = frame.right + RING_CLEARANCE + RING_WIDTH_UM
-    ptap_ring(canvas, 0.0, 0.0, ring_right, ring_top)
+    ptap_ring(canvas, 0.0, 0.0, *frame.ring_corner)
     canvas.via_stack(frame.bus_x("VSS"), RING_WIDTH_UM / 2, 1, 3, pad=VIA_PAD)
 
     for net in frame.buses:

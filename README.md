@@ -12,8 +12,8 @@ Two commands do all the set-up on a machine that has the tools listed below.
 
 | command     | what it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | builds every cell of params/ into build/CELL/ (GDS, SPICE, LEF, pin list)      |
-| `make test` | builds, runs pytest, and runs `signoff run signoff/readout.toml` whole         |
+| `make`      | builds every cell of params/ into build/CELL/ (GDS, SPICE, CDL, LEF, pin list) |
+| `make test` | builds, runs pytest and `make kit-lvs`, and runs `signoff run signoff/readout.toml` whole |
 
 `make views` copies the rebuilt LEF and pin lists into lef/ and pins/, where they are committed and held equal to the rebuilt ones.
 
@@ -35,23 +35,51 @@ The specification is signoff/readout.limits.toml, an unchanged copy of the locke
 
 Each cell is made from one parameter set in params/, a frozen dataclass whose fields carry their unit. A set outside the kit's limits or a rule of its primitive raises ValueError naming the field and the limit. The schematic is written from the parameters alone, never from the drawn geometry.
 
-The cells built now are listed below, with the areas that `signoff run signoff/readout.toml` reported from LVS.
+The cells built now are listed below. The areas are those that `signoff run signoff/readout.toml` reported from LVS, and the kit LVS column is the outcome of `make kit-lvs`, both run on the build of this release.
 
-| cell             | primitive    | configuration                                            | area (um2) |
-|------------------|--------------|----------------------------------------------------------|------------|
-| mirror_n3_r1     | mirror array | 3 bits, 1 row, 2.5/10 um units, 2 reference units        | 880        |
-| mirror_n7_r3     | mirror array | 7 bits, 3 rows, 2.5/10 um units, 8 reference units       | 10177      |
-| mirror_n7_r5     | mirror array | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)   | 9327       |
-| mirror_n8_r7     | mirror array | 8 bits, 7 rows, 0.5/2 um units, 6 reference units        | 5838       |
-| mirror_n2_max    | mirror array | 2 bits, 1 row, 10/10 um units (PCell maximum)            | 1538       |
-| mirror_n3_min    | mirror array | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)     | 324        |
-| guard_ring_nmos  | guard ring   | ptap ring around one 2/1 um sg13_lv_nmos                 | 36         |
-| guard_ring_nwell | guard ring   | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell | 89         |
-| guard_ring_min   | guard ring   | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos           | 20         |
+| cell             | primitive    | configuration                                            | area (um2) | kit LVS |
+|------------------|--------------|----------------------------------------------------------|------------|---------|
+| mirror_n3_r1     | mirror array | 3 bits, 1 row, 2.5/10 um units, 2 reference units        | 880        | match   |
+| mirror_n7_r3     | mirror array | 7 bits, 3 rows, 2.5/10 um units, 8 reference units       | 10177      | match   |
+| mirror_n7_r5     | mirror array | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)   | 9327       | match   |
+| mirror_n8_r7     | mirror array | 8 bits, 7 rows, 0.5/2 um units, 6 reference units        | 5838       | match   |
+| mirror_n2_max    | mirror array | 2 bits, 1 row, 10/10 um units (PCell maximum)            | 1538       | match   |
+| mirror_n3_min    | mirror array | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)     | 324        | match   |
+| mirror_n3_odd    | mirror array | 3 bits, 1 row, 2.505/0.895 um units (odd 5 nm steps)     | 454        | match   |
+| guard_ring_nmos  | guard ring   | ptap ring around one 2/1 um sg13_lv_nmos                 | 36         | match   |
+| guard_ring_nwell | guard ring   | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell | 89         | match   |
+| guard_ring_min   | guard ring   | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos           | 20         | match   |
+| guard_ring_odd   | guard ring   | 0.885 um ring around a 1.235/6.665 um sg13_lv_pmos       | 93         | match   |
+| guard_ring_wide  | guard ring   | 1.76 um ring around a 6.52/7.935 um sg13_lv_pmos         | 234        | match   |
 
 The primitives hold two rules of their own beyond the kit's device limits. A unit or guarded device is at least 0.3 um wide, because narrower PCells widen their source and drain around the gate pad. A mirror unit is at least 0.5 um long, so that its gate pad holds a contact.
 
-## 4 Mirror array
+Every shape that a primitive draws lies on the kit's 5 nm grid, also for sizes on an odd 5 nm step. A contact row or a via whose centre falls half a step off the grid is moved onto the grid as a whole, because its two edges would otherwise round apart.
+
+## 4 Verification
+
+The check that holds each invariant of the primitives is listed below. `make test` runs every check that is built.
+
+| invariant                              | held by                                                              |
+|----------------------------------------|----------------------------------------------------------------------|
+| clean on the kit's KLayout DRC deck    | `signoff run`, drc                                                   |
+| LVS-exact on the kit's KLayout LVS deck| `make kit-lvs`: the kit's run_lvs.py on every cell against CELL.cdl   |
+| LVS-exact for sign-off                 | `signoff run`, lvs (Magic and Netgen) against CELL.spice              |
+| ptap ring closed, wells apart          | not built yet (signoff/pending)                                      |
+| bits interleaved and centred           | tests/test_mirror_slots.py on the placement; the GDS check is not built yet |
+| dummies tied                           | both LVS runs; the check on extracted netlists is not built yet      |
+
+The two LVS runs read different views, written from the same parameter set. The kit's deck reads MOS devices only from M lines, keeps shorted dummies, and extracts every ptap1 and ntap1 as a device between its rail and the substrate or well net, with area and perimeter compared. CELL.cdl is written in that form, with the tap figures computed from the constants the generator draws with. signoff treats taps as wires and drops shorted dummies, so it compares against CELL.spice. run_lvs.py exits 0 on a mismatch, so `make kit-lvs` takes the outcome from the deck's log and from the cross-reference in its .lvsdb, and fails unless both report a match. Each run has its own folder in build/kit_lvs/.
+
+At each review, random parameter sets of every primitive are drawn on the 5 nm grid with a new seed, built, and run through the kit's LVS deck and signoff's drc, lvs and pex by `python3 benches/studies/random_draws.py --seed N`. The draws are a score outside CI. The runs so far and the faults they found are reported in "Random parameter draws of the primitives".
+
+## 5 Guard ring
+
+A ptap ring is four ptap1 PCells. The two side bars stop 0.1 um short of the end bars, and the gaps are closed with p+ Activ without contacts, because each PCell centres its own contact array and contacts of abutting bars could otherwise come closer than the 0.20 um of a large array. Metal1 is laid over the full width of every bar, which covers each PCell's own Metal1. To the kit's LVS deck the ring is four ptap1 devices in parallel.
+
+An NWell is tapped by one ntap1 stripe at its left side. The pmos bulk is the well net, which the ntap1 ties to VDD.
+
+## 6 Mirror array
 
 The mirror array places sg13_lv_nmos unit fingers along one sequence: half the reference units, the bit slots 1 to 2^N - 1, and the other half of the reference. Bit k holds the slots 2^(N-1-k) + j 2^(N-k), so its fingers are 2^(N-k) slots apart and symmetric about slot 2^(N-1). The sequence is folded in serpentine order into an odd number of rows of an odd number of columns. The fold maps each position onto its point mirror about the array centre, so every bit and the reference keep their centroid on the centre. Where the sequence does not fill the last places, equal numbers of dummies pad both of its ends, and every row ends in a dummy at each side.
 
@@ -66,11 +94,12 @@ The ports are listed below.
 | D0 to D(N-1) | output | drains of bit k, 2^k units each       |
 | VSS       | supply    | sources, rails, ring and substrate     |
 
-## 5 Repository
+## 7 Repository
 
 | path                 | contents                                                   |
 |----------------------|------------------------------------------------------------|
 | goose_bias/          | kit layer, drawing, primitives, views and the build step   |
+| goose_bias/checks/   | the project's own checks (kit LVS)                         |
 | params/              | one parameter module for each cell                         |
 | signoff/             | configuration, locked limits and the pending list          |
 | lef/, pins/          | committed LEF and pin lists                                |
