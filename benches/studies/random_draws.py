@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+# ============================================================================
+# random_draws.py: random primitive draws through build and sign-off
+# ============================================================================
+
+import argparse
+import json
+import os
+import random
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+
+from goose_bias import kit  # noqa: E402
+from goose_bias.checks import kit_lvs  # noqa: E402
+from goose_bias.primitives.guard_ring import GuardRing  # noqa: E402
+from goose_bias.primitives.mirror_array import MirrorArray  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Draw ranges (um)
+# ----------------------------------------------------------------------------
+
+MIRROR_BITS       = (1, 2, 3, 4)
+MIRROR_ROWS       = (1, 3)
+MIRROR_REFERENCE  = (2, 4)
+MIRROR_WIDTH_UM   = (0.3, 10.0)
+MIRROR_LENGTH_UM  = (0.5, 10.0)
+
+RING_DEVICES      = ("nmos", "pmos")
+RING_DEVICE_W_UM  = (0.3, 10.0)
+RING_DEVICE_L_UM  = (0.13, 10.0)
+RING_WIDTH_UM     = (0.78, 2.0)
+
+CHECKS            = "drc,lvs,pex"
+CONFIG_NAME       = "random_draws"
+BUILD_MINUTES     = 5
+
+FIELD_LABELS = {
+    "bits": "bits", "rows": "rows", "reference_units": "ref", "device": "dev",
+    "unit_width_um": "W", "unit_length_um": "L", "device_width_um": "W", "device_length_um": "L",
+    "ring_width_um": "ring",
+}
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def on_grid(rng, limits):
+    """A length drawn uniformly from the 5 nm grid points between the limits."""
+    low, high = (round(limit / kit.GRID_UM) for limit in limits)
+    return round(rng.randint(low, high) * kit.GRID_UM, 3)
+
+
+def draw_mirror(rng):
+    return dict(bits=rng.choice(MIRROR_BITS), rows=rng.choice(MIRROR_ROWS),
+                unit_width_um=on_grid(rng, MIRROR_WIDTH_UM), unit_length_um=on_grid(rng, MIRROR_LENGTH_UM),
+                reference_units=rng.choice(MIRROR_REFERENCE))
+
+
+def draw_ring(rng):
+    return dict(device=rng.choice(RING_DEVICES), device_width_um=on_grid(rng, RING_DEVICE_W_UM),
+                device_length_um=on_grid(rng, RING_DEVICE_L_UM), ring_width_um=on_grid(rng, RING_WIDTH_UM))
+
+
+def draws(seed, count):
+    """count random draws of each primitive, all from one seeded stream."""
+    rng = random.Random(seed)
+    result = []
+    for index in range(1, count + 1):
+        result.append(dict(name=f"draw_s{seed}_mirror_{index:02d}", primitive=MirrorArray,
+                           about=f"random mirror array, seed {seed}", fields=draw_mirror(rng)))
+        result.append(dict(name=f"draw_s{seed}_guard_{index:02d}", primitive=GuardRing,
+                           about=f"random guard ring, seed {seed}", fields=draw_ring(rng)))
+    return result
+
+
+def accept(draw):
+    """The primitive's own checks; a refused draw keeps the message."""
+    try:
+        draw["params"] = draw["primitive"](name=draw["name"], **draw["fields"])
+    except ValueError as error:
+        draw["params"] = None
+        draw["result"] = f"refused: {error}"
+    return draw["params"] is not None
+
+
+# ----------------------------------------------------------------------------
+# Parameter modules and build
+# ----------------------------------------------------------------------------
+
+def literal(value):
+    return f'"{value}"' if isinstance(value, str) else repr(value)
+
+
+def module_text(draw):
+    module = draw["primitive"].__module__
+    primitive = draw["primitive"].__name__
+    fields = {"name": draw["name"], **draw["fields"]}
+    width = max(len(field) for field in fields)
+    rule = "# " + "=" * 76
+    lines = [rule, f"# {draw['name']}.py: {draw['about']}", rule, "",
+             f"from {module} import {primitive}", "", f"PARAMS = {primitive}("]
+    lines += [f"    {field:<{width}} = {literal(value)}," for field, value in fields.items()]
+    lines.append(")")
+    return "\n".join(lines) + "\n"
+
+
+def write_module(draw, folder):
+    path = os.path.join(folder, f"{draw['name']}.py")
+    with open(path, "w") as stream:
+        stream.write(module_text(draw))
+    draw["module"] = path
+
+
+def build(draw, cells, scratch):
+    """One klayout run in a TMPDIR of its own, because the kit's PCell library writes fixed temporary names."""
+    tmpdir = os.path.join(scratch, draw["name"])
+    os.makedirs(tmpdir, exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=kit.klayout_path(), TMPDIR=tmpdir)
+    command = ["klayout", "-zz", "-r", "goose_bias/build.py", "-rd", f"params={draw['module']}",
+               "-rd", f"out={cells}"]
+    try:
+        run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True,
+                             timeout=60 * BUILD_MINUTES)
+    except subprocess.TimeoutExpired:
+        draw["result"] = f"build timed out after {BUILD_MINUTES} min"
+        return
+    gds = os.path.join(cells, draw["name"], f"{draw['name']}.gds")
+    if run.returncode != 0 or not os.path.isfile(gds):
+        tail = (run.stdout + run.stderr).strip().splitlines()[-1:] or ["no output"]
+        draw["result"] = f"build failed ({run.returncode}): {tail[0]}"
+        return
+    draw["built"] = True
+
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+def config_text(names, cells):
+    rule = "# " + "=" * 76
+    listed = ",\n             ".join(", ".join(f'"{name}"' for name in names[start:start + 3])
+                                    for start in range(0, len(names), 3))
+    return "\n".join([
+        rule, f"# {CONFIG_NAME}.toml: sign-off of the random parameter draws", rule, "",
+        f'name = "{CONFIG_NAME}"',
+        'kind = "analog"',
+        f'kit  = "{kit.KIT}"', "",
+        "[library]",
+        f"cells     = [{listed}]",
+        f'layout    = "{cells}/{{cell}}/{{cell}}.gds"',
+        f'schematic = "{cells}/{{cell}}/{{cell}}.spice"',
+        f'lef       = ["{cells}/{{cell}}/{{cell}}.lef"]', ""])
+
+
+def signoff(config, cores, log):
+    command = ["signoff", "run", config, "--only", CHECKS, "-j", str(cores)]
+    with open(log, "w") as stream:
+        run = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, text=True)
+    report = os.path.join(ROOT, "build", "signoff", CONFIG_NAME, "report.json")
+    if not os.path.isfile(report):
+        raise RuntimeError(f"signoff wrote no report (exit {run.returncode}); see {log}")
+    with open(report) as stream:
+        return json.load(stream), report
+
+
+def kit_lvs_result(draw, cells, runs):
+    name = draw["name"]
+    folder = os.path.join(cells, name)
+    try:
+        kit_lvs.run(name, os.path.join(folder, f"{name}.gds"), os.path.join(folder, f"{name}.cdl"),
+                    os.path.join(runs, name))
+        draw["kit_lvs"] = "pass"
+    except kit_lvs.KitLvsError as error:
+        draw["kit_lvs"] = "fail"
+        draw.setdefault("failures", []).append("kit_lvs")
+        draw.setdefault("details", []).append(f"kit_lvs {name}: {error}")
+
+
+def apply_report(report, by_name):
+    """Failing checks and DRC rules of each draw; DRC names its failing items CELL/RULE."""
+    for check, content in report["checks"].items():
+        for item in content.get("items", []):
+            cell, _, rule = item["name"].partition("/")
+            draw = by_name.get(cell)
+            if draw is None:
+                continue
+            draw.setdefault("checks", {})[check] = item["status"]
+            if item["status"] != "pass":
+                draw.setdefault("failures", []).append(f"{check}:{rule}" if rule else check)
+                draw.setdefault("details", []).append(f"{check} {item['name']}: {item.get('text', '')}")
+    for draw in by_name.values():
+        missing = [check for check in CHECKS.split(",") if check not in draw.get("checks", {})]
+        missing += [] if "kit_lvs" in draw else ["kit_lvs"]
+        if draw.get("failures"):
+            draw["result"] = "fail " + " ".join(sorted(set(draw["failures"])))
+        elif missing:
+            draw["result"] = "not judged: " + ",".join(missing)
+        else:
+            draw["result"] = "pass"
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def parameters(draw):
+    return " ".join(f"{FIELD_LABELS[field]}={value}" for field, value in draw["fields"].items())
+
+
+def print_table(rows):
+    header = ("draw", "primitive", "parameters", "result")
+    table = [(draw["name"], draw["primitive"].__name__, parameters(draw), draw["result"]) for draw in rows]
+    widths = [max(len(line[column]) for line in [header] + table) for column in range(3)]
+    for line in [header] + table:
+        print("  ".join(f"{cell:<{width}}" for cell, width in zip(line, widths)) + "  " + line[3])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="random draws of the primitives through build and sign-off")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--count", type=int, default=16, help="random draws of each primitive")
+    parser.add_argument("--jobs", type=int, default=4, help="parallel klayout runs and signoff cores")
+    parser.add_argument("--out", default="build/draws", help="scratch folder, relative to the repository")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+
+    # scratch folders
+    out = os.path.join(ROOT, args.out)
+    params_folder, cells, scratch = (os.path.join(out, part) for part in ("params", "cells", "tmp"))
+    for folder in (params_folder, cells, scratch, os.path.join(out, "kit_lvs")):
+        shutil.rmtree(folder, ignore_errors=True)
+        os.makedirs(folder)
+
+    # draw and check
+    every = draws(args.seed, args.count)
+    accepted = [draw for draw in every if accept(draw)]
+    for draw in accepted:
+        write_module(draw, params_folder)
+
+    # build
+    with ThreadPoolExecutor(args.jobs) as pool:
+        list(pool.map(lambda draw: build(draw, cells, scratch), accepted))
+    built = [draw for draw in accepted if draw.get("built")]
+    built_s = time.monotonic() - start
+    print(f"{len(every)} draws, {len(accepted)} accepted, {len(built)} built in {built_s:.0f} s")
+
+    # kit LVS, then sign-off
+    if built:
+        runs = os.path.join(out, "kit_lvs")
+        with ThreadPoolExecutor(args.jobs) as pool:
+            list(pool.map(lambda draw: kit_lvs_result(draw, cells, runs), built))
+        relative = os.path.relpath(cells, ROOT)
+        config = os.path.join(out, f"{CONFIG_NAME}.toml")
+        with open(config, "w") as stream:
+            stream.write(config_text([draw["name"] for draw in built], relative))
+        report, path = signoff(os.path.relpath(config, ROOT), args.jobs, os.path.join(out, "signoff.log"))
+        apply_report(report, {draw["name"]: draw for draw in built})
+        print(f"signoff {report.get('verdict')} in {time.monotonic() - start - built_s:.0f} s; report {path}")
+
+    # results
+    print()
+    print_table(every)
+    failing = [draw for draw in every if draw.get("details")]
+    if failing:
+        print()
+        for draw in failing:
+            for line in draw["details"]:
+                print(f"{draw['name']}  {line}")
+    passed = sum(draw["result"] == "pass" for draw in every)
+    print()
+    print(f"{passed} of {len(every)} draws pass, {len(every) - len(accepted)} refused, "
+          f"{len(accepted) - len(built)} not built; wall time {time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

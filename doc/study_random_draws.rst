@@ -1,0 +1,70 @@
+.. ======================================================================
+   study_random_draws.rst
+   Random parameter draws of the primitives
+   ======================================================================
+
+=======================================
+Random parameter draws of the primitives
+=======================================
+
+1  Method
+=========
+
+``benches/studies/random_draws.py --seed N --count 16`` draws 16 parameter
+sets of each primitive, uniformly inside the primitive's own rules and on the
+kit's 5 nm grid. Mirror arrays are kept small (1 to 4 bits, 1 or 3 rows, 2 or
+4 reference units) with any legal unit W from 0.3 to 10 um and L from 0.5 to
+10 um. Guard rings take either device, W from 0.3 to 10 um, L from 0.13 to
+10 um and a ring from 0.78 to 2.0 um. Every accepted draw is built, run
+through the kit's KLayout LVS deck against its CDL, and run through
+``signoff run --only drc,lvs,pex``. The draws are a score and gate nothing.
+A new seed is drawn at each review.
+
+2  Results
+==========
+
+The runs are listed in table 1. The first run was made on the tree before the
+repairs of section 3, with the script's first form, which added the two
+known failing sizes as forced draws and did not yet run the kit's LVS deck.
+
+.. table:: Table 1. Runs of the random draws
+
+   +------+----------------------+-------+--------+----------------------------------------------+
+   | seed | tree                 | draws | passed | failures                                     |
+   +======+======================+=======+========+==============================================+
+   | 1    | before the repairs   | 34    | 21     | V1.a (7 mirrors), Cnt.b, CntB.a1, CntB.b,    |
+   |      |                      |       |        | CntB.b2, CntB.h1 (3 rings), M1.b (3 rings)   |
+   +------+----------------------+-------+--------+----------------------------------------------+
+   | 1    | after the repairs    | 34    | 34     | none                                         |
+   +------+----------------------+-------+--------+----------------------------------------------+
+   | 2    | after the repairs    | 34    | 34     | none                                         |
+   +------+----------------------+-------+--------+----------------------------------------------+
+   | 3    | after the repairs,   | 32    | 32     | none                                         |
+   |      | with kit LVS         |       |        |                                              |
+   +------+----------------------+-------+--------+----------------------------------------------+
+
+LVS and extraction passed in every run. The runs of seeds 1 and 2 after the
+repairs used the script's first form without the kit's LVS deck.
+
+3  Failures and repairs
+=======================
+
+Four causes were found. Each is repaired, and each is kept as a cell of the
+sign-off configuration.
+
+1. A mirror unit width on an odd 5 nm step put the drain via's centre half a
+   step off the grid, and its two edges rounded apart into a 0.185 or 0.195 um
+   Via1 (V1.a). Vias are now centred on a grid point. Cell: mirror_n3_odd.
+2. A guarded device length on an odd 5 nm step did the same to the gate
+   contacts, which became 0.165 um bars (CntB.a1, CntB.b2, Cnt.b, CntB.h1).
+   Contact rows now start on the grid, and the gate head is placed from the
+   gate's own edge. Cell: guard_ring_odd.
+3. A mirror unit length below 0.9 um on an odd step shortened the gate pad
+   around an off-grid centre, with the same effect on its contacts. The
+   repair of item 2 covers it. Cell: mirror_n3_odd (L = 0.895 um).
+4. At some ring widths the ptap1 PCells placed their own Metal1 outside the
+   ring's Metal1 overlay (M1.b at the corners), and the contacts of abutting
+   bars came within 0.15 um of each other (Cnt.b). The side bars now stop
+   0.1 um short of the end bars, the gaps are closed with p+ Activ without
+   contacts, and the Metal1 overlay covers each bar's full width. Cell:
+   guard_ring_wide (1.76 um ring).

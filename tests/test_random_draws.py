@@ -1,0 +1,109 @@
+# ============================================================================
+# test_random_draws.py: random primitive draws and their scoring
+# ============================================================================
+
+import importlib.util
+import os
+
+import pytest
+
+from goose_bias.primitives.guard_ring import GuardRing
+from goose_bias.primitives.mirror_array import MirrorArray
+
+STUDIES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "studies")
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(STUDIES, name + ".py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+draws = load("random_draws")
+
+
+def on_grid(value):
+    steps = value / 0.005
+    return abs(steps - round(steps)) < 1e-6
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def test_a_seed_repeats_and_another_differs():
+    first, again, other = draws.draws(7, 4), draws.draws(7, 4), draws.draws(8, 4)
+    assert [draw["fields"] for draw in first] == [draw["fields"] for draw in again]
+    assert [draw["fields"] for draw in first] != [draw["fields"] for draw in other]
+
+
+def test_draws_lie_inside_the_rules_and_on_the_grid():
+    every = draws.draws(3, 40)
+    assert sum(draw["primitive"] is MirrorArray for draw in every) == 40
+    assert sum(draw["primitive"] is GuardRing for draw in every) == 40
+    for draw in every:
+        assert draws.accept(draw), draw["result"]
+        lengths = [value for field, value in draw["fields"].items() if field.endswith("_um")]
+        assert all(on_grid(value) for value in lengths), draw["fields"]
+
+
+def test_a_refused_draw_keeps_its_reason():
+    draw = dict(name="draw_refused", primitive=MirrorArray, about="", fields=dict(
+        bits=2, rows=2, unit_width_um=2.5, unit_length_um=5.0, reference_units=2))
+    assert not draws.accept(draw)
+    assert draw["result"].startswith("refused: rows")
+
+
+# ----------------------------------------------------------------------------
+# Scoring
+# ----------------------------------------------------------------------------
+
+def report(*items):
+    checks = {}
+    for check, name, status in items:
+        checks.setdefault(check, {"items": []})["items"].append({"name": name, "status": status, "text": "t"})
+    return {"checks": checks}
+
+
+def scored(report_items, kit_lvs="pass"):
+    draw = {"name": "draw_a", "kit_lvs": kit_lvs}
+    if kit_lvs == "fail":
+        draw["failures"] = ["kit_lvs"]
+    draws.apply_report(report(*report_items), {"draw_a": draw})
+    return draw["result"]
+
+
+def test_every_check_passed():
+    assert scored([("drc", "draw_a", "pass"), ("lvs", "draw_a", "pass"), ("pex", "draw_a", "pass")]) == "pass"
+
+
+def test_failing_rule_is_named():
+    result = scored([("drc", "draw_a/V1.a", "fail"), ("lvs", "draw_a", "pass"), ("pex", "draw_a", "pass")])
+    assert result == "fail drc:V1.a"
+
+
+def test_kit_lvs_failure_counts():
+    items = [("drc", "draw_a", "pass"), ("lvs", "draw_a", "pass"), ("pex", "draw_a", "pass")]
+    assert scored(items, kit_lvs="fail") == "fail kit_lvs"
+
+
+@pytest.mark.parametrize("items, missing", [
+    ([("drc", "draw_a", "pass"), ("pex", "draw_a", "pass")], "lvs"),
+    ([("drc", "draw_b", "pass"), ("lvs", "draw_a", "pass"), ("pex", "draw_a", "pass")], "drc"),
+])
+def test_unjudged_check_is_no_pass(items, missing):
+    assert scored(items) == f"not judged: {missing}"
+
+
+def test_draw_without_kit_lvs_is_no_pass():
+    draw = {"name": "draw_a"}
+    items = [("drc", "draw_a", "pass"), ("lvs", "draw_a", "pass"), ("pex", "draw_a", "pass")]
+    draws.apply_report(report(*items), {"draw_a": draw})
+    assert draw["result"] == "not judged: kit_lvs"
+
+
+def test_missing_signoff_report_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(draws, "ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError, match="no report"):
+        draws.signoff(str(tmp_path / "absent.toml"), 1, str(tmp_path / "signoff.log"))
