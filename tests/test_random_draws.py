@@ -2,22 +2,11 @@
 # test_random_draws.py: random primitive draws and their scoring
 # ============================================================================
 
-import importlib.util
-import os
-
 import pytest
 
 from goose_bias.primitives.guard_ring import GuardRing
 from goose_bias.primitives.mirror_array import MirrorArray
-
-STUDIES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "studies")
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(STUDIES, name + ".py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from studies import load
 
 
 draws = load("random_draws")

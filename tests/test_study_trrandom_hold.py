@@ -2,21 +2,12 @@
 # test_study_trrandom_hold.py: trrandom hold and reference filter studies
 # ======================================================================
 
-import importlib.util
 import math
-import os
 
 import numpy as np
 import pytest
 
-STUDIES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "studies")
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(STUDIES, name + ".py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from studies import load
 
 
 hold = load("trrandom_hold")
