@@ -56,8 +56,7 @@ def pins_text(name, ports):
 
 
 def _decimal(value, places):
-    text = f"{value:.{places}f}".rstrip("0")
-    return text.rstrip(".") if text.endswith(".") else text
+    return f"{value:.{places}f}".rstrip("0").rstrip(".")
 
 
 def mos_line(name, drain, gate, source, bulk, model, width_um, length_um, count=1):

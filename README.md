@@ -69,7 +69,7 @@ The check that holds each invariant of the primitives is listed below. `make tes
 | bits interleaved and centred           | tests/test_mirror_slots.py on the placement; the GDS check is not built yet |
 | dummies tied                           | both LVS runs; the check on extracted netlists is not built yet      |
 
-The two LVS runs read different views, written from the same parameter set. The kit's deck reads MOS devices only from M lines, keeps shorted dummies, and extracts every ptap1 and ntap1 as a device between its rail and the substrate or well net, with area and perimeter compared. CELL.cdl is written in that form, with the tap figures computed from the constants the generator draws with. signoff treats taps as wires and drops shorted dummies, so it compares against CELL.spice. run_lvs.py exits 0 on a mismatch, so `make kit-lvs` takes the outcome from the deck's log and from the cross-reference in its .lvsdb, and fails unless both report a match. Each run has its own folder in build/kit_lvs/.
+The two LVS runs read different views, written from the same parameter set. The kit's deck reads MOS devices only from M lines, keeps shorted dummies, and extracts every ptap1 and ntap1 as a device between its rail and the substrate or well net, with area and perimeter compared. CELL.cdl is written in that form, with the tap figures counted in grid steps from the constants the generator draws with. The deck compares them exactly: in a probe outside CI, mirror_n3_r1 failed with one ring bar's area 0.01 % high. signoff treats taps as wires and drops shorted dummies, so it compares against CELL.spice. run_lvs.py exits 0 on a mismatch, so `make kit-lvs` takes the outcome from the deck's log and from the cross-reference in its .lvsdb, and fails unless both report a match. Each run has its own folder in build/kit_lvs/.
 
 At each review, random parameter sets of every primitive are drawn on the 5 nm grid with a new seed, built, and run through the kit's LVS deck and signoff's drc, lvs and pex by `python3 benches/studies/random_draws.py --seed N`. The draws are a score outside CI. The runs so far and the faults they found are reported in "Random parameter draws of the primitives".
 
