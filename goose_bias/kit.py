@@ -83,9 +83,13 @@ def check_mos(prefix, width, length):
     check_grid(f"{prefix}_length_um", length)
 
 
-def check_grid(field, value):
+def on_grid(value):
     steps = value / GRID_UM
-    if abs(steps - round(steps)) > 1e-6:
+    return abs(steps - round(steps)) <= 1e-6
+
+
+def check_grid(field, value):
+    if not on_grid(value):
         raise ValueError(f"{field}: {value} um is off the {GRID_UM} um grid")
 
 

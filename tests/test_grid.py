@@ -15,10 +15,6 @@ STEP = int(round(kit.GRID_UM / kit.DBU_UM))
 CUTS = {"Cont": kit.CONT_SIZE, "Via1": kit.VIA_SIZE, "Via2": kit.VIA_SIZE}
 
 
-def on_grid(value):
-    return abs(value / kit.GRID_UM - round(value / kit.GRID_UM)) < 1e-6
-
-
 def test_snap():
     assert kit.snap(1.2526) == pytest.approx(1.255)
     assert kit.snap(1.2524) == pytest.approx(1.25)
@@ -29,7 +25,7 @@ def test_snap():
 @pytest.mark.parametrize("low, high", [(0.0, 6.525), (0.005, 0.165), (0.0, 0.5), (3.335, 10.0), (1.0, 1.845)])
 def test_cuts_stay_on_grid_and_inside(low, high):
     starts = cut_starts(low, high, kit.CONT_SIZE, kit.CONT_SPACE)
-    assert all(on_grid(start) for start in starts)
+    assert all(kit.on_grid(start) for start in starts)
     assert starts[0] >= low - 1e-9 and starts[-1] + kit.CONT_SIZE <= high + 1e-9
 
 

@@ -4,17 +4,13 @@
 
 import pytest
 
+from goose_bias import kit
 from goose_bias.primitives.guard_ring import GuardRing
 from goose_bias.primitives.mirror_array import MirrorArray
 from studies import load
 
 
 draws = load("random_draws")
-
-
-def on_grid(value):
-    steps = value / 0.005
-    return abs(steps - round(steps)) < 1e-6
 
 
 # ----------------------------------------------------------------------------
@@ -34,7 +30,7 @@ def test_draws_lie_inside_the_rules_and_on_the_grid():
     for draw in every:
         assert draws.accept(draw), draw["result"]
         lengths = [value for field, value in draw["fields"].items() if field.endswith("_um")]
-        assert all(on_grid(value) for value in lengths), draw["fields"]
+        assert all(kit.on_grid(value) for value in lengths), draw["fields"]
 
 
 def test_a_refused_draw_keeps_its_reason():

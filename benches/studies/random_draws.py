@@ -51,7 +51,7 @@ FIELD_LABELS = {
 # Drawing
 # ----------------------------------------------------------------------------
 
-def on_grid(rng, limits):
+def draw_on_grid(rng, limits):
     """A length drawn uniformly from the 5 nm grid points between the limits."""
     low, high = (round(limit / kit.GRID_UM) for limit in limits)
     return round(rng.randint(low, high) * kit.GRID_UM, 3)
@@ -59,13 +59,13 @@ def on_grid(rng, limits):
 
 def draw_mirror(rng):
     return dict(bits=rng.choice(MIRROR_BITS), rows=rng.choice(MIRROR_ROWS),
-                unit_width_um=on_grid(rng, MIRROR_WIDTH_UM), unit_length_um=on_grid(rng, MIRROR_LENGTH_UM),
+                unit_width_um=draw_on_grid(rng, MIRROR_WIDTH_UM), unit_length_um=draw_on_grid(rng, MIRROR_LENGTH_UM),
                 reference_units=rng.choice(MIRROR_REFERENCE))
 
 
 def draw_ring(rng):
-    return dict(device=rng.choice(RING_DEVICES), device_width_um=on_grid(rng, RING_DEVICE_W_UM),
-                device_length_um=on_grid(rng, RING_DEVICE_L_UM), ring_width_um=on_grid(rng, RING_WIDTH_UM))
+    return dict(device=rng.choice(RING_DEVICES), device_width_um=draw_on_grid(rng, RING_DEVICE_W_UM),
+                device_length_um=draw_on_grid(rng, RING_DEVICE_L_UM), ring_width_um=draw_on_grid(rng, RING_WIDTH_UM))
 
 
 def draws(seed, count):

@@ -20,8 +20,7 @@ class KitLvsError(Exception):
 
 
 def deck():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(root, kit.KIT, "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+    return os.path.join(kit.klayout_path(), "tech", "lvs", "run_lvs.py")
 
 
 # ----------------------------------------------------------------------------
@@ -106,12 +105,13 @@ def run(cell, layout, netlist, run_dir):
         result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=RUN_LIMIT_S)
     except subprocess.TimeoutExpired as error:
         raise KitLvsError(f"{cell}: the kit's LVS deck did not finish in {RUN_LIMIT_S} s") from error
+    output = result.stdout + result.stderr
     with open(os.path.join(run_dir, "run_lvs.out"), "w") as stream:
-        stream.write(result.stdout + result.stderr)
+        stream.write(output)
 
     # The deck exits 0 on a mismatch too, so only its log and .lvsdb decide
     if result.returncode != 0:
-        errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if "ERROR" in line]
+        errors = [line.strip() for line in output.splitlines() if "ERROR" in line]
         reason = errors[0] if errors else f"see {run_dir}/run_lvs.out"
         raise KitLvsError(f"{cell}: run_lvs.py exited {result.returncode}: {reason}")
     return outcome(run_dir, cell)
