@@ -14,7 +14,7 @@ SOURCES := $(wildcard goose_bias/*.py goose_bias/*/*.py)
 STAMPS  := $(CELLS:%=build/%.built)
 KIT_LVS := $(CELLS:%=build/kit_lvs/%.match)
 
-.PHONY: all test pytest kit-lvs signoff views clean
+.PHONY: all test pytest kit-lvs extract checks signoff views clean
 
 all: $(STAMPS)
 
@@ -30,7 +30,7 @@ views: all
 	@mkdir -p lef pins
 	for cell in $(CELLS); do cp build/$$cell/$$cell.lef lef/; cp build/$$cell/$$cell.pins pins/; done
 
-pytest: all
+pytest: all extract
 	$(PYTHON) -m pytest -q tests
 
 # Every cell against its CDL on the kit's KLayout LVS deck, which signoff does not run
@@ -41,10 +41,23 @@ build/kit_lvs/%.match: build/%.built goose_bias/checks/kit_lvs.py
 
 kit-lvs: $(KIT_LVS)
 
-signoff: all
+# Flat netlists of every cell from signoff's extractor, for the dummies check
+build/extracted.done: $(STAMPS)
+	signoff extract signoff/readout.toml
+	@touch $@
+
+extract: build/extracted.done
+
+# Own checks on the GDS and the extracted netlists
+checks: all extract
+	$(PYTHON) -m goose_bias.checks.interleave $(CELLS)
+	$(PYTHON) -m goose_bias.checks.rings $(CELLS)
+	$(PYTHON) -m goose_bias.checks.dummies $(CELLS)
+
+signoff: all extract
 	signoff run signoff/readout.toml
 
-test: pytest kit-lvs signoff
+test: pytest kit-lvs checks signoff
 
 clean:
 	rm -rf build

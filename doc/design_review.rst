@@ -17,10 +17,11 @@ budgets) and worked concrete cases through the plan by hand and with small
 ngspice decks on the kit's models. Thirteen faults were found. The plan was
 changed for each of them, and no requirement was eased.
 
-The folded mirror array and its slot test are the only parts built so far, and
-they cover R8 in part. The DAC, the front end, the tile, the benches and the
-SNR stack do not exist yet, and every other row names the testbench, row or
-test that will cover it.
+The folded mirror array, the guard ring and the own checks for interleave,
+rings and dummies are the only parts built so far. They cover R8 and S4 in
+part. The DAC, the front end, the tile, the benches and the SNR stack do not
+exist yet, and every other row names the testbench, row or test that will
+cover it.
 
 The faults of the first review are listed in table 1.
 
@@ -79,24 +80,30 @@ The faults of the first review are listed in table 1.
    |      |          | Qd), and 30 pF there moves the SNR only from   |                                        |                                    |
    |      |          | 12.32 to 12.36 dB.                             |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R8   | high     | One row of 137 units of 2.5/10 um is 1.49 mm   | The mirror sequence is folded in       | Partly. The folded mirror array    |
-   |      |          | long, and 30 pF of MIM with a dummy ring takes | serpentine order into an odd number of | (N = 7 in 3 rows and in 5 rows) is |
+   | R8   | high     | One row of 137 units of 2.5/10 um is 1.49 mm   | The mirror sequence is folded in       | Partly. The folded mirror array (N |
+   |      |          | long, and 30 pF of MIM with a dummy ring takes | serpentine order into an odd number of | = 7 in 3 rows and in 5 rows) is    |
    |      |          | 35,000 to 41,000 um2. Together they need       | rows, integrating capacitors get no    | built and passes ``signoff run``   |
-   |      |          | 88,000 to 94,000 um2 against 80,000 um2 before | dummy ring, the integration moves to   | for drc, lvs, pex and lef, and     |
-   |      |          | any bounding-box loss.                         | R2 (about 10 pF instead of 48 pF at    | ``tests/test_mirror_slots.py``     |
-   |      |          |                                                | R1), and the area budget is a          | checks that the fold keeps every   |
-   |      |          |                                                | floorplan.                             | bit point-symmetric about the      |
-   |      |          |                                                |                                        | array centre.                      |
+   |      |          | 88,000 to 94,000 um2 against 80,000 um2 before | dummy ring, the integration moves to   | for drc, lvs and pex. The          |
+   |      |          | any bounding-box loss.                         | R2 (about 10 pF instead of 48 pF at    | interleave check finds every bit's |
+   |      |          |                                                | R1), and the area budget is a          | slots and centroid in the GDS of   |
+   |      |          |                                                | floorplan.                             | each mirror array in ``make        |
+   |      |          |                                                |                                        | checks``, and                      |
+   |      |          |                                                |                                        | ``tests/test_interleave.py`` fails |
+   |      |          |                                                |                                        | exchanged slots, an emptied slot   |
+   |      |          |                                                |                                        | and the LSB one grid step off the  |
+   |      |          |                                                |                                        | centre.                            |
    |      |          |                                                |                                        |                                    |
-   |      |          |                                                |                                        | The interleave check and the       |
-   |      |          |                                                |                                        | ``tile_area`` row are not built    |
+   |      |          |                                                |                                        | The ``tile_area`` row is not built |
    |      |          |                                                |                                        | yet.                               |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R9   | medium   | An npn array with common collector and base    | Named device groups have their own     | LVS of the front end, and a        |
    |      |          | straps, holding Q0 and Qd, shorts the first    | collector and base straps and share    | primitive test with two groups.    |
-   |      |          | stage's output and VIN to V_B. A schematic     | one emitter strap, and dummies have    | Not built yet.                     |
-   |      |          | written from the same parameters would copy    | every terminal on VSS.                 |                                    |
-   |      |          | the short and LVS would pass.                  |                                        |                                    |
+   |      |          | stage's output and VIN to V_B. A schematic     | one emitter strap, and dummies have    | Not built yet. The dummies check,  |
+   |      |          | written from the same parameters would copy    | every terminal on VSS.                 | which fails a dummy with a         |
+   |      |          | the short and LVS would pass.                  |                                        | terminal off its rail, runs on     |
+   |      |          |                                                |                                        | every cell in ``make checks``, and |
+   |      |          |                                                |                                        | will hold the npn array's end      |
+   |      |          |                                                |                                        | dummies when that array is built.  |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R10  | medium   | With 200 symbols of each state the SNR         | The bench prints the standard error,   | Standard error printed by the SNR  |
    |      |          | estimate spreads by 0.33 dB, and a filter with | the comparison allows three standard   | bench, and the matched-filter      |
@@ -164,12 +171,15 @@ The faults of the second review are listed in table 2.
    |      |          | Rs2) or the reset transmission gate, and these |                                        |                                    |
    |      |          | would be drawn directly in the blocks.         |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | S4   | high     | The separation checks pass when a switching    | The ring check fails unless every      | Not built yet. The ring check is   |
-   |      |          | NMOS sits inside the analog ptap ring. An NMOS | analog group and every switch or       | pending.                           |
-   |      |          | lies in no NWell, so the wells check sees      | buffer group has its own closed ring   |                                    |
-   |      |          | nothing, and the ring check only asks for one  | with no device of another group        |                                    |
-   |      |          | polygon with one hole around the guarded       | inside, NMOS and npn devices included. |                                    |
-   |      |          | devices.                                       |                                        |                                    |
+   | S4   | high     | The separation checks pass when a switching    | The ring check fails unless every      | In part. The ring check finds each |
+   |      |          | NMOS sits inside the analog ptap ring. An NMOS | analog group and every switch or       | ring as one polygon with one hole  |
+   |      |          | lies in no NWell, so the wells check sees      | buffer group has its own closed ring   | and fails any MOS channel outside  |
+   |      |          | nothing, and the ring check only asks for one  | with no device of another group        | every ring's hole                  |
+   |      |          | polygon with one hole around the guarded       | inside, NMOS and npn devices included. | (``tests/test_rings.py``). The     |
+   |      |          | devices.                                       |                                        | device classes that keep one class |
+   |      |          |                                                |                                        | to a ring, and npn devices, are    |
+   |      |          |                                                |                                        | not built yet and stay pending     |
+   |      |          |                                                |                                        | with the wells check.              |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
 
 3  Readings of the requirements

@@ -16,8 +16,9 @@ kit's 5 nm grid. Mirror arrays are kept small (1 to 4 bits, 1 or 3 rows, 2 or
 4 reference units) with any legal unit W from 0.3 to 10 um and L from 0.5 to
 10 um. Guard rings take either device, W from 0.3 to 10 um, L from 0.13 to
 10 um and a ring from 0.78 to 2.0 um. Every accepted draw is built, run
-through the kit's KLayout LVS deck against its CDL, and run through
-``signoff run --only drc,lvs,pex``. The draws are a score and gate nothing.
+through the kit's KLayout LVS deck against its CDL, through the own interleave
+and ring checks on its GDS and the dummies check on its ``signoff extract``
+netlist, and through ``signoff run --only drc,lvs,pex``. The draws are a score and gate nothing.
 A new seed is drawn at each review.
 
 2  Results
@@ -42,9 +43,14 @@ known failing sizes as forced draws and did not yet run the kit's LVS deck.
    | 3    | after the repairs,   | 32    | 32     | none                                         |
    |      | with kit LVS         |       |        |                                              |
    +------+----------------------+-------+--------+----------------------------------------------+
+   | 4    | with kit LVS and the | 32    | 32     | none                                         |
+   |      | three own checks     |       |        |                                              |
+   +------+----------------------+-------+--------+----------------------------------------------+
 
 LVS and extraction passed in every run. The runs of seeds 1 and 2 after the
-repairs used the script's first form without the kit's LVS deck.
+repairs used the script's first form without the kit's LVS deck, and seeds 1
+to 3 ran before the own checks existed. The run of seed 4 took 151 s with four
+jobs.
 
 3  Failures and repairs
 =======================

@@ -52,7 +52,7 @@ def report(*items):
 
 
 def scored(report_items, kit_lvs="pass"):
-    draw = {"name": "draw_a", "kit_lvs": kit_lvs}
+    draw = {"name": "draw_a", "kit_lvs": kit_lvs, "rings": "pass", "dummies": "pass"}
     if kit_lvs == "fail":
         draw["failures"] = ["kit_lvs"]
     draws.apply_report(report(*report_items), {"draw_a": draw})
@@ -82,10 +82,35 @@ def test_unjudged_check_is_no_pass(items, missing):
 
 
 def test_draw_without_kit_lvs_is_no_pass():
-    draw = {"name": "draw_a"}
+    draw = {"name": "draw_a", "rings": "pass", "dummies": "pass"}
     items = [("drc", "draw_a", "pass"), ("lvs", "draw_a", "pass"), ("pex", "draw_a", "pass")]
     draws.apply_report(report(*items), {"draw_a": draw})
     assert draw["result"] == "not judged: kit_lvs"
+
+
+def test_mirror_draw_without_interleave_is_no_pass():
+    params = MirrorArray(name="draw_a", bits=2, rows=1, unit_width_um=2.5, unit_length_um=5.0, reference_units=2)
+    draw = {"name": "draw_a", "params": params, "kit_lvs": "pass", "rings": "pass", "dummies": "pass"}
+    items = [("drc", "draw_a", "pass"), ("lvs", "draw_a", "pass"), ("pex", "draw_a", "pass")]
+    draws.apply_report(report(*items), {"draw_a": draw})
+    assert draw["result"] == "not judged: interleave"
+
+
+def test_own_check_failure_counts():
+    draw = {"name": "draw_a", "kit_lvs": "pass", "dummies": "pass"}
+    draws.record(draw, "rings", "ring at 0, 0 to 6, 6 um: its Metal1 is no closed loop")
+    items = [("drc", "draw_a", "pass"), ("lvs", "draw_a", "pass"), ("pex", "draw_a", "pass")]
+    draws.apply_report(report(*items), {"draw_a": draw})
+    assert draw["result"] == "fail rings"
+    assert draw["details"] == ["rings draw_a: ring at 0, 0 to 6, 6 um: its Metal1 is no closed loop"]
+
+
+def test_draw_with_missing_layout_fails_its_own_checks(tmp_path):
+    params = MirrorArray(name="draw_a", bits=2, rows=1, unit_width_um=2.5, unit_length_um=5.0, reference_units=2)
+    draw = {"name": "draw_a", "params": params}
+    draws.own_checks(draw, str(tmp_path))
+    draws.dummies_result(draw, str(tmp_path), str(tmp_path))
+    assert (draw["interleave"], draw["rings"], draw["dummies"]) == ("fail", "fail", "fail")
 
 
 def test_missing_signoff_report_fails(tmp_path, monkeypatch):

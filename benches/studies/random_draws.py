@@ -16,8 +16,8 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from goose_bias import kit  # noqa: E402
-from goose_bias.checks import kit_lvs  # noqa: E402
+from goose_bias import cells as parameter_sets, kit  # noqa: E402
+from goose_bias.checks import dummies, interleave, kit_lvs, rings  # noqa: E402
 from goose_bias.primitives.guard_ring import GuardRing  # noqa: E402
 from goose_bias.primitives.mirror_array import MirrorArray  # noqa: E402
 
@@ -170,17 +170,63 @@ def signoff(config, cores, log):
         return json.load(stream), report
 
 
+def record(draw, check, error=None):
+    draw[check] = "fail" if error else "pass"
+    if error:
+        draw.setdefault("failures", []).append(check)
+        draw.setdefault("details", []).append(f"{check} {draw['name']}: {error}")
+
+
 def kit_lvs_result(draw, cells, runs):
     name = draw["name"]
     folder = os.path.join(cells, name)
     try:
         kit_lvs.run(name, os.path.join(folder, f"{name}.gds"), os.path.join(folder, f"{name}.cdl"),
                     os.path.join(runs, name))
-        draw["kit_lvs"] = "pass"
+        record(draw, "kit_lvs")
     except kit_lvs.KitLvsError as error:
-        draw["kit_lvs"] = "fail"
-        draw.setdefault("failures", []).append("kit_lvs")
-        draw.setdefault("details", []).append(f"kit_lvs {name}: {error}")
+        record(draw, "kit_lvs", error)
+
+
+def own_checks(draw, cells):
+    """The interleave and ring checks on the draw's GDS."""
+    gds = os.path.join(cells, draw["name"], f"{draw['name']}.gds")
+    if isinstance(draw["params"], MirrorArray):
+        try:
+            interleave.check_layout(gds, draw["params"])
+            record(draw, "interleave")
+        except interleave.InterleaveError as error:
+            record(draw, "interleave", error)
+    try:
+        rings.check_layout(gds)
+        record(draw, "rings")
+    except rings.RingError as error:
+        record(draw, "rings", error)
+
+
+def extract(config, log):
+    with open(log, "w") as stream:
+        run = subprocess.run(["signoff", "extract", config], cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    if run.returncode != 0:
+        raise RuntimeError(f"signoff extract exited {run.returncode}; see {log}")
+
+
+def dummies_result(draw, cells, extracted):
+    """The dummies check on the netlist that signoff extract wrote for the draw."""
+    name = draw["name"]
+    try:
+        netlist = dummies.parse_netlist(dummies.read(os.path.join(extracted, f"{name}.spice"), "extracted netlist"),
+                                        name)
+        pins = dummies.parse_pins(dummies.read(os.path.join(cells, name, f"{name}.pins"), "pin list"))
+        expected = parameter_sets.generator(draw["params"]).dummy_count(draw["params"])
+        verdict = dummies.judge(netlist, dummies.supplies_of(pins), expected)
+        record(draw, "dummies", "; ".join(verdict.faults) or None)
+    except dummies.DummiesError as error:
+        record(draw, "dummies", error)
+
+
+def own_checks_expected(draw):
+    return (["interleave"] if isinstance(draw.get("params"), MirrorArray) else []) + ["rings", "dummies"]
 
 
 def apply_report(report, by_name):
@@ -197,7 +243,7 @@ def apply_report(report, by_name):
                 draw.setdefault("details", []).append(f"{check} {item['name']}: {item.get('text', '')}")
     for draw in by_name.values():
         missing = [check for check in CHECKS.split(",") if check not in draw.get("checks", {})]
-        missing += [] if "kit_lvs" in draw else ["kit_lvs"]
+        missing += [check for check in ["kit_lvs"] + own_checks_expected(draw) if check not in draw]
         if draw.get("failures"):
             draw["result"] = "fail " + " ".join(sorted(set(draw["failures"])))
         elif missing:
@@ -251,15 +297,20 @@ def main(argv=None):
     built_s = time.monotonic() - start
     print(f"{len(every)} draws, {len(accepted)} accepted, {len(built)} built in {built_s:.0f} s")
 
-    # kit LVS, then sign-off
+    # kit LVS and own checks, then sign-off
     if built:
         runs = os.path.join(out, "kit_lvs")
         with ThreadPoolExecutor(args.jobs) as pool:
             list(pool.map(lambda draw: kit_lvs_result(draw, cells, runs), built))
+        for draw in built:
+            own_checks(draw, cells)
         relative = os.path.relpath(cells, ROOT)
         config = os.path.join(out, f"{CONFIG_NAME}.toml")
         with open(config, "w") as stream:
             stream.write(config_text([draw["name"] for draw in built], relative))
+        extract(os.path.relpath(config, ROOT), os.path.join(out, "extract.log"))
+        for draw in built:
+            dummies_result(draw, cells, os.path.join(ROOT, "build", "extracted"))
         report, path = signoff(os.path.relpath(config, ROOT), args.jobs, os.path.join(out, "signoff.log"))
         apply_report(report, {draw["name"]: draw for draw in built})
         print(f"signoff {report.get('verdict')} in {time.monotonic() - start - built_s:.0f} s; report {path}")

@@ -2,13 +2,13 @@
 # kit_lvs.py: a cell against its CDL on the kit's LVS deck
 # ============================================================================
 
-import argparse
 import os
 import shutil
 import subprocess
 import sys
 
 from goose_bias import kit
+from goose_bias.checks import arguments, report_cells
 
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
@@ -117,24 +117,16 @@ def run(cell, layout, netlist, run_dir):
     return outcome(run_dir, cell)
 
 
+def report(cell, build="build"):
+    folder = os.path.join(build, cell)
+    devices = run(cell, os.path.join(folder, f"{cell}.gds"), os.path.join(folder, f"{cell}.cdl"),
+                  os.path.join(build, "kit_lvs", cell))
+    return f"kit_lvs {cell}: match, {devices} device pairs"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run a built cell through the kit's KLayout LVS deck.")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--build", default="build")
-    arguments = parser.parse_args(argv)
-
-    failed = 0
-    for cell in arguments.cells:
-        folder = os.path.join(arguments.build, cell)
-        try:
-            devices = run(cell, os.path.join(folder, f"{cell}.gds"), os.path.join(folder, f"{cell}.cdl"),
-                          os.path.join(arguments.build, "kit_lvs", cell))
-            print(f"kit_lvs {cell}: match, {devices} device pairs")
-        except KitLvsError as error:
-            print(f"kit_lvs {cell}: FAIL: {error}")
-            failed += 1
-    return 1 if failed else 0
-
+    options = arguments("Run a built cell through the kit's KLayout LVS deck.", argv)
+    return report_cells("kit_lvs", options.cells, lambda cell: report(cell, options.build), KitLvsError)
 
 if __name__ == "__main__":
     sys.exit(main())

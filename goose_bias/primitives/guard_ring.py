@@ -189,6 +189,11 @@ def schematic(params):
             f".ends {params.name}\n")
 
 
+def dummy_count(params):
+    """The guarded device stands alone, without dummies."""
+    return 0
+
+
 def ring_lines(width_um, height_um, ring_um=RING_WIDTH_UM):
     """CDL lines of a ring's four ptap1 bars, each a device of its own to the kit's deck."""
     return [views.tap_line(f"RRING{index}", "VSS", "sub", "ptap1", *tap_figures(size_x, size_y))

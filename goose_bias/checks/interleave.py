@@ -1,0 +1,236 @@
+# ============================================================================
+# interleave.py: bit pitch and centroid of a binary mirror array
+# ============================================================================
+
+import os
+import statistics
+import sys
+from dataclasses import dataclass
+
+from goose_bias import cells, kit
+from goose_bias.checks import arguments, plural, report_cells
+from goose_bias.checks.layout import LayoutError, trace
+from goose_bias.primitives.mirror_array import MirrorArray
+
+RAIL = "VSS"
+GATE = "G"
+REFERENCE = "REF"
+GRID_NM = kit.GRID_UM * 1000
+DBU_NM = kit.DBU_UM * 1000
+
+# Fingers whose centres lie closer than this in y belong to one row.
+ROW_TOLERANCE_NM = 500
+
+
+class InterleaveError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    x: int
+    y: int
+    gate: str
+    source: str
+    drain: str
+
+
+@dataclass
+class Group:
+    name: str
+    fingers: int
+    expected_fingers: int
+    slots: list
+    expected_slots: list
+    offset_nm: tuple
+
+    @property
+    def gaps(self):
+        return sorted({after - before for before, after in zip(self.slots, self.slots[1:])})
+
+
+# ----------------------------------------------------------------------------
+# Order of the fingers
+# ----------------------------------------------------------------------------
+
+def rows_of(fingers):
+    """Fingers grouped into rows from the bottom, each row sorted left to right."""
+    rows = []
+    for finger in sorted(fingers, key=lambda finger: (finger.y, finger.x)):
+        if rows and finger.y - rows[-1][0].y <= ROW_TOLERANCE_NM / DBU_NM:
+            rows[-1].append(finger)
+        else:
+            rows.append([finger])
+    return [sorted(row, key=lambda finger: finger.x) for row in rows]
+
+
+def serpentine(rows):
+    """One sequence from the rows: even rows left to right, odd rows right to left."""
+    order = []
+    for index, row in enumerate(rows):
+        order += row if index % 2 == 0 else row[::-1]
+    return order
+
+
+def role(finger, bits):
+    """'dummy', 'ref' or the bit number of a finger, from its nets."""
+    nets = {finger.gate, finger.source, finger.drain}
+    if nets == {RAIL}:
+        return "dummy"
+    if finger.gate != GATE or RAIL not in (finger.source, finger.drain):
+        raise InterleaveError(f"finger at {finger.x * DBU_NM / 1000:.3f}, {finger.y * DBU_NM / 1000:.3f} um "
+                              f"has gate {finger.gate}, source {finger.source} and drain {finger.drain}, "
+                              f"which is neither a mirror unit nor a tied dummy")
+    output = finger.drain if finger.source == RAIL else finger.source
+    if output == REFERENCE:
+        return "ref"
+    for bit in range(bits):
+        if output == f"D{bit}":
+            return bit
+    raise InterleaveError(f"finger at {finger.x * DBU_NM / 1000:.3f}, {finger.y * DBU_NM / 1000:.3f} um "
+                          f"drives {output}, which is no bit track")
+
+
+# ----------------------------------------------------------------------------
+# Judgement
+# ----------------------------------------------------------------------------
+
+def expected_slots(bits, bit):
+    return [2 ** (bits - 1 - bit) + index * 2 ** (bits - bit) for index in range(2 ** bit)]
+
+
+def centre_of(rows):
+    """Centre of the finger grid, from the median row heights and row ends, in database units.
+
+    Medians keep one displaced finger from moving the centre along with it."""
+    heights = [statistics.median(finger.y for finger in row) for row in rows]
+    left = statistics.median(row[0].x for row in rows)
+    right = statistics.median(row[-1].x for row in rows)
+    return (left + right) / 2, (heights[0] + heights[-1]) / 2
+
+
+def offset_nm(members, centre):
+    x = sum(finger.x for finger in members) / len(members)
+    y = sum(finger.y for finger in members) / len(members)
+    return (x - centre[0]) * DBU_NM, (y - centre[1]) * DBU_NM
+
+
+def size_faults(devices, width_um, length_um):
+    """Every finger whose W or L differs from the unit's by a grid step or more."""
+    faults = []
+    for device in devices:
+        if abs(device.width_um - width_um) > kit.GRID_UM / 2 or abs(device.length_um - length_um) > kit.GRID_UM / 2:
+            faults.append(f"finger at {device.x * DBU_NM / 1000:.3f}, {device.y * DBU_NM / 1000:.3f} um is "
+                          f"{device.width_um:g}/{device.length_um:g} um, not the unit's {width_um:g}/{length_um:g} um")
+    return faults
+
+
+def worst_offset(groups):
+    """The group whose centroid lies furthest from the centre on either axis."""
+    return max(groups, key=lambda group: max(abs(value) for value in group.offset_nm))
+
+
+def judge(fingers, bits, reference_units):
+    """Each bit's slots and centroid offset, and every fault found."""
+    if not fingers:
+        raise InterleaveError("no fingers were found")
+    rows = rows_of(fingers)
+    order = serpentine(rows)
+    centre = centre_of(rows)
+
+    members = {"ref": []}
+    members.update({bit: [] for bit in range(bits)})
+    slots = {bit: [] for bit in range(bits)}
+    slot = 0
+    for finger in order:
+        kind = role(finger, bits)
+        if kind == "dummy":
+            continue
+        members[kind].append(finger)
+        if kind != "ref":
+            slot += 1
+            slots[kind].append(slot)
+
+    if not any(members.values()):
+        raise InterleaveError("only tied dummies were found, no mirror unit")
+    faults = []
+    if slot != 2 ** bits - 1:
+        faults.append(f"{slot} bit fingers in the sequence, expected {2 ** bits - 1}")
+    groups = []
+    for bit in range(bits):
+        if not members[bit]:
+            faults.append(f"bit {bit} has no finger")
+            continue
+        groups.append(Group(f"D{bit}", len(members[bit]), 2 ** bit, slots[bit], expected_slots(bits, bit),
+                            offset_nm(members[bit], centre)))
+    if members["ref"]:
+        groups.append(Group(REFERENCE, len(members["ref"]), reference_units, [], [],
+                            offset_nm(members["ref"], centre)))
+    else:
+        faults.append("the reference has no finger")
+
+    for group in groups:
+        if group.fingers != group.expected_fingers:
+            faults.append(f"{group.name} has {group.fingers} fingers, expected {group.expected_fingers}")
+        elif group.slots != group.expected_slots and len(group.slots) == 1:
+            faults.append(f"{group.name} sits in slot {group.slots[0]}, expected {group.expected_slots[0]}")
+        elif group.slots != group.expected_slots:
+            faults.append(f"{group.name} sits in slots {group.slots}, expected {group.expected_slots} "
+                          f"(pitch {','.join(map(str, group.gaps))} against {2 * group.expected_slots[0]})")
+        dx, dy = group.offset_nm
+        if max(abs(dx), abs(dy)) >= GRID_NM:
+            faults.append(f"{group.name} centroid is {dx:+.1f}, {dy:+.1f} nm off the array centre, "
+                          f"not within one grid step ({GRID_NM:g} nm)")
+    return groups, faults
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def table(groups):
+    lines = ["  group  fingers  first slot  pitch  expected  centroid offset x, y (nm)"]
+    for group in groups:
+        first = str(group.slots[0]) if group.slots else "-"
+        pitch = ",".join(map(str, group.gaps)) if group.gaps else "-"
+        expected = str(2 * group.expected_slots[0]) if len(group.expected_slots) > 1 else "-"
+        dx, dy = group.offset_nm
+        lines.append(f"  {group.name:<5}  {group.fingers:>7}  {first:>10}  {pitch:>5}  {expected:>8}  "
+                     f"{dx:+7.1f} {dy:+7.1f}")
+    return "\n".join(lines)
+
+
+def check_layout(path, params):
+    """The report of one mirror array's GDS; raises InterleaveError on a fault or when it cannot run."""
+    try:
+        traced = trace(path)
+    except LayoutError as error:
+        raise InterleaveError(str(error)) from error
+    units = [device for device in traced.devices if device.kind == "nmos"]
+    fingers = [Finger(device.x, device.y, device.gate, device.source, device.drain) for device in units]
+    groups, faults = judge(fingers, params.bits, params.reference_units)
+    faults += size_faults(units, params.unit_width_um, params.unit_length_um)
+    worst = worst_offset(groups)
+    rows = plural(len(rows_of(fingers)), "row")
+    report = (f"interleave {params.name}: {params.bits} bits in {rows}, "
+              f"worst centroid {worst.name} at {max(abs(value) for value in worst.offset_nm):.1f} nm\n"
+              f"{table(groups)}")
+    if faults:
+        raise InterleaveError(report + "\n" + "\n".join(f"  fault: {fault}" for fault in faults))
+    return report
+
+
+def check_cell(cell, build="build", params_folder="params"):
+    params = cells.load(os.path.join(params_folder, f"{cell}.py"))
+    if not isinstance(params, MirrorArray):
+        return f"interleave {cell}: no binary array ({type(params).__name__}), nothing to judge"
+    return check_layout(os.path.join(build, cell, f"{cell}.gds"), params)
+
+
+def main(argv=None):
+    options = arguments("Check bit pitch and centroids of mirror arrays in the GDS.", argv, params=True)
+    return report_cells("interleave", options.cells, lambda cell: check_cell(cell, options.build, options.params),
+                        (InterleaveError, cells.ParameterError))
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,7 @@ Two commands do all the set-up on a machine that has the tools listed below.
 | command     | what it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | builds every cell of params/ into build/CELL/ (GDS, SPICE, CDL, LEF, pin list) |
-| `make test` | builds, runs pytest and `make kit-lvs`, and runs `signoff run signoff/readout.toml` whole |
+| `make test` | builds, runs pytest, `make kit-lvs` and `make checks`, and runs `signoff run signoff/readout.toml` whole |
 
 `make views` copies the rebuilt LEF and pin lists into lef/ and pins/, where they are committed and held equal to the rebuilt ones.
 
@@ -65,13 +65,32 @@ The check that holds each invariant of the primitives is listed below. `make tes
 | clean on the kit's KLayout DRC deck    | `signoff run`, drc                                                   |
 | LVS-exact on the kit's KLayout LVS deck| `make kit-lvs`: the kit's run_lvs.py on every cell against CELL.cdl   |
 | LVS-exact for sign-off                 | `signoff run`, lvs (Magic and Netgen) against CELL.spice              |
-| ptap ring closed, wells apart          | not built yet (signoff/pending)                                      |
-| bits interleaved and centred           | tests/test_mirror_slots.py on the placement; the GDS check is not built yet |
-| dummies tied                           | both LVS runs; the check on extracted netlists is not built yet      |
+| ptap ring closed around every device   | `make checks`: goose_bias/checks/rings.py on the GDS                 |
+| analog wells apart from switch wells   | not built yet (signoff/pending)                                      |
+| bits interleaved and centred           | `make checks`: goose_bias/checks/interleave.py on the GDS            |
+| dummies tied                           | both LVS runs, and `make checks`: goose_bias/checks/dummies.py on `signoff extract` output |
 
 The two LVS runs read different views, written from the same parameter set. The kit's deck reads MOS devices only from M lines, keeps shorted dummies, and extracts every ptap1 and ntap1 as a device between its rail and the substrate or well net, with area and perimeter compared. CELL.cdl is written in that form, with the tap figures counted in grid steps from the constants the generator draws with. The deck compares them exactly: in a probe outside CI, mirror_n3_r1 failed with one ring bar's area 0.01 % high. signoff treats taps as wires and drops shorted dummies, so it compares against CELL.spice. run_lvs.py exits 0 on a mismatch, so `make kit-lvs` takes the outcome from the deck's log and from the cross-reference in its .lvsdb, and fails unless both report a match. Each run has its own folder in build/kit_lvs/.
 
-At each review, random parameter sets of every primitive are drawn on the 5 nm grid with a new seed, built, and run through the kit's LVS deck and signoff's drc, lvs and pex by `python3 benches/studies/random_draws.py --seed N`. The draws are a score outside CI. The runs so far and the faults they found are reported in "Random parameter draws of the primitives".
+At each review, random parameter sets of every primitive are drawn on the 5 nm grid with a new seed, built, and run through the kit's LVS deck, the three own checks, and signoff's drc, lvs and pex by `python3 benches/studies/random_draws.py --seed N`. The draws are a score outside CI. The runs so far and the faults they found are reported in "Random parameter draws of the primitives".
+
+### 4.1 Own checks
+
+The own checks read what was built, never the generator's record, and each prints one line of figures for every cell. A check that cannot run fails: a missing or unreadable GDS, netlist, pin list or parameter module, a line it cannot parse, or a GDS layer that the tracer does not know. `make checks` runs all three on every cell.
+
+The GDS checks flatten the cell and trace it with klayout.db. Nets run through diffusion, poly, contacts, Metal1 to Metal3 and their vias, and take their names from the port labels. MOS devices are found where GatPoly crosses Activ, outside an NWell for nmos and inside one for pmos. The substrate, nBuLay, HeatTrans and TEXT layers of the PCells are read past, and any other layer stops the check.
+
+The rules of each check are listed below.
+
+| check      | reads                    | passes when                                                                 |
+|------------|--------------------------|-----------------------------------------------------------------------------|
+| interleave | GDS of each mirror array | each bit k holds exactly the slots 2^(N-1-k) + j 2^(N-k), so its pitch is 2^(N-k), each bit's and the reference's centroid lies less than one grid step (5 nm) from the array centre on both axes, and every finger has the unit's W and L |
+| rings      | GDS of every cell        | every p+ tap polygon with a hole has exactly one hole, is a rectangular frame at least 0.78 um wide (the ptap1 minimum), carries a closed Metal1 loop and a contact on each bar, and every MOS channel lies in a ring's hole |
+| dummies    | `signoff extract` netlist and pin list | every MOS with drain and source on one supply has its gate and bulk there too, the number of such tied dummies equals the parameter set's, and every gate net reaches a port or a terminal other than a gate |
+
+The interleave check finds each unit finger, gathers the fingers into rows by height, and reads them in serpentine order, the even rows from the left and the odd rows from the right. Tied dummies are skipped, and the bit fingers are numbered 1 to 2^N - 1 in that order. The array centre is taken from the median row ends and the median row heights, so that one displaced finger does not move the centre with it. Rings are found as drawn (Activ with pSD outside an NWell), so that poly laid across a ring shows as a channel outside the hole and not as a notch.
+
+Two limits of the checks are known. The dummies check tells nets apart by name, so a rail split into sub-nodes by wire resistors would hide its dummies and fail the count (a listed miss, `tests/test_dummies.py`, case rail_subnodes). It also compares one total over all rails. Every dummy of the present primitives sits on VSS, so that total is the count on that rail. The interleave and ring checks do not yet know npn, resistor or MIM layers, so a cell that holds them fails as unreadable until those primitives are built.
 
 ## 5 Guard ring
 
@@ -99,7 +118,7 @@ The ports are listed below.
 | path                 | contents                                                   |
 |----------------------|------------------------------------------------------------|
 | goose_bias/          | kit layer, drawing, primitives, views and the build step   |
-| goose_bias/checks/   | the project's own checks (kit LVS)                         |
+| goose_bias/checks/   | the project's own checks: kit LVS, interleave, rings, dummies |
 | params/              | one parameter module for each cell                         |
 | signoff/             | configuration, locked limits and the pending list          |
 | lef/, pins/          | committed LEF and pin lists                                |
