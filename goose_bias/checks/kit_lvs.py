@@ -128,5 +128,6 @@ def main(argv=None):
     options = arguments("Run a built cell through the kit's KLayout LVS deck.", argv)
     return report_cells("kit_lvs", options.cells, lambda cell: report(cell, options.build), KitLvsError)
 
+
 if __name__ == "__main__":
     sys.exit(main())

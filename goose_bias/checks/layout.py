@@ -10,9 +10,10 @@ import klayout.db as db
 from goose_bias import kit
 
 # Layers the tracer connects, and layers it reads past because they carry no
-# net of their own in these cells (the PCells' markers and buried layer).
-TRACED = {"Activ", "GatPoly", "Cont", "nSD", "pSD", "Metal1", "Metal2", "Metal3", "Via1", "Via2", "NWell"}
-MARKERS = {(40, 0): "Substrate", (32, 0): "nBuLay", (51, 0): "HeatTrans", (63, 0): "TEXT"}
+# net of their own in these cells (an implant, the PCells' markers and the
+# buried layer).
+TRACED = {"Activ", "GatPoly", "Cont", "pSD", "Metal1", "Metal2", "Metal3", "Via1", "Via2", "NWell"}
+MARKERS = {(7, 0): "nSD", (40, 0): "Substrate", (32, 0): "nBuLay", (51, 0): "HeatTrans", (63, 0): "TEXT"}
 LABELLED = ("Metal1", "Metal2", "Metal3")
 
 
@@ -30,9 +31,6 @@ class Device:
     y: int
     width_um: float
     length_um: float
-
-    def terminals(self):
-        return (self.gate, self.source, self.drain)
 
 
 @dataclass
@@ -145,6 +143,5 @@ def trace(path):
         return db.Region(list(region.each())).merged()
 
     # A ring is judged as drawn, so poly over it shows as a channel and not as a notch
-    regions = {"gate": flat(gate), "ptap": flat((activ & psd) - nwell), "metal1": flat(metals[0]), "cont": flat(cont),
-               "nwell": flat(nwell)}
+    regions = {"gate": flat(gate), "ptap": flat((activ & psd) - nwell), "metal1": flat(metals[0]), "cont": flat(cont)}
     return Traced(cell=top.name, devices=devices, regions=regions)

@@ -78,7 +78,7 @@ At each review, random parameter sets of every primitive are drawn on the 5 nm g
 
 The own checks read what was built, never the generator's record, and each prints one line of figures for every cell. A check that cannot run fails: a missing or unreadable GDS, netlist, pin list or parameter module, a line it cannot parse, or a GDS layer that the tracer does not know. `make checks` runs all three on every cell.
 
-The GDS checks flatten the cell and trace it with klayout.db. Nets run through diffusion, poly, contacts, Metal1 to Metal3 and their vias, and take their names from the port labels. MOS devices are found where GatPoly crosses Activ, outside an NWell for nmos and inside one for pmos. The substrate, nBuLay, HeatTrans and TEXT layers of the PCells are read past, and any other layer stops the check.
+The GDS checks flatten the cell and trace it with klayout.db. Nets run through diffusion, poly, contacts, Metal1 to Metal3 and their vias, and take their names from the port labels. MOS devices are found where GatPoly crosses Activ, outside an NWell for nmos and inside one for pmos. The nSD, Substrate, nBuLay, HeatTrans and TEXT layers of the PCells are read past, because they carry no net of their own here (n diffusion is told from p diffusion by pSD alone). Any other layer stops the check.
 
 The rules of each check are listed below.
 
