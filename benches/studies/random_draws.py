@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from goose_bias import cells as parameter_sets, kit  # noqa: E402
+from goose_bias import kit  # noqa: E402
 from goose_bias.checks import dummies, interleave, kit_lvs, rings  # noqa: E402
 from goose_bias.primitives.guard_ring import GuardRing  # noqa: E402
 from goose_bias.primitives.mirror_array import MirrorArray  # noqa: E402
@@ -215,11 +215,8 @@ def dummies_result(draw, cells, extracted):
     """The dummies check on the netlist that signoff extract wrote for the draw."""
     name = draw["name"]
     try:
-        netlist = dummies.parse_netlist(dummies.read(os.path.join(extracted, f"{name}.spice"), "extracted netlist"),
-                                        name)
-        pins = dummies.parse_pins(dummies.read(os.path.join(cells, name, f"{name}.pins"), "pin list"))
-        expected = parameter_sets.generator(draw["params"]).dummy_count(draw["params"])
-        verdict = dummies.judge(netlist, dummies.supplies_of(pins), expected)
+        verdict = dummies.check_files(os.path.join(extracted, f"{name}.spice"),
+                                      os.path.join(cells, name, f"{name}.pins"), draw["params"])
         record(draw, "dummies", "; ".join(verdict.faults) or None)
     except dummies.DummiesError as error:
         record(draw, "dummies", error)

@@ -237,22 +237,28 @@ def read(path, what):
         return stream.read()
 
 
-def expected_dummies(path):
-    try:
-        params = cells.load(path)
-    except cells.ParameterError as error:
-        raise DummiesError(str(error)) from error
+def expected_dummies(params):
     count = getattr(cells.generator(params), "dummy_count", None)
     if count is None:
-        raise DummiesError(f"{path}: its primitive has no dummy_count")
+        raise DummiesError(f"{params.name}: its primitive has no dummy_count")
     return count(params)
 
 
+def check_files(netlist_path, pins_path, params):
+    """The verdict on one extracted netlist and pin list, against a parameter set."""
+    netlist = parse_netlist(read(netlist_path, "extracted netlist"), params.name)
+    directions = parse_pins(read(pins_path, "pin list"))
+    return judge(netlist, supplies_of(directions), expected_dummies(params))
+
+
 def check(cell, build="build", params="params"):
-    netlist = parse_netlist(read(os.path.join(build, "extracted", f"{cell}.spice"), "extracted netlist"), cell)
-    directions = parse_pins(read(os.path.join(build, cell, f"{cell}.pins"), "pin list"))
-    expected = expected_dummies(os.path.join(params, f"{cell}.py"))
-    return judge(netlist, supplies_of(directions), expected)
+    netlist_path = os.path.join(build, "extracted", f"{cell}.spice")
+    pins_path = os.path.join(build, cell, f"{cell}.pins")
+    try:
+        loaded = cells.load(os.path.join(params, f"{cell}.py"))
+    except cells.ParameterError as error:
+        raise DummiesError(str(error)) from error
+    return check_files(netlist_path, pins_path, loaded)
 
 
 def report(cell, build="build", params="params"):
@@ -266,6 +272,7 @@ def main(argv=None):
     options = arguments("Check the dummies and gate nets of extracted cells.", argv, params=True)
     return report_cells("dummies", options.cells, lambda cell: report(cell, options.build, options.params),
                         DummiesError)
+
 
 if __name__ == "__main__":
     sys.exit(main())

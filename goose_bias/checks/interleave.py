@@ -232,5 +232,6 @@ def main(argv=None):
     return report_cells("interleave", options.cells, lambda cell: check_cell(cell, options.build, options.params),
                         (InterleaveError, cells.ParameterError))
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -140,5 +140,6 @@ def main(argv=None):
     options = arguments("Check that closed ptap rings guard every device in the GDS.", argv)
     return report_cells("rings", options.cells, lambda cell: check_cell(cell, options.build), RingError)
 
+
 if __name__ == "__main__":
     sys.exit(main())
