@@ -52,6 +52,7 @@ extract: build/extracted.done
 checks: all extract
 	$(PYTHON) -m goose_bias.checks.interleave $(CELLS)
 	$(PYTHON) -m goose_bias.checks.rings $(CELLS)
+	$(PYTHON) -m goose_bias.checks.wells $(CELLS)
 	$(PYTHON) -m goose_bias.checks.dummies $(CELLS)
 
 signoff: all extract

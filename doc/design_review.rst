@@ -17,11 +17,11 @@ budgets) and worked concrete cases through the plan by hand and with small
 ngspice decks on the kit's models. Thirteen faults were found. The plan was
 changed for each of them, and no requirement was eased.
 
-The folded mirror array, the guard ring and the own checks for interleave,
-rings and dummies are the only parts built so far. They cover R8 and S4 in
-part. The DAC, the front end, the tile, the benches and the SNR stack do not
-exist yet, and every other row names the testbench, row or test that will
-cover it.
+The folded mirror array, the guard ring, the device array and the own checks
+for interleave, rings, wells and dummies are the only parts built so far. They
+cover S3 and D4, and R8 and S4 in part. The DAC, the front end, the tile, the
+benches and the SNR stack do not exist yet, and every other row names the
+testbench, row or test that will cover it.
 
 The faults of the first review are listed in table 1.
 
@@ -163,26 +163,90 @@ The faults of the second review are listed in table 2.
    |      |          |                                                |                                        | 100 kHz density. The SNR bench and |
    |      |          |                                                |                                        | the static test are not built yet. |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | S3   | high     | The library's only MOS primitive is the mirror | An sg13_lv device-array primitive with | Not built yet. The primitive is    |
-   |      |          | array, with every gate on one strap and every  | its own gate, source and drain nets    | listed as pending under the        |
-   |      |          | source on the rail. It cannot build the DAC's  | for each named group builds them and   | ``bias_dac`` and ``frontend``      |
-   |      |          | cascodes (a source net per bit), its switches  | holds the same invariants.             | cells.                             |
-   |      |          | (a gate and source per bit), P0 (source on     |                                        |                                    |
-   |      |          | Rs2) or the reset transmission gate, and these |                                        |                                    |
-   |      |          | would be drawn directly in the blocks.         |                                        |                                    |
+   | S3   | high     | The library's only MOS primitive is the mirror | An sg13_lv device-array primitive with | The device array is built in       |
+   |      |          | array, with every gate on one strap and every  | its own gate, source and drain nets    | eleven configurations (the DAC's   |
+   |      |          | source on the rail. It cannot build the DAC's  | for each named group builds them and   | cascodes, switches, replica and    |
+   |      |          | cascodes (a source net per bit), its switches  | holds the same invariants.             | turnaround, the front end's bias   |
+   |      |          | (a gate and source per bit), P0 (source on     |                                        | mirror, P0, reset gate halves and  |
+   |      |          | Rs2) or the reset transmission gate, and these |                                        | RST inverter, and the smallest and |
+   |      |          | would be drawn directly in the blocks.         |                                        | largest W and L). Each passes drc, |
+   |      |          |                                                |                                        | lvs and pex in ``signoff run``,    |
+   |      |          |                                                |                                        | the kit's LVS deck and the own     |
+   |      |          |                                                |                                        | checks. Parameters are tested in   |
+   |      |          |                                                |                                        | ``tests/test_device_array.py``.    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | S4   | high     | The separation checks pass when a switching    | The ring check fails unless every      | In part. The ring check finds each |
-   |      |          | NMOS sits inside the analog ptap ring. An NMOS | analog group and every switch or       | ring as one polygon with one hole  |
-   |      |          | lies in no NWell, so the wells check sees      | buffer group has its own closed ring   | and fails any MOS channel outside  |
-   |      |          | nothing, and the ring check only asks for one  | with no device of another group        | every ring's hole                  |
-   |      |          | polygon with one hole around the guarded       | inside, NMOS and npn devices included. | (``tests/test_rings.py``). The     |
-   |      |          | devices.                                       |                                        | device classes that keep one class |
-   |      |          |                                                |                                        | to a ring, and npn devices, are    |
-   |      |          |                                                |                                        | not built yet and stay pending     |
-   |      |          |                                                |                                        | with the wells check.              |
+   | S4   | high     | The separation checks pass when a switching    | The ring check fails unless every      | In part. The ring check fails a    |
+   |      |          | NMOS sits inside the analog ptap ring. An NMOS | analog group and every switch or       | device whose ring also holds the   |
+   |      |          | lies in no NWell, so the wells check sees      | buffer group has its own closed ring   | other class, and the wells check a |
+   |      |          | nothing, and the ring check only asks for one  | with no device of another group        | mixed NWell.                       |
+   |      |          | polygon with one hole around the guarded       | inside, NMOS and npn devices included. | ``tests/test_class_cases.py``      |
+   |      |          | devices.                                       |                                        | fails an NMOS switch inside the    |
+   |      |          |                                                |                                        | cascodes' ring. npn devices are    |
+   |      |          |                                                |                                        | not traced yet and stay pending    |
+   |      |          |                                                |                                        | with the npn array.                |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
 
-3  Readings of the requirements
+3  Review of the device array change
+====================================
+
+The plan changed after the first landing. It gained a device array primitive
+for the cascodes, switches and bias devices, a class rule for guard rings, a
+replica-biased cascode for the DAC, and new rules for the noise sources. One
+reviewer who was given only the requirements and the plan worked cases through
+it, with short ngspice decks on the kit's models for D1 and D2 and by reasoning
+for the rest. Five faults were found, and the plan was changed for each.
+
+The faults of this review are listed in table 3.
+
+.. table:: Table 3. Faults of the review of the device array change
+
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | id   | severity | failing case                                   | fix                                    | covered by                         |
+   +======+==========+================================================+========================================+====================================+
+   | D1   | high     | With each bit's mirror drains at the reference | A replica stack whose bottom device is | ``dac_compliance`` at three        |
+   |      |          | diode's own voltage (100.6 mV at tt, 132.1 mV  | narrower or longer than a unit, or two | corners and a printed mirror drain |
+   |      |          | at slow, 71.4 mV at fast), code 64 moved by    | units in series, holds the mirror      | voltage at each corner. Not built  |
+   |      |          | about 5 % over 0.3 V to 1.0 V at fast against  | drains at or above about 130 mV at     | yet. The replica stack is built as |
+   |      |          | the 2 % row, and wider or longer cascodes and  | every corner. The ratio error that     | ``devices_dac_replica`` (a 2.5/10  |
+   |      |          | narrower switches did not bring it under 3.1   | this gives is common to every bit, a   | um cascode diode on a 0.3/10 um    |
+   |      |          | %.                                             | gain error. Unit switches are 0.3/0.13 | bottom diode), and the switches as |
+   |      |          |                                                | um.                                    | ``devices_dac_switches``.          |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | D2   | high     | With 386 DAC devices, one per finger as        | Every transient of the SNR stack runs  | CI wall time in each closing note, |
+   |      |          | extraction gives, a time point took 9.4 ms,    | on the extracted tile with identical   | and a test that the merge keeps    |
+   |      |          | and the SNR runs in CI would take about 79     | parallel fingers merged into one       | the DC currents of the extracted   |
+   |      |          | minutes against 60.                            | instance with m. The mismatch runs     | DAC. Not built yet.                |
+   |      |          |                                                | never merge.                           |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | D3   | medium   | The bias path is 6.4 % of the noise at VIN at  | The static test runs one group's       | Static noise test, one comparison  |
+   |      |          | tt and fast, so a static test of the summed    | source at a time against the .noise of | a group, and a planted factor-2    |
+   |      |          | variance within 10 % passes with the bias      | that group's own devices, each within  | amplitude in one group's source.   |
+   |      |          | group's source left out or its power wrong by  | 10 %.                                  | Not built yet.                     |
+   |      |          | a factor of 2.                                 |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | D4   | medium   | The class rule as first written made every     | A device with every terminal on one    | ``make checks`` on                 |
+   |      |          | row-end dummy of a switch array analog (its    | rail is neutral. A net is digital when | ``devices_dac_switches`` (127      |
+   |      |          | gate is on a rail), so a clean DAC would fail  | it carries a digital port or is the    | switch and 6 neutral devices in    |
+   |      |          | the ring check. It also made the reset gate's  | drain of a device with a digital gate  | one ring) and                      |
+   |      |          | PMOS analog, because RST's complement is no    | and a source on a rail, repeated until | ``tests/test_class_cases.py``: the |
+   |      |          | port, so that PMOS would pass inside P0's      | nothing changes. The front end makes   | reset PMOS in P0's NWell, its gate |
+   |      |          | NWell.                                         | RST's complement with its own          | on the inverter's output, fails    |
+   |      |          |                                                | inverter.                              | the wells and ring checks. The     |
+   |      |          |                                                |                                        | same PMOS with RSTB brought in     |
+   |      |          |                                                |                                        | from outside the layout passes     |
+   |      |          |                                                |                                        | unseen, a listed miss.             |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | D5   | medium   | The replica stack needs current sourced into   | A PMOS turnaround from VDD, the DAC's  | LVS and the ring check of          |
+   |      |          | VCAS, and an NMOS mirror group can only sink   | fourth device array, analog, in its    | ``bias_dac``, and                  |
+   |      |          | it.                                            | own NWell and ring, fed by one more    | ``dac_compliance`` at three        |
+   |      |          |                                                | NMOS unit on the mirror's gate.        | corners. Not built yet. The        |
+   |      |          |                                                |                                        | turnaround is built as             |
+   |      |          |                                                |                                        | ``devices_dac_turnaround`` and     |
+   |      |          |                                                |                                        | passes the ring and well checks    |
+   |      |          |                                                |                                        | alone.                             |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+
+4  Readings of the requirements
 ===============================
 
 Two readings of the requirements shape the plan. The 1 MOhm bias resistor of

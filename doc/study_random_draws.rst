@@ -10,15 +10,20 @@ Random parameter draws of the primitives
 1  Method
 =========
 
-``benches/studies/random_draws.py --seed N --count 16`` draws 16 parameter
-sets of each primitive, uniformly inside the primitive's own rules and on the
-kit's 5 nm grid. Mirror arrays are kept small (1 to 4 bits, 1 or 3 rows, 2 or
-4 reference units) with any legal unit W from 0.3 to 10 um and L from 0.5 to
-10 um. Guard rings take either device, W from 0.3 to 10 um, L from 0.13 to
-10 um and a ring from 0.78 to 2.0 um. Every accepted draw is built, run
+``benches/studies/random_draws.py --seed N --count 16`` draws 16 parameter sets
+of each primitive, uniformly inside the primitive's own rules and on the kit's
+5 nm grid. Mirror arrays are kept small (1 to 4 bits, 1 or 3 rows, 2 or 4
+reference units) with any legal unit W from 0.3 to 10 um and L from 0.5 to 10
+um. Guard rings take either device, W from 0.3 to 10 um, L from 0.13 to 10 um
+and a ring from 0.78 to 2.0 um. Device arrays take one to three groups of one
+role, each of either device kind with 1 to 6 fingers, W from 0.3 to 10 um and L
+from 0.13 to 10 um, on nets drawn from a small set that holds both rails,
+grouped or interleaved in 1 or 3 rows. Interleaved groups share one W and L
+and hold even finger counts. Every accepted draw is built, run
 through the kit's KLayout LVS deck against its CDL, through the own interleave
-and ring checks on its GDS and the dummies check on its ``signoff extract``
-netlist, and through ``signoff run --only drc,lvs,pex``. The draws are a score and gate nothing.
+(mirror arrays and interleaved device arrays), ring and well checks on its GDS
+and the dummies check on its ``signoff extract`` netlist, and through ``signoff
+run --only drc,lvs,pex``. The draws are a score and gate nothing.
 A new seed is drawn at each review.
 
 2  Results
@@ -46,11 +51,17 @@ known failing sizes as forced draws and did not yet run the kit's LVS deck.
    | 4    | with kit LVS and the | 32    | 32     | none                                         |
    |      | three own checks     |       |        |                                              |
    +------+----------------------+-------+--------+----------------------------------------------+
+   | 5    | device arrays added, | 48    | 48     | none                                         |
+   |      | kit LVS and the four |       |        |                                              |
+   |      | own checks           |       |        |                                              |
+   +------+----------------------+-------+--------+----------------------------------------------+
 
 LVS and extraction passed in every run. The runs of seeds 1 and 2 after the
 repairs used the script's first form without the kit's LVS deck, and seeds 1
 to 3 ran before the own checks existed. The run of seed 4 took 151 s with four
-jobs.
+jobs. The run of seed 5, the first with device arrays, took 158 s with six
+jobs, and every one of its 16 device arrays (11 of them interleaved, 8 with both
+device kinds) was drawn clean.
 
 3  Failures and repairs
 =======================

@@ -73,14 +73,15 @@ def check_range(field, value, limits, unit="um"):
         raise ValueError(f"{field}: {value} {unit} is outside the kit's limits {low} to {high} {unit}")
 
 
-def check_mos(prefix, width, length):
-    check_range(f"{prefix}_width_um", width, MOS_WIDTH_UM)
-    check_range(f"{prefix}_length_um", length, MOS_LENGTH_UM)
+def check_mos(prefix, width, length, separator="_"):
+    width_field, length_field = f"{prefix}{separator}width_um", f"{prefix}{separator}length_um"
+    check_range(width_field, width, MOS_WIDTH_UM)
+    check_range(length_field, length, MOS_LENGTH_UM)
     if width < MOS_RECTANGLE_WIDTH_UM:
-        raise ValueError(f"{prefix}_width_um: {width} um is below the {MOS_RECTANGLE_WIDTH_UM} um "
+        raise ValueError(f"{width_field}: {width} um is below the {MOS_RECTANGLE_WIDTH_UM} um "
                          f"from which the PCell draws a plain rectangle of Activ")
-    check_grid(f"{prefix}_width_um", width)
-    check_grid(f"{prefix}_length_um", length)
+    check_grid(width_field, width)
+    check_grid(length_field, length)
 
 
 def on_grid(value):

@@ -60,7 +60,7 @@ def test_params_folder_holds_cells():
 def test_present_extraction_passes(cell):
     verdict = dummies.check(cell, BUILD, PARAMS)
     assert verdict.faults == []
-    assert len(verdict.tied) == verdict.expected
+    assert len(verdict.tied) == verdict.expected_total
 
 
 # ----------------------------------------------------------------------------
@@ -244,3 +244,29 @@ def test_main_lists_every_fault_and_exits_1(tmp_path, capsys):
     assert lines[0] == ("dummies mirror_n3_r1: FAIL: dummy X8 on VSS has its gate on G; "
                         "tied dummies: 1, where the parameter set has 2")
     assert lines[1].startswith("dummies mirror_n8_r7: FAIL: ") and "no extracted netlist" in lines[1]
+
+
+# ----------------------------------------------------------------------------
+# Counts by rail
+# ----------------------------------------------------------------------------
+
+def by_rail(name, expected):
+    return dummies.judge(dummies.parse_netlist(case(f"{name}.spice"), name), {"VDD", "VSS"}, expected)
+
+
+@pytest.mark.parametrize("expected", [{"VSS": 1, "VDD": 1}, {"VDD": 1, "VSS": 1}])
+def test_one_dummy_on_each_rail_passes(expected):
+    verdict = by_rail("one_on_each_rail", expected)
+    assert verdict.faults == []
+    assert verdict.figures() == "2 tied of 2 (1 on VDD, 1 on VSS) expected, 2 signal devices, 0 floating gates"
+
+
+def test_dummies_moved_between_rails_fail_though_the_total_holds():
+    assert by_rail("both_on_vss", 2).faults == []
+    assert by_rail("both_on_vss", {"VDD": 1, "VSS": 1}).faults == [
+        "tied dummies on VDD: 0, where the parameter set has 1",
+        "tied dummies on VSS: 2, where the parameter set has 1"]
+
+
+def test_dummy_on_a_rail_without_any_expected_fails():
+    assert by_rail("one_on_each_rail", {"VSS": 1}).faults == ["tied dummies on VDD: 1, where the parameter set has 0"]

@@ -3,13 +3,12 @@
 # ============================================================================
 
 import os
-import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
 
-from goose_bias import cells, kit
+from conftest import draw_cases
+from goose_bias import cells
 from goose_bias.checks import interleave
 from goose_bias.checks.interleave import Finger
 from goose_bias.checks.layout import Device, trace
@@ -171,7 +170,7 @@ def test_every_mirror_array_passes(cell):
 
 def test_other_cells_have_nothing_to_judge():
     assert interleave.check_cell("guard_ring_nmos", BUILD, os.path.join(ROOT, "params")) == (
-        "interleave guard_ring_nmos: no binary array (GuardRing), nothing to judge")
+        "interleave guard_ring_nmos: no binary array or interleaved group (GuardRing), nothing to judge")
 
 
 def test_msb_centroid_by_hand():
@@ -198,14 +197,7 @@ def test_msb_centroid_by_hand():
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("interleave")
-    scratch = folder / "tmp"
-    scratch.mkdir()
-    environment = dict(os.environ, KLAYOUT_PATH=kit.klayout_path(), TMPDIR=str(scratch))
-    result = subprocess.run(["klayout", "-zz", "-r", "tests/cases/interleave/make_cases.py", "-rd", f"out={folder}"],
-                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return lambda name: folder / name / f"{name}.gds"
+    return draw_cases("tests/cases/interleave/make_cases.py", tmp_path_factory.mktemp("interleave"))
 
 
 def test_exchanged_slots_fail(drawn):

@@ -5,6 +5,7 @@
 import pytest
 
 from goose_bias import kit
+from goose_bias.primitives.device_array import DeviceArray, Group
 from goose_bias.primitives.guard_ring import GuardRing
 from goose_bias.primitives.mirror_array import MirrorArray
 from studies import load
@@ -27,9 +28,11 @@ def test_draws_lie_inside_the_rules_and_on_the_grid():
     every = draws.draws(3, 40)
     assert sum(draw["primitive"] is MirrorArray for draw in every) == 40
     assert sum(draw["primitive"] is GuardRing for draw in every) == 40
+    assert sum(draw["primitive"] is DeviceArray for draw in every) == 40
     for draw in every:
         assert draws.accept(draw), draw["result"]
         lengths = [value for field, value in draw["fields"].items() if field.endswith("_um")]
+        lengths += [value for group in draw["fields"].get("groups", ()) for value in (group.width_um, group.length_um)]
         assert all(kit.on_grid(value) for value in lengths), draw["fields"]
 
 
@@ -52,7 +55,7 @@ def report(*items):
 
 
 def scored(report_items, kit_lvs="pass"):
-    draw = {"name": "draw_a", "kit_lvs": kit_lvs, "rings": "pass", "dummies": "pass"}
+    draw = {"name": "draw_a", "kit_lvs": kit_lvs, "rings": "pass", "wells": "pass", "dummies": "pass"}
     if kit_lvs == "fail":
         draw["failures"] = ["kit_lvs"]
     draws.apply_report(report(*report_items), {"draw_a": draw})
@@ -82,15 +85,22 @@ def test_unjudged_check_is_no_pass(items, missing):
 
 
 def test_draw_without_kit_lvs_is_no_pass():
-    draw = {"name": "draw_a", "rings": "pass", "dummies": "pass"}
+    draw = {"name": "draw_a", "rings": "pass", "wells": "pass", "dummies": "pass"}
     items = [("drc", "draw_a", "pass"), ("lvs", "draw_a", "pass"), ("pex", "draw_a", "pass")]
     draws.apply_report(report(*items), {"draw_a": draw})
     assert draw["result"] == "not judged: kit_lvs"
 
 
-def test_mirror_draw_without_interleave_is_no_pass():
-    params = MirrorArray(name="draw_a", bits=2, rows=1, unit_width_um=2.5, unit_length_um=5.0, reference_units=2)
-    draw = {"name": "draw_a", "params": params, "kit_lvs": "pass", "rings": "pass", "dummies": "pass"}
+PAIR = (Group("A", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VSS", drain="G"),
+        Group("B", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VSS", drain="OUT"))
+
+
+@pytest.mark.parametrize("params", [
+    MirrorArray(name="draw_a", bits=2, rows=1, unit_width_um=2.5, unit_length_um=5.0, reference_units=2),
+    DeviceArray(name="draw_a", groups=PAIR, placement="interleaved"),
+])
+def test_interleaved_draw_without_interleave_is_no_pass(params):
+    draw = {"name": "draw_a", "params": params, "kit_lvs": "pass", "rings": "pass", "wells": "pass", "dummies": "pass"}
     items = [("drc", "draw_a", "pass"), ("lvs", "draw_a", "pass"), ("pex", "draw_a", "pass")]
     draws.apply_report(report(*items), {"draw_a": draw})
     assert draw["result"] == "not judged: interleave"

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_rings.py: the guard ring check on built cells and drawn cases
+# test_rings.py: guard rings and their device classes, built and drawn
 # ============================================================================
 
 import os
@@ -10,6 +10,7 @@ import pytest
 
 from goose_bias import kit
 from goose_bias.checks import rings
+from goose_bias.checks.layout import trace
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases", "rings"))
@@ -34,7 +35,7 @@ def verdict(path):
 def test_every_cell_is_guarded(cell):
     report = rings.check_cell(cell, os.path.join(ROOT, "build"))
     assert report.startswith(f"rings {cell}: 1 ring, smallest width ")
-    assert report.endswith("each inside a ring")
+    assert report.endswith("each inside a ring of one class")
 
 
 def test_ring_width_of_the_wide_cell():
@@ -69,7 +70,8 @@ def test_gap_cut_in_a_built_ring_fails(tmp_path):
 
 def test_clean_case_passes(tmp_path):
     report = verdict(cases.guarded("clean").write(tmp_path / "clean.gds"))
-    assert report == "rings clean: 1 ring, smallest width 0.880 um, 1 device, each inside a ring"
+    assert report == ("rings clean: 1 ring, smallest width 0.880 um, 1 device (1 analog), "
+                      "each inside a ring of one class")
 
 
 @pytest.mark.parametrize("width, passes", [(0.78, True), (0.775, False)])
@@ -149,13 +151,106 @@ def test_smallest_width_of_two_rings(tmp_path, widths):
     case.device(2.0, 2.0)
     case.device(12.0, 2.0)
     report = verdict(case.write(tmp_path / "pair.gds"))
-    assert report == "rings pair: 2 rings, smallest width 0.900 um, 2 devices, each inside a ring"
+    assert report == ("rings pair: 2 rings, smallest width 0.900 um, 2 devices (2 analog), "
+                      "each inside a ring of one class")
 
 
 @pytest.mark.parametrize("widths", [(0.9, 1.2), (1.2, 0.9)])
 def test_smallest_ring_in_either_order(widths):
     found = [rings.Ring(db.Box(), db.Box(), width) for width in widths]
     assert rings.smallest_ring(found).width_um == 0.9
+
+
+# ----------------------------------------------------------------------------
+# Device classes
+# ----------------------------------------------------------------------------
+
+CASCODE = {"gate": "VCAS", "source": "VSS", "drain": "C0"}
+SWITCH  = {"gate": "D0",   "source": "C0",  "drain": "IOUT"}
+DUMMY   = {"gate": "VSS",  "source": "VSS", "drain": "VSS"}
+RING    = "the ring at 0.000, 0.000 to 8.000, 6.000 um"
+
+
+def shared_ring(name, left, right):
+    case = cases.Case(name)
+    case.ring(0, 0, 8.0, 6.0, 0.88)
+    case.device(2.0, 2.0, **left)
+    case.device(5.0, 2.0, **right)
+    return case
+
+
+@pytest.mark.parametrize("left, right, faults", [
+    (CASCODE, SWITCH, [f"analog nmos (gate VCAS) at 2.250, 2.500 um shares {RING} with 1 switch device",
+                       f"switch nmos (gate D0) at 5.250, 2.500 um shares {RING} with 1 analog device"]),
+    (SWITCH, CASCODE, [f"switch nmos (gate D0) at 2.250, 2.500 um shares {RING} with 1 analog device",
+                       f"analog nmos (gate VCAS) at 5.250, 2.500 um shares {RING} with 1 switch device"]),
+])
+def test_switch_in_an_analog_ring_fails(tmp_path, left, right, faults):
+    error = verdict(shared_ring("shared", left, right).write(tmp_path / "shared.gds"))
+    assert isinstance(error, rings.RingError)
+    assert str(error).splitlines() == (
+        ["rings shared: 1 ring, smallest width 0.880 um, 2 devices (1 analog, 1 switch)"]
+        + [f"  fault: {fault}" for fault in faults])
+
+
+def test_faults_do_not_follow_the_device_order(tmp_path):
+    traced = trace(shared_ring("shared", CASCODE, SWITCH).write(tmp_path / "shared.gds"))
+    forward = rings.judge(traced.regions, traced.devices)[1]
+    backward = rings.judge(traced.regions, traced.devices[::-1])[1]
+    assert forward == backward and len(forward) == 2
+
+
+def test_each_class_in_its_own_ring_passes(tmp_path):
+    case = cases.Case("apart")
+    case.ring(0, 0, 6.0, 6.0, 0.88)
+    case.ring(8.0, 0, 14.0, 6.0, 0.88)
+    case.device(2.0, 2.0, **CASCODE)
+    case.device(10.0, 2.0, **SWITCH)
+    report = verdict(case.write(tmp_path / "apart.gds"))
+    assert report == ("rings apart: 2 rings, smallest width 0.880 um, 2 devices (1 analog, 1 switch), "
+                      "each inside a ring of one class")
+
+
+def test_switch_beside_tied_dummies_passes(tmp_path):
+    case = cases.Case("switches")
+    case.ring(0, 0, 11.0, 6.0, 0.88)
+    for x, nets in ((2.0, DUMMY), (5.0, SWITCH), (8.0, DUMMY)):
+        case.device(x, 2.0, **nets)
+    report = verdict(case.write(tmp_path / "switches.gds"))
+    assert report == ("rings switches: 1 ring, smallest width 0.880 um, 3 devices (1 switch, 2 neutral), "
+                      "each inside a ring of one class")
+
+
+def nested(name, inner_devices, outer_devices):
+    case = cases.Case(name)
+    case.ring(0, 0, 14.0, 10.0, 0.88)
+    case.ring(6.0, 2.0, 12.0, 8.0, 0.88)
+    for x, nets in inner_devices + outer_devices:
+        case.device(x, 4.0, **nets)
+    return case
+
+
+def test_inner_ring_keeps_its_switch(tmp_path):
+    error = verdict(nested("nested", [(8.5, SWITCH)], [(2.0, CASCODE)]).write(tmp_path / "nested.gds"))
+    assert isinstance(error, rings.RingError)
+    assert str(error).splitlines()[1:] == [
+        "  fault: analog nmos (gate VCAS) at 2.250, 4.500 um shares the ring at 0.000, 0.000 to 14.000, 10.000 um "
+        "with 1 switch device"]
+
+
+def test_mixed_inner_ring_is_named(tmp_path):
+    error = verdict(nested("nested", [(7.5, CASCODE), (9.5, SWITCH)], []).write(tmp_path / "nested.gds"))
+    assert isinstance(error, rings.RingError)
+    faults = str(error).splitlines()[1:]
+    assert len(faults) == 2
+    assert all("shares the ring at 6.000, 2.000 to 12.000, 8.000 um" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_innermost_ring_in_either_order(order):
+    found = [rings.Ring(cases.box(0, 0, 14.0, 10.0), cases.box(0.88, 0.88, 13.12, 9.12), 0.88),
+             rings.Ring(cases.box(6.0, 2.0, 12.0, 8.0), cases.box(6.88, 2.88, 11.12, 7.12), 0.88)]
+    assert rings.innermost(found, list(order)) == 1
 
 
 # ----------------------------------------------------------------------------

@@ -17,7 +17,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, ROOT)
 
 from goose_bias import kit  # noqa: E402
-from goose_bias.checks import dummies, interleave, kit_lvs, rings  # noqa: E402
+from goose_bias.checks import dummies, interleave, kit_lvs, rings, wells  # noqa: E402
+from goose_bias.primitives.device_array import DeviceArray, Group  # noqa: E402
 from goose_bias.primitives.guard_ring import GuardRing  # noqa: E402
 from goose_bias.primitives.mirror_array import MirrorArray  # noqa: E402
 
@@ -36,6 +37,14 @@ RING_DEVICE_W_UM  = (0.3, 10.0)
 RING_DEVICE_L_UM  = (0.13, 10.0)
 RING_WIDTH_UM     = (0.78, 2.0)
 
+ARRAY_GROUPS      = (1, 2, 3)
+ARRAY_FINGERS     = (1, 6)
+ARRAY_ROWS        = (1, 3)
+ARRAY_WIDTH_UM    = (0.3, 10.0)
+ARRAY_LENGTH_UM   = (0.13, 10.0)
+ARRAY_NETS        = ("A", "B", "C", "VDD", "VSS")
+ARRAY_GATES       = {"analog": ("G", "H"), "switch": ("D0", "D1", "RST")}
+
 CHECKS            = "drc,lvs,pex"
 CONFIG_NAME       = "random_draws"
 BUILD_MINUTES     = 5
@@ -43,7 +52,7 @@ BUILD_MINUTES     = 5
 FIELD_LABELS = {
     "bits": "bits", "rows": "rows", "reference_units": "ref", "device": "dev",
     "unit_width_um": "W", "unit_length_um": "L", "device_width_um": "W", "device_length_um": "L",
-    "ring_width_um": "ring",
+    "ring_width_um": "ring", "placement": "place", "groups": "groups",
 }
 
 
@@ -68,6 +77,34 @@ def draw_ring(rng):
                 device_length_um=draw_on_grid(rng, RING_DEVICE_L_UM), ring_width_um=draw_on_grid(rng, RING_WIDTH_UM))
 
 
+def draw_group(rng, index, role, size=None, even=False):
+    device = rng.choice(RING_DEVICES)
+    width, length = size or (draw_on_grid(rng, ARRAY_WIDTH_UM), draw_on_grid(rng, ARRAY_LENGTH_UM))
+    fingers = rng.randint(*ARRAY_FINGERS)
+    if even and fingers % 2:
+        fingers += 1
+    source, drain = rng.sample(ARRAY_NETS, 2)
+    return Group(name=f"G{index}", fingers=fingers, width_um=width, length_um=length,
+                 gate=rng.choice(ARRAY_GATES[role]), source=source, drain=drain, device=device, role=role)
+
+
+def draw_array(rng):
+    """Groups of one role; interleaved groups share one size and hold even finger counts."""
+    role = rng.choice(("analog", "switch"))
+    placement = rng.choice(("grouped", "interleaved"))
+    count = rng.choice(ARRAY_GROUPS)
+    if placement == "interleaved":
+        size = (draw_on_grid(rng, ARRAY_WIDTH_UM), draw_on_grid(rng, ARRAY_LENGTH_UM))
+        groups = [draw_group(rng, index, role, size, even=True) for index in range(count)]
+    else:
+        groups = [draw_group(rng, index, role) for index in range(count)]
+    least = min(sum(group.fingers for group in groups if group.device == device)
+                for device in {group.device for group in groups})
+    rows = max(row for row in ARRAY_ROWS if row <= least)
+    return dict(groups=tuple(groups), rows=rng.choice([row for row in ARRAY_ROWS if row <= rows]),
+                placement=placement)
+
+
 def draws(seed, count):
     """count random draws of each primitive, all from one seeded stream."""
     rng = random.Random(seed)
@@ -77,6 +114,8 @@ def draws(seed, count):
                            about=f"random mirror array, seed {seed}", fields=draw_mirror(rng)))
         result.append(dict(name=f"draw_s{seed}_guard_{index:02d}", primitive=GuardRing,
                            about=f"random guard ring, seed {seed}", fields=draw_ring(rng)))
+        result.append(dict(name=f"draw_s{seed}_array_{index:02d}", primitive=DeviceArray,
+                           about=f"random device array, seed {seed}", fields=draw_array(rng)))
     return result
 
 
@@ -104,8 +143,9 @@ def module_text(draw):
     fields = {"name": draw["name"], **draw["fields"]}
     width = max(len(field) for field in fields)
     rule = "# " + "=" * 76
+    imported = primitive + (", Group" if draw["primitive"] is DeviceArray else "")
     lines = [rule, f"# {draw['name']}.py: {draw['about']}", rule, "",
-             f"from {module} import {primitive}", "", f"PARAMS = {primitive}("]
+             f"from {module} import {imported}", "", f"PARAMS = {primitive}("]
     lines += [f"    {field:<{width}} = {literal(value)}," for field, value in fields.items()]
     lines.append(")")
     return "\n".join(lines) + "\n"
@@ -189,11 +229,12 @@ def kit_lvs_result(draw, cells, runs):
 
 
 def own_checks(draw, cells):
-    """The interleave and ring checks on the draw's GDS."""
+    """The interleave, ring and well checks on the draw's GDS."""
     gds = os.path.join(cells, draw["name"], f"{draw['name']}.gds")
-    if isinstance(draw["params"], MirrorArray):
+    if interleaved(draw.get("params")):
+        judge = interleave.check_layout if isinstance(draw["params"], MirrorArray) else interleave.check_groups
         try:
-            interleave.check_layout(gds, draw["params"])
+            judge(gds, draw["params"])
             record(draw, "interleave")
         except interleave.InterleaveError as error:
             record(draw, "interleave", error)
@@ -202,6 +243,11 @@ def own_checks(draw, cells):
         record(draw, "rings")
     except rings.RingError as error:
         record(draw, "rings", error)
+    try:
+        wells.check_layout(gds)
+        record(draw, "wells")
+    except wells.WellError as error:
+        record(draw, "wells", error)
 
 
 def extract(config, log):
@@ -222,8 +268,12 @@ def dummies_result(draw, cells, extracted):
         record(draw, "dummies", error)
 
 
+def interleaved(params):
+    return isinstance(params, MirrorArray) or (isinstance(params, DeviceArray) and params.placement == "interleaved")
+
+
 def own_checks_expected(draw):
-    return (["interleave"] if isinstance(draw.get("params"), MirrorArray) else []) + ["rings", "dummies"]
+    return (["interleave"] if interleaved(draw.get("params")) else []) + ["rings", "wells", "dummies"]
 
 
 def apply_report(report, by_name):
@@ -253,8 +303,14 @@ def apply_report(report, by_name):
 # Table
 # ----------------------------------------------------------------------------
 
+def group_text(group):
+    return (f"{group.name}:{group.device}x{group.fingers}:{group.width_um}/{group.length_um}:"
+            f"{group.gate},{group.source},{group.drain}")
+
+
 def parameters(draw):
-    return " ".join(f"{FIELD_LABELS[field]}={value}" for field, value in draw["fields"].items())
+    return " ".join(f"{FIELD_LABELS[field]}=" + (" ".join(map(group_text, value)) if field == "groups" else str(value))
+                    for field, value in draw["fields"].items())
 
 
 def print_table(rows):

@@ -42,14 +42,22 @@ class Netlist:
 @dataclass
 class Verdict:
     cell: str
-    expected: int
+    expected: object
     tied: list = field(default_factory=list)
     signal: list = field(default_factory=list)
     floating: list = field(default_factory=list)
     faults: list = field(default_factory=list)
 
+    @property
+    def expected_total(self):
+        return sum(self.expected.values()) if isinstance(self.expected, dict) else self.expected
+
     def figures(self):
-        return (f"{len(self.tied)} tied of {self.expected} expected, {plural(len(self.signal), 'signal device')}, "
+        expected = self.expected
+        if isinstance(expected, dict):
+            rails = ", ".join(f"{count} on {rail}" for rail, count in sorted(expected.items()))
+            expected = f"{self.expected_total} ({rails})"
+        return (f"{len(self.tied)} tied of {expected} expected, {plural(len(self.signal), 'signal device')}, "
                 f"{plural(len(self.floating), 'floating gate')}")
 
 
@@ -178,7 +186,9 @@ def supplies_of(directions):
 # ----------------------------------------------------------------------------
 
 def judge(netlist, supplies, expected):
-    """Tied dummies against the expected count, dummy gates and bulks off their rail, and floating gates."""
+    """Tied dummies against the expected count, dummy gates and bulks off their rail, and floating gates.
+
+    expected is one total, or a count for each rail."""
     if not supplies:
         raise DummiesError("the pin list names no supply port")
     missing = sorted(set(supplies) - set(netlist.ports))
@@ -190,6 +200,7 @@ def judge(netlist, supplies, expected):
     # be real resistors, so a rail split into sub-nodes hides its dummies.
 
     # Dummies and signal devices
+    rails = defaultdict(int)
     for device in netlist.devices:
         if device.mos:
             drain, gate, source, bulk = device.terminals
@@ -201,12 +212,19 @@ def judge(netlist, supplies, expected):
                 verdict.faults.append(f"dummy {device.name} on {drain} has its {role} on {net}")
             if not stray:
                 verdict.tied.append(device.name)
+                rails[drain] += 1
         elif len(set(device.terminals)) == 1 and device.terminals[0] in supplies:
             verdict.tied.append(device.name)
+            rails[device.terminals[0]] += 1
         else:
             verdict.signal.append(device.name)
 
-    if len(verdict.tied) != expected:
+    if isinstance(expected, dict):
+        for rail in sorted(set(expected) | set(rails)):
+            if rails[rail] != expected.get(rail, 0):
+                verdict.faults.append(f"tied dummies on {rail}: {rails[rail]}, where the parameter set has "
+                                      f"{expected.get(rail, 0)}")
+    elif len(verdict.tied) != expected:
         verdict.faults.append(f"tied dummies: {len(verdict.tied)}, where the parameter set has {expected}")
 
     # Floating gates
@@ -238,6 +256,10 @@ def read(path, what):
 
 
 def expected_dummies(params):
+    """The tied dummies of a parameter set, by rail where its primitive counts them so."""
+    by_rail = getattr(cells.generator(params), "dummy_rails", None)
+    if by_rail is not None:
+        return by_rail(params)
     count = getattr(cells.generator(params), "dummy_count", None)
     if count is None:
         raise DummiesError(f"{params.name}: its primitive has no dummy_count")

@@ -9,7 +9,9 @@ from dataclasses import dataclass
 
 from goose_bias import cells, kit
 from goose_bias.checks import arguments, plural, report_cells
+from goose_bias.checks.classes import names
 from goose_bias.checks.layout import LayoutError, trace
+from goose_bias.primitives.device_array import RAILS, DeviceArray
 from goose_bias.primitives.mirror_array import MirrorArray
 
 RAIL = "VSS"
@@ -185,6 +187,79 @@ def judge(fingers, bits, reference_units):
 
 
 # ----------------------------------------------------------------------------
+# Interleaved device arrays
+# ----------------------------------------------------------------------------
+
+def member_of(finger, groups, rail):
+    """The group whose nets the finger carries, 'dummy' for one tied to the rail, or None."""
+    nets = [names(net) for net in (finger.gate, finger.source, finger.drain)]
+    if all(rail in net for net in nets):
+        return "dummy"
+    for group in groups:
+        forward = group.source in nets[1] and group.drain in nets[2]
+        reverse = group.source in nets[2] and group.drain in nets[1]
+        if group.gate in nets[0] and (forward or reverse):
+            return group.name
+    return None
+
+
+def judge_groups(fingers, groups, rail):
+    """Each interleaved group's finger count and centroid offset, and every fault found."""
+    if not fingers:
+        raise InterleaveError("no fingers were found")
+    centre = centre_of(rows_of(fingers))
+    members = {group.name: [] for group in groups}
+    faults = []
+    for finger in fingers:
+        name = member_of(finger, groups, rail)
+        if name is None:
+            faults.append(f"finger at {finger.x * DBU_NM / 1000:.3f}, {finger.y * DBU_NM / 1000:.3f} um has gate "
+                          f"{finger.gate}, source {finger.source} and drain {finger.drain}, which is no group")
+        elif name != "dummy":
+            members[name].append(finger)
+
+    found = []
+    for group in groups:
+        if not members[group.name]:
+            faults.append(f"{group.name} has no finger")
+            continue
+        found.append(Group(group.name, len(members[group.name]), group.fingers, [], [],
+                           offset_nm(members[group.name], centre)))
+    for group in found:
+        if group.fingers != group.expected_fingers:
+            faults.append(f"{group.name} has {group.fingers} fingers, expected {group.expected_fingers}")
+        dx, dy = group.offset_nm
+        if max(abs(dx), abs(dy)) >= GRID_NM:
+            faults.append(f"{group.name} centroid is {dx:+.1f}, {dy:+.1f} nm off the array centre, "
+                          f"not within one grid step ({GRID_NM:g} nm)")
+    return found, faults
+
+
+def check_groups(path, params):
+    """The report of one interleaved device array's GDS, each device kind on its own centre."""
+    try:
+        traced = trace(path)
+    except LayoutError as error:
+        raise InterleaveError(str(error)) from error
+    every, lines, faults = [], [], []
+    for device in params.devices:
+        groups = [group for group in params.groups if group.device == device]
+        fingers = [Finger(item.x, item.y, item.gate, item.source, item.drain) for item in traced.devices
+                   if item.kind == device]
+        found, more = judge_groups(fingers, groups, RAILS[device])
+        every += found
+        faults += more
+        lines += [f"  {group.name:<6} {device}  {group.fingers:>3} fingers  centroid offset x, y "
+                  f"{group.offset_nm[0]:+.1f}, {group.offset_nm[1]:+.1f} nm" for group in found]
+    worst = f"worst centroid {worst_offset(every).name} at " \
+            f"{max(abs(value) for value in worst_offset(every).offset_nm):.1f} nm" if every else "no group found"
+    report = f"interleave {params.name}: {plural(len(every), 'interleaved group')}, {worst}\n" + "\n".join(lines)
+    if faults:
+        raise InterleaveError(report + "\n" + "\n".join(f"  fault: {fault}" for fault in faults))
+    return report
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -222,9 +297,12 @@ def check_layout(path, params):
 
 def check_cell(cell, build="build", params_folder="params"):
     params = cells.load(os.path.join(params_folder, f"{cell}.py"))
+    path = os.path.join(build, cell, f"{cell}.gds")
+    if isinstance(params, DeviceArray) and params.placement == "interleaved":
+        return check_groups(path, params)
     if not isinstance(params, MirrorArray):
-        return f"interleave {cell}: no binary array ({type(params).__name__}), nothing to judge"
-    return check_layout(os.path.join(build, cell, f"{cell}.gds"), params)
+        return f"interleave {cell}: no binary array or interleaved group ({type(params).__name__}), nothing to judge"
+    return check_layout(path, params)
 
 
 def main(argv=None):

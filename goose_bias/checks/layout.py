@@ -143,5 +143,6 @@ def trace(path):
         return db.Region(list(region.each())).merged()
 
     # A ring is judged as drawn, so poly over it shows as a channel and not as a notch
-    regions = {"gate": flat(gate), "ptap": flat((activ & psd) - nwell), "metal1": flat(metals[0]), "cont": flat(cont)}
+    regions = {"gate": flat(gate), "ptap": flat((activ & psd) - nwell), "metal1": flat(metals[0]), "cont": flat(cont),
+               "nwell": flat(nwell)}
     return Traced(cell=top.name, devices=devices, regions=regions)

@@ -1,5 +1,5 @@
 # ============================================================================
-# rings.py: closed ptap guard rings around every device
+# rings.py: closed ptap guard rings, one device class each
 # ============================================================================
 
 import os
@@ -10,6 +10,7 @@ import klayout.db as db
 
 from goose_bias import kit
 from goose_bias.checks import arguments, plural, report_cells
+from goose_bias.checks.classes import counts_text, describe, device_classes, position
 from goose_bias.checks.layout import LayoutError, trace
 
 MIN_WIDTH_UM = kit.TAP_SIDE_MIN_UM
@@ -26,10 +27,10 @@ class Ring:
     width_um: float
 
     def describe(self):
-        return f"ring at {_box_text(self.outer)}"
+        return f"ring at {box_text(self.outer)}"
 
 
-def _box_text(box):
+def box_text(box):
     return (f"{box.left * kit.DBU_UM:.3f}, {box.bottom * kit.DBU_UM:.3f} to "
             f"{box.right * kit.DBU_UM:.3f}, {box.top * kit.DBU_UM:.3f} um")
 
@@ -52,12 +53,12 @@ def find_rings(ptap):
             continue
         outer = polygon.bbox()
         if polygon.holes() > 1:
-            faults.append(f"p+ tap at {_box_text(outer)} has {polygon.holes()} holes, not one")
+            faults.append(f"p+ tap at {box_text(outer)} has {polygon.holes()} holes, not one")
             continue
         hull = list(polygon.each_point_hull())
         inner = list(polygon.each_point_hole(0))
         if not (_rectangle(hull) and _rectangle(inner)):
-            faults.append(f"p+ tap at {_box_text(outer)} is a ring but no rectangular frame")
+            faults.append(f"p+ tap at {box_text(outer)} is a ring but no rectangular frame")
             continue
         hole = db.Box(min(p.x for p in inner), min(p.y for p in inner), max(p.x for p in inner),
                       max(p.y for p in inner))
@@ -91,12 +92,19 @@ def smallest_ring(rings):
     return min(rings, key=lambda ring: ring.width_um)
 
 
+def innermost(rings, indices):
+    """The index, among those given, of the ring with the smallest hole."""
+    return min(indices, key=lambda index: (rings[index].hole.area(), rings[index].hole.left,
+                                           rings[index].hole.bottom))
+
+
 # ----------------------------------------------------------------------------
 # Judgement
 # ----------------------------------------------------------------------------
 
-def judge(regions):
-    """The rings found and every fault: an open or narrow ring, or a device outside every ring."""
+def judge(regions, devices):
+    """The rings found and every fault: an open or narrow ring, a device outside every ring, or a device
+    whose every ring mixes analog and switch devices."""
     rings, faults = find_rings(regions["ptap"])
     for ring in rings:
         if ring.width_um < MIN_WIDTH_UM - 1e-9:
@@ -112,7 +120,25 @@ def judge(regions):
     for ring in rings:
         holes.insert(ring.hole)
     for channel in (regions["gate"] - holes).merged().each():
-        faults.append(f"device channel at {_box_text(channel.bbox())} lies outside every ring's hole")
+        faults.append(f"device channel at {box_text(channel.bbox())} lies outside every ring's hole")
+
+    # Classes within each ring
+    classes = device_classes(devices)
+    judged = sorted((pair for pair in zip(devices, classes) if pair[1] != "neutral"),
+                    key=lambda pair: position(pair[0]))
+    homes = [[index for index, ring in enumerate(rings) if ring.hole.contains(db.Point(device.x, device.y))]
+             for device, _ in judged]
+    held = [[name for (_, name), home in zip(judged, homes) if index in home] for index in range(len(rings))]
+
+    # A device in no hole is passed over here, because its channel has
+    # already been faulted above.
+    for (device, name), home in zip(judged, homes):
+        if not home or any(len(set(held[index])) == 1 for index in home):
+            continue
+        index = innermost(rings, home)
+        other = "switch" if name == "analog" else "analog"
+        faults.append(f"{describe(device, name)} shares the {rings[index].describe()} with "
+                      f"{plural(held[index].count(other), other + ' device')}")
     return rings, faults
 
 
@@ -124,12 +150,13 @@ def check_layout(path):
         raise RingError(str(error)) from error
     if not traced.devices:
         raise RingError(f"{path}: no device was found, so no ring can be judged")
-    rings, faults = judge(traced.regions)
+    rings, faults = judge(traced.regions, traced.devices)
     width = f"smallest width {smallest_ring(rings).width_um:.3f} um" if rings else "no width"
-    report = f"rings {traced.cell}: {plural(len(rings), 'ring')}, {width}, {plural(len(traced.devices), 'device')}"
+    report = (f"rings {traced.cell}: {plural(len(rings), 'ring')}, {width}, "
+              f"{counts_text(device_classes(traced.devices))}")
     if faults:
         raise RingError(report + "\n" + "\n".join(f"  fault: {fault}" for fault in faults))
-    return report + ", each inside a ring"
+    return report + ", each inside a ring of one class"
 
 
 def check_cell(cell, build="build"):
@@ -137,7 +164,7 @@ def check_cell(cell, build="build"):
 
 
 def main(argv=None):
-    options = arguments("Check that closed ptap rings guard every device in the GDS.", argv)
+    options = arguments("Check that closed ptap rings guard every device in the GDS, one class to a ring.", argv)
     return report_cells("rings", options.cells, lambda cell: check_cell(cell, options.build), RingError)
 
 

@@ -1,0 +1,190 @@
+# ============================================================================
+# test_device_array.py: device array parameters, placement and netlists
+# ============================================================================
+
+import os
+
+import pytest
+
+from goose_bias import cells
+from goose_bias.primitives import device_array
+from goose_bias.primitives.device_array import DeviceArray, Group
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build")
+
+GROUP = dict(name="A", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VSS", drain="OUT")
+
+
+def group(**changes):
+    return Group(**{**GROUP, **changes})
+
+
+def array(groups=None, **changes):
+    if groups is None:
+        groups = (group(),)
+    return DeviceArray(**{"name": "array_test", "groups": groups, **changes})
+
+
+def refusal(make):
+    with pytest.raises(ValueError) as error:
+        make()
+    return str(error.value)
+
+
+# ----------------------------------------------------------------------------
+# Limits, each just inside and just past
+# ----------------------------------------------------------------------------
+
+INSIDE = [
+    dict(width_um=0.3), dict(width_um=10.0), dict(length_um=0.13), dict(length_um=10.0), dict(fingers=1),
+    dict(fingers=256), dict(gate="G" + "x" * 31), dict(width_um=7.385, length_um=6.665),
+]
+
+OUTSIDE = [
+    (dict(width_um=0.295),          "groups.A.width_um",  "0.3 um from which"),
+    (dict(width_um=10.005),         "groups.A.width_um",  "0.15 to 10.0"),
+    (dict(length_um=0.125),         "groups.A.length_um", "0.13 to 10.0"),
+    (dict(length_um=10.005),        "groups.A.length_um", "0.13 to 10.0"),
+    (dict(length_um=1.002),         "groups.A.length_um", "grid"),
+    (dict(fingers=0),               "groups.A.fingers",   "1 to 256"),
+    (dict(fingers=257),             "groups.A.fingers",   "1 to 256"),
+    (dict(fingers=2.0),             "groups.A.fingers",   "whole number"),
+    (dict(gate="G" + "x" * 32),     "groups.A.gate",      "no legal port name"),
+    (dict(gate="1G"),               "groups.A.gate",      "no legal port name"),
+    (dict(source="V-S"),            "groups.A.source",    "no legal port name"),
+    (dict(drain=""),                "groups.A.drain",     "no legal port name"),
+    (dict(drain="VSS"),             "groups.A.drain",     "also the source"),
+    (dict(name="A B"),              "groups: name",       "a letter followed"),
+    (dict(device="npn"),            "groups.A.device",    "nmos, pmos"),
+    (dict(role="buffer"),           "groups.A.role",      "analog, switch"),
+    (dict(gate="D0"),               "groups.A.role",      "digital port"),
+    (dict(gate="RST"),              "groups.A.role",      "digital port"),
+]
+
+
+@pytest.mark.parametrize("changes", INSIDE)
+def test_inside_limits(changes):
+    assert array((group(**changes),)).groups[0] == group(**changes)
+
+
+@pytest.mark.parametrize("changes, field, limit", OUTSIDE)
+def test_outside_limits(changes, field, limit):
+    message = refusal(lambda: array((group(**changes),)))
+    assert message.startswith(field) and limit in message
+
+
+ARRAYS = [
+    (dict(groups=(group(), group(drain="X"))),                                  "groups: the name 'A' is used twice"),
+    (dict(groups=(group(), group(name="B", gate="D1", role="switch"))),       "analog group 'A' and switch group 'B'"),
+    (dict(groups=(group(name="B", gate="D1", role="switch"), group())),       "analog group 'A' and switch group 'B'"),
+    (dict(kit="nokit"),                                                         "kit: 'nokit'"),
+    (dict(groups=()),                                                           "groups: give a tuple"),
+    (dict(groups=[group()]),                                                    "groups: give a tuple"),
+    (dict(rows=2),                                                              "rows: 2 must be odd"),
+    (dict(rows=3),                                                              "rows: 3 rows exceed the 2 nmos"),
+    (dict(placement="random"),                                                  "placement: 'random'"),
+    (dict(placement="interleaved", groups=(group(), group(name="B", width_um=2.0))), "share one W and L"),
+    (dict(placement="interleaved", groups=(group(fingers=1), group(name="B", fingers=3))), "odd finger counts"),
+    (dict(internal=("X",)),                                                     "internal: 'X' is no net"),
+    (dict(internal=("OUT",)),                                                   "reaches only one terminal"),
+    (dict(internal=["OUT"]),                                                    "internal: give a tuple"),
+]
+
+
+@pytest.mark.parametrize("changes, message", ARRAYS)
+def test_refused_arrays(changes, message):
+    assert message in refusal(lambda: array(**changes))
+
+
+def test_every_refusal_names_its_field():
+    for changes, field, _ in OUTSIDE:
+        assert refusal(lambda: array((group(**changes),))).split(":")[0].startswith(field.split(":")[0])
+
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+def names(row):
+    return "".join(finger.group.name if finger.group else "-" for finger in row)
+
+
+def test_pair_is_abba():
+    params = array((group(fingers=2), group(name="B", fingers=2, drain="Y")), placement="interleaved")
+    assert [names(row) for row in device_array.rows_of(params, "nmos")] == ["-ABBA-"]
+
+
+def test_odd_group_takes_the_centre():
+    params = array((group(fingers=4), group(name="B", fingers=3, drain="Y")), placement="interleaved")
+    assert [names(row) for row in device_array.rows_of(params, "nmos")] == ["-ABABABA-"]
+
+
+@pytest.mark.parametrize("counts", [(4, 4), (6, 2), (2, 6), (8, 5)])
+def test_interleaved_rows_are_point_symmetric(counts):
+    params = array((group(fingers=counts[0]), group(name="B", fingers=counts[1], drain="Y")), rows=3,
+                   placement="interleaved")
+    rows = [names(row) for row in device_array.rows_of(params, "nmos")]
+    assert len({len(row) for row in rows}) == 1
+    assert rows == ["".join(reversed(row)) for row in reversed(rows)]
+    for name in "AB":
+        cells_of = [(index, column) for index, row in enumerate(rows) for column, item in enumerate(row)
+                    if item == name]
+        assert sum(row for row, _ in cells_of) / len(cells_of) == pytest.approx(1.0)
+        assert sum(column for _, column in cells_of) / len(cells_of) == pytest.approx((len(rows[0]) - 1) / 2)
+
+
+def test_grouped_rows_keep_order_and_end_in_dummies():
+    params = array((group(fingers=3), group(name="B", fingers=2, drain="Y")), rows=3)
+    rows = [names(row) for row in device_array.rows_of(params, "nmos")]
+    assert rows == ["-AA-", "-BA-", "-B-"]
+    assert device_array.dummy_count(params) == 6
+
+
+def test_row_end_dummies_take_their_neighbours_size():
+    params = array((group(fingers=1, width_um=0.5), group(name="B", fingers=1, drain="Y", width_um=4.0)))
+    row = device_array.rows_of(params, "nmos")[0]
+    assert [(finger.group, finger.width_um) for finger in (row[0], row[-1])] == [(None, 0.5), (None, 4.0)]
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def test_schematic_lists_each_group_once_with_its_fingers():
+    params = cells.load(os.path.join(ROOT, "params", "devices_dac_switches.py"))
+    lines = device_array.schematic(params).splitlines()
+    assert lines[1] == "XSW0 IOUT D0 C0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1"
+    assert lines[7] == "XSW6 IOUT D6 C6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=64"
+    assert len(lines) == 9
+
+
+def test_pmos_bulk_is_vdd_and_internal_nets_stay_inside():
+    params = cells.load(os.path.join(ROOT, "params", "devices_dac_replica.py"))
+    assert params.ports == ["VCAS", "VSS"]
+    turnaround = cells.load(os.path.join(ROOT, "params", "devices_dac_turnaround.py"))
+    assert device_array.schematic(turnaround).splitlines()[1] == \
+        "XTIN VT VT VDD VDD sg13_lv_pmos w=1u l=10u ng=1 m=2"
+
+
+def test_inverter_holds_both_kinds():
+    params = cells.load(os.path.join(ROOT, "params", "devices_fe_inverter.py"))
+    assert params.devices == ["nmos", "pmos"]
+    assert params.ports == ["RST", "RSTB", "VDD", "VSS"]
+    cdl = device_array.cdl(params)
+    assert "MDUMMY0 VSS VSS VSS sub sg13_lv_nmos W=0.5u L=0.13u M=2" in cdl
+    assert "MDUMMY1 VDD VDD VDD well sg13_lv_pmos W=1u L=0.13u M=2" in cdl
+    assert "RRAIL1 VDD well ntap1" in cdl
+
+
+@pytest.mark.parametrize("name", ["devices_dac_switches", "devices_fe_mirror"])
+def test_built_views_come_from_the_parameters(name):
+    params = cells.load(os.path.join(ROOT, "params", f"{name}.py"))
+    folder = os.path.join(BUILD, name)
+    with open(os.path.join(folder, f"{name}.spice")) as stream:
+        assert stream.read().endswith(device_array.schematic(params))
+    with open(os.path.join(folder, f"{name}.cdl")) as stream:
+        assert stream.read().endswith(device_array.cdl(params))
+    with open(os.path.join(folder, f"{name}.pins")) as stream:
+        pins = [line.split()[0] for line in stream.read().splitlines()[1:]]
+    assert sorted(pins) == sorted(params.ports)

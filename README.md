@@ -1,6 +1,6 @@
 # goose-bias
 
-goose-bias is a Python library of layout primitives on IHP SG13G2 and one readout tile built only from it. The primitives are npn13G2 finger arrays, common-centroid sg13_lv mirror arrays, segmented resistor banks, unit cap_cmim arrays, and guard rings with well taps. The tile holds a 7-bit binary bias DAC and an integrating voltage-amplifier front end for spin-qubit charge sensors, laid out whole as one cell.
+goose-bias is a Python library of layout primitives on IHP SG13G2 and one readout tile built only from it. The primitives are npn13G2 finger arrays, common-centroid sg13_lv mirror arrays, sg13_lv device arrays, segmented resistor banks, unit cap_cmim arrays, and guard rings with well taps. The tile holds a 7-bit binary bias DAC and an integrating voltage-amplifier front end for spin-qubit charge sensors, laid out whole as one cell.
 
 Every device is an instance of the kit's SG13_dev PCells, made in `klayout -zz`. Placement, straps, vias and rings are drawn with klayout.db. No cell of the kit's libraries is copied.
 
@@ -37,22 +37,33 @@ Each cell is made from one parameter set in params/, a frozen dataclass whose fi
 
 The cells built now are listed below. The areas are those that `signoff run signoff/readout.toml` reported from LVS, and the kit LVS column is the outcome of `make kit-lvs`, both run on the build of this release.
 
-| cell             | primitive    | configuration                                            | area (um2) | kit LVS |
-|------------------|--------------|----------------------------------------------------------|------------|---------|
-| mirror_n3_r1     | mirror array | 3 bits, 1 row, 2.5/10 um units, 2 reference units        | 880        | match   |
-| mirror_n7_r3     | mirror array | 7 bits, 3 rows, 2.5/10 um units, 8 reference units       | 10177      | match   |
-| mirror_n7_r5     | mirror array | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)   | 9327       | match   |
-| mirror_n8_r7     | mirror array | 8 bits, 7 rows, 0.5/2 um units, 6 reference units        | 5838       | match   |
-| mirror_n2_max    | mirror array | 2 bits, 1 row, 10/10 um units (PCell maximum)            | 1538       | match   |
-| mirror_n3_min    | mirror array | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)     | 324        | match   |
-| mirror_n3_odd    | mirror array | 3 bits, 1 row, 2.505/0.895 um units (odd 5 nm steps)     | 454        | match   |
-| guard_ring_nmos  | guard ring   | ptap ring around one 2/1 um sg13_lv_nmos                 | 36         | match   |
-| guard_ring_nwell | guard ring   | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell | 89         | match   |
-| guard_ring_min   | guard ring   | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos           | 20         | match   |
-| guard_ring_odd   | guard ring   | 0.885 um ring around a 1.235/6.665 um sg13_lv_pmos       | 93         | match   |
-| guard_ring_wide  | guard ring   | 1.76 um ring around a 6.52/7.935 um sg13_lv_pmos         | 234        | match   |
+| cell                   | primitive    | configuration                                                                                   | area (um2) | kit LVS |
+|------------------------|--------------|-------------------------------------------------------------------------------------------------|------------|---------|
+| mirror_n3_r1           | mirror array | 3 bits, 1 row, 2.5/10 um units, 2 reference units                                               | 880        | match   |
+| mirror_n7_r3           | mirror array | 7 bits, 3 rows, 2.5/10 um units, 8 reference units                                              | 10177      | match   |
+| mirror_n7_r5           | mirror array | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)                                          | 9327       | match   |
+| mirror_n8_r7           | mirror array | 8 bits, 7 rows, 0.5/2 um units, 6 reference units                                               | 5838       | match   |
+| mirror_n2_max          | mirror array | 2 bits, 1 row, 10/10 um units (PCell maximum)                                                   | 1538       | match   |
+| mirror_n3_min          | mirror array | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)                                            | 324        | match   |
+| mirror_n3_odd          | mirror array | 3 bits, 1 row, 2.505/0.895 um units (odd 5 nm steps)                                            | 454        | match   |
+| guard_ring_nmos        | guard ring   | ptap ring around one 2/1 um sg13_lv_nmos                                                        | 36         | match   |
+| guard_ring_nwell       | guard ring   | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell                                        | 89         | match   |
+| guard_ring_min         | guard ring   | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos                                                  | 20         | match   |
+| guard_ring_odd         | guard ring   | 0.885 um ring around a 1.235/6.665 um sg13_lv_pmos                                              | 93         | match   |
+| guard_ring_wide        | guard ring   | 1.76 um ring around a 6.52/7.935 um sg13_lv_pmos                                                | 234        | match   |
+| devices_dac_cascodes   | device array | DAC cascodes CAS0 to CAS6, 1 to 64 fingers of 2.5/10 um, gates on VCAS, 7 rows                  | 15070      | match   |
+| devices_dac_switches   | device array | DAC switches SW0 to SW6, 1 to 64 fingers of 0.3/0.13 um, gates D0 to D6, drains on IOUT, 3 rows | 1782       | match   |
+| devices_dac_replica    | device array | replica stack: 2.5/10 um cascode diode on a 0.3/10 um bottom diode, VR inside                   | 566        | match   |
+| devices_dac_turnaround | device array | PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA                                                 | 783        | match   |
+| devices_fe_mirror      | device array | front end PMOS bias mirror, 4 + 4 fingers of 2/5 um, interleaved                                | 792        | match   |
+| devices_fe_p0          | device array | P0, 4 fingers of 5/1 um sg13_lv_pmos                                                            | 310        | match   |
+| devices_fe_reset_n     | device array | reset gate NMOS half, 0.5/0.13 um, gate RST                                                     | 91         | match   |
+| devices_fe_reset_p     | device array | reset gate PMOS half, 0.5/0.13 um, gate RSTB                                                    | 125        | match   |
+| devices_fe_inverter    | device array | RST inverter, 0.5/0.13 um nmos and 1/0.13 um pmos                                               | 175        | match   |
+| devices_min            | device array | one nmos and one pmos finger of 0.3/0.13 um (smallest)                                          | 174        | match   |
+| devices_max            | device array | one nmos and one pmos finger of 10/10 um (largest)                                              | 1401       | match   |
 
-The primitives hold two rules of their own beyond the kit's device limits. A unit or guarded device is at least 0.3 um wide, because narrower PCells widen their source and drain around the gate pad. A mirror unit is at least 0.5 um long, so that its gate pad holds a contact.
+The primitives hold two rules of their own beyond the kit's device limits. A unit, guarded device or device array finger is at least 0.3 um wide, because narrower PCells widen their source and drain around the gate pad. A mirror unit is at least 0.5 um long, so that its gate pad holds a contact.
 
 Every shape that a primitive draws lies on the kit's 5 nm grid, also for sizes on an odd 5 nm step. A contact row or a via whose centre falls half a step off the grid is moved onto the grid as a whole, because its two edges would otherwise round apart.
 
@@ -65,18 +76,18 @@ The check that holds each invariant of the primitives is listed below. `make tes
 | clean on the kit's KLayout DRC deck    | `signoff run`, drc                                                   |
 | LVS-exact on the kit's KLayout LVS deck| `make kit-lvs`: the kit's run_lvs.py on every cell against CELL.cdl   |
 | LVS-exact for sign-off                 | `signoff run`, lvs (Magic and Netgen) against CELL.spice              |
-| ptap ring closed around every device   | `make checks`: goose_bias/checks/rings.py on the GDS                 |
-| analog wells apart from switch wells   | not built yet (signoff/pending)                                      |
+| ptap ring closed, one class to a ring  | `make checks`: goose_bias/checks/rings.py on the GDS                 |
+| analog wells apart from switch wells   | `make checks`: goose_bias/checks/wells.py on the GDS                 |
 | bits interleaved and centred           | `make checks`: goose_bias/checks/interleave.py on the GDS            |
 | dummies tied                           | both LVS runs, and `make checks`: goose_bias/checks/dummies.py on `signoff extract` output |
 
 The two LVS runs read different views, written from the same parameter set. The kit's deck reads MOS devices only from M lines, keeps shorted dummies, and extracts every ptap1 and ntap1 as a device between its rail and the substrate or well net, with area and perimeter compared. CELL.cdl is written in that form, with the tap figures counted in grid steps from the constants the generator draws with. The deck compares them exactly: in a probe outside CI, mirror_n3_r1 failed with one ring bar's area 0.01 % high. signoff treats taps as wires and drops shorted dummies, so it compares against CELL.spice. run_lvs.py exits 0 on a mismatch, so `make kit-lvs` takes the outcome from the deck's log and from the cross-reference in its .lvsdb, and fails unless both report a match. Each run has its own folder in build/kit_lvs/.
 
-At each review, random parameter sets of every primitive are drawn on the 5 nm grid with a new seed, built, and run through the kit's LVS deck, the three own checks, and signoff's drc, lvs and pex by `python3 benches/studies/random_draws.py --seed N`. The draws are a score outside CI. The runs so far and the faults they found are reported in "Random parameter draws of the primitives".
+At each review, random parameter sets of every primitive are drawn on the 5 nm grid with a new seed, built, and run through the kit's LVS deck, the own checks, and signoff's drc, lvs and pex by `python3 benches/studies/random_draws.py --seed N`. The draws are a score outside CI. The runs so far and the faults they found are reported in "Random parameter draws of the primitives".
 
 ### 4.1 Own checks
 
-The own checks read what was built, never the generator's record, and each prints one line of figures for every cell. A check that cannot run fails: a missing or unreadable GDS, netlist, pin list or parameter module, a line it cannot parse, or a GDS layer that the tracer does not know. `make checks` runs all three on every cell.
+The own checks read what was built, never the generator's record, and each prints one line of figures for every cell. A check that cannot run fails: a missing or unreadable GDS, netlist, pin list or parameter module, a line it cannot parse, or a GDS layer that the tracer does not know. `make checks` runs all four on every cell.
 
 The GDS checks flatten the cell and trace it with klayout.db. Nets run through diffusion, poly, contacts, Metal1 to Metal3 and their vias, and take their names from the port labels. MOS devices are found where GatPoly crosses Activ, outside an NWell for nmos and inside one for pmos. The nSD, Substrate, nBuLay, HeatTrans and TEXT layers of the PCells are read past, because they carry no net of their own here (n diffusion is told from p diffusion by pSD alone). Any other layer stops the check.
 
@@ -85,12 +96,16 @@ The rules of each check are listed below.
 | check      | reads                    | passes when                                                                 |
 |------------|--------------------------|-----------------------------------------------------------------------------|
 | interleave | GDS of each mirror array | each bit k holds exactly the slots 2^(N-1-k) + j 2^(N-k), so its pitch is 2^(N-k), each bit's and the reference's centroid lies less than one grid step (5 nm) from the array centre on both axes, and every finger has the unit's W and L |
-| rings      | GDS of every cell        | every p+ tap polygon with a hole has exactly one hole, is a rectangular frame at least 0.78 um wide (the ptap1 minimum), carries a closed Metal1 loop and a contact on each bar, and every MOS channel lies in a ring's hole |
-| dummies    | `signoff extract` netlist and pin list | every MOS with drain and source on one supply has its gate and bulk there too, the number of such tied dummies equals the parameter set's, and every gate net reaches a port or a terminal other than a gate |
+| interleave | GDS of each interleaved device array | every finger belongs to a group by its nets or is a tied dummy, each group has its finger count, and each group's centroid lies less than one grid step from the centre of its device kind's rows on both axes |
+| rings      | GDS of every cell        | every p+ tap polygon with a hole has exactly one hole, is a rectangular frame at least 0.78 um wide (the ptap1 minimum), carries a closed Metal1 loop and a contact on each bar, every MOS channel lies in a ring's hole, and every analog or switch device lies in a ring whose analog and switch devices are of one class |
+| wells      | GDS of every cell        | no NWell polygon holds analog and switch devices together, and every pmos lies in an NWell |
+| dummies    | `signoff extract` netlist and pin list | every MOS with drain and source on one supply has its gate and bulk there too, the number of such tied dummies equals the parameter set's (on each rail where the primitive counts them by rail), and every gate net reaches a port or a terminal other than a gate |
 
 The interleave check finds each unit finger, gathers the fingers into rows by height, and reads them in serpentine order, the even rows from the left and the odd rows from the right. Tied dummies are skipped, and the bit fingers are numbered 1 to 2^N - 1 in that order. The array centre is taken from the median row ends and the median row heights, so that one displaced finger does not move the centre with it. Rings are found as drawn (Activ with pSD outside an NWell), so that poly laid across a ring shows as a channel outside the hole and not as a notch.
 
-Two limits of the checks are known. The dummies check tells nets apart by name, so a rail split into sub-nodes by wire resistors would hide its dummies and fail the count (a listed miss, `tests/test_dummies.py`, case rail_subnodes). It also compares one total over all rails. Every dummy of the present primitives sits on VSS, so that total is the count on that rail. The interleave and ring checks do not yet know npn, resistor or MIM layers, so a cell that holds them fails as unreadable until those primitives are built.
+The ring and well checks read each device's class from the traced nets. VDD and VSS are the rails. A net is digital when it carries a digital port (D followed by a number, or RST), or when it is the diffusion of a device whose gate is digital and whose other diffusion sits on a rail (an inverter's output), repeated until no net changes. A device whose gate is digital is a switch, a device with gate, source and drain on one rail is a neutral dummy, and every other device is analog. Where a device lies in nested rings, the innermost ring that holds one class passes it.
+
+The known limits of the checks are these. The dummies check tells nets apart by name, so a rail split into sub-nodes by wire resistors would hide its dummies and fail the count (a listed miss, `tests/test_dummies.py`, case rail_subnodes). The device array counts its dummies by rail, and the check compares the count on each rail. The mirror array and the guard ring give one total, because all their dummies sit on VSS. The interleave and ring checks do not yet know npn, resistor or MIM layers, so a cell that holds them fails as unreadable until those primitives are built. The class rule sees only the layout it reads, so a gate driven from outside the cell by a complement of RST (RSTB in devices_fe_reset_p) reads as analog. The front end makes RSTB with its own inverter, which the rule then traces, and the case of a reset PMOS in P0's NWell without that inverter is a listed miss (`tests/test_class_cases.py`). The mirror arrays name their bit drains D0 to D(N-1), which the rule reads as digital ports. No gate sits on those nets inside the mirror cells, so no class changes.
 
 ## 5 Guard ring
 
@@ -113,12 +128,20 @@ The ports are listed below.
 | D0 to D(N-1) | output | drains of bit k, 2^k units each       |
 | VSS       | supply    | sources, rails, ring and substrate     |
 
-## 7 Repository
+## 7 Device array
+
+The device array places sg13_lv_nmos and sg13_lv_pmos fingers in named groups, each with its finger count, W and L, its gate, source and drain nets, and its role, analog or switch. One array holds one role only, so that each ring holds one class. The fingers of each device kind fill an odd number of rows in serpentine order, grouped in the order of the parameter set or interleaved. Interleaved groups share one W and L, and their fingers form a palindrome (ABBA for a pair), with dummies padding both ends so that the rows are full and every group keeps its centroid on the array centre. Every row ends in a dummy at each side, sized like its neighbour, with gate, source and drain on the row's rail.
+
+Each finger is a single-gate PCell whose gate is contacted on a head above the channel, as in the guard ring, so that lengths down to 0.13 um hold a contact. Source and drain stubs run down to Metal2 tracks under the row, or straight to the rail when their net is the row's rail, and gate stubs run up to tracks above the row. Every net's tracks meet on its Metal3 bus at the right side, where the ports are labelled. nmos rows sit on ptap1 rails on VSS. pmos rows sit above them in one NWell on ntap1 rails on VDD, with one pSD band over each row because the PCells' own pSD would leave notches between fingers. A ptap ring on VSS closes the array.
+
+A net named in the parameter set's internal list stays inside, without a port. The schematic lists each group as one device with m equal to its fingers, bulk on VSS for nmos and VDD for pmos, and leaves the tied dummies out.
+
+## 8 Repository
 
 | path                 | contents                                                   |
 |----------------------|------------------------------------------------------------|
 | goose_bias/          | kit layer, drawing, primitives, views and the build step   |
-| goose_bias/checks/   | the project's own checks: kit LVS, interleave, rings, dummies |
+| goose_bias/checks/   | the project's own checks: kit LVS, interleave, rings, wells, dummies |
 | params/              | one parameter module for each cell                         |
 | signoff/             | configuration, locked limits and the pending list          |
 | lef/, pins/          | committed LEF and pin lists                                |
