@@ -127,6 +127,20 @@ def size_faults(devices, width_um, length_um):
     return faults
 
 
+def off_centre(group):
+    return max(abs(value) for value in group.offset_nm) >= GRID_NM
+
+
+def centroid_fault(group):
+    dx, dy = group.offset_nm
+    return (f"{group.name} centroid is {dx:+.1f}, {dy:+.1f} nm off the array centre, "
+            f"not within one grid step ({GRID_NM:g} nm)")
+
+
+def count_fault(group):
+    return f"{group.name} has {group.fingers} fingers, expected {group.expected_fingers}"
+
+
 def worst_offset(groups):
     """The group whose centroid lies furthest from the centre on either axis."""
     return max(groups, key=lambda group: max(abs(value) for value in group.offset_nm))
@@ -173,16 +187,14 @@ def judge(fingers, bits, reference_units):
 
     for group in groups:
         if group.fingers != group.expected_fingers:
-            faults.append(f"{group.name} has {group.fingers} fingers, expected {group.expected_fingers}")
+            faults.append(count_fault(group))
         elif group.slots != group.expected_slots and len(group.slots) == 1:
             faults.append(f"{group.name} sits in slot {group.slots[0]}, expected {group.expected_slots[0]}")
         elif group.slots != group.expected_slots:
             faults.append(f"{group.name} sits in slots {group.slots}, expected {group.expected_slots} "
                           f"(pitch {','.join(map(str, group.gaps))} against {2 * group.expected_slots[0]})")
-        dx, dy = group.offset_nm
-        if max(abs(dx), abs(dy)) >= GRID_NM:
-            faults.append(f"{group.name} centroid is {dx:+.1f}, {dy:+.1f} nm off the array centre, "
-                          f"not within one grid step ({GRID_NM:g} nm)")
+        if off_centre(group):
+            faults.append(centroid_fault(group))
     return groups, faults
 
 
@@ -227,11 +239,9 @@ def judge_groups(fingers, groups, rail):
                            offset_nm(members[group.name], centre)))
     for group in found:
         if group.fingers != group.expected_fingers:
-            faults.append(f"{group.name} has {group.fingers} fingers, expected {group.expected_fingers}")
-        dx, dy = group.offset_nm
-        if max(abs(dx), abs(dy)) >= GRID_NM:
-            faults.append(f"{group.name} centroid is {dx:+.1f}, {dy:+.1f} nm off the array centre, "
-                          f"not within one grid step ({GRID_NM:g} nm)")
+            faults.append(count_fault(group))
+        if off_centre(group):
+            faults.append(centroid_fault(group))
     return found, faults
 
 

@@ -146,3 +146,14 @@ def trace(path):
     regions = {"gate": flat(gate), "ptap": flat((activ & psd) - nwell), "metal1": flat(metals[0]), "cont": flat(cont),
                "nwell": flat(nwell)}
     return Traced(cell=top.name, devices=devices, regions=regions)
+
+
+def trace_devices(path, error, judged):
+    """trace(), with a layout that cannot be read or holds no device raised as the check's own error."""
+    try:
+        traced = trace(path)
+    except LayoutError as raised:
+        raise error(str(raised)) from raised
+    if not traced.devices:
+        raise error(f"{path}: no device was found, so no {judged} can be judged")
+    return traced

@@ -11,7 +11,7 @@ import klayout.db as db
 from goose_bias import kit
 from goose_bias.checks import arguments, plural, report_cells
 from goose_bias.checks.classes import counts_text, describe, device_classes, position
-from goose_bias.checks.layout import LayoutError, trace
+from goose_bias.checks.layout import trace_devices
 
 MIN_WIDTH_UM = kit.TAP_SIDE_MIN_UM
 
@@ -144,12 +144,7 @@ def judge(regions, devices):
 
 def check_layout(path):
     """The report of one GDS; raises RingError on a fault or when the check cannot run."""
-    try:
-        traced = trace(path)
-    except LayoutError as error:
-        raise RingError(str(error)) from error
-    if not traced.devices:
-        raise RingError(f"{path}: no device was found, so no ring can be judged")
+    traced = trace_devices(path, RingError, "ring")
     rings, faults = judge(traced.regions, traced.devices)
     width = f"smallest width {smallest_ring(rings).width_um:.3f} um" if rings else "no width"
     report = (f"rings {traced.cell}: {plural(len(rings), 'ring')}, {width}, "

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from goose_bias.checks import arguments, plural, report_cells
 from goose_bias.checks.classes import counts_text, describe, device_classes, position
-from goose_bias.checks.layout import LayoutError, trace
+from goose_bias.checks.layout import trace_devices
 from goose_bias.checks.rings import box_text
 
 
@@ -51,12 +51,7 @@ def judge(regions, devices):
 
 def check_layout(path):
     """The report of one GDS; raises WellError on a fault or when the check cannot run."""
-    try:
-        traced = trace(path)
-    except LayoutError as error:
-        raise WellError(str(error)) from error
-    if not traced.devices:
-        raise WellError(f"{path}: no device was found, so no well can be judged")
+    traced = trace_devices(path, WellError, "well")
     wells, inside, faults = judge(traced.regions, traced.devices)
     if wells:
         kinds = "/".join(sorted({device.kind for device, _ in inside}))
