@@ -27,12 +27,20 @@ LAYERS = {
     "Via2":      (29, 0),
     "Metal3":    (30, 0),
     "NWell":     (31, 0),
+    "MIM":       (36, 0),
     "Substrate": (40, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim":      (129, 0),
 }
 
 PIN_PURPOSE = 2
 LABEL_PURPOSE = 25
-METALS = ("Metal1", "Metal2", "Metal3")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 # ----------------------------------------------------------------------------
 # Rules used by the generators (um)
