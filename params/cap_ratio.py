@@ -1,0 +1,14 @@
+# ============================================================================
+# cap_ratio.py: 8 to 1 ratioed pair in common centroid
+# ============================================================================
+
+from goose_bias.primitives.cap_array import CapArray, Group
+
+PARAMS = CapArray(
+    name       = "cap_ratio",
+    side_um    = 10.0,
+    rows       = 3,
+    columns    = 3,
+    groups     = (Group("CM", units=8, top_net="TOPM"), Group("CU", units=1, top_net="TOPU")),
+    dummy_ring = True,
+)
