@@ -250,11 +250,11 @@ def test_garbled_layout_fails(tmp_path):
 def test_unknown_layer_fails(tmp_path):
     layout = db.Layout()
     layout.read(os.path.join(BUILD, "mirror_n3_r1", "mirror_n3_r1.gds"))
-    layout.top_cell().shapes(layout.layer(50, 0)).insert(db.Box(0, 0, 1000, 1000))
-    path = tmp_path / "metal4.gds"
+    layout.top_cell().shapes(layout.layer(134, 0)).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "topmetal2.gds"
     layout.write(str(path))
     error = verdict(path, PARAMS["mirror_n3_r1"])
-    assert isinstance(error, interleave.InterleaveError) and "layer 50/0 is not one this check traces" in str(error)
+    assert isinstance(error, interleave.InterleaveError) and "layer 134/0 is not one this check traces" in str(error)
 
 
 def test_missing_parameter_module_fails(capsys):

@@ -270,9 +270,9 @@ def test_garbled_layout_fails(tmp_path):
 
 
 def test_unknown_layer_fails(tmp_path):
-    error = verdict(cases.guarded("metal4").write(tmp_path / "metal4.gds", extra_layer=(50, 0)))
+    error = verdict(cases.guarded("topmetal2").write(tmp_path / "topmetal2.gds", extra_layer=(134, 0)))
     assert isinstance(error, rings.RingError)
-    assert "layer 50/0 is not one this check traces" in str(error)
+    assert "layer 134/0 is not one this check traces" in str(error)
 
 
 def test_layout_without_device_fails(tmp_path):

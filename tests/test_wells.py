@@ -143,10 +143,10 @@ def test_garbled_layout_fails(tmp_path):
 
 
 def test_unknown_layer_fails(tmp_path):
-    case = one_well("metal4", ANALOG, SWITCH)
-    error = verdict(case.write(tmp_path / "metal4.gds", extra_layer=(50, 0)))
+    case = one_well("topmetal2", ANALOG, SWITCH)
+    error = verdict(case.write(tmp_path / "topmetal2.gds", extra_layer=(134, 0)))
     assert isinstance(error, wells.WellError)
-    assert "layer 50/0 is not one this check traces" in str(error)
+    assert "layer 134/0 is not one this check traces" in str(error)
 
 
 def test_layout_without_device_fails(tmp_path):

@@ -34,12 +34,18 @@ def port(net):
     return any(DIGITAL_PORT.fullmatch(name) for name in names(net))
 
 
+def is_part(device):
+    """An npn, resistor or capacitor, which has named terminals and no gate."""
+    return hasattr(device, "terminals")
+
+
 # ----------------------------------------------------------------------------
 # Digital nets
 # ----------------------------------------------------------------------------
 
 def digital_nets(devices):
     """The digital ports and every inverter output driven from them, until no net changes."""
+    devices = [device for device in devices if not is_part(device)]
     digital = {net for device in devices for net in (device.gate, device.source, device.drain)
                if port(net) and not rail(net)}
 
@@ -63,6 +69,10 @@ def digital_nets(devices):
 # ----------------------------------------------------------------------------
 
 def device_class(device, digital):
+    """An npn, resistor or capacitor is analog unless every terminal sits on one rail."""
+    if is_part(device):
+        held = {rail(net) for net in device.nets}
+        return "neutral" if len(held) == 1 and None not in held else "analog"
     if device.gate in digital:
         return "switch"
     if rail(device.gate) and rail(device.gate) == rail(device.source) == rail(device.drain):
@@ -84,9 +94,14 @@ def counts_text(classes, noun="device"):
 
 def position(device):
     """A sort key that orders devices from the bottom left, whatever order they were traced in."""
+    if is_part(device):
+        return (device.y, device.x, device.kind) + device.nets
     return (device.y, device.x, device.kind, device.gate, device.source, device.drain)
 
 
 def describe(device, class_name):
-    return (f"{class_name} {device.kind} (gate {device.gate}) at "
-            f"{device.x * kit.DBU_UM:.3f}, {device.y * kit.DBU_UM:.3f} um")
+    if is_part(device):
+        nets = ", ".join(f"{name} {net}" for name, net in device.terminals)
+    else:
+        nets = f"gate {device.gate}"
+    return f"{class_name} {device.kind} ({nets}) at {device.x * kit.DBU_UM:.3f}, {device.y * kit.DBU_UM:.3f} um"

@@ -10,7 +10,7 @@ import klayout.db as db
 
 from goose_bias import kit
 from goose_bias.checks import arguments, plural, report_cells
-from goose_bias.checks.classes import counts_text, describe, device_classes, position
+from goose_bias.checks.classes import counts_text, describe, device_classes, is_part, position
 from goose_bias.checks.layout import trace_devices
 
 MIN_WIDTH_UM = kit.TAP_SIDE_MIN_UM
@@ -104,7 +104,7 @@ def innermost(rings, indices):
 
 def judge(regions, devices):
     """The rings found and every fault: an open or narrow ring, a device outside every ring, or a device
-    whose every ring mixes analog and switch devices."""
+    whose every ring mixes analog and switch devices. An npn, resistor or capacitor counts by its centre."""
     rings, faults = find_rings(regions["ptap"])
     for ring in rings:
         if ring.width_um < MIN_WIDTH_UM - 1e-9:
@@ -121,6 +121,10 @@ def judge(regions, devices):
         holes.insert(ring.hole)
     for channel in (regions["gate"] - holes).merged().each():
         faults.append(f"device channel at {box_text(channel.bbox())} lies outside every ring's hole")
+    for part in sorted(filter(is_part, devices), key=position):
+        if not any(ring.hole.contains(db.Point(part.x, part.y)) for ring in rings):
+            faults.append(f"{part.kind} at {part.x * kit.DBU_UM:.3f}, {part.y * kit.DBU_UM:.3f} um lies outside "
+                          f"every ring's hole")
 
     # Classes within each ring
     classes = device_classes(devices)
@@ -130,8 +134,8 @@ def judge(regions, devices):
              for device, _ in judged]
     held = [[name for (_, name), home in zip(judged, homes) if index in home] for index in range(len(rings))]
 
-    # A device in no hole is passed over here, because its channel has
-    # already been faulted above.
+    # A device in no hole is passed over here, because its channel or its
+    # centre has already been faulted above.
     for (device, name), home in zip(judged, homes):
         if not home or any(len(set(held[index])) == 1 for index in home):
             continue
