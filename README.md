@@ -89,7 +89,16 @@ At each review, random parameter sets of every primitive are drawn on the 5 nm g
 
 The own checks read what was built, never the generator's record, and each prints one line of figures for every cell. A check that cannot run fails: a missing or unreadable GDS, netlist, pin list or parameter module, a line it cannot parse, or a GDS layer that the tracer does not know. `make checks` runs all four on every cell.
 
-The GDS checks flatten the cell and trace it with klayout.db. Nets run through diffusion, poly, contacts, Metal1 to Metal3 and their vias, and take their names from the port labels. MOS devices are found where GatPoly crosses Activ, outside an NWell for nmos and inside one for pmos. The nSD, Substrate, nBuLay, HeatTrans and TEXT layers of the PCells are read past, because they carry no net of their own here (n diffusion is told from p diffusion by pSD alone). Any other layer stops the check.
+The GDS checks flatten the cell and trace it with klayout.db. Nets run through diffusion, poly, contacts, Metal1 to TopMetal1 and their vias, the npn13G2 emitter window, and the MIM plate with its Vmim, and take their names from the port labels. MOS devices are found where GatPoly crosses Activ, outside an NWell for nmos and inside one for pmos. The other devices are found by their kit layers, and their terminals are the nets at the contacts that the kit's LVS deck uses, as listed below.
+
+| device   | found by               | terminals                                                                 |
+|----------|------------------------|---------------------------------------------------------------------------|
+| npn13G2  | each TRANS polygon     | C at the contacts on Activ, B at the contacts on the nSD block, E at the emitter window |
+| rppd     | each PolyRes polygon   | the GatPoly heads at its two ends, which the body does not join           |
+| rhigh    | a PolyRes polygon under nSD | as rppd                                                              |
+| cap_cmim | each MIM polygon       | top at the MIM and its Vmim, bottom at the Metal5 under it                |
+
+The Activ mask, nSD, SalBlock, RES, EXTBlock, Substrate, nBuLay, HeatTrans, HeatRes and TEXT layers of the PCells are read past, because they carry no net of their own here (n diffusion is told from p diffusion by pSD alone). Any other layer stops the check.
 
 The rules of each check are listed below.
 
@@ -97,15 +106,15 @@ The rules of each check are listed below.
 |------------|--------------------------|-----------------------------------------------------------------------------|
 | interleave | GDS of each mirror array | each bit k holds exactly the slots 2^(N-1-k) + j 2^(N-k), so its pitch is 2^(N-k), each bit's and the reference's centroid lies less than one grid step (5 nm) from the array centre on both axes, and every finger has the unit's W and L |
 | interleave | GDS of each interleaved device array | every finger belongs to a group by its nets or is a tied dummy, each group has its finger count, and each group's centroid lies less than one grid step from the centre of its device kind's rows on both axes |
-| rings      | GDS of every cell        | every p+ tap polygon with a hole has exactly one hole, is a rectangular frame at least 0.78 um wide (the ptap1 minimum), carries a closed Metal1 loop and a contact on each bar, every MOS channel lies in a ring's hole, and every analog or switch device lies in a ring whose analog and switch devices are of one class |
+| rings      | GDS of every cell        | every p+ tap polygon with a hole has exactly one hole, is a rectangular frame at least 0.78 um wide (the ptap1 minimum), carries a closed Metal1 loop and a contact on each bar, every MOS channel and the centre of every npn, resistor and capacitor lie in a ring's hole, and every analog or switch device lies in a ring whose analog and switch devices are of one class |
 | wells      | GDS of every cell        | no NWell polygon holds analog and switch devices together, and every pmos lies in an NWell |
 | dummies    | `signoff extract` netlist and pin list | every MOS with drain and source on one supply has its gate and bulk there too, the number of such tied dummies equals the parameter set's (on each rail where the primitive counts them by rail), and every gate net reaches a port or a terminal other than a gate |
 
 The interleave check finds each unit finger, gathers the fingers into rows by height, and reads them in serpentine order, the even rows from the left and the odd rows from the right. Tied dummies are skipped, and the bit fingers are numbered 1 to 2^N - 1 in that order. The array centre is taken from the median row ends and the median row heights, so that one displaced finger does not move the centre with it. Rings are found as drawn (Activ with pSD outside an NWell), so that poly laid across a ring shows as a channel outside the hole and not as a notch.
 
-The ring and well checks read each device's class from the traced nets. VDD and VSS are the rails. A net is digital when it carries a digital port (D followed by a number, or RST), or when it is the diffusion of a device whose gate is digital and whose other diffusion sits on a rail (an inverter's output), repeated until no net changes. A device whose gate is digital is a switch, a device with gate, source and drain on one rail is a neutral dummy, and every other device is analog. Where a device lies in nested rings, the innermost ring that holds one class passes it.
+The ring and well checks read each device's class from the traced nets. VDD and VSS are the rails. A net is digital when it carries a digital port (D followed by a number, or RST), or when it is the diffusion of a device whose gate is digital and whose other diffusion sits on a rail (an inverter's output), repeated until no net changes. A device whose gate is digital is a switch, a device with every terminal on one rail is a neutral dummy, and every other device is analog. An npn, resistor or capacitor has no gate, so it is analog unless it is such a dummy. Where a device lies in nested rings, the innermost ring that holds one class passes it.
 
-The known limits of the checks are these. The dummies check tells nets apart by name, so a rail split into sub-nodes by wire resistors would hide its dummies and fail the count (a listed miss, `tests/test_dummies.py`, case rail_subnodes). The device array counts its dummies by rail, and the check compares the count on each rail. The mirror array and the guard ring give one total, because all their dummies sit on VSS. The interleave and ring checks do not yet know npn, resistor or MIM layers, so a cell that holds them fails as unreadable until those primitives are built. The class rule sees only the layout it reads, so a gate driven from outside the cell by a complement of RST (RSTB in devices_fe_reset_p) reads as analog. The front end makes RSTB with its own inverter, which the rule then traces, and the case of a reset PMOS in P0's NWell without that inverter is a listed miss (`tests/test_class_cases.py`). The mirror arrays name their bit drains D0 to D(N-1), which the rule reads as digital ports. No gate sits on those nets inside the mirror cells, so no class changes.
+The known limits of the checks are these. The dummies check tells nets apart by name, so a rail split into sub-nodes by wire resistors would hide its dummies and fail the count (a listed miss, `tests/test_dummies.py`, case rail_subnodes). The device array counts its dummies by rail, and the check compares the count on each rail. The mirror array and the guard ring give one total, because all their dummies sit on VSS. The class rule sees only the layout it reads, so a gate driven from outside the cell by a complement of RST (RSTB in devices_fe_reset_p) reads as analog. The front end makes RSTB with its own inverter, which the rule then traces, and the case of a reset PMOS in P0's NWell without that inverter is a listed miss (`tests/test_class_cases.py`). The mirror arrays name their bit drains D0 to D(N-1), which the rule reads as digital ports. No gate sits on those nets inside the mirror cells, so no class changes.
 
 ## 5 Guard ring
 
