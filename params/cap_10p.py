@@ -11,5 +11,5 @@ PARAMS = CapArray(
     side_um = 40.77,
     rows    = 2,
     columns = 2,
-    groups  = (Group("C2", units=4, top_net="TOP"),),
+    groups  = (Group("C2", units=4, top="TOP"),),
 )

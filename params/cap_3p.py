@@ -11,5 +11,5 @@ PARAMS = CapArray(
     side_um = 44.67,
     rows    = 1,
     columns = 1,
-    groups  = (Group("C1", units=1, top_net="TOP"),),
+    groups  = (Group("C1", units=1, top="TOP"),),
 )

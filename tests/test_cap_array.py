@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from goose_bias import cells
+from goose_bias import cells, kit
 from goose_bias.primitives import cap_array
 from goose_bias.primitives.cap_array import CapArray, Group
 from test_build import run_build
@@ -15,11 +15,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "cap_array")
 
 BASE = dict(name="cap_test", side_um=10.0, rows=2, columns=2)
-PAIR = (Group("A", units=2, top_net="TA"), Group("B", units=2, top_net="TB"))
+PAIR = (Group("A", units=2, top="TA"), Group("B", units=2, top="TB"))
 
 
 def single(units=4, **changes):
-    return CapArray(**{**BASE, "groups": (Group("C", units=units, top_net="TOP"),), **changes})
+    return CapArray(**{**BASE, "groups": (Group("C", units=units, top="TOP"),), **changes})
 
 
 def pair(groups=PAIR, **changes):
@@ -47,9 +47,9 @@ INSIDE = [
     lambda: single(units=16, rows=16, columns=1),
     lambda: single(units=16, rows=1, columns=16),
     lambda: single(units=1, rows=1, columns=1),
-    lambda: single(bottom_net="B" + "x" * 31),
+    lambda: single(bottom="B" + "x" * 31),
     lambda: pair(dummy_ring=True),
-    lambda: pair(dummy_ring=True, bottom_net="VDD"),
+    lambda: pair(dummy_ring=True, bottom="VDD"),
     lambda: pair(groups=(Group("A", 8, "TA"), Group("B", 1, "TB")), rows=3, columns=3),
     lambda: pair(groups=(Group("A", 2, "TA"), Group("B", 1, "TB")), rows=1, columns=3),
     lambda: pair(groups=(Group("A", 6, "TA"), Group("B", 2, "TB")), rows=2, columns=4),
@@ -68,19 +68,19 @@ OUTSIDE = [
     (lambda: single(units=5),                      "groups",             "5 units do not fill the 2 x 2 array of 4"),
     (lambda: single(units=0),                      "groups.C.units",     "at least 1"),
     (lambda: single(kit="nokit"),                  "kit",                "'nokit' is not a kit"),
-    (lambda: single(bottom_net="V-S"),             "bottom_net",         "no legal port name"),
-    (lambda: single(bottom_net="B" + "x" * 32),    "bottom_net",         "no legal port name"),
-    (lambda: single(bottom_net="TOP"),             "groups.C.top_net",   "also the bottom net"),
-    (lambda: single(bottom_net="VREF", groups=(Group("C", 4, "VSS"),)), "groups.C.top_net", "guard ring's net"),
-    (lambda: single(groups=(Group("C", 4, "1TOP"),)), "groups.C.top_net", "no legal port name"),
+    (lambda: single(bottom="V-S"),             "bottom",         "no legal port name"),
+    (lambda: single(bottom="B" + "x" * 32),    "bottom",         "no legal port name"),
+    (lambda: single(bottom="TOP"),             "groups.C.top",   "also the bottom net"),
+    (lambda: single(bottom="VREF", groups=(Group("C", 4, "VSS"),)), "groups.C.top", "guard ring's net"),
+    (lambda: single(groups=(Group("C", 4, "1TOP"),)), "groups.C.top", "no legal port name"),
     (lambda: single(groups=(Group("C D", 4, "TOP"),)), "groups",          "must be a letter"),
     (lambda: single(groups=[Group("C", 4, "TOP")]), "groups",            "give a tuple"),
     (lambda: single(groups=()),                    "groups",             "give a tuple"),
     (lambda: single(dummy_ring=True),              "dummy_ring",         "only a ratioed array"),
     (lambda: pair(dummy_ring=1),                   "dummy_ring",         "True or False"),
-    (lambda: pair(dummy_ring=True, bottom_net="VREF"), "dummy_ring",     "must be a supply"),
+    (lambda: pair(dummy_ring=True, bottom="VREF"), "dummy_ring",     "must be a supply"),
     (lambda: pair(groups=(Group("A", 2, "TA"), Group("A", 2, "TB"))), "groups", "'A' is used twice"),
-    (lambda: pair(groups=(Group("A", 2, "TA"), Group("B", 2, "TA"))), "groups.B.top_net", "top net of group 'A'"),
+    (lambda: pair(groups=(Group("A", 2, "TA"), Group("B", 2, "TA"))), "groups.B.top", "top net of group 'A'"),
     (lambda: pair(groups=PAIR + (Group("C", 1, "TC"),), columns=5, rows=1), "groups", "at most 2 fit"),
     (lambda: pair(groups=(Group("A", 3, "TA"), Group("B", 1, "TB"))), "groups",
      "every group's count even, except one group that takes the centre unit when rows and columns are both odd"),
@@ -167,8 +167,8 @@ def test_schematic_leaves_the_dummies_out():
     assert "VSS VSS" not in cap_array.schematic(load("cap_ratio"))
 
 
-def test_other_bottom_net_becomes_a_port_before_the_ring():
-    params = single(bottom_net="VREF")
+def test_other_bottom_becomes_a_port_before_the_ring():
+    params = single(bottom="VREF")
     assert params.ports == ["TOP", "VREF", "VSS"]
     assert cap_array.schematic(params).splitlines()[1] == "XC TOP VREF cap_cmim w=10u l=10u m=4"
 
@@ -228,20 +228,18 @@ def test_dummy_ring_surrounds_the_core():
         "-----", "-MMM-", "-MUM-", "-MMM-", "-----"]
 
 
-def test_built_ratio_keeps_each_group_on_the_centre(tmp_path):
-    """Each MIM of the built GDS, traced through Vmim and TopMetal1 to its port label."""
+def trace_units(path):
+    """MIM centres of a built GDS by the top net that Vmim and TopMetal1 lead to; dummies by the plate's net."""
     import klayout.db as db
 
-    result = run_build([os.path.join(ROOT, "params", "cap_ratio.py")], tmp_path)
-    assert result.returncode == 0, result.stdout + result.stderr
     layout = db.Layout()
-    layout.read(str(tmp_path / "cap_ratio" / "cap_ratio.gds"))
+    layout.read(str(path))
     top = layout.top_cell()
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    mim, vmim, top_metal, top_via, metal5 = (netlist.make_layer(layout.layer(number, 0), name) for name, number in
-                                             (("MIM", 36), ("Vmim", 129), ("TopMetal1", 126), ("TopVia1", 125),
-                                              ("Metal5", 67)))
-    labels = netlist.make_text_layer(layout.layer(126, 25), "TopMetal1.label")
+    names = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5")
+    mim, vmim, top_metal, top_via, metal5 = (netlist.make_layer(layout.layer(*kit.LAYERS[name]), name)
+                                             for name in names)
+    labels = netlist.make_text_layer(layout.layer(kit.LAYERS["TopMetal1"][0], kit.LABEL_PURPOSE), "labels")
     for layer in (mim, vmim, top_metal, top_via, metal5):
         netlist.connect(layer)
     for lower, upper in ((mim, vmim), (vmim, top_metal), (top_metal, top_via), (top_via, metal5)):
@@ -249,26 +247,41 @@ def test_built_ratio_keeps_each_group_on_the_centre(tmp_path):
     netlist.connect(top_metal, labels)
     netlist.extract_netlist()
 
-    plate = netlist.probe_net(metal5, db.DPoint(*[value * layout.dbu for value in
-                                                  (top.bbox().center().x, top.bbox().bottom + 1500)]))
+    centres = [polygon.bbox().center() for polygon in
+               db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["MIM"]))).each()]
+
+    def probe(layer, point):
+        return netlist.probe_net(layer, db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
+
+    # every MIM lies over the bottom plate
+    plate = probe(metal5, centres[0])
     units = {}
-    for polygon in db.Region(top.begin_shapes_rec(layout.layer(36, 0))).each():
-        centre = polygon.bbox().center()
-        net = netlist.probe_net(mim, db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu))
+    for centre in centres:
+        net = probe(mim, centre)
         name = "dummy" if net.cluster_id == plate.cluster_id else net.expanded_name()
         units.setdefault(name, []).append((centre.x, centre.y))
+    return units
 
-    assert {name: len(spots) for name, spots in units.items()} == {"TOPM": 8, "TOPU": 1, "dummy": 16}
+
+@pytest.mark.parametrize("path, counts", [
+    (os.path.join(ROOT, "params", "cap_ratio.py"),    {"TOPM": 8, "TOPU": 1, "dummy": 16}),
+    (os.path.join(CASES, "cap_checker.py"),           {"TA": 4, "TB": 4}),
+])
+def test_built_groups_share_the_array_centre(path, counts, tmp_path):
+    params = cells.load(path)
+    result = run_build([path], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    folder = tmp_path / params.name
+    units = trace_units(folder / f"{params.name}.gds")
+
+    assert {name: len(spots) for name, spots in units.items()} == counts
     everything = [spot for spots in units.values() for spot in spots]
-    middle = (sum(x for x, _ in everything) / 25, sum(y for _, y in everything) / 25)
-    for name in ("TOPM", "TOPU", "dummy"):
-        spots = units[name]
+    middle = (sum(x for x, _ in everything) / len(everything), sum(y for _, y in everything) / len(everything))
+    for spots in units.values():
         centre = (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots))
-        assert centre == pytest.approx(middle, abs=5)
+        assert centre == pytest.approx(middle, abs=kit.GRID_UM / kit.DBU_UM)
 
-    params = load("cap_ratio")
-    folder = tmp_path / "cap_ratio"
-    assert (folder / "cap_ratio.spice").read_text().endswith(cap_array.schematic(params))
-    assert (folder / "cap_ratio.cdl").read_text().endswith(cap_array.cdl(params))
-    pins = [line.split()[:3] for line in (folder / "cap_ratio.pins").read_text().splitlines()[1:]]
-    assert pins == [["TOPM", "inout", "TopMetal1"], ["TOPU", "inout", "TopMetal1"], ["VSS", "supply", "Metal1"]]
+    assert (folder / f"{params.name}.spice").read_text().endswith(cap_array.schematic(params))
+    assert (folder / f"{params.name}.cdl").read_text().endswith(cap_array.cdl(params))
+    pins = [line.split()[:3] for line in (folder / f"{params.name}.pins").read_text().splitlines()[1:]]
+    assert pins == [[group.top, "inout", "TopMetal1"] for group in params.groups] + [["VSS", "supply", "Metal1"]]

@@ -14,7 +14,10 @@ PCELL      = "cmim"
 RING_NET   = "VSS"
 SUPPLIES   = ("VSS", "VDD")
 MAX_GROUPS = 2
-MAX_SIDE   = 16
+
+# A mistyped count would otherwise draw and extract for minutes before
+# anything fails.
+MAX_ACROSS = 16
 
 # Port names as the netlisters and LEF take them
 PORT_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,31}")
@@ -60,6 +63,7 @@ TOPVIA_SPACE   = 0.42
 TOPVIA_TO_MIM  = 1.0
 TIE_REACH      = TOPVIA_TO_MIM + 2 * TOPVIA
 TIE_METAL5     = 2.0
+BRIDGE         = 1.0
 CLEARANCE      = 1.0
 VIA_PAD        = 0.4
 STACK_PITCH    = 1.0
@@ -70,7 +74,7 @@ STACK_MARGIN   = 0.5
 class Group:
     name: str
     units: int
-    top_net: str
+    top: str
 
 
 @dataclass(frozen=True)
@@ -80,7 +84,7 @@ class CapArray:
     rows: int
     columns: int
     groups: tuple
-    bottom_net: str = "VSS"
+    bottom: str = "VSS"
     dummy_ring: bool = False
     kit: str = kit.KIT
 
@@ -89,17 +93,17 @@ class CapArray:
         check_side(self.side_um)
         for field in ("rows", "columns"):
             value = getattr(self, field)
-            if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= MAX_SIDE:
-                raise ValueError(f"{field}: {value!r} must be a whole number from 1 to {MAX_SIDE}")
-        check_net("bottom_net", self.bottom_net)
+            if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= MAX_ACROSS:
+                raise ValueError(f"{field}: {value!r} must be a whole number from 1 to {MAX_ACROSS}")
+        check_net("bottom", self.bottom)
         check_groups(self)
         if not isinstance(self.dummy_ring, bool):
             raise ValueError(f"dummy_ring: {self.dummy_ring!r} must be True or False")
         if self.dummy_ring and not self.ratioed:
             raise ValueError("dummy_ring: only a ratioed array of two groups takes a dummy ring, because "
                              "units that all sit in parallel gain nothing from it")
-        if self.dummy_ring and self.bottom_net not in SUPPLIES:
-            raise ValueError(f"dummy_ring: the dummies tie to the bottom net {self.bottom_net!r}, which must "
+        if self.dummy_ring and self.bottom not in SUPPLIES:
+            raise ValueError(f"dummy_ring: the dummies tie to the bottom net {self.bottom!r}, which must "
                              f"be a supply ({' or '.join(SUPPLIES)}) so that they stay neutral")
         if self.ratioed:
             check_centroid(self)
@@ -114,8 +118,8 @@ class CapArray:
 
     @property
     def ports(self):
-        tops = [group.top_net for group in self.groups]
-        return tops + [self.bottom_net] + ([RING_NET] if self.bottom_net != RING_NET else [])
+        tops = [group.top for group in self.groups]
+        return tops + [self.bottom] + ([RING_NET] if self.bottom != RING_NET else [])
 
     def value_ff(self, group):
         return group.units * unit_ff(self.side_um)
@@ -150,7 +154,7 @@ def check_groups(params):
     if len(groups) > MAX_GROUPS:
         raise ValueError(f"groups: {len(groups)} groups, where at most {MAX_GROUPS} fit, because each row "
                          f"reaches only the two TopMetal1 channels beside it")
-    names, tops = {}, {}
+    names, tops = set(), {}
     for group in groups:
         if not isinstance(group, Group):
             raise ValueError(f"groups: {group!r} is no Group")
@@ -159,19 +163,19 @@ def check_groups(params):
                              f"digits or underscores")
         if group.name in names:
             raise ValueError(f"groups: the name {group.name!r} is used twice, and each group needs its own")
-        names[group.name] = group
+        names.add(group.name)
         field = f"groups.{group.name}"
         if not isinstance(group.units, int) or isinstance(group.units, bool) or group.units < 1:
             raise ValueError(f"{field}.units: {group.units!r} must be a whole number of at least 1")
-        check_net(f"{field}.top_net", group.top_net)
-        if group.top_net == params.bottom_net:
-            raise ValueError(f"{field}.top_net: {group.top_net!r} is also the bottom net, which shorts the unit")
-        if group.top_net == RING_NET:
-            raise ValueError(f"{field}.top_net: {RING_NET!r} is the guard ring's net")
-        if group.top_net in tops:
-            raise ValueError(f"{field}.top_net: {group.top_net!r} is also the top net of group "
-                             f"{tops[group.top_net]!r}")
-        tops[group.top_net] = group.name
+        check_net(f"{field}.top", group.top)
+        if group.top == params.bottom:
+            raise ValueError(f"{field}.top: {group.top!r} is also the bottom net, which shorts the unit")
+        if group.top == RING_NET:
+            raise ValueError(f"{field}.top: {RING_NET!r} is the guard ring's net")
+        if group.top in tops:
+            raise ValueError(f"{field}.top: {group.top!r} is also the top net of group "
+                             f"{tops[group.top]!r}")
+        tops[group.top] = group.name
     count = sum(group.units for group in groups)
     if count != params.units:
         raise ValueError(f"groups: {count} units do not fill the {params.rows} x {params.columns} array of "
@@ -246,7 +250,7 @@ def dummy_total(params):
 
 def dummy_rails(params):
     """Dummies by the net that holds both their plates."""
-    return {params.bottom_net: dummy_total(params)}
+    return {params.bottom: dummy_total(params)}
 
 
 # ----------------------------------------------------------------------------
@@ -261,7 +265,7 @@ def schematic(params):
     """Subcircuit from the parameter set alone: each group one device, top plate first; dummies left out."""
     lines = [f".subckt {params.name} {' '.join(params.ports)}"]
     for group in params.groups:
-        lines.append(f"X{group.name} {group.top_net} {params.bottom_net} {MODEL} {_size(params)} m={group.units}")
+        lines.append(f"X{group.name} {group.top} {params.bottom} {MODEL} {_size(params)} m={group.units}")
     lines.append(f".ends {params.name}")
     return "\n".join(lines) + "\n"
 
@@ -275,7 +279,7 @@ def cdl(params):
     out of this view as well."""
     lines = [f".SUBCKT {params.name} {' '.join(params.ports)}"]
     for group in params.groups:
-        lines.append(f"C{group.name} {group.top_net} {params.bottom_net} {MODEL} {_size(params)} m={group.units}")
+        lines.append(f"C{group.name} {group.top} {params.bottom} {MODEL} {_size(params)} m={group.units}")
     lines += ring_lines(*Frame(params).ring_size)
     lines.append(f".ENDS {params.name}")
     return "\n".join(lines) + "\n"
@@ -302,7 +306,6 @@ class Unit:
 @dataclass(frozen=True)
 class Track:
     group: object
-    channel: int
     x0: float
     x1: float
     y: float
@@ -338,14 +341,13 @@ class Frame:
         self.tracks = self._tracks() if params.ratioed else []
         self.spines = self._spines()
 
-        margin = TIE_METAL5 if params.dummy_ring else PCELL_MARGIN
-        low = min([self.mim_box[1] - margin] + [track.y - TM1_WIDTH / 2 for track in self.tracks])
-        high = max([self.mim_box[3] + margin] + [track.y + TM1_WIDTH / 2 for track in self.tracks])
-        self.plate = (self.mim_box[0] - margin, low, self.mim_box[2] + margin, high)
-
-        left = min([self.plate[0], self.array_x[0]] + [spine[0] for spine in self.spines.values()])
-        right = max([self.plate[2], self.array_x[1]] + [spine[2] for spine in self.spines.values()])
-        top = max([self.plate[3]] + [spine[3] for spine in self.spines.values()])
+        self.plates, self.taps = self._plates()
+        shapes = self.plates + list(self.spines.values())
+        shapes += [(track.x0, track.y - TM1_WIDTH / 2, track.x1, track.y + TM1_WIDTH / 2) for track in self.tracks]
+        left = min([self.array_x[0]] + [shape[0] for shape in shapes])
+        low = min(shape[1] for shape in shapes)
+        right = max([self.array_x[1]] + [shape[2] for shape in shapes])
+        top = max(shape[3] for shape in shapes)
         outer = CLEARANCE + RING_WIDTH_UM
         self.ring = tuple(kit.snap(value) for value in (left - outer, low - outer, right + outer, top + outer))
 
@@ -379,8 +381,32 @@ class Frame:
                 span = (left_spine[0], max(unit.x for unit in units) + side + overhang)
             else:
                 span = (min(unit.x for unit in units) - overhang, right_spine[1])
-            tracks.append(Track(group, channel, *span, kit.snap(self.channel_y(channel))))
+            tracks.append(Track(group, *span, kit.snap(self.channel_y(channel))))
         return tracks
+
+    def _plates(self):
+        """Metal5 of the bottom net and the spans where it reaches down to the ring.
+
+        A single group gets one sheet. Where tracks run, the sheet is cut along
+        the channels to keep the tracks off the bottom plate, whose capacitance
+        would not follow the unit count, and a bridge at each side joins the rows."""
+        side, dummies = self.params.side_um, self.params.dummy_ring
+        x0, y0, x1, y1 = self.mim_box
+        if not self.params.ratioed:
+            sheet = (x0 - PCELL_MARGIN, y0 - PCELL_MARGIN, x1 + PCELL_MARGIN, y1 + PCELL_MARGIN)
+            return [sheet], [(sheet[0], sheet[2])]
+
+        outer = TIE_METAL5 if dummies else PCELL_MARGIN + BRIDGE
+        rows = len(self.grid)
+        bands = []
+        for row in range(rows):
+            below = outer if dummies and row == 0 else PCELL_MARGIN
+            above = outer if dummies and row == rows - 1 else PCELL_MARGIN
+            bottom = row * self.pitch[1]
+            bands.append((x0 - outer, bottom - below, x1 + outer, bottom + side + above))
+        low, high = bands[0][1], bands[-1][3]
+        sides = [(x0 - outer, x0 - PCELL_MARGIN), (x1 + PCELL_MARGIN, x1 + outer)]
+        return bands + [(left, low, right, high) for left, right in sides], sides
 
     def _spine_x(self):
         left = self.array_x[0] - TM1_SPACE
@@ -417,8 +443,7 @@ def _stub(canvas, frame, unit, pad):
 def _tie(canvas, frame, unit, pad):
     """Both plates of a dummy on the bottom net: its pad reaches out over TopVia1 to the Metal5 plate."""
     side = frame.params.side_um
-    last_row, last_column = len(frame.grid) - 1, len(frame.grid[0]) - 1
-    if unit.row in (0, last_row):
+    if unit.row in (0, len(frame.grid) - 1):
         outward = -1 if unit.row == 0 else 1
         edge = unit.y if outward < 0 else unit.y + side
         near, far = edge + outward * TOPVIA_TO_MIM, edge + outward * TIE_REACH
@@ -455,7 +480,7 @@ def build(layout, params):
                                "x_um": unit.x + side / 2, "y_um": unit.y + side / 2})
 
     # bottom plate
-    plate = canvas.rect("Metal5", *frame.plate)
+    plates = [canvas.rect("Metal5", *plate) for plate in frame.plates]
 
     # top plates: one sheet, or tracks and spines of each group
     if params.ratioed:
@@ -463,24 +488,26 @@ def build(layout, params):
             canvas.rect("TopMetal1", track.x0, track.y - TM1_WIDTH / 2, track.x1, track.y + TM1_WIDTH / 2)
         for group in params.groups:
             spine = canvas.rect("TopMetal1", *frame.spines[group.name])
-            canvas.port(group.top_net, "TopMetal1", spine, "inout")
+            canvas.port(group.top, "TopMetal1", spine, "inout")
     else:
         x0, y0, x1, y1 = frame.mim_box
         overhang = frame.overhang
         sheet = canvas.rect("TopMetal1", x0 - overhang, y0 - overhang, x1 + overhang, y1 + overhang)
-        canvas.port(params.groups[0].top_net, "TopMetal1", sheet, "inout")
+        canvas.port(params.groups[0].top, "TopMetal1", sheet, "inout")
 
     # ring, and the plate down to it when the bottom net is the ring's
     ring_x0, ring_y0, ring_x1, ring_y1 = frame.ring
     bar = ptap_ring(canvas, ring_x0, ring_y0, ring_x1, ring_y1)
-    if params.bottom_net == RING_NET:
-        canvas.rect("Metal5", frame.plate[0], ring_y0, frame.plate[2], frame.plate[1])
-        count = int((frame.plate[2] - frame.plate[0] - 2 * STACK_MARGIN) / STACK_PITCH) + 1
-        start = kit.snap((frame.plate[0] + frame.plate[2] - (count - 1) * STACK_PITCH) / 2)
-        for index in range(count):
-            canvas.via_stack(start + index * STACK_PITCH, ring_y0 + RING_WIDTH_UM / 2, 1, 5, pad=VIA_PAD)
+    if params.bottom == RING_NET:
+        bottom = min(plate[1] for plate in frame.plates)
+        for left, right in frame.taps:
+            canvas.rect("Metal5", left, ring_y0, right, bottom)
+            count = max(1, int((right - left - 2 * STACK_MARGIN) / STACK_PITCH + 1e-9) + 1)
+            start = kit.snap((left + right - (count - 1) * STACK_PITCH) / 2)
+            for index in range(count):
+                canvas.via_stack(start + index * STACK_PITCH, ring_y0 + RING_WIDTH_UM / 2, 1, 5, pad=VIA_PAD)
     else:
-        direction = "supply" if params.bottom_net in SUPPLIES else "inout"
-        canvas.port(params.bottom_net, "Metal5", plate, direction)
+        direction = "supply" if params.bottom in SUPPLIES else "inout"
+        canvas.port(params.bottom, "Metal5", plates[-1], direction)
     canvas.port(RING_NET, "Metal1", bar, "supply")
     return canvas
