@@ -241,3 +241,29 @@ def test_modules_split_as_planned(name, split):
 def test_every_case_module_is_listed():
     stems = {os.path.splitext(os.path.basename(path))[0] for path in glob.glob(os.path.join(CASES, "*.py"))}
     assert stems == {name for name in MODULES if name.startswith("res_case")}
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+def test_even_bank_ends_at_the_bottom(tmp_path):
+    import klayout.db as db
+
+    from test_build import run_build
+
+    result = run_build([module_path("res_case_even")], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    folder = tmp_path / "res_case_even"
+    pins = {line.split()[0]: line.split() for line in (folder / "res_case_even.pins").read_text().splitlines()[1:]}
+    assert list(pins) == ["A", "B", "VSS"]
+    assert all(row[2] == "Metal1" for row in pins.values())
+
+    # four segments leave B beside A below the bodies, one 0.86 um pitch per segment
+    assert float(pins["B"][4]) == pytest.approx(float(pins["A"][4]))
+    assert float(pins["B"][3]) - float(pins["A"][3]) == pytest.approx(3 * 0.86)
+
+    layout = db.Layout()
+    layout.read(str(folder / "res_case_even.gds"))
+    placed = [instance.cell.name for instance in layout.top_cell().each_inst()]
+    assert sum(name.startswith("rppd") for name in placed) == 6

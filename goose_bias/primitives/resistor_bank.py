@@ -27,7 +27,7 @@ STEP_UM = 0.01
 # under 1 % of the shortest segment the PCells allow (0.5 um).
 TOLERANCE = 0.01
 
-# Internal nodes of the series chain; an end net of this form is refused.
+# Inner nodes of the series chain. An end net of this form is refused.
 JOINT = "mid{}"
 JOINT_NAME = re.compile(r"mid[0-9]+", re.IGNORECASE)
 
@@ -80,6 +80,7 @@ def segment_ohm(model, width_um, length_um):
 
 SEGMENT_GAP    = 0.36
 SALBLOCK_SIDE  = 0.2
+PAD_INSET      = 0.02
 RING_CLEARANCE = 1.0
 PORT_TAB       = 0.4
 
@@ -284,7 +285,7 @@ class Frame:
     def pad_box(self, slot, end):
         """Metal1 pad of a segment's bottom (0) or top (1) end: left, bottom, right, top."""
         outer, inner = self.pad
-        left, right = self.x(slot) + 0.02, self.x(slot) + self.width - 0.02
+        left, right = self.x(slot) + PAD_INSET, self.x(slot) + self.width - PAD_INSET
         if end == 0:
             return left, self.bottom - outer, right, self.bottom - inner
         top = self.bottom + self.length
@@ -311,7 +312,7 @@ def build(layout, params):
                                "x_um": frame.x(slot) + params.width_um / 2,
                                "y_um": frame.bottom + params.length_um / 2})
 
-    # series straps, at the top between odd and even segments and at the bottom after
+    # series straps, alternating between the top and bottom ends
     for index in range(params.segments - 1):
         end = 1 if index % 2 == 0 else 0
         left, bottom, _, top = frame.pad_box(index + 1, end)
@@ -342,15 +343,15 @@ def build(layout, params):
 
 
 def _check_pcell(canvas, cell, frame, model):
-    """Stop when the kit's PCell no longer draws the head and pads the frame assumes."""
-    box = cell.dbbox()
-    expected = (-SALBLOCK_SIDE, -frame.head, frame.width + SALBLOCK_SIDE, frame.length + frame.head)
-    drawn = (box.left, box.bottom, box.right, box.top)
-    pins = sorted((shape.dbox.bottom, shape.dbox.top)
-                  for shape in cell.shapes(canvas.layer("Metal1", kit.PIN_PURPOSE)).each())
-    outer, inner = frame.pad
-    wanted = [(-outer, -inner), (frame.length + inner, frame.length + outer)]
-    if any(abs(a - b) > 1e-6 for a, b in zip(drawn, expected)) or \
-            any(abs(a - b) > 1e-6 for pair, want in zip(pins, wanted) for a, b in zip(pair, want)):
-        raise RuntimeError(f"PCell {model} draws its box at {drawn} and its pads at {pins}, where the bank "
-                           f"expects {expected} and {wanted}")
+    """Stop when the kit's PCell no longer draws the outline and pads that the frame assumes."""
+    def edges(box):
+        return (round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))
+
+    drawn = [edges(cell.dbbox())] + sorted(edges(shape.dbox) for shape in
+                                           cell.shapes(canvas.layer("Metal1", kit.PIN_PURPOSE)).each())
+    origin = (frame.x(0), frame.bottom)
+    pads = [tuple(round(value - origin[index % 2], 3) for index, value in enumerate(frame.pad_box(0, end)))
+            for end in (0, 1)]
+    expected = [(-SALBLOCK_SIDE, -frame.head, frame.width + SALBLOCK_SIDE, frame.length + frame.head)] + pads
+    if drawn != [tuple(round(value, 3) for value in box) for box in expected]:
+        raise RuntimeError(f"PCell {model} draws its outline and pads at {drawn}, where the bank expects {expected}")
