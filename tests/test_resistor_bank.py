@@ -54,6 +54,7 @@ INSIDE = [
 OUTSIDE = [
     (dict(kit="nokit"),                         "kit",           "'ihp-sg13g2'"),
     (dict(model="rsil"),                        "model",         "rppd, rhigh"),
+    (dict(model=["rppd"]),                      "model",         "rppd, rhigh"),
     (dict(total_ohm=0),                         "total_ohm",     "above 0"),
     (dict(total_ohm=-1e3),                      "total_ohm",     "above 0"),
     (dict(total_ohm=393.9),                     "total_ohm",     "Lmin 0.5 um"),
@@ -88,7 +89,7 @@ OUTSIDE = [
 def test_inside_limits(changes):
     params = bank(**changes)
     figures = resistor_bank.MODELS[params.model]
-    assert figures.min_length_um <= params.length_um <= params.max_length_um
+    assert figures.min_length_um <= params.segment_length_um <= params.max_length_um
     assert 1 <= params.segments <= resistor_bank.MAX_SEGMENTS
 
 
@@ -145,7 +146,7 @@ SPLITS = [
 def test_split_by_hand(changes, count, length):
     params = bank(**changes)
     assert params.segments == count
-    assert params.length_um == pytest.approx(length, abs=1e-9)
+    assert params.segment_length_um == pytest.approx(length, abs=1e-9)
     assert abs(params.error) <= resistor_bank.TOLERANCE
 
 
@@ -156,8 +157,8 @@ def test_split_stays_within_tolerance(model, width):
         total = 10 ** (4 + step / 15)
         params = bank(model=model, width_um=width, max_length_um=50.0, total_ohm=total)
         assert abs(params.error) <= resistor_bank.TOLERANCE, total
-        assert params.length_um <= params.max_length_um
-        assert math.isclose(params.length_um * 100, round(params.length_um * 100), abs_tol=1e-6)
+        assert params.segment_length_um <= params.max_length_um
+        assert math.isclose(params.segment_length_um * 100, round(params.segment_length_um * 100), abs_tol=1e-6)
         if params.segments > 1:
             longest = segment_ohm(model, width, params.max_length_um)
             assert (params.segments - 1) * longest < total
@@ -234,7 +235,7 @@ def module_path(name):
 @pytest.mark.parametrize("name, split", MODULES.items())
 def test_modules_split_as_planned(name, split):
     params = cells.load(module_path(name))
-    assert (params.segments, params.length_um) == pytest.approx(split)
+    assert (params.segments, params.segment_length_um) == pytest.approx(split)
     assert cells.generator(params) is resistor_bank
 
 

@@ -7,7 +7,7 @@ import numbers
 import re
 from dataclasses import dataclass
 
-from goose_bias import kit, views
+from goose_bias import kit
 from goose_bias.primitives.device_array import PORT_NAME
 from goose_bias.primitives.guard_ring import RING_WIDTH_UM, ptap_ring, ring_lines
 
@@ -51,8 +51,9 @@ class Model:
 # offsets (weff, and xw of the model card) and rzspec from the rppd and rhigh
 # subcircuits of libs.tech/ngspice/models/resistors_mod.lib. Wmin and Lmin
 # from libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json. The head
-# (implant beyond the body at each end) and the Metal1 pad (bottom and top
-# edge below the body) are those the SG13_dev PCells draw.
+# (implant beyond the body at each end) and the Metal1 pad (its outer and
+# inner edge, measured from the end of the body) are those the SG13_dev
+# PCells draw.
 MODELS = {
     "rppd":  Model(sheet_ohm=260.0,  width_offset_um=0.006, end_ohm_um=35.0, min_width_um=0.5,
                    min_length_um=0.5,  head_um=0.61, pad=(0.43, 0.13)),
@@ -78,6 +79,8 @@ def segment_ohm(model, width_um, length_um):
 # Geometry (um)
 # ----------------------------------------------------------------------------
 
+# At this gap the pSD, nSD, EXTBlock and SalBlock of neighbouring segments
+# abut or overlap, so none of their spacing rules applies between segments.
 SEGMENT_GAP    = 0.36
 SALBLOCK_SIDE  = 0.2
 PAD_INSET      = 0.02
@@ -112,7 +115,7 @@ class ResistorBank:
 
     def __post_init__(self):
         kit.check_kit(self.kit)
-        if self.model not in MODELS:
+        if not isinstance(self.model, str) or self.model not in MODELS:
             raise ValueError(f"model: {self.model!r} is not one of {', '.join(MODELS)}")
         figures = MODELS[self.model]
 
@@ -165,10 +168,10 @@ class ResistorBank:
                              f"{self.max_length_um} um, above the bound of {MAX_SEGMENTS} segments")
         exact = self._exact_length(count)
         if exact < figures.min_length_um - 1e-9:
-            fewer = self._exact_length(count - 1)
+            fewer = math.ceil(self._exact_length(count - 1) / STEP_UM - 1e-6) * STEP_UM
             raise ValueError(f"max_length_um: {self.max_length_um} um splits {self.total_ohm} ohm into "
                              f"{count} segments of {exact:.3f} um, below the PCell's Lmin "
-                             f"{figures.min_length_um} um, so give at least {math.ceil(fewer / STEP_UM) * STEP_UM:.2f} um")
+                             f"{figures.min_length_um} um, so give at least {fewer:.2f} um")
 
     # ------------------------------------------------------------------------
     # Split
@@ -187,7 +190,7 @@ class ResistorBank:
         return max(1, math.ceil(self.total_ohm / longest * (1 - 1e-12)))
 
     @property
-    def length_um(self):
+    def segment_length_um(self):
         """Segment length on the 10 nm step, the nearest to the exact split that the limits allow."""
         figures = MODELS[self.model]
         steps = round(self._exact_length(self.segments) / STEP_UM)
@@ -197,11 +200,15 @@ class ResistorBank:
 
     @property
     def value_ohm(self):
-        return self.segments * segment_ohm(self.model, self.width_um, self.length_um)
+        return self.segments * segment_ohm(self.model, self.width_um, self.segment_length_um)
 
     @property
     def error(self):
         return self.value_ohm / self.total_ohm - 1
+
+    @property
+    def ends(self):
+        return (self.end_a, self.end_b)
 
     @property
     def ports(self):
@@ -223,7 +230,7 @@ def _um(value):
 
 def schematic(params):
     """Subcircuit from the parameter set alone: one device a segment, the tied dummies left out."""
-    size = f"w={_um(params.width_um)} l={_um(params.length_um)}"
+    size = f"w={_um(params.width_um)} l={_um(params.segment_length_um)}"
     lines = [f".subckt {params.name} {' '.join(params.ports)}"]
     for index in range(params.segments):
         first, second = params.nodes(index)
@@ -234,8 +241,8 @@ def schematic(params):
 
 def cdl(params):
     """The kit deck's view: every segment and both dummies on the substrate net, each ring bar a ptap1."""
-    size = f"w={_um(params.width_um)} l={_um(params.length_um)} b=0 m=1"
-    value = f"{segment_ohm(params.model, params.width_um, params.length_um):.6g}"
+    size = f"w={_um(params.width_um)} l={_um(params.segment_length_um)} b=0 m=1"
+    value = f"{segment_ohm(params.model, params.width_um, params.segment_length_um):.6g}"
     lines = [f".SUBCKT {params.name} {' '.join(params.ports)}"]
     for index in range(params.segments):
         first, second = params.nodes(index)
@@ -265,7 +272,7 @@ class Frame:
     def __init__(self, params):
         figures = MODELS[params.model]
         self.width = params.width_um
-        self.length = params.length_um
+        self.length = params.segment_length_um
         self.pitch = params.width_um + SEGMENT_GAP
         self.count = params.segments + 2
         self.left = RING_WIDTH_UM + RING_CLEARANCE + SALBLOCK_SIDE
@@ -301,7 +308,8 @@ def build(layout, params):
 
     canvas = Canvas(layout, params.name)
     frame = Frame(params)
-    cell = kit.pcell(layout, params.model, w=f"{params.width_um:.3f}u", l=f"{params.length_um:.3f}u", b=0)
+    cell = kit.pcell(layout, params.model, w=f"{params.width_um:.3f}u", l=f"{params.segment_length_um:.3f}u",
+                     b=0)
     _check_pcell(canvas, cell, frame, params.model)
 
     # segments, slot 0 and the last slot being dummies
@@ -310,7 +318,7 @@ def build(layout, params):
         dummy = slot in (0, frame.count - 1)
         canvas.devices.append({"kind": params.model, "segment": None if dummy else slot - 1,
                                "x_um": frame.x(slot) + params.width_um / 2,
-                               "y_um": frame.bottom + params.length_um / 2})
+                               "y_um": frame.bottom + params.segment_length_um / 2})
 
     # series straps, alternating between the top and bottom ends
     for index in range(params.segments - 1):
