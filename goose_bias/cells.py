@@ -6,11 +6,13 @@ import importlib.util
 import os
 
 from goose_bias.primitives import device_array, guard_ring, mirror_array
+from goose_bias.primitives import npn_array
 
 GENERATORS = {
     mirror_array.MirrorArray: mirror_array,
     guard_ring.GuardRing: guard_ring,
     device_array.DeviceArray: device_array,
+    npn_array.NpnArray: npn_array,
 }
 
 
