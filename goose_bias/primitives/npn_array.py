@@ -24,12 +24,14 @@ MAX_DEVICES = 64
 # ----------------------------------------------------------------------------
 
 EMITTER_PITCH   = 1.85
-HOLE            = (-2.65, -2.63, 2.65, 3.08)
+RING_HOLE       = (-2.65, -2.63, 2.65, 3.08)
 IMPLANT_HOLE    = (-2.45, -2.43, 2.45, 2.88)
-COLLECTOR_BAR   = {1: (1.01, 1.25), 2: (1.02, 1.46)}
 BASE_BAR        = (-1.26, -1.02)
 EMITTER_STRIPE  = (-0.785, 0.77)
 STRIPE_OVERHANG = 0.925
+
+# The PCell draws a taller collector bar from Nx = 2 on
+COLLECTOR_BAR   = {1: (1.01, 1.25), 2: (1.02, 1.46)}
 
 # ----------------------------------------------------------------------------
 # Geometry of the array (um)
@@ -37,6 +39,9 @@ STRIPE_OVERHANG = 0.925
 
 RING_GAP        = 0.3
 IMPLANT_MARGIN  = 0.2
+
+# The base pad sits 0.235 um from the emitter stripe, so it must stay shorter
+# than the 1 um parallel run from which the wide-metal space Mn.e asks 0.24 um.
 PAD_WIDTH       = 0.7
 PAD_VIA_SPAN    = 0.6
 STUB_WIDTH      = 0.3
@@ -188,7 +193,9 @@ def schematic(params):
 
 
 def q_line(name, collector, base, emitter, params, count):
-    """A CDL Q line in the form of the kit's npn13G2 symbol, with Nx given apart from m."""
+    """A CDL Q line of the kit's deck: m counts devices and Nx their emitters."""
+    # The kit's xschem symbol writes m=Nx with no Nx. The deck then reads
+    # Nx = 1 and fails against an extracted device of Nx > 1, so both are given.
     return (f"{name} {collector} {base} {emitter} sub {DEVICE} le={EMITTER_LENGTH * 1000:g}e-9 "
             f"we={EMITTER_WIDTH * 1000:.1f}n m={count} Nx={params.emitter_count}")
 
@@ -225,8 +232,8 @@ def collector_bar(params):
 
 def ring_size(params):
     """Width and height of one device's ring, whose hole is the PCell's own ring hole."""
-    return (kit.snap(HOLE[2] - HOLE[0] + span(params) + 2 * RING_WIDTH_UM),
-            kit.snap(HOLE[3] - HOLE[1] + 2 * RING_WIDTH_UM))
+    return (kit.snap(RING_HOLE[2] - RING_HOLE[0] + span(params) + 2 * RING_WIDTH_UM),
+            kit.snap(RING_HOLE[3] - RING_HOLE[1] + 2 * RING_WIDTH_UM))
 
 
 class Frame:
@@ -237,8 +244,8 @@ class Frame:
         self.sequence = sequence(params)
         self.ring_width, self.ring_height = ring_size(params)
         self.pitch = self.ring_width + RING_GAP
-        self.origin_x = RING_WIDTH_UM - HOLE[0]
-        self.origin_y = RING_WIDTH_UM - HOLE[1]
+        self.origin_x = RING_WIDTH_UM - RING_HOLE[0]
+        self.origin_y = RING_WIDTH_UM - RING_HOLE[1]
         self.x = [self.origin_x + index * self.pitch for index in range(len(self.sequence))]
         self.row_right = (len(self.sequence) - 1) * self.pitch + self.ring_width
 
@@ -286,7 +293,7 @@ def _level(metal):
 
 
 def _terminal_pad(canvas, x, bar):
-    """Two Via1 cuts on a collector or base bar under a Metal2 pad narrow enough to keep Mn.b."""
+    """Two Via1 cuts on a collector or base bar under a Metal2 pad."""
     low, high = bar
     middle = (low + high) / 2
     canvas.cut_row("Via1", kit.snap(middle - kit.VIA_SIZE / 2), x - PAD_VIA_SPAN / 2, x + PAD_VIA_SPAN / 2,
@@ -299,6 +306,19 @@ def _stub(canvas, params, x, from_y, to_y):
     end = to_y + (TRACK_WIDTH / 2 if to_y > from_y else -TRACK_WIDTH / 2)
     canvas.rect("Metal2", x - STUB_WIDTH / 2, from_y, x + STUB_WIDTH / 2, end)
     canvas.via_stack(x, to_y, 2, _level(params.strap_metal), pad=VIA_PAD)
+
+
+def _implant(canvas, params, frame, index):
+    """pSD over the ring, 0.2 um past its Activ on both sides for npnG2.c, up to the PCell's own pSD hole."""
+    left, bottom, right, top = frame.ring_box(index)
+    x, y = frame.x[index], frame.origin_y
+    inner = (x + IMPLANT_HOLE[0], y + IMPLANT_HOLE[1], x + span(params) + IMPLANT_HOLE[2], y + IMPLANT_HOLE[3])
+    left, bottom = left - IMPLANT_MARGIN, bottom - IMPLANT_MARGIN
+    right, top = right + IMPLANT_MARGIN, top + IMPLANT_MARGIN
+    canvas.rect("pSD", left, bottom, right, inner[1])
+    canvas.rect("pSD", left, inner[3], right, top)
+    canvas.rect("pSD", left, inner[1], inner[0], inner[3])
+    canvas.rect("pSD", inner[2], inner[1], right, inner[3])
 
 
 def _draw_device(canvas, params, frame, index):
@@ -316,7 +336,7 @@ def _draw_device(canvas, params, frame, index):
 
     # A dummy's bars and emitter are tied to its own ring by one Metal1 plate
     if group is None:
-        canvas.rect("Metal1", x + HOLE[0], base[0], x + span(params) + HOLE[2], collector[1])
+        canvas.rect("Metal1", x + RING_HOLE[0], base[0], x + span(params) + RING_HOLE[2], collector[1])
         return bar
 
     _terminal_pad(canvas, centre, collector)
@@ -324,19 +344,6 @@ def _draw_device(canvas, params, frame, index):
     _terminal_pad(canvas, centre, base)
     _stub(canvas, params, centre, base[1], frame.lower_track_y(group.base))
     return bar
-
-
-def _implant(canvas, params, frame, index):
-    """pSD over the ring, 0.2 um past its Activ on both sides for npnG2.c, up to the PCell's own pSD hole."""
-    left, bottom, right, top = frame.ring_box(index)
-    x, y = frame.x[index], frame.origin_y
-    inner = (x + IMPLANT_HOLE[0], y + IMPLANT_HOLE[1], x + span(params) + IMPLANT_HOLE[2], y + IMPLANT_HOLE[3])
-    left, bottom = left - IMPLANT_MARGIN, bottom - IMPLANT_MARGIN
-    right, top = right + IMPLANT_MARGIN, top + IMPLANT_MARGIN
-    canvas.rect("pSD", left, bottom, right, inner[1])
-    canvas.rect("pSD", left, inner[3], right, top)
-    canvas.rect("pSD", left, inner[1], inner[0], inner[3])
-    canvas.rect("pSD", inner[2], inner[1], right, inner[3])
 
 
 def _ring_gaps(canvas, frame):
