@@ -8,9 +8,10 @@ import sys
 import klayout.db as db
 import pytest
 
-from goose_bias import kit
+from goose_bias import cells, kit
 from goose_bias.checks import rings
 from goose_bias.checks.layout import trace
+from goose_bias.primitives import npn_array
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases", "rings"))
@@ -31,10 +32,19 @@ def verdict(path):
 # Built cells
 # ----------------------------------------------------------------------------
 
+def ring_count(cell):
+    """One ring closes each cell, except the npn array, whose devices each sit in their own."""
+    params = cells.load(os.path.join(ROOT, "params", f"{cell}.py"))
+    if isinstance(params, npn_array.NpnArray):
+        return len(npn_array.sequence(params))
+    return 1
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_cell_is_guarded(cell):
     report = rings.check_cell(cell, os.path.join(ROOT, "build"))
-    assert report.startswith(f"rings {cell}: 1 ring, smallest width ")
+    count = ring_count(cell)
+    assert report.startswith(f"rings {cell}: {count} ring{'' if count == 1 else 's'}, smallest width ")
     assert report.endswith("each inside a ring of one class")
 
 
