@@ -22,9 +22,10 @@ def figure(extracted, hand=1e6):
 # ----------------------------------------------------------------------------
 
 def test_hand_resistance():
-    # 40 squares of rppd at 260 ohm and 8 squares of rhigh at 1360 ohm
-    assert passives.hand_resistance("rppd", 2, 0.5, 10.0) == pytest.approx(10400.0)
-    assert passives.hand_resistance("rhigh", 1, 1.0, 8.0) == pytest.approx(10880.0)
+    # rppd: 10 um over 0.512 um at 260 ohm, and two heads of 70 ohm, twice
+    assert passives.hand_resistance("rppd", 2, 0.5, 10.0) == pytest.approx(2 * (5078.125 + 140.0))
+    # rhigh: 8 um over 0.92 um at 1360 ohm, and two heads of 80 ohm
+    assert passives.hand_resistance("rhigh", 1, 1.0, 8.0) == pytest.approx(11826.087 + 160.0)
 
 
 def test_hand_capacitance():
@@ -77,15 +78,16 @@ def test_output_is_read():
 # ngspice runs
 # ----------------------------------------------------------------------------
 
-def test_resistance_against_hand(tmp_path):
-    """Two 0.5 x 10 um rppd segments: the model adds heads and takes the width bias, within 1 %."""
-    value = passives.simulate("rppd_pair", os.path.join(CASES, "rppd_pair.spice"), "A", "resistance", tmp_path)
-    assert value == pytest.approx(passives.hand_resistance("rppd", 2, 0.5, 10.0), rel=0.01)
+@pytest.mark.parametrize("case, model, width, length", [("rppd_pair", "rppd", 0.5, 10.0),
+                                                          ("rhigh_pair", "rhigh", 1.0, 8.0)])
+def test_resistance_against_hand(tmp_path, case, model, width, length):
+    value = passives.simulate(case, os.path.join(CASES, f"{case}.spice"), "A", "resistance", tmp_path)
+    assert value == pytest.approx(passives.hand_resistance(model, 2, width, length), rel=1e-3)
 
 
 def test_capacitance_against_hand(tmp_path):
     value = passives.simulate("cmim_pair", os.path.join(CASES, "cmim_pair.spice"), "TOP", "capacitance", tmp_path)
-    assert value == pytest.approx(passives.hand_capacitance(2, 10.0), rel=0.01)
+    assert value == pytest.approx(passives.hand_capacitance(2, 10.0), rel=1e-3)
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -16,9 +16,14 @@ SHEET_OHM       = {"rppd": 260.0, "rhigh": 1360.0}
 MIM_AREA_FF_UM2 = 1.5
 MIM_EDGE_FF_UM  = 0.04
 
-# The hand value leaves out the heads, the contacts, the width bias and the
-# wiring, which together stay well inside this bound. A factor of 2 or a
-# missing group does not.
+# From the r3_cmc cards of the kit's resistors_mod.lib: the width offset,
+# which the subcircuit and the card both add, so the body sees it twice, and
+# rzspec, the resistance of each head times the width.
+WIDTH_BIAS_UM   = {"rppd": 2 * 0.006, "rhigh": 2 * -0.04}
+HEAD_OHM_UM     = {"rppd": 35.0, "rhigh": 80.0}
+
+# The hand value leaves out the wiring and the parasitic capacitance, which
+# stay well inside this bound. A factor of 2 or a missing group does not.
 AGREEMENT       = 0.10
 FREQUENCY_HZ    = 100e3
 RUN_LIMIT_S     = 300
@@ -56,10 +61,11 @@ class Figure:
 # ----------------------------------------------------------------------------
 
 def hand_resistance(model, segments, width_um, length_um):
-    """Series value of equal segments from the sheet value alone (ohm)."""
+    """Series value of equal straight segments from the sheet value, the width bias and the heads (ohm)."""
     if model not in SHEET_OHM:
         raise PassiveError(f"model {model!r} has no sheet value here (only {', '.join(SHEET_OHM)})")
-    return segments * SHEET_OHM[model] * length_um / width_um
+    body = SHEET_OHM[model] * length_um / (width_um + WIDTH_BIAS_UM[model])
+    return segments * (body + 2 * HEAD_OHM_UM[model] / width_um)
 
 
 def hand_capacitance(units, side_um):
