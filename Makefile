@@ -10,11 +10,12 @@ export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS   := $(basename $(notdir $(wildcard params/*.py)))
+PASSIVE := $(filter res_% cap_%,$(CELLS))
 SOURCES := $(wildcard goose_bias/*.py goose_bias/*/*.py)
 STAMPS  := $(CELLS:%=build/%.built)
 KIT_LVS := $(CELLS:%=build/kit_lvs/%.match)
 
-.PHONY: all test pytest kit-lvs extract checks signoff views clean
+.PHONY: all test pytest kit-lvs extract checks passives signoff views clean
 
 all: $(STAMPS)
 
@@ -55,10 +56,14 @@ checks: all extract
 	$(PYTHON) -m goose_bias.checks.wells $(CELLS)
 	$(PYTHON) -m goose_bias.checks.dummies $(CELLS)
 
+# Extracted resistor banks and cap arrays against hand values at tt
+passives: extract
+	$(PYTHON) -m goose_bias.analysis.passives $(PASSIVE)
+
 signoff: all extract
 	signoff run signoff/readout.toml
 
-test: pytest kit-lvs checks signoff
+test: pytest kit-lvs checks passives signoff
 
 clean:
 	rm -rf build

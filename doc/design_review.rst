@@ -17,9 +17,10 @@ budgets) and worked concrete cases through the plan by hand and with small
 ngspice decks on the kit's models. Thirteen faults were found. The plan was
 changed for each of them, and no requirement was eased.
 
-The folded mirror array, the guard ring, the device array and the own checks
-for interleave, rings, wells and dummies are the only parts built so far. They
-cover S3 and D4, and R8 and S4 in part. The DAC, the front end, the tile, the
+The folded mirror array, the guard ring, the device array, the npn array, the
+resistor bank, the cap array and the own checks for interleave, rings, wells and
+dummies are the only parts built so far. They cover S3, S4 and D4, and R8 and
+R9 in part. The DAC, the front end, the tile, the
 benches and the SNR stack do not exist yet, and every other row names the
 testbench, row or test that will cover it.
 
@@ -96,14 +97,16 @@ The faults of the first review are listed in table 1.
    |      |          |                                                |                                        | The ``tile_area`` row is not built |
    |      |          |                                                |                                        | yet.                               |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R9   | medium   | An npn array with common collector and base    | Named device groups have their own     | LVS of the front end, and a        |
-   |      |          | straps, holding Q0 and Qd, shorts the first    | collector and base straps and share    | primitive test with two groups.    |
-   |      |          | stage's output and VIN to V_B. A schematic     | one emitter strap, and dummies have    | Not built yet. The dummies check,  |
-   |      |          | written from the same parameters would copy    | every terminal on VSS.                 | which fails a dummy with a         |
-   |      |          | the short and LVS would pass.                  |                                        | terminal off its rail, runs on     |
-   |      |          |                                                |                                        | every cell in ``make checks``, and |
-   |      |          |                                                |                                        | will hold the npn array's end      |
-   |      |          |                                                |                                        | dummies when that array is built.  |
+   | R9   | medium   | An npn array with common collector and base    | Named device groups have their own     | ``tests/test_npn_array.py`` builds |
+   |      |          | straps, holding Q0 and Qd, shorts the first    | collector and base straps and share    | npn_q0_qd and reads its ``signoff  |
+   |      |          | stage's output and VIN to V_B. A schematic     | one emitter strap, and dummies have    | extract`` netlist: Q0 and Qd have  |
+   |      |          | written from the same parameters would copy    | every terminal on VSS.                 | different collector nets and       |
+   |      |          | the short and LVS would pass.                  |                                        | different base nets, and netlists  |
+   |      |          |                                                |                                        | with shared straps or a shared     |
+   |      |          |                                                |                                        | base are caught. The dummies check |
+   |      |          |                                                |                                        | passes the two end dummies, whose  |
+   |      |          |                                                |                                        | every terminal is on VSS. LVS of   |
+   |      |          |                                                |                                        | the front end is not built yet.    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R10  | medium   | With 200 symbols of each state the SNR         | The bench prints the standard error,   | Standard error printed by the SNR  |
    |      |          | estimate spreads by 0.33 dB, and a filter with | the comparison allows three standard   | bench, and the matched-filter      |
@@ -175,15 +178,18 @@ The faults of the second review are listed in table 2.
    |      |          |                                                |                                        | checks. Parameters are tested in   |
    |      |          |                                                |                                        | ``tests/test_device_array.py``.    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | S4   | high     | The separation checks pass when a switching    | The ring check fails unless every      | In part. The ring check fails a    |
-   |      |          | NMOS sits inside the analog ptap ring. An NMOS | analog group and every switch or       | device whose ring also holds the   |
-   |      |          | lies in no NWell, so the wells check sees      | buffer group has its own closed ring   | other class, and the wells check a |
-   |      |          | nothing, and the ring check only asks for one  | with no device of another group        | mixed NWell.                       |
+   | S4   | high     | The separation checks pass when a switching    | The ring check fails unless every      | The ring check fails a device      |
+   |      |          | NMOS sits inside the analog ptap ring. An NMOS | analog group and every switch or       | whose ring also holds the other    |
+   |      |          | lies in no NWell, so the wells check sees      | buffer group has its own closed ring   | class, and the wells check a mixed |
+   |      |          | nothing, and the ring check only asks for one  | with no device of another group        | NWell.                             |
    |      |          | polygon with one hole around the guarded       | inside, NMOS and npn devices included. | ``tests/test_class_cases.py``      |
    |      |          | devices.                                       |                                        | fails an NMOS switch inside the    |
-   |      |          |                                                |                                        | cascodes' ring. npn devices are    |
-   |      |          |                                                |                                        | not traced yet and stay pending    |
-   |      |          |                                                |                                        | with the npn array.                |
+   |      |          |                                                |                                        | cascodes' ring. The tracer reads   |
+   |      |          |                                                |                                        | npn13G2, rppd, rhigh and cap_cmim  |
+   |      |          |                                                |                                        | devices as analog unless every     |
+   |      |          |                                                |                                        | terminal is on one rail, and       |
+   |      |          |                                                |                                        | ``tests/test_parts.py`` fails a    |
+   |      |          |                                                |                                        | resistor in a ring with a switch.  |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
 
 3  Review of the device array change

@@ -48,9 +48,10 @@ def pins_text(name, ports):
     """Pin list: one row for each port, centre in um."""
     lines = [f"# pins of {name}: port, direction, metal, centre x and y (um)"]
     width = max(len(port_name) for port_name in ports)
+    metal_width = max(6, max(len(port["metal"]) for port in ports.values()))
     for port_name, port in ports.items():
         centre = port["box"].center()
-        lines.append(f"{port_name:<{width}}  {port['direction']:<6}  {port['metal']:<6}  "
+        lines.append(f"{port_name:<{width}}  {port['direction']:<6}  {port['metal']:<{metal_width}}  "
                      f"{_um(centre.x):>9}  {_um(centre.y):>9}")
     return "\n".join(lines) + "\n"
 

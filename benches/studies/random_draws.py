@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import math
 import os
 import random
 import shutil
@@ -18,9 +19,13 @@ sys.path.insert(0, ROOT)
 
 from goose_bias import kit  # noqa: E402
 from goose_bias.checks import dummies, interleave, kit_lvs, rings, wells  # noqa: E402
+from goose_bias.primitives import cap_array, npn_array  # noqa: E402
+from goose_bias.primitives.cap_array import CapArray  # noqa: E402
 from goose_bias.primitives.device_array import DeviceArray, Group  # noqa: E402
 from goose_bias.primitives.guard_ring import GuardRing  # noqa: E402
 from goose_bias.primitives.mirror_array import MirrorArray  # noqa: E402
+from goose_bias.primitives.npn_array import NpnArray  # noqa: E402
+from goose_bias.primitives.resistor_bank import ResistorBank  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Draw ranges (um)
@@ -45,6 +50,21 @@ ARRAY_LENGTH_UM   = (0.13, 10.0)
 ARRAY_NETS        = ("A", "B", "C", "VDD", "VSS")
 ARRAY_GATES       = {"analog": ("G", "H"), "switch": ("D0", "D1", "RST")}
 
+NPN_GROUPS        = (1, 2, 3)
+NPN_DEVICES       = (1, 16)
+NPN_EMITTERS      = (1, 10)
+NPN_NETS          = ("C0", "C1", "C2", "B0", "B1", "VB")
+NPN_EMITTER_NETS  = ("VSS", "VE")
+
+BANK_MODELS       = ("rppd", "rhigh")
+BANK_WIDTH_UM     = (0.5, 4.0)
+BANK_LENGTH_UM    = (2.1, 60.0)
+BANK_TOTAL_OHM    = (2e3, 1e6)
+
+CAP_SIDE_UM       = (1.145, 40.0)
+CAP_ACROSS        = (1, 4)
+CAP_BOTTOMS       = ("VSS", "VREF")
+
 CHECKS            = "drc,lvs,pex"
 CONFIG_NAME       = "random_draws"
 BUILD_MINUTES     = 5
@@ -52,7 +72,9 @@ BUILD_MINUTES     = 5
 FIELD_LABELS = {
     "bits": "bits", "rows": "rows", "reference_units": "ref", "device": "dev",
     "unit_width_um": "W", "unit_length_um": "L", "device_width_um": "W", "device_length_um": "L",
-    "ring_width_um": "ring", "placement": "place", "groups": "groups",
+    "ring_width_um": "ring", "placement": "place", "groups": "groups", "emitter_count": "Nx", "emitter": "E",
+    "strap_metal": "strap", "centre": "centre", "model": "model", "total_ohm": "R", "width_um": "W",
+    "max_length_um": "Lmax", "side_um": "side", "columns": "cols", "bottom": "bottom", "dummy_ring": "dummies",
 }
 
 
@@ -105,6 +127,44 @@ def draw_array(rng):
                 placement=placement)
 
 
+def draw_npn(rng):
+    """Groups of devices; with a centre group the others take even counts to split about it."""
+    count = rng.choice(NPN_GROUPS)
+    centre = rng.choice([None] + [f"Q{index}" for index in range(count)])
+    groups = []
+    for index in range(count):
+        devices = rng.randint(*NPN_DEVICES)
+        if centre and f"Q{index}" != centre and devices % 2:
+            devices += 1
+        groups.append(npn_array.Group(f"Q{index}", devices=devices, collector=rng.choice(NPN_NETS),
+                                      base=rng.choice(NPN_NETS)))
+    return dict(groups=tuple(groups), emitter_count=rng.randint(*NPN_EMITTERS),
+                emitter=rng.choice(NPN_EMITTER_NETS), strap_metal=rng.choice(npn_array.STRAP_METALS),
+                centre=centre)
+
+
+def draw_bank(rng):
+    """Width on the bank's 10 nm step, the maximum length on the grid, the total log-uniform."""
+    low, high = (round(limit / 0.01) for limit in BANK_WIDTH_UM)
+    total = math.exp(rng.uniform(*(math.log(limit) for limit in BANK_TOTAL_OHM)))
+    return dict(model=rng.choice(BANK_MODELS), total_ohm=float(round(total)),
+                width_um=round(rng.randint(low, high) * 0.01, 2), max_length_um=draw_on_grid(rng, BANK_LENGTH_UM))
+
+
+def draw_caps(rng):
+    """One group in parallel, or two groups whose counts fit common centroid, with or without dummies."""
+    rows, columns = rng.randint(*CAP_ACROSS), rng.randint(*CAP_ACROSS)
+    units = rows * columns
+    fields = dict(side_um=draw_on_grid(rng, CAP_SIDE_UM), rows=rows, columns=columns)
+    if units < 3 or rng.random() < 0.5:
+        return dict(fields, groups=(cap_array.Group("CA", units=units, top="TA"),),
+                    bottom=rng.choice(CAP_BOTTOMS))
+    first = rng.randrange(2, units - (1 if units % 2 else 0), 2) if units >= 4 else 2
+    groups = (cap_array.Group("CA", units=first, top="TA"), cap_array.Group("CB", units=units - first, top="TB"))
+    ring = rng.random() < 0.5
+    return dict(fields, groups=groups, bottom="VSS" if ring else rng.choice(CAP_BOTTOMS), dummy_ring=ring)
+
+
 def draws(seed, count):
     """count random draws of each primitive, all from one seeded stream."""
     rng = random.Random(seed)
@@ -116,6 +176,12 @@ def draws(seed, count):
                            about=f"random guard ring, seed {seed}", fields=draw_ring(rng)))
         result.append(dict(name=f"draw_s{seed}_array_{index:02d}", primitive=DeviceArray,
                            about=f"random device array, seed {seed}", fields=draw_array(rng)))
+        result.append(dict(name=f"draw_s{seed}_npn_{index:02d}", primitive=NpnArray,
+                           about=f"random npn array, seed {seed}", fields=draw_npn(rng)))
+        result.append(dict(name=f"draw_s{seed}_bank_{index:02d}", primitive=ResistorBank,
+                           about=f"random resistor bank, seed {seed}", fields=draw_bank(rng)))
+        result.append(dict(name=f"draw_s{seed}_caps_{index:02d}", primitive=CapArray,
+                           about=f"random cap array, seed {seed}", fields=draw_caps(rng)))
     return result
 
 
@@ -143,7 +209,7 @@ def module_text(draw):
     fields = {"name": draw["name"], **draw["fields"]}
     width = max(len(field) for field in fields)
     rule = "# " + "=" * 76
-    imported = primitive + (", Group" if draw["primitive"] is DeviceArray else "")
+    imported = primitive + (", Group" if draw["primitive"] in (DeviceArray, NpnArray, CapArray) else "")
     lines = [rule, f"# {draw['name']}.py: {draw['about']}", rule, "",
              f"from {module} import {imported}", "", f"PARAMS = {primitive}("]
     lines += [f"    {field:<{width}} = {literal(value)}," for field, value in fields.items()]
@@ -304,6 +370,10 @@ def apply_report(report, by_name):
 # ----------------------------------------------------------------------------
 
 def group_text(group):
+    if isinstance(group, npn_array.Group):
+        return f"{group.name}x{group.devices}:{group.collector},{group.base}"
+    if isinstance(group, cap_array.Group):
+        return f"{group.name}x{group.units}:{group.top}"
     return (f"{group.name}:{group.device}x{group.fingers}:{group.width_um}/{group.length_um}:"
             f"{group.gate},{group.source},{group.drain}")
 

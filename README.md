@@ -145,12 +145,37 @@ Each finger is a single-gate PCell whose gate is contacted on a head above the c
 
 A net named in the parameter set's internal list stays inside, without a port. The schematic lists each group as one device with m equal to its fingers, bulk on VSS for nmos and VDD for pmos, and leaves the tied dummies out.
 
-## 8 Repository
+## 8 npn13G2 finger array
+
+The npn array places npn13G2 PCells of Nx emitters (1 to 10, each 0.07 x 0.9 um) in one row, in named groups. Each group has its own collector and base nets, and all groups share one emitter net, VSS by default. A group named as the centre takes the middle of the row, and every other group splits evenly between both sides, so each of them needs an even count. One dummy device at each end has collector, base and emitter on VSS.
+
+The PCell draws its own p+ substrate ring, 0.5 um wide and without contacts. The kit's LVS deck finds an npn only inside such a hole of p+, so the ring stays. A contacted 0.88 um ptap1 ring on VSS is drawn over it, and the rings of neighbouring devices stay 0.3 um apart, joined by Metal1, so that each device sits alone in one ring and no merged p+ polygon has two holes. A pSD frame encloses each ring by 0.2 um (rule npnG2.c). Collector and base leave each ring on Metal2 stubs to their tracks on the strap metal (Metal3, Metal4 or Metal5). The emitters share the PCell's Metal2 stripe, which drops onto the ring bars where the emitter net is VSS.
+
+The collector is the PCell's upper Metal1 bar and the base the lower one. The schematic lists each group as one `npn13G2` with Nx and m equal to its device count. The CDL gives both m and Nx, because the kit's deck reads the symbol's form (m equal to Nx, and no Nx) as Nx = 1 and then fails against an extracted device of Nx > 1.
+
+## 9 Resistor bank
+
+The resistor bank places equal straight rppd or rhigh segments (b = 0) side by side and joins them in series by Metal1 straps at alternating ends, with one dummy segment at each side whose two ends are on VSS. The parameter set gives the model, the total value, the segment width and the maximum segment length. The bank takes the fewest segments no longer than the maximum and sets their length, on a 10 nm step, so that the series value at the typical corner equals the total within 1 %. Each segment is valued as the kit's ngspice model values it, at sheet x l / (w + 2 dw) + 2 rzspec / w, with dw of +0.006 um for rppd and -0.04 um for rhigh and rzspec of 35 and 80 ohm um. The offset counts twice, because the subcircuit and its model card each add it. The segment count is at most 256.
+
+The ends A and B are Metal1 pads inside the ring, and the inner nodes are named mid1, mid2 and so on. The schematic lists every segment as its own device, because signoff merges series resistors before it compares them, and leaves the tied dummies out. The kit's deck reads the CDL's R lines with the model in `$[...]` and sums the lengths of the series chain.
+
+The value is set at 27 C. The temperature coefficients (rhigh tc1 is -2300 ppm/K) are not applied.
+
+## 10 Cap array
+
+The cap array places equal square cap_cmim units in rows and columns, all in parallel or split into two named groups, each group with its own top-plate net and every unit sharing one bottom-plate net (VSS by default). The top plate is the MIM, reached through Vmim and TopMetal1, and is always the first terminal. The bottom plate is the PCell's Metal5. The unit side runs from 1.145 um, the smallest square that meets the 1.3 um2 of MIM.f, to 72.975 um, where a unit reaches the kit's 8 pF. The array pitch holds the PCell's 1.2 um margin beyond its MIM on each axis.
+
+Units in parallel sit 1.2 um apart under one TopMetal1 sheet and one Metal5 sheet. The units of two groups sit in mirrored pairs about the array centre, and a group with an odd count takes the centre unit, so both groups keep their centroid on the centre. Their rows are 5.04 um apart, and each gap is a TopMetal1 channel that serves one group, alternating between the two. The channels join a spine at the left for the first group and at the right for the second, where the top ports are labelled. A ring of dummy units is drawn only around two groups, with each dummy's top plate taken through TopVia1 to the bottom plate, which must then be a supply. A ptap ring on VSS closes every array.
+
+The kit's LVS deck removes a MIM whose plates sit on one net before it compares, so the CDL leaves the dummies out, as the schematic does.
+
+## 11 Repository
 
 | path                 | contents                                                   |
 |----------------------|------------------------------------------------------------|
 | goose_bias/          | kit layer, drawing, primitives, views and the build step   |
 | goose_bias/checks/   | the project's own checks: kit LVS, interleave, rings, wells, dummies |
+| goose_bias/analysis/ | figures computed from simulator output                     |
 | params/              | one parameter module for each cell                         |
 | signoff/             | configuration, locked limits and the pending list          |
 | lef/, pins/          | committed LEF and pin lists                                |
