@@ -88,20 +88,25 @@ def obstructions(canvas):
     return result
 
 
-def write_views(canvas, spice, cdl, folder):
-    """CELL.gds, CELL.spice, CELL.cdl, CELL.lef and CELL.pins of a built cell, moved to the origin."""
+def write_gds(cell, path):
+    """One cell and its children, without KLayout's context records."""
     import klayout.db as db
 
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.add_cell(cell.cell_index())
+    cell.layout().write(path, options)
+
+
+def write_views(canvas, spice, cdl, folder):
+    """CELL.gds, CELL.spice, CELL.cdl, CELL.lef and CELL.pins of a built cell, moved to the origin."""
     canvas.move_to_origin()
     cell = canvas.cell
     box = cell.bbox()
     os.makedirs(folder, exist_ok=True)
     base = os.path.join(folder, cell.name)
 
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    options.add_cell(cell.cell_index())
-    canvas.layout.write(base + ".gds", options)
+    write_gds(cell, base + ".gds")
     with open(base + ".spice", "w") as stream:
         stream.write(f"* {cell.name}: written from its parameter set by goose_bias\n")
         stream.write(spice)

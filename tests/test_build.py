@@ -5,10 +5,13 @@
 import os
 import subprocess
 
+import pytest
+
 from goose_bias import cells, kit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "params")
+CELLS = sorted(name[:-3] for name in os.listdir(os.path.join(ROOT, "params")) if name.endswith(".py"))
 
 
 def run_build(paths, output):
@@ -34,6 +37,20 @@ def test_builds_every_view(tmp_path):
     pins = (folder / "guard_ring_nwell.pins").read_text().splitlines()[1:]
     assert [line.split()[0] for line in pins] == ["VDD", "S", "D", "G", "VSS"]
     assert all(line.split()[2] == "Metal1" for line in pins)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_built_views_come_from_the_parameters(name):
+    params = cells.load(os.path.join(ROOT, "params", f"{name}.py"))
+    generator = cells.generator(params)
+    folder = os.path.join(ROOT, "build", name)
+    with open(os.path.join(folder, f"{name}.spice")) as stream:
+        assert stream.read().endswith(generator.schematic(params))
+    with open(os.path.join(folder, f"{name}.cdl")) as stream:
+        assert stream.read().endswith(generator.cdl(params))
+    with open(os.path.join(folder, f"{name}.pins")) as stream:
+        pins = [line.split()[0] for line in stream.read().splitlines()[1:]]
+    assert sorted(pins) == sorted(params.ports)
 
 
 def test_cell_sits_at_the_origin(tmp_path):

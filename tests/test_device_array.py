@@ -11,7 +11,6 @@ from goose_bias.primitives import device_array
 from goose_bias.primitives.device_array import DeviceArray, Group
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BUILD = os.path.join(ROOT, "build")
 
 GROUP = dict(name="A", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VSS", drain="OUT")
 
@@ -175,16 +174,3 @@ def test_inverter_holds_both_kinds():
     assert "MDUMMY0 VSS VSS VSS sub sg13_lv_nmos W=0.5u L=0.13u M=2" in cdl
     assert "MDUMMY1 VDD VDD VDD well sg13_lv_pmos W=1u L=0.13u M=2" in cdl
     assert "RRAIL1 VDD well ntap1" in cdl
-
-
-@pytest.mark.parametrize("name", ["devices_dac_switches", "devices_fe_mirror"])
-def test_built_views_come_from_the_parameters(name):
-    params = cells.load(os.path.join(ROOT, "params", f"{name}.py"))
-    folder = os.path.join(BUILD, name)
-    with open(os.path.join(folder, f"{name}.spice")) as stream:
-        assert stream.read().endswith(device_array.schematic(params))
-    with open(os.path.join(folder, f"{name}.cdl")) as stream:
-        assert stream.read().endswith(device_array.cdl(params))
-    with open(os.path.join(folder, f"{name}.pins")) as stream:
-        pins = [line.split()[0] for line in stream.read().splitlines()[1:]]
-    assert sorted(pins) == sorted(params.ports)

@@ -190,19 +190,6 @@ def test_cdl_lists_four_ring_bars_for_each_device():
     assert taps[0] == f"RRING0_0 VSS sub ptap1 A={area:g}p P={perimeter:g}u"
 
 
-@pytest.mark.parametrize("name", ["npn_q0_qd", "npn_nx10"])
-def test_built_views_come_from_the_parameters(name):
-    params = cells.load(os.path.join(ROOT, "params", f"{name}.py"))
-    folder = os.path.join(BUILD, name)
-    with open(os.path.join(folder, f"{name}.spice")) as stream:
-        assert stream.read().endswith(npn_array.schematic(params))
-    with open(os.path.join(folder, f"{name}.cdl")) as stream:
-        assert stream.read().endswith(npn_array.cdl(params))
-    with open(os.path.join(folder, f"{name}.pins")) as stream:
-        pins = [line.split()[0] for line in stream.read().splitlines()[1:]]
-    assert pins == params.ports
-
-
 # ----------------------------------------------------------------------------
 # Own straps of Q0 and Qd on the extracted netlist (review finding R9)
 # ----------------------------------------------------------------------------

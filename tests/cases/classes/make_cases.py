@@ -15,7 +15,7 @@ sys.path.insert(0, os.getcwd())
 
 import klayout.db as db  # noqa: E402
 
-from goose_bias import kit  # noqa: E402
+from goose_bias import kit, views  # noqa: E402
 from goose_bias.primitives import device_array  # noqa: E402
 from goose_bias.primitives.device_array import DeviceArray, Frame, Group  # noqa: E402
 
@@ -94,10 +94,7 @@ def main():
         top = side_by_side(layout, name, arrays())
         folder = os.path.join(output, name)
         os.makedirs(folder, exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.write_context_info = False
-        options.add_cell(top.cell_index())
-        layout.write(os.path.join(folder, f"{name}.gds"), options)
+        views.write_gds(top, os.path.join(folder, f"{name}.gds"))
         print(f"wrote {name}")
 
 

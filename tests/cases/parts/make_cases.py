@@ -13,7 +13,7 @@ sys.path.insert(0, os.getcwd())
 
 import klayout.db as db  # noqa: E402
 
-from goose_bias import kit  # noqa: E402
+from goose_bias import kit, views  # noqa: E402
 from goose_bias.draw import Canvas  # noqa: E402
 from goose_bias.primitives.guard_ring import guarded_device, ptap_ring  # noqa: E402
 
@@ -97,10 +97,7 @@ def main():
         draw(canvas)
         folder = os.path.join(output, name)
         os.makedirs(folder, exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.write_context_info = False
-        options.add_cell(canvas.cell.cell_index())
-        layout.write(os.path.join(folder, f"{name}.gds"), options)
+        views.write_gds(canvas.cell, os.path.join(folder, f"{name}.gds"))
         print(f"wrote {name}")
 
 
