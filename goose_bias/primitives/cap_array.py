@@ -3,10 +3,10 @@
 # ============================================================================
 
 import math
-import re
 from dataclasses import dataclass
 
 from goose_bias import kit
+from goose_bias.primitives.device_array import PORT_NAME
 from goose_bias.primitives.guard_ring import RING_WIDTH_UM, ptap_ring, ring_lines
 
 MODEL      = "cap_cmim"
@@ -18,9 +18,6 @@ MAX_GROUPS = 2
 # A mistyped count would otherwise draw and extract for minutes before
 # anything fails.
 MAX_ACROSS = 16
-
-# Port names as the netlisters and LEF take them
-PORT_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,31}")
 
 # ----------------------------------------------------------------------------
 # Unit value
