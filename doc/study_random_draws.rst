@@ -3,9 +3,9 @@
    Random parameter draws of the primitives
    ======================================================================
 
-=======================================
+========================================
 Random parameter draws of the primitives
-=======================================
+========================================
 
 1  Method
 =========
@@ -19,7 +19,15 @@ and a ring from 0.78 to 2.0 um. Device arrays take one to three groups of one
 role, each of either device kind with 1 to 6 fingers, W from 0.3 to 10 um and L
 from 0.13 to 10 um, on nets drawn from a small set that holds both rails,
 grouped or interleaved in 1 or 3 rows. Interleaved groups share one W and L
-and hold even finger counts. Every accepted draw is built, run
+and hold even finger counts. npn arrays take one to three groups of 1 to 16
+devices of 1 to 10 emitters, any centre group or none, the emitter on VSS or its
+own net, and any strap metal. Resistor banks take either model, a width from
+0.5 to 4 um on the bank's 10 nm step, a maximum segment length from 2.1 to
+60 um and a total drawn log-uniform from 2 kOhm to 1 MOhm, which the bank
+refuses when it needs more than 256 segments. Cap arrays take a side from
+1.145 to 40 um and 1 to 4 rows and columns, either in parallel or as two groups
+that fit common centroid, with or without the dummy ring, on VSS or another
+bottom net. Every accepted draw is built, run
 through the kit's KLayout LVS deck against its CDL, through the own interleave
 (mirror arrays and interleaved device arrays), ring and well checks on its GDS
 and the dummies check on its ``signoff extract`` netlist, and through ``signoff
@@ -55,13 +63,21 @@ known failing sizes as forced draws and did not yet run the kit's LVS deck.
    |      | kit LVS and the four |       |        |                                              |
    |      | own checks           |       |        |                                              |
    +------+----------------------+-------+--------+----------------------------------------------+
+   | 6    | npn arrays, resistor | 96    | 94     | none; 2 resistor banks refused (912 and 298  |
+   |      | banks and cap arrays |       |        | segments, above the bound of 256)            |
+   |      | added                |       |        |                                              |
+   +------+----------------------+-------+--------+----------------------------------------------+
 
 LVS and extraction passed in every run. The runs of seeds 1 and 2 after the
 repairs used the script's first form without the kit's LVS deck, and seeds 1
 to 3 ran before the own checks existed. The run of seed 4 took 151 s with four
 jobs. The run of seed 5, the first with device arrays, took 158 s with six
 jobs, and every one of its 16 device arrays (11 of them interleaved, 8 with both
-device kinds) was drawn clean.
+device kinds) was drawn clean. The run of seed 6, the first with npn arrays, resistor
+banks and cap arrays, took 336 s with six jobs. Every one of its 16 npn arrays,
+14 accepted resistor banks and 16 cap arrays (5 of them two groups, 2 with the
+dummy ring) passed every check, and its two
+refused banks were refused with the reason given in table 1.
 
 3  Failures and repairs
 =======================
