@@ -13,7 +13,7 @@ Two commands do all the set-up on a machine that has the tools listed below.
 | command     | what it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | builds every cell of params/ into build/CELL/ (GDS, SPICE, CDL, LEF, pin list) |
-| `make test` | builds, runs pytest, `make kit-lvs` and `make checks`, and runs `signoff run signoff/readout.toml` whole |
+| `make test` | builds, runs pytest, `make kit-lvs`, `make checks` and `make passives`, and runs `signoff run signoff/readout.toml` whole |
 
 `make views` copies the rebuilt LEF and pin lists into lef/ and pins/, where they are committed and held equal to the rebuilt ones.
 
@@ -35,33 +35,41 @@ The specification is signoff/readout.limits.toml, an unchanged copy of the locke
 
 Each cell is made from one parameter set in params/, a frozen dataclass whose fields carry their unit. A set outside the kit's limits or a rule of its primitive raises ValueError naming the field and the limit. The schematic is written from the parameters alone, never from the drawn geometry.
 
-The cells built now are listed below. The areas are those that `signoff run signoff/readout.toml` reported from LVS, and the kit LVS column is the outcome of `make kit-lvs`, both run on the build of this release.
+The cells built now are listed below. The areas are those that `signoff run signoff/readout.toml` reported from LVS in a `make test` run of this tree on 2026-12-20, and the kit LVS column is the outcome of `make kit-lvs` in the same run.
 
-| cell                   | primitive    | configuration                                                                                   | area (um2) | kit LVS |
-|------------------------|--------------|-------------------------------------------------------------------------------------------------|------------|---------|
-| mirror_n3_r1           | mirror array | 3 bits, 1 row, 2.5/10 um units, 2 reference units                                               | 880        | match   |
-| mirror_n7_r3           | mirror array | 7 bits, 3 rows, 2.5/10 um units, 8 reference units                                              | 10177      | match   |
-| mirror_n7_r5           | mirror array | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)                                          | 9327       | match   |
-| mirror_n8_r7           | mirror array | 8 bits, 7 rows, 0.5/2 um units, 6 reference units                                               | 5838       | match   |
-| mirror_n2_max          | mirror array | 2 bits, 1 row, 10/10 um units (PCell maximum)                                                   | 1538       | match   |
-| mirror_n3_min          | mirror array | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)                                            | 324        | match   |
-| mirror_n3_odd          | mirror array | 3 bits, 1 row, 2.505/0.895 um units (odd 5 nm steps)                                            | 454        | match   |
-| guard_ring_nmos        | guard ring   | ptap ring around one 2/1 um sg13_lv_nmos                                                        | 36         | match   |
-| guard_ring_nwell       | guard ring   | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell                                        | 89         | match   |
-| guard_ring_min         | guard ring   | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos                                                  | 20         | match   |
-| guard_ring_odd         | guard ring   | 0.885 um ring around a 1.235/6.665 um sg13_lv_pmos                                              | 93         | match   |
-| guard_ring_wide        | guard ring   | 1.76 um ring around a 6.52/7.935 um sg13_lv_pmos                                                | 234        | match   |
-| devices_dac_cascodes   | device array | DAC cascodes CAS0 to CAS6, 1 to 64 fingers of 2.5/10 um, gates on VCAS, 7 rows                  | 15070      | match   |
-| devices_dac_switches   | device array | DAC switches SW0 to SW6, 1 to 64 fingers of 0.3/0.13 um, gates D0 to D6, drains on IOUT, 3 rows | 1782       | match   |
-| devices_dac_replica    | device array | replica stack: 2.5/10 um cascode diode on a 0.3/10 um bottom diode, VR inside                   | 566        | match   |
-| devices_dac_turnaround | device array | PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA                                                 | 783        | match   |
-| devices_fe_mirror      | device array | front end PMOS bias mirror, 4 + 4 fingers of 2/5 um, interleaved                                | 792        | match   |
-| devices_fe_p0          | device array | P0, 4 fingers of 5/1 um sg13_lv_pmos                                                            | 310        | match   |
-| devices_fe_reset_n     | device array | reset gate NMOS half, 0.5/0.13 um, gate RST                                                     | 91         | match   |
-| devices_fe_reset_p     | device array | reset gate PMOS half, 0.5/0.13 um, gate RSTB                                                    | 125        | match   |
-| devices_fe_inverter    | device array | RST inverter, 0.5/0.13 um nmos and 1/0.13 um pmos                                               | 175        | match   |
-| devices_min            | device array | one nmos and one pmos finger of 0.3/0.13 um (smallest)                                          | 174        | match   |
-| devices_max            | device array | one nmos and one pmos finger of 10/10 um (largest)                                              | 1401       | match   |
+| cell                   | primitive     | configuration                                                                                   | area (um2) | kit LVS |
+|------------------------|---------------|-------------------------------------------------------------------------------------------------|------------|---------|
+| mirror_n3_r1           | mirror array  | 3 bits, 1 row, 2.5/10 um units, 2 reference units                                               | 880        | match   |
+| mirror_n7_r3           | mirror array  | 7 bits, 3 rows, 2.5/10 um units, 8 reference units                                              | 10177      | match   |
+| mirror_n7_r5           | mirror array  | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)                                          | 9327       | match   |
+| mirror_n8_r7           | mirror array  | 8 bits, 7 rows, 0.5/2 um units, 6 reference units                                               | 5838       | match   |
+| mirror_n2_max          | mirror array  | 2 bits, 1 row, 10/10 um units (PCell maximum)                                                   | 1538       | match   |
+| mirror_n3_min          | mirror array  | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)                                            | 324        | match   |
+| mirror_n3_odd          | mirror array  | 3 bits, 1 row, 2.505/0.895 um units (odd 5 nm steps)                                            | 454        | match   |
+| guard_ring_nmos        | guard ring    | ptap ring around one 2/1 um sg13_lv_nmos                                                        | 36         | match   |
+| guard_ring_nwell       | guard ring    | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell                                        | 89         | match   |
+| guard_ring_min         | guard ring    | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos                                                  | 20         | match   |
+| guard_ring_odd         | guard ring    | 0.885 um ring around a 1.235/6.665 um sg13_lv_pmos                                              | 93         | match   |
+| guard_ring_wide        | guard ring    | 1.76 um ring around a 6.52/7.935 um sg13_lv_pmos                                                | 234        | match   |
+| devices_dac_cascodes   | device array  | DAC cascodes CAS0 to CAS6, 1 to 64 fingers of 2.5/10 um, gates on VCAS, 7 rows                  | 15070      | match   |
+| devices_dac_switches   | device array  | DAC switches SW0 to SW6, 1 to 64 fingers of 0.3/0.13 um, gates D0 to D6, drains on IOUT, 3 rows | 1782       | match   |
+| devices_dac_replica    | device array  | replica stack: 2.5/10 um cascode diode on a 0.3/10 um bottom diode, VR inside                   | 566        | match   |
+| devices_dac_turnaround | device array  | PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA                                                 | 783        | match   |
+| devices_fe_mirror      | device array  | front end PMOS bias mirror, 4 + 4 fingers of 2/5 um, interleaved                                | 792        | match   |
+| devices_fe_p0          | device array  | P0, 4 fingers of 5/1 um sg13_lv_pmos                                                            | 310        | match   |
+| devices_fe_reset_n     | device array  | reset gate NMOS half, 0.5/0.13 um, gate RST                                                     | 91         | match   |
+| devices_fe_reset_p     | device array  | reset gate PMOS half, 0.5/0.13 um, gate RSTB                                                    | 125        | match   |
+| devices_fe_inverter    | device array  | RST inverter, 0.5/0.13 um nmos and 1/0.13 um pmos                                               | 175        | match   |
+| devices_min            | device array  | one nmos and one pmos finger of 0.3/0.13 um (smallest)                                          | 174        | match   |
+| devices_max            | device array  | one nmos and one pmos finger of 10/10 um (largest)                                              | 1401       | match   |
+| npn_q0_qd              | npn array     | Q0 of 8 devices (VC1, VIN) and Qd of 1 at the centre (diode on VB), Nx 1, emitters on VSS       | 842        | match   |
+| npn_nx10               | npn array     | QA of 2 devices and QB of 1 at the centre, Nx 10, own emitter net VE, Metal5 straps             | 1256       | match   |
+| res_rppd_1meg          | resistor bank | Rb: 1 MOhm rppd, 49 segments of 0.5 x 39.91 um                                                  | 2145       | match   |
+| res_rhigh_1meg         | resistor bank | 1 MOhm rhigh, 23 segments of 1 x 29.3 um                                                        | 1300       | match   |
+| res_rhigh_100k         | resistor bank | 100 kOhm rhigh, 5 segments of 1 x 13.42 um                                                      | 247        | match   |
+| cap_10p                | cap array     | C2: 10 pF, 2 x 2 units of 40.77 um in parallel                                                  | 7702       | match   |
+| cap_3p                 | cap array     | C1: 3 pF, one unit of 44.67 um                                                                  | 2469       | match   |
+| cap_ratio              | cap array     | 8 units against 1 of 10 um in common centroid, ring of 16 dummies                               | 5544       | match   |
 
 The primitives hold two rules of their own beyond the kit's device limits. A unit, guarded device or device array finger is at least 0.3 um wide, because narrower PCells widen their source and drain around the gate pad. A mirror unit is at least 0.5 um long, so that its gate pad holds a contact.
 
@@ -80,6 +88,7 @@ The check that holds each invariant of the primitives is listed below. `make tes
 | analog wells apart from switch wells   | `make checks`: goose_bias/checks/wells.py on the GDS                 |
 | bits interleaved and centred           | `make checks`: goose_bias/checks/interleave.py on the GDS            |
 | dummies tied                           | both LVS runs, and `make checks`: goose_bias/checks/dummies.py on `signoff extract` output |
+| resistance and capacitance as designed | `make passives`: goose_bias/analysis/passives.py on `signoff extract` output |
 
 The two LVS runs read different views, written from the same parameter set. The kit's deck reads MOS devices only from M lines, keeps shorted dummies, and extracts every ptap1 and ntap1 as a device between its rail and the substrate or well net, with area and perimeter compared. CELL.cdl is written in that form, with the tap figures counted in grid steps from the constants the generator draws with. The deck compares them exactly: in a probe outside CI, mirror_n3_r1 failed with one ring bar's area 0.01 % high. signoff treats taps as wires and drops shorted dummies, so it compares against CELL.spice. run_lvs.py exits 0 on a mismatch, so `make kit-lvs` takes the outcome from the deck's log and from the cross-reference in its .lvsdb, and fails unless both report a match. Each run has its own folder in build/kit_lvs/.
 
@@ -115,6 +124,26 @@ The interleave check finds each unit finger, gathers the fingers into rows by he
 The ring and well checks read each device's class from the traced nets. VDD and VSS are the rails. A net is digital when it carries a digital port (D followed by a number, or RST), or when it is the diffusion of a device whose gate is digital and whose other diffusion sits on a rail (an inverter's output), repeated until no net changes. A device whose gate is digital is a switch, a device with every terminal on one rail is a neutral dummy, and every other device is analog. An npn, resistor or capacitor has no gate, so it is analog unless it is such a dummy. Where a device lies in nested rings, the innermost ring that holds one class passes it.
 
 The known limits of the checks are these. The dummies check tells nets apart by name, so a rail split into sub-nodes by wire resistors would hide its dummies and fail the count (a listed miss, `tests/test_dummies.py`, case rail_subnodes). The device array counts its dummies by rail, and the check compares the count on each rail. The mirror array and the guard ring give one total, because all their dummies sit on VSS. The class rule sees only the layout it reads, so a gate driven from outside the cell by a complement of RST (RSTB in devices_fe_reset_p) reads as analog. The front end makes RSTB with its own inverter, which the rule then traces, and the case of a reset PMOS in P0's NWell without that inverter is a listed miss (`tests/test_class_cases.py`). The mirror arrays name their bit drains D0 to D(N-1), which the rule reads as digital ports. No gate sits on those nets inside the mirror cells, so no class changes.
+
+### 4.2 Passive values
+
+`make passives` runs each resistor bank and cap array from its `signoff extract` netlist in ngspice at tt (res_typ, cap_typ), one thread and one run folder a cell in build/passives/. A bank is driven by 1 V at A with B and VSS at 0 V, and its resistance is the inverse of the current. A cap array is driven by 1 V of AC at 100 kHz on one group's top net with every other port at 0 V, and its capacitance is the imaginary part of the current over 2 pi f. Each figure is set beside a hand value, and the check fails a figure more than 10 % away, a netlist that is missing or cannot be simulated, and simulator output it cannot read.
+
+The hand resistance is N (R_s l / (w + 2 dw) + 2 r_z / w), from the typical sheet value R_s (260 ohm/sq for rppd, 1360 for rhigh), the width offset dw (+0.006 um and -0.04 um) and the head resistance r_z (35 and 80 ohm um) of the kit's model cards. The hand capacitance is the unit count times 1.5 fF/um2 of area plus 0.04 fF/um of edge. Both were held against ngspice runs of two-segment and two-unit netlists, which agreed within 0.1 % (`tests/test_passives.py`).
+
+The figures of the same `make test` run are listed below. The extraction carries wiring capacitance but no wire resistance, so a bank's figure is its segments alone and matches the hand value, and a cap array's figure is above it by its top plate's wiring to the other nets.
+
+| cell           | driven | extracted    | hand         | deviation |
+|----------------|--------|--------------|--------------|-----------|
+| res_rppd_1meg  | A      | 999.935 kOhm | 999.933 kOhm | +0.00 %   |
+| res_rhigh_1meg | A      | 999.882 kOhm | 999.880 kOhm | +0.00 %   |
+| res_rhigh_100k | A      | 99.992 kOhm  | 99.991 kOhm  | +0.00 %   |
+| cap_10p        | TOP    | 10.029 pF    | 9.999 pF     | +0.29 %   |
+| cap_3p         | TOP    | 3.012 pF     | 3.000 pF     | +0.38 %   |
+| cap_ratio      | TOPM   | 1.254 pF     | 1.213 pF     | +3.38 %   |
+| cap_ratio      | TOPU   | 0.163 pF     | 0.152 pF     | +7.46 %   |
+
+The extracted ratio of cap_ratio is 1.254 / 0.163 = 7.69 instead of 8, because the wiring of each top net adds capacitance that does not scale with the unit count (41 fF on TOPM and 11 fF on TOPU).
 
 ## 5 Guard ring
 
