@@ -196,7 +196,7 @@ The cap array places equal square cap_cmim units in rows and columns, all in par
 
 Units in parallel sit 1.2 um apart under one TopMetal1 sheet and one Metal5 sheet. The units of two groups sit in mirrored pairs about the array centre, and a group with an odd count takes the centre unit, so both groups keep their centroid on the centre. Their rows are 5.04 um apart, and each gap is a TopMetal1 channel that serves one group, alternating between the two. The channels join a spine at the left for the first group and at the right for the second, where the top ports are labelled. A ring of dummy units is drawn only around two groups, with each dummy's top plate taken through TopVia1 to the bottom plate, which must then be a supply. A ptap ring on VSS closes every array.
 
-The kit's LVS deck removes a MIM whose plates sit on one net before it compares, so the CDL leaves the dummies out, as the schematic does.
+The kit's LVS deck removes a MIM whose plates sit on one net before it compares, so the CDL leaves the dummies out, as the schematic does. The case that expects them in the CDL stays in `tests/test_cap_array.py` as a listed miss.
 
 ## 11 Repository
 
