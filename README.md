@@ -117,7 +117,7 @@ The rules of each check are listed below.
 | interleave | GDS of each interleaved device array | every finger belongs to a group by its nets or is a tied dummy, each group has its finger count, and each group's centroid lies less than one grid step from the centre of its device kind's rows on both axes |
 | rings      | GDS of every cell        | every p+ tap polygon with a hole has exactly one hole, is a rectangular frame at least 0.78 um wide (the ptap1 minimum), carries a closed Metal1 loop and a contact on each bar, every MOS channel and the centre of every npn, resistor and capacitor lie in a ring's hole, and every analog or switch device lies in a ring whose analog and switch devices are of one class |
 | wells      | GDS of every cell        | no NWell polygon holds analog and switch devices together, and every pmos lies in an NWell |
-| dummies    | `signoff extract` netlist and pin list | every MOS with drain and source on one supply has its gate and bulk there too, the number of such tied dummies equals the parameter set's (on each rail where the primitive counts them by rail), and every gate net reaches a port or a terminal other than a gate |
+| dummies    | `signoff extract` netlist and pin list | every MOS with drain and source on one supply has its gate and bulk there too, an npn, resistor or capacitor with every terminal on one supply counts as tied, the number of tied dummies equals the parameter set's (on each rail where the primitive counts them by rail), and every gate net reaches a port or a terminal other than a gate |
 
 The interleave check finds each unit finger, gathers the fingers into rows by height, and reads them in serpentine order, the even rows from the left and the odd rows from the right. Tied dummies are skipped, and the bit fingers are numbered 1 to 2^N - 1 in that order. The array centre is taken from the median row ends and the median row heights, so that one displaced finger does not move the centre with it. Rings are found as drawn (Activ with pSD outside an NWell), so that poly laid across a ring shows as a channel outside the hole and not as a notch.
 
