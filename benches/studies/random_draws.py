@@ -19,7 +19,7 @@ sys.path.insert(0, ROOT)
 
 from goose_bias import kit  # noqa: E402
 from goose_bias.checks import dummies, interleave, kit_lvs, rings, wells  # noqa: E402
-from goose_bias.primitives import cap_array, npn_array  # noqa: E402
+from goose_bias.primitives import cap_array, npn_array, resistor_bank  # noqa: E402
 from goose_bias.primitives.cap_array import CapArray  # noqa: E402
 from goose_bias.primitives.device_array import DeviceArray, Group  # noqa: E402
 from goose_bias.primitives.guard_ring import GuardRing  # noqa: E402
@@ -82,10 +82,10 @@ FIELD_LABELS = {
 # Drawing
 # ----------------------------------------------------------------------------
 
-def draw_on_grid(rng, limits):
-    """A length drawn uniformly from the 5 nm grid points between the limits."""
-    low, high = (round(limit / kit.GRID_UM) for limit in limits)
-    return round(rng.randint(low, high) * kit.GRID_UM, 3)
+def draw_on_grid(rng, limits, step=kit.GRID_UM):
+    """A length drawn uniformly from the grid points between the limits (5 nm unless a step is given)."""
+    low, high = (round(limit / step) for limit in limits)
+    return round(rng.randint(low, high) * step, 3)
 
 
 def draw_mirror(rng):
@@ -145,10 +145,10 @@ def draw_npn(rng):
 
 def draw_bank(rng):
     """Width on the bank's 10 nm step, the maximum length on the grid, the total log-uniform."""
-    low, high = (round(limit / 0.01) for limit in BANK_WIDTH_UM)
     total = math.exp(rng.uniform(*(math.log(limit) for limit in BANK_TOTAL_OHM)))
     return dict(model=rng.choice(BANK_MODELS), total_ohm=float(round(total)),
-                width_um=round(rng.randint(low, high) * 0.01, 2), max_length_um=draw_on_grid(rng, BANK_LENGTH_UM))
+                width_um=draw_on_grid(rng, BANK_WIDTH_UM, resistor_bank.STEP_UM),
+                max_length_um=draw_on_grid(rng, BANK_LENGTH_UM))
 
 
 def draw_caps(rng):
@@ -165,23 +165,25 @@ def draw_caps(rng):
     return dict(fields, groups=groups, bottom="VSS" if ring else rng.choice(CAP_BOTTOMS), dummy_ring=ring)
 
 
+# Name part, primitive, description and drawing function, in the order drawn
+PRIMITIVES = [
+    ("mirror", MirrorArray,  "mirror array",   draw_mirror),
+    ("guard",  GuardRing,    "guard ring",     draw_ring),
+    ("array",  DeviceArray,  "device array",   draw_array),
+    ("npn",    NpnArray,     "npn array",      draw_npn),
+    ("bank",   ResistorBank, "resistor bank",  draw_bank),
+    ("caps",   CapArray,     "cap array",      draw_caps),
+]
+
+
 def draws(seed, count):
     """count random draws of each primitive, all from one seeded stream."""
     rng = random.Random(seed)
     result = []
     for index in range(1, count + 1):
-        result.append(dict(name=f"draw_s{seed}_mirror_{index:02d}", primitive=MirrorArray,
-                           about=f"random mirror array, seed {seed}", fields=draw_mirror(rng)))
-        result.append(dict(name=f"draw_s{seed}_guard_{index:02d}", primitive=GuardRing,
-                           about=f"random guard ring, seed {seed}", fields=draw_ring(rng)))
-        result.append(dict(name=f"draw_s{seed}_array_{index:02d}", primitive=DeviceArray,
-                           about=f"random device array, seed {seed}", fields=draw_array(rng)))
-        result.append(dict(name=f"draw_s{seed}_npn_{index:02d}", primitive=NpnArray,
-                           about=f"random npn array, seed {seed}", fields=draw_npn(rng)))
-        result.append(dict(name=f"draw_s{seed}_bank_{index:02d}", primitive=ResistorBank,
-                           about=f"random resistor bank, seed {seed}", fields=draw_bank(rng)))
-        result.append(dict(name=f"draw_s{seed}_caps_{index:02d}", primitive=CapArray,
-                           about=f"random cap array, seed {seed}", fields=draw_caps(rng)))
+        for short, primitive, about, draw in PRIMITIVES:
+            result.append(dict(name=f"draw_s{seed}_{short}_{index:02d}", primitive=primitive,
+                               about=f"random {about}, seed {seed}", fields=draw(rng)))
     return result
 
 

@@ -146,7 +146,7 @@ def trace(path):
         netlist.connect(lower, via)
         netlist.connect(via, upper)
     netlist.connect(mim, vmim)
-    netlist.connect(vmim, metals[-1])
+    netlist.connect(vmim, metals[METALS.index("TopMetal1")])
     for metal, label in zip(metals, labels):
         netlist.connect(metal, label)
     netlist.extract_netlist()
@@ -171,7 +171,7 @@ def trace(path):
 
     shapes = {"activ": flat(activ), "cont": flat(cont), "emitter": flat(emitter), "wiring": flat(wiring),
               "n_block": flat(drawn("nSDBlock")), "nsd": flat(drawn("nSD"))}
-    layers = {"cont": cont, "emitter": emitter, "wiring": wiring, "mim": mim, "bottom": metals[4]}
+    layers = {"cont": cont, "emitter": emitter, "wiring": wiring, "mim": mim, "bottom": metals[METALS.index("Metal5")]}
     devices += trace_parts(netlist, layers, shapes, flat(drawn("TRANS")), flat(body), flat(mim))
 
     # A ring is judged as drawn, so poly over it shows as a channel and not as a notch
