@@ -5,10 +5,7 @@
 import importlib.util
 import os
 
-from goose_bias.primitives import device_array, guard_ring, mirror_array
-from goose_bias.primitives import npn_array
-from goose_bias.primitives import resistor_bank
-from goose_bias.primitives import cap_array
+from goose_bias.primitives import cap_array, device_array, guard_ring, mirror_array, npn_array, resistor_bank
 
 GENERATORS = {
     mirror_array.MirrorArray: mirror_array,

@@ -10,6 +10,9 @@ import sys
 from dataclasses import dataclass
 
 from goose_bias import cells, kit
+from goose_bias.checks import arguments
+from goose_bias.primitives.cap_array import CapArray
+from goose_bias.primitives.resistor_bank import ResistorBank
 
 # Typical sheet values and MIM density, as the kit notes give them
 SHEET_OHM       = {"rppd": 260.0, "rhigh": 1360.0}
@@ -165,13 +168,13 @@ def simulate(cell, netlist_path, driven, quantity, folder):
 
 def cases(params):
     """(terminal, quantity, hand value) of each figure that a parameter set asks for."""
-    kind = type(params).__name__
-    if kind == "ResistorBank":
+    if isinstance(params, ResistorBank):
         return [(params.ends[0], "resistance",
                  hand_resistance(params.model, params.segments, params.width_um, params.segment_length_um))]
-    if kind == "CapArray":
+    if isinstance(params, CapArray):
         return [(group.top, "capacitance", hand_capacitance(group.units, params.side_um)) for group in params.groups]
-    raise PassiveError(f"{params.name} is a {kind}, which has no resistance or capacitance to compare")
+    raise PassiveError(f"{params.name} is a {type(params).__name__}, which has no resistance or capacitance "
+                       f"to compare")
 
 
 def measure(cell, build="build", params_folder="params"):
@@ -186,13 +189,7 @@ def measure(cell, build="build", params_folder="params"):
 
 
 def main(argv=None):
-    import argparse
-
-    parser = argparse.ArgumentParser(description="Compare extracted resistance and capacitance with hand values at tt.")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--params", default="params")
-    options = parser.parse_args(argv)
+    options = arguments("Compare extracted resistance and capacitance with hand values at tt.", argv, params=True)
 
     print(f"{'cell':<18} {'terminal':<8} {'extracted':>11} {'hand':>11}       deviation")
     failed = 0
