@@ -74,7 +74,7 @@ def serpentine(rows):
     return order
 
 
-def role(finger, bits):
+def role(finger, bits, prefix="D"):
     """'dummy', 'ref' or the bit number of a finger, from its nets."""
     nets = {finger.gate, finger.source, finger.drain}
     if nets == {RAIL}:
@@ -87,7 +87,7 @@ def role(finger, bits):
     if output == REFERENCE:
         return "ref"
     for bit in range(bits):
-        if output == f"D{bit}":
+        if output == f"{prefix}{bit}":
             return bit
     raise InterleaveError(f"finger at {finger.x * DBU_NM / 1000:.3f}, {finger.y * DBU_NM / 1000:.3f} um "
                           f"drives {output}, which is no bit track")
@@ -146,7 +146,7 @@ def worst_offset(groups):
     return max(groups, key=lambda group: max(abs(value) for value in group.offset_nm))
 
 
-def judge(fingers, bits, reference_units):
+def judge(fingers, bits, reference_units, prefix="D"):
     """Each bit's slots and centroid offset, and every fault found."""
     if not fingers:
         raise InterleaveError("no fingers were found")
@@ -159,7 +159,7 @@ def judge(fingers, bits, reference_units):
     slots = {bit: [] for bit in range(bits)}
     slot = 0
     for finger in order:
-        kind = role(finger, bits)
+        kind = role(finger, bits, prefix)
         if kind == "dummy":
             continue
         members[kind].append(finger)
@@ -177,7 +177,7 @@ def judge(fingers, bits, reference_units):
         if not members[bit]:
             faults.append(f"bit {bit} has no finger")
             continue
-        groups.append(Group(f"D{bit}", len(members[bit]), 2 ** bit, slots[bit], expected_slots(bits, bit),
+        groups.append(Group(f"{prefix}{bit}", len(members[bit]), 2 ** bit, slots[bit], expected_slots(bits, bit),
                             offset_nm(members[bit], centre)))
     if members["ref"]:
         groups.append(Group(REFERENCE, len(members["ref"]), reference_units, [], [],
@@ -293,7 +293,7 @@ def check_layout(path, params):
         raise InterleaveError(str(error)) from error
     units = [device for device in traced.devices if device.kind == "nmos"]
     fingers = [Finger(device.x, device.y, device.gate, device.source, device.drain) for device in units]
-    groups, faults = judge(fingers, params.bits, params.reference_units)
+    groups, faults = judge(fingers, params.bits, params.reference_units, params.drain_prefix)
     faults += size_faults(units, params.unit_width_um, params.unit_length_um)
     worst = worst_offset(groups)
     rows = plural(len(rows_of(fingers)), "row")

@@ -2,6 +2,7 @@
 # mirror_array.py: common-centroid sg13_lv_nmos binary mirror array
 # ============================================================================
 
+import re
 from dataclasses import dataclass
 
 from goose_bias import kit, views
@@ -46,6 +47,7 @@ class MirrorArray:
     unit_width_um: float
     unit_length_um: float
     reference_units: int
+    drain_prefix: str = "D"
     kit: str = kit.KIT
 
     def __post_init__(self):
@@ -63,6 +65,11 @@ class MirrorArray:
                 or self.reference_units % 2):
             raise ValueError(f"reference_units: {self.reference_units!r} must be even and at least 2, "
                              f"because reference units are placed in symmetric pairs")
+        # A block that reads the cell flat must keep the drains apart from its code inputs D0 to D6
+        if not isinstance(self.drain_prefix, str) or not re.fullmatch(r"[A-Za-z][A-Za-z_]{0,7}", self.drain_prefix):
+            raise ValueError(f"drain_prefix: {self.drain_prefix!r} must be one to eight letters or underscores")
+        if self.drain_prefix in ("G", "REF", "VSS"):
+            raise ValueError(f"drain_prefix: {self.drain_prefix!r} would name a drain like another port")
         if self.rows > self.sequence_length:
             raise ValueError(f"rows: {self.rows} rows exceed the {self.sequence_length} units")
 
@@ -77,7 +84,10 @@ class MirrorArray:
 
     @property
     def nets(self):
-        return ["G", "REF"] + [f"D{bit}" for bit in range(self.bits)]
+        return ["G", "REF"] + [self.drain(bit) for bit in range(self.bits)]
+
+    def drain(self, bit):
+        return f"{self.drain_prefix}{bit}"
 
     @property
     def ports(self):
@@ -129,7 +139,7 @@ def schematic(params):
     lines = [f".subckt {params.name} {' '.join(params.ports)}",
              f"XREF REF G VSS VSS {DEVICE} {size} m={params.reference_units}"]
     for bit in range(params.bits):
-        lines.append(f"XB{bit} D{bit} G VSS VSS {DEVICE} {size} m={2 ** bit}")
+        lines.append(f"XB{bit} {params.drain(bit)} G VSS VSS {DEVICE} {size} m={2 ** bit}")
     lines.append(f".ends {params.name}")
     return "\n".join(lines) + "\n"
 
@@ -145,7 +155,7 @@ def cdl(params):
     size = (DEVICE, params.unit_width_um, params.unit_length_um)
     lines.append(views.mos_line("MREF", "REF", "G", "VSS", "sub", *size, params.reference_units))
     for bit in range(params.bits):
-        lines.append(views.mos_line(f"MB{bit}", f"D{bit}", "G", "VSS", "sub", *size, 2 ** bit))
+        lines.append(views.mos_line(f"MB{bit}", params.drain(bit), "G", "VSS", "sub", *size, 2 ** bit))
     lines.append(views.mos_line("MDUMMY", "VSS", "VSS", "VSS", "sub", *size, dummy_count(params)))
 
     frame = frame_of(params)
@@ -262,7 +272,7 @@ def build(layout, params):
 
     # units
     for row, column, kind, bit, slot in placement(params):
-        net = {"bit": f"D{bit}", "ref": "REF"}.get(kind)
+        net = {"bit": params.drain(bit), "ref": "REF"}.get(kind)
         _draw_unit(canvas, frame, unit_cell, row, column, net)
         canvas.devices.append({"row": row, "column": column, "kind": kind, "bit": bit, "slot": slot,
                                "x_um": frame.unit_x(column) + frame.width / 2,
