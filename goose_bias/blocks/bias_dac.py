@@ -147,8 +147,167 @@ def schematic(params):
     return text + "\n".join(lines) + "\n"
 
 
+# Nets before the model name on each kind of CDL line
+CDL_TERMINALS = {"M": 4, "R": 2}
+
+
 def cdl(params):
-    """The kit deck's view, with the parts' own CDL as subcircuits."""
-    text = "".join(generator(part).cdl(part) for part in params.parts)
-    lines = [f".SUBCKT {params.name} {' '.join(params.ports)}"] + _calls(params, "") + [f".ENDS {params.name}"]
-    return text + "\n".join(lines) + "\n"
+    """The kit deck's view, flat: the deck reads the layout flat and merges the taps of every part
+    into one device, which subcircuits with their own substrate nets could not match."""
+    lines = [f".SUBCKT {params.name} {' '.join(params.ports)}"]
+    for part in params.parts:
+        nets = connections(part)
+        for line in generator(part).cdl(part).splitlines():
+            if not line or line.startswith((".SUBCKT", ".ENDS", "*")):
+                continue
+            words = line.split()
+            count = CDL_TERMINALS.get(words[0][0].upper())
+            if count is None:
+                raise ValueError(f"{part.name}: CDL line {line!r} is of no kind the block knows")
+            terminals = [nets.get(net, net if net == "sub" else f"{part.name}_{net}")
+                         for net in words[1:1 + count]]
+            lines.append(" ".join([f"{words[0]}_{part.name}"] + terminals + words[1 + count:]))
+    lines.append(f".ENDS {params.name}")
+    return "\n".join(lines) + "\n"
+
+
+def dummy_rails(params):
+    """Tied dummies of every part, by rail."""
+    rails = {}
+    for part in params.parts:
+        if isinstance(part, MirrorArray):
+            counts = {"VSS": mirror_array.dummy_count(part)}
+        else:
+            counts = device_array.dummy_rails(part)
+        for rail, count in counts.items():
+            rails[rail] = rails.get(rail, 0) + count
+    return rails
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+PART_GAP      = 1.0
+WIRE_WIDTH    = 0.3
+STRAP_PITCH   = 0.6
+TRUNK_PITCH   = 0.7
+VIA_REACH     = 0.15
+BUS_END       = 0.3
+PORT_LENGTH   = 1.0
+MIN_STRAP     = 0.6
+TOP_MARGIN    = 1.0
+
+
+def _strip_labels(canvas):
+    """Drop a part's own labels and pin shapes; the block labels its ports in the top cell."""
+    for metal in kit.METALS:
+        for purpose in (kit.PIN_PURPOSE, kit.LABEL_PURPOSE):
+            canvas.cell.shapes(canvas.layer(metal, purpose)).clear()
+
+
+def floorplan(boxes):
+    """Lower left corners of the parts: mirror, cascodes above it, then the switches beside the
+    replica and the turnaround stacked."""
+    mirror, cascodes, switches, replica, turnaround = boxes
+    corners = [(0.0, 0.0), (0.0, mirror.height() + PART_GAP)]
+    band = corners[1][1] + cascodes.height() + PART_GAP
+    corners.append((0.0, band))
+    side = switches.width() + PART_GAP
+    corners.append((side, band))
+    corners.append((side, band + replica.height() + PART_GAP))
+    return corners
+
+
+def _trunk_slots(spans, desired, base):
+    """An x for every net's trunk, nearest its buses, apart from every trunk whose span it shares."""
+    taken = []
+    slots = {}
+    for net in sorted(spans, key=lambda name: (-(spans[name][1] - spans[name][0]), name)):
+        low, high = spans[net]
+        start = round((desired[net] - base) / TRUNK_PITCH)
+        for step in range(4096):
+            index = start + (step + 1) // 2 * (1 if step % 2 else -1)
+            x = base + index * TRUNK_PITCH
+            clash = [other for other, other_x in taken
+                     if abs(other_x - x) < TRUNK_PITCH - 1e-6 and not (high < spans[other][0] or low > spans[other][1])]
+            if not clash:
+                taken.append((net, x))
+                slots[net] = kit.snap(x)
+                break
+        else:
+            raise RuntimeError(f"no trunk slot found for {net}")
+    return slots
+
+
+def build(layout, params):
+    from goose_bias.draw import Canvas
+
+    canvas = Canvas(layout, params.name)
+
+    # parts
+    parts = []
+    for part in params.parts:
+        part_canvas = generator(part).build(layout, part)
+        _strip_labels(part_canvas)
+        parts.append((part, part_canvas))
+    boxes = [part_canvas.cell.dbbox() for _, part_canvas in parts]
+    buses = []
+    for (part, part_canvas), box, (x, y) in zip(parts, boxes, floorplan(boxes)):
+        dx, dy = x - box.left, y - box.bottom
+        canvas.place(part_canvas.cell, dx, dy)
+        for device in part_canvas.devices:
+            canvas.devices.append(dict(device, part=part.name, x_um=device["x_um"] + dx, y_um=device["y_um"] + dy))
+        nets = connections(part)
+        for port, record in part_canvas.ports.items():
+            bus = record["box"]
+            buses.append((nets[port], kit.snap(bus.center().x * kit.DBU_UM + dx),
+                          bus.bottom * kit.DBU_UM + dy + BUS_END, bus.top * kit.DBU_UM + dy - BUS_END))
+    top = max(y + box.height() for box, (x, y) in zip(boxes, floorplan(boxes))) + TOP_MARGIN
+
+    # trunk of every net, ports reaching the top edge
+    nets = sorted({bus[0] for bus in buses})
+    spans, desired = {}, {}
+    for net in nets:
+        mine = [bus for bus in buses if bus[0] == net]
+        spans[net] = (min(bus[2] for bus in mine), top if net in params.ports else max(bus[3] for bus in mine))
+        desired[net] = sum(bus[1] for bus in mine) / len(mine)
+    trunks = _trunk_slots(spans, desired, base=kit.snap(min(desired.values())))
+
+    # straps from each bus to its trunk
+    straps = []
+    for net, x, low, high in sorted(buses, key=lambda bus: (bus[2], bus[1])):
+        left, right = min(x, trunks[net]) - VIA_REACH, max(x, trunks[net]) + VIA_REACH
+        if right - left < MIN_STRAP:
+            middle = (left + right) / 2
+            left, right = kit.snap(middle - MIN_STRAP / 2), kit.snap(middle + MIN_STRAP / 2)
+        y = _strap_track(straps, left, right, low, high, net)
+        straps.append((net, left, right, y))
+        canvas.rect("Metal4", left, y - WIRE_WIDTH / 2, right, y + WIRE_WIDTH / 2)
+        canvas.via("Via3", x, y)
+        canvas.via("Via4", trunks[net], y)
+
+    # trunks
+    for net in nets:
+        heights = [y for name, _, _, y in straps if name == net]
+        high = top if net in params.ports else max(heights) + VIA_REACH
+        canvas.rect("Metal5", trunks[net] - WIRE_WIDTH / 2, min(heights) - VIA_REACH,
+                    trunks[net] + WIRE_WIDTH / 2, high)
+
+    # ports at the top edge
+    for net in params.ports:
+        x = trunks[net]
+        pin = canvas.rect("Metal5", x - WIRE_WIDTH / 2, top - PORT_LENGTH, x + WIRE_WIDTH / 2, top)
+        canvas.port(net, "Metal5", pin, DIRECTIONS.get(net, "input"))
+    return canvas
+
+
+def _strap_track(straps, left, right, low, high, net):
+    """The lowest height on a bus whose strap keeps a track apart from every strap it overlaps."""
+    y = kit.snap(low)
+    while y <= high:
+        if all(abs(y - other_y) >= STRAP_PITCH - 1e-6 or right + kit.METAL_SPACE <= other_left
+               or left - kit.METAL_SPACE >= other_right for _, other_left, other_right, other_y in straps):
+            return y
+        y = kit.snap(y + STRAP_PITCH / 2)
+    raise RuntimeError(f"no strap track is left on a {net} bus between {low:.3f} and {high:.3f} um")
