@@ -160,10 +160,12 @@ def test_schematic_lists_each_group_once_with_its_fingers():
 
 def test_pmos_bulk_is_vdd_and_internal_nets_stay_inside():
     params = cells.load(os.path.join(ROOT, "params", "devices_dac_replica.py"))
-    assert params.ports == ["VCAS", "VSS"]
+    assert params.ports == ["VCAS", "IREF", "VT", "VSS"]
+    assert set(params.internal) & set(params.ports) == set()
     turnaround = cells.load(os.path.join(ROOT, "params", "devices_dac_turnaround.py"))
+    group = turnaround.groups[0]
     assert device_array.schematic(turnaround).splitlines()[1] == \
-        "XTIN VT VT VDD VDD sg13_lv_pmos w=1u l=10u ng=1 m=2"
+        f"XTIN VT VT VDD VDD sg13_lv_pmos w={group.width_um:g}u l={group.length_um:g}u ng=1 m={group.fingers}"
 
 
 def test_inverter_holds_both_kinds():

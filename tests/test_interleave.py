@@ -165,7 +165,8 @@ def test_dummies_alone_fail():
 @pytest.mark.parametrize("cell", MIRRORS)
 def test_every_mirror_array_passes(cell):
     report = interleave.check_cell(cell, BUILD, os.path.join(ROOT, "params"))
-    assert "worst centroid D0 at 0.0 nm" in report
+    params = cells.load(os.path.join(ROOT, "params", f"{cell}.py"))
+    assert f"worst centroid {params.drain_prefix}0 at 0.0 nm" in report
 
 
 def test_other_cells_have_nothing_to_judge():

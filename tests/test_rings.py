@@ -11,6 +11,7 @@ import pytest
 from goose_bias import cells, kit
 from goose_bias.checks import rings
 from goose_bias.checks.layout import trace
+from goose_bias.blocks import bias_dac
 from goose_bias.primitives import npn_array
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -33,10 +34,13 @@ def verdict(path):
 # ----------------------------------------------------------------------------
 
 def ring_count(cell):
-    """One ring closes each cell, except the npn array, whose devices each sit in their own."""
+    """One ring closes each cell, except the npn array, whose devices each sit in their own, and a
+    block, whose parts each keep theirs."""
     params = cells.load(os.path.join(ROOT, "params", f"{cell}.py"))
     if isinstance(params, npn_array.NpnArray):
         return len(npn_array.sequence(params))
+    if isinstance(params, bias_dac.BiasDac):
+        return len(params.parts)
     return 1
 
 
