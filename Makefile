@@ -14,8 +14,9 @@ PASSIVE := $(filter res_% cap_%,$(CELLS))
 SOURCES := $(wildcard goose_bias/*.py goose_bias/*/*.py)
 STAMPS  := $(CELLS:%=build/%.built)
 KIT_LVS := $(CELLS:%=build/kit_lvs/%.match)
+ANTENNA := $(filter bias_dac frontend readout_tile,$(CELLS))
 
-.PHONY: all test pytest kit-lvs extract checks passives signoff views clean
+.PHONY: all test pytest kit-lvs antenna extract checks passives signoff views clean
 
 all: $(STAMPS)
 
@@ -42,6 +43,15 @@ build/kit_lvs/%.match: build/%.built goose_bias/checks/kit_lvs.py
 
 kit-lvs: $(KIT_LVS)
 
+# Blocks and the tile on the kit's antenna rules, which signoff does not run
+build/antenna/%.clean: build/%.built goose_bias/checks/antenna.py
+	@mkdir -p build/antenna
+	$(PYTHON) -m goose_bias.checks.antenna $*
+	@touch $@
+
+antenna: $(ANTENNA:%=build/antenna/%.clean)
+	@test -n "$(ANTENNA)" || { echo "antenna: no block to check"; exit 1; }
+
 # Flat netlists of every cell from signoff's extractor, for the dummies check
 build/extracted.done: $(STAMPS)
 	signoff extract signoff/readout.toml
@@ -63,7 +73,7 @@ passives: extract
 signoff: all extract
 	signoff run signoff/readout.toml
 
-test: pytest kit-lvs checks passives signoff
+test: pytest kit-lvs antenna checks passives signoff
 
 clean:
 	rm -rf build
