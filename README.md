@@ -13,7 +13,7 @@ Two commands do all the set-up on a machine that has the tools listed below.
 | command     | what it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | builds every cell of params/ into build/CELL/ (GDS, SPICE, CDL, LEF, pin list) |
-| `make test` | builds, runs pytest, `make kit-lvs`, `make checks` and `make passives`, and runs `signoff run signoff/readout.toml` whole |
+| `make test` | builds, runs pytest, `make kit-lvs`, `make antenna`, `make checks` and `make passives`, and runs `signoff run signoff/readout.toml` whole |
 
 `make views` copies the rebuilt LEF and pin lists into lef/ and pins/, where they are committed and held equal to the rebuilt ones.
 
@@ -82,6 +82,7 @@ The check that holds each invariant of the primitives is listed below. `make tes
 | invariant                              | held by                                                              |
 |----------------------------------------|----------------------------------------------------------------------|
 | clean on the kit's KLayout DRC deck    | `signoff run`, drc                                                   |
+| clean on the kit's antenna rules       | `make antenna`: the kit's run_drc.py --antenna_only on bias_dac, frontend and readout_tile |
 | LVS-exact on the kit's KLayout LVS deck| `make kit-lvs`: the kit's run_lvs.py on every cell against CELL.cdl   |
 | LVS-exact for sign-off                 | `signoff run`, lvs (Magic and Netgen) against CELL.spice              |
 | ptap ring closed, one class to a ring  | `make checks`: goose_bias/checks/rings.py on the GDS                 |
@@ -91,6 +92,8 @@ The check that holds each invariant of the primitives is listed below. `make tes
 | resistance and capacitance as designed | `make passives`: goose_bias/analysis/passives.py on `signoff extract` output |
 
 The two LVS runs read different views, written from the same parameter set. The kit's deck reads MOS devices only from M lines, keeps shorted dummies, and extracts every ptap1 and ntap1 as a device between its rail and the substrate or well net, with area and perimeter compared. CELL.cdl is written in that form, with the tap figures counted in grid steps from the constants the generator draws with. The deck compares them exactly: in a probe outside CI, mirror_n3_r1 failed with one ring bar's area 0.01 % high. signoff treats taps as wires and drops shorted dummies, so it compares against CELL.spice. run_lvs.py exits 0 on a mismatch, so `make kit-lvs` takes the outcome from the deck's log and from the cross-reference in its .lvsdb, and fails unless both report a match. Each run has its own folder in build/kit_lvs/.
+
+signoff does not run the kit's antenna rules, so `make antenna` runs them with the kit's run_drc.py and --antenna_only on bias_dac, frontend and readout_tile, each once its parameter module is in params/ and each in a folder of its own in build/antenna/. The runner exits 1 on a violation and on a failed run alike, so the check counts the items of each rule in the .lyrdb result database it writes, and fails on any item, on a report that is missing, unreadable or names no antenna rule, and on an exit status that disagrees with the report. The deck runs 31 rules. Ant.b flags a gate net whose cumulative metal area is 200 times its gate area or more, unless the net reaches a diode, and such a net is reported once for each metal level from the one that crosses the ratio up to TopMetal2. The deck takes any contacted source or drain diffusion on the net as a diode, which raises the net's limit to 20000 (Ant.e).
 
 At each review, random parameter sets of every primitive are drawn on the 5 nm grid with a new seed, built, and run through the kit's LVS deck, the own checks, and signoff's drc, lvs and pex by `python3 benches/studies/random_draws.py --seed N`. The draws are a score outside CI. The runs so far and the faults they found are reported in "Random parameter draws of the primitives".
 
