@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 from goose_bias import kit
+from goose_bias.checks.classes import DIGITAL_PORT
 from goose_bias.primitives import device_array, mirror_array
 from goose_bias.primitives.device_array import DeviceArray, Group
 from goose_bias.primitives.mirror_array import MirrorArray
@@ -117,6 +118,10 @@ class BiasDac:
         return list(PORTS)
 
 
+def digital_ports(params):
+    return [port for port in params.ports if DIGITAL_PORT.fullmatch(port)]
+
+
 def generator(part):
     return mirror_array if isinstance(part, MirrorArray) else device_array
 
@@ -143,7 +148,9 @@ def _calls(params, keyword):
 def schematic(params):
     """The parts' subcircuits and the block over them, from the parameter set alone."""
     text = "".join(generator(part).schematic(part) for part in params.parts)
-    lines = [f".subckt {params.name} {' '.join(params.ports)}"] + _calls(params, "") + [f".ends {params.name}"]
+    lines = [f".subckt {params.name} {' '.join(params.ports)}"] + _calls(params, "")
+    lines += [f"XANT_{net} VSS {net} dantenna w={DIODE_SIDE:g}u l={DIODE_SIDE:g}u" for net in digital_ports(params)]
+    lines.append(f".ends {params.name}")
     return text + "\n".join(lines) + "\n"
 
 
@@ -167,6 +174,8 @@ def cdl(params):
             terminals = [nets.get(net, net if net == "sub" else f"{part.name}_{net}")
                          for net in words[1:1 + count]]
             lines.append(" ".join([f"{words[0]}_{part.name}"] + terminals + words[1 + count:]))
+    area, perimeter = DIODE_SIDE ** 2, 4 * DIODE_SIDE
+    lines += [f"DANT_{net} sub {net} dantenna A={area:.4f}p P={perimeter:.2f}u" for net in digital_ports(params)]
     lines.append(f".ENDS {params.name}")
     return "\n".join(lines) + "\n"
 
@@ -196,6 +205,9 @@ VIA_REACH     = 0.15
 BUS_END       = 0.3
 PORT_LENGTH   = 1.0
 MIN_STRAP     = 0.6
+VIA_PAD       = 0.4
+DIODE_SIDE    = 0.78
+DIODE_METAL_INSET = 0.09
 TOP_MARGIN    = 1.0
 
 
@@ -219,11 +231,12 @@ def floorplan(boxes):
     return corners
 
 
-def _trunk_slots(spans, desired, base):
-    """An x for every net's trunk, nearest its buses, apart from every trunk whose span it shares."""
-    taken = []
-    slots = {}
-    for net in sorted(spans, key=lambda name: (-(spans[name][1] - spans[name][0]), name)):
+def _trunk_slots(spans, desired, base, pinned):
+    """An x for every net's trunk, nearest its buses, apart from every trunk whose span it shares;
+    pinned nets keep the x given."""
+    taken = [(net, x) for net, x in pinned.items()]
+    slots = {net: kit.snap(x) for net, x in pinned.items()}
+    for net in sorted(set(spans) - set(pinned), key=lambda name: (-(spans[name][1] - spans[name][0]), name)):
         low, high = spans[net]
         start = round((desired[net] - base) / TRUNK_PITCH)
         for step in range(4096):
@@ -263,7 +276,8 @@ def build(layout, params):
             bus = record["box"]
             buses.append((nets[port], kit.snap(bus.center().x * kit.DBU_UM + dx),
                           bus.bottom * kit.DBU_UM + dy + BUS_END, bus.top * kit.DBU_UM + dy - BUS_END))
-    top = max(y + box.height() for box, (x, y) in zip(boxes, floorplan(boxes))) + TOP_MARGIN
+    diode_row = max(y + box.height() for box, (x, y) in zip(boxes, floorplan(boxes))) + PART_GAP
+    top = diode_row + DIODE_SIDE + TOP_MARGIN
 
     # trunk of every net, ports reaching the top edge
     nets = sorted({bus[0] for bus in buses})
@@ -272,7 +286,11 @@ def build(layout, params):
         mine = [bus for bus in buses if bus[0] == net]
         spans[net] = (min(bus[2] for bus in mine), top if net in params.ports else max(bus[3] for bus in mine))
         desired[net] = sum(bus[1] for bus in mine) / len(mine)
-    trunks = _trunk_slots(spans, desired, base=kit.snap(min(desired.values())))
+
+    # A port with one bus rises straight from it, so the code inputs keep their buses' pitch
+    pinned = {net: desired[net] for net in params.ports
+              if sum(bus[0] == net for bus in buses) == 1}
+    trunks = _trunk_slots(spans, desired, kit.snap(min(desired.values())), pinned)
 
     # straps from each bus to its trunk
     straps = []
@@ -293,6 +311,17 @@ def build(layout, params):
         high = top if net in params.ports else max(heights) + VIA_REACH
         canvas.rect("Metal5", trunks[net] - WIRE_WIDTH / 2, min(heights) - VIA_REACH,
                     trunks[net] + WIRE_WIDTH / 2, high)
+
+    # Each code input reaches gates alone, so an antenna diode under its trunk keeps the
+    # kit's antenna ratio
+    diode = kit.pcell(layout, "dantenna", w=f"{DIODE_SIDE}u", l=f"{DIODE_SIDE}u")
+    for net in digital_ports(params):
+        x = trunks[net]
+        canvas.place(diode, x - DIODE_SIDE / 2, diode_row)
+        centre = diode_row + DIODE_SIDE / 2
+        half = DIODE_SIDE / 2 - DIODE_METAL_INSET
+        canvas.rect("Metal1", x - half, centre - half, x + half, centre + half)
+        canvas.via_stack(x, centre, 1, 5, pad=VIA_PAD)
 
     # ports at the top edge
     for net in params.ports:

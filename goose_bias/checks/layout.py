@@ -17,7 +17,8 @@ TRACED = {"Activ", "GatPoly", "Cont", "pSD", "nSD", "nSDBlock", "NWell", "TRANS"
           "Vmim", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "Via1", "Via2", "Via3", "Via4",
           "TopVia1"}
 MARKERS = {(1, 20): "Activ mask", (24, 0): "RES", (28, 0): "SalBlock", (32, 0): "nBuLay", (40, 0): "Substrate",
-           (51, 0): "HeatTrans", (52, 0): "HeatRes", (63, 0): "TEXT", (111, 0): "EXTBlock"}
+           (51, 0): "HeatTrans", (52, 0): "HeatRes", (63, 0): "TEXT", (99, 31): "Recog.diode",
+           (111, 0): "EXTBlock"}
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 
