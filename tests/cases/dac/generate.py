@@ -14,6 +14,7 @@ POINTS     = 15
 START_V    = 0.3
 STEP_V     = 0.05
 SMALLEST_A = 350e-9
+HEADER     = ["v-sweep", "current"]
 
 
 def row(*values):
@@ -33,7 +34,7 @@ def ideal():
 
 
 def codes(name, about, currents):
-    write(name, about, ["v-sweep", "current"], [row(code, current) for code, current in enumerate(currents)])
+    write(name, about, HEADER, [row(code, current) for code, current in enumerate(currents)])
 
 
 def bumped(code, lsb):
@@ -58,7 +59,7 @@ def stepped(delta_a):
 
 
 def sweep(name, about, currents, points=POINTS):
-    write(name, about, ["v-sweep", "current"],
+    write(name, about, HEADER,
           [row(START_V + index * STEP_V, current) for index, current in enumerate(currents[:points])])
 
 
@@ -86,22 +87,15 @@ def main():
 
     # garbled output
     currents = ideal()
+    rows = [row(code, current) for code, current in enumerate(currents)]
     codes("codes_127.txt", "code 127 left out", currents[:-1])
     codes("codes_129.txt", "a code 128 added", currents + [currents[-1] + LSB_A])
     codes("codes_nan.txt", "code 64 is nan", currents[:64] + [float("nan")] + currents[65:])
-    codes("codes_out_of_order.txt", "codes 10 and 11 swapped", currents)
-    with open(os.path.join(FOLDER, "codes_out_of_order.txt")) as stream:
-        lines = stream.readlines()
-    lines[13], lines[14] = lines[14], lines[13]
-    with open(os.path.join(FOLDER, "codes_out_of_order.txt"), "w") as stream:
-        stream.writelines(lines)
-    for name, about, edit in [("codes_word.txt", "the current of code 50 ends in Q", lambda line: line.rstrip() + "Q \n"),
-                              ("codes_short_row.txt", "code 50 has no current", lambda line: line.split()[0] + "\n")]:
-        rows = [row(code, current) for code, current in enumerate(currents)]
-        rows[50] = edit(rows[50])
-        write(name, about, ["v-sweep", "current"], rows)
-    write("codes_header.txt", "a column named i(vout) in place of current", ["v-sweep", "i(vout)"],
-          [row(code, current) for code, current in enumerate(currents)])
+    write("codes_out_of_order.txt", "codes 10 and 11 swapped", HEADER, rows[:10] + [rows[11], rows[10]] + rows[12:])
+    write("codes_word.txt", "the current of code 50 ends in Q", HEADER,
+          rows[:50] + [rows[50].rstrip() + "Q \n"] + rows[51:])
+    write("codes_short_row.txt", "code 50 has no current", HEADER, rows[:50] + [rows[50].split()[0] + "\n"] + rows[51:])
+    write("codes_header.txt", "a column named i(vout) in place of current", ["v-sweep", "i(vout)"], rows)
     sweep("compliance_14.txt", "the last point left out", spread(1.0), points=POINTS - 1)
 
 
