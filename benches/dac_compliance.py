@@ -94,7 +94,7 @@ def main():
     try:
         settings = dac.settings()
         ports = dac.subckt_ports(settings.netlist, PARAMS.name)
-        output = dac.run(deck_text(settings, ports, PARAMS.reference_na), settings.folder, NAME)
+        output = dac.run(deck_text(settings, ports, PARAMS.reference_na), settings.folder, NAME, [TABLE])
         currents = dac.read_sweep(os.path.join(settings.folder, TABLE), ["current"], POINTS, START_V, STOP_V)
         printed = dac.read_printed(output, ["current_probe"] + list(PROBES))
         result = figures(currents["current"], printed, PARAMS.lsb_na)

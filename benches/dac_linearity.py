@@ -97,7 +97,7 @@ def main():
     try:
         settings = dac.settings()
         ports = dac.subckt_ports(settings.netlist, PARAMS.name)
-        output = dac.run(deck_text(settings, ports, PARAMS.reference_na), settings.folder, NAME)
+        output = dac.run(deck_text(settings, ports, PARAMS.reference_na), settings.folder, NAME, [TABLE])
         currents = dac.read_codes(os.path.join(settings.folder, TABLE))
         spots = dac.read_printed(output, [f"spot_{code}" for code in SPOT_CODES])
         result = figures(currents, spots, PARAMS.lsb_na)

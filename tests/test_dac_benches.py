@@ -213,6 +213,13 @@ def test_singular_circuit_fails(tmp_path):
         dac.run(deck, str(tmp_path), "singular")
 
 
+def test_earlier_table_is_removed(tmp_path):
+    (tmp_path / "linearity.txt").write_text("left by an earlier run\n")
+    dac.run("* divider\nV1 a 0 DC 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", str(tmp_path), "divider",
+            ["linearity.txt"])
+    assert not (tmp_path / "linearity.txt").exists()
+
+
 def test_missing_kit_setup_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(DacError, match="set-up is missing"):

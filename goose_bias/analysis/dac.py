@@ -254,12 +254,19 @@ def spiceinit_path():
     return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.KIT, "libs.tech", "ngspice", ".spiceinit")
 
 
-def run(deck, folder, name):
-    """Batch ngspice on one deck in its folder, with the kit's set-up; returns what it printed."""
+def run(deck, folder, name, outputs=()):
+    """Batch ngspice on one deck in its folder, with the kit's set-up; returns what it printed.
+
+    The files named in outputs are removed first, so that a table left by an
+    earlier run is never read as this run's.
+    """
     source = spiceinit_path()
     if not os.path.isfile(source):
         raise DacError(f"{source}: the kit's ngspice set-up is missing")
     os.makedirs(folder, exist_ok=True)
+    for output in outputs:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
     shutil.copyfile(source, os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, f"{name}.cir"), "w") as stream:
         stream.write(deck)
