@@ -1,0 +1,120 @@
+# ============================================================================
+# spice.py: batch ngspice runs and their printed output
+# ============================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+from goose_bias import kit
+
+# corner: (cornerMOSlv section, VDD)
+CORNERS = {
+    "tt":   ("mos_tt", 1.20),
+    "slow": ("mos_ss", 1.08),
+    "fast": ("mos_ff", 1.32),
+}
+
+RUN_LIMIT_S = 600
+FAILURE     = re.compile(r"^\s*(error\b.*|.*\baborted\b.*|doanalyses:.*|.*vector \S+ is not available.*)$",
+                         re.MULTILINE | re.IGNORECASE)
+PRINTED     = r"^{name}\s*=\s*(\S+)\s*$"
+
+
+class SpiceError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Run folder and runs
+# ----------------------------------------------------------------------------
+
+def spiceinit_path():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.KIT, "libs.tech", "ngspice", ".spiceinit")
+
+
+def prepare(folder):
+    """Create the run folder and put the kit's .spiceinit beside the decks."""
+    source = spiceinit_path()
+    if not os.path.isfile(source):
+        raise SpiceError(f"{source}: the kit's ngspice set-up is missing")
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(source, os.path.join(folder, ".spiceinit"))
+    return folder
+
+
+def run(folder, name, deck):
+    """Run one deck in batch and return its log, which must hold no error."""
+    if not os.path.isfile(os.path.join(folder, ".spiceinit")):
+        raise SpiceError(f"{folder}: no .spiceinit, so the kit's models would not load")
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not installed")
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as stream:
+        stream.write(deck)
+
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice on {name} did not finish in {RUN_LIMIT_S} s") from None
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
+        stream.write(log)
+
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice on {name} exited {result.returncode}: {log.strip()[-400:]}")
+    failure = FAILURE.search(log)
+    if failure:
+        raise SpiceError(f"ngspice on {name} reported: {failure.group(0).strip()}")
+    return log
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+def values(log, names):
+    """Each named vector printed once as 'name = value', as finite numbers."""
+    found = {}
+    for name in names:
+        matches = re.findall(PRINTED.format(name=re.escape(name)), log, re.MULTILINE | re.IGNORECASE)
+        if len(matches) != 1:
+            raise SpiceError(f"ngspice printed {len(matches)} values of {name}, expected one")
+        try:
+            value = float(matches[0])
+        except ValueError:
+            raise SpiceError(f"ngspice printed {name} = {matches[0]!r}, which is no number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"ngspice printed {name} = {value}")
+        found[name] = value
+    return found
+
+
+def table(path, columns, rows=None):
+    """A wrdata file of real vectors: its x axis and one column of values per vector."""
+    if not os.path.isfile(path) or os.path.getsize(path) == 0:
+        raise SpiceError(f"ngspice wrote no table at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"{path} is garbled: {error}") from None
+    if data.shape[1] != 2 * columns:
+        raise SpiceError(f"{path} holds {data.shape[1]} columns, expected {2 * columns}")
+    if rows is not None and data.shape[0] != rows:
+        raise SpiceError(f"{path} holds {data.shape[0]} rows, expected {rows}")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path} holds values that are not finite")
+    axis = data[:, 0]
+    for column in range(1, columns):
+        if not np.array_equal(data[:, 2 * column], axis):
+            raise SpiceError(f"{path} has columns on different axes")
+    if axis.size > 1 and np.any(np.diff(axis) <= 0):
+        raise SpiceError(f"{path} has an axis that does not rise")
+    return axis, data[:, 1::2]
