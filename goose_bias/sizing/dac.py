@@ -582,6 +582,9 @@ def main(argv=None):
         print(f"{candidate.width_um:>8.2f} {candidate.length_um:>8.2f} {candidate.area_um2:>11.2f} "
               f"{100 * candidate.sigma:>12.3f} {100 * hand_sigma(candidate.width_um, candidate.length_um):>9.3f} "
               f"{step_spread_lsb(candidate.sigma):>11.4f} {candidate.z:>6.2f}")
+    start = runs.unit_sigma(STARTING.unit_width_um, STARTING.unit_length_um)
+    print(f"starting unit {STARTING.unit_width_um:g}/{STARTING.unit_length_um:g} um: sigma_u {100 * start:.3f} %, "
+          f"hand {100 * hand_sigma(STARTING.unit_width_um, STARTING.unit_length_um):.3f} %, z {z_score(start):.3f}")
     standard_error = unit.sigma / math.sqrt(2 * (UNIT_SAMPLES - 1))
     print(f"unit = {unit.width_um:.2f}/{unit.length_um:.2f} um, area {unit.area_um2:.2f} um2")
     print(f"sigma_u = {100 * unit.sigma:.3f} % (standard error {100 * standard_error:.3f} %), "
