@@ -94,6 +94,8 @@ The two LVS runs read different views, written from the same parameter set. The 
 
 At each review, random parameter sets of every primitive are drawn on the 5 nm grid with a new seed, built, and run through the kit's LVS deck, the own checks, and signoff's drc, lvs and pex by `python3 benches/studies/random_draws.py --seed N`. The draws are a score outside CI. The runs so far and the faults they found are reported in "Random parameter draws of the primitives".
 
+The bias DAC's unit, reference ratio, cascode and replica bottom are sized outside CI by `python3 -m goose_bias.sizing.dac --seed 1`, which writes params/sizing/dac.py and is reported in "Bias DAC sizing".
+
 ### 4.1 Own checks
 
 The own checks read what was built, never the generator's record, and each prints one line of figures for every cell. A check that cannot run fails: a missing or unreadable GDS, netlist, pin list or parameter module, a line it cannot parse, or a GDS layer that the tracer does not know. `make checks` runs all four on every cell.
@@ -205,7 +207,9 @@ The kit's LVS deck removes a MIM whose plates sit on one net before it compares,
 | goose_bias/          | kit layer, drawing, primitives, views and the build step   |
 | goose_bias/checks/   | the project's own checks: kit LVS, interleave, rings, wells, dummies |
 | goose_bias/analysis/ | figures computed from simulator output                     |
+| goose_bias/sizing/   | SciPy sizing over batch ngspice runs                       |
 | params/              | one parameter module for each cell                         |
+| params/sizing/       | sizes written by the sizing, read by the parameter modules |
 | signoff/             | configuration, locked limits and the pending list          |
 | lef/, pins/          | committed LEF and pin lists                                |
 | doc/                 | design review and study reports                            |
