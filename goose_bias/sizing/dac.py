@@ -363,10 +363,17 @@ class Runs:
             self.unit_cache[key] = float(np.std(currents, ddof=1) / np.mean(currents))
         return self.unit_cache[key]
 
+    def table_path(self, name):
+        """The fixed name that a deck's wrdata writes, cleared so that no earlier table is read."""
+        path = os.path.join(self.folder, name)
+        if os.path.exists(path):
+            os.remove(path)
+        return path
+
     def compliance(self, params, corner):
+        path = self.table_path("compliance.txt")
         name, log = self.run(f"compliance_{corner}", compliance_deck(params, corner))
         operating = spice.values(log, ["v(x1.m6)", "v(iref)", "i(vout)"])
-        path = os.path.join(self.folder, "compliance.txt")
         axis, currents = spice.table(path, 1, rows=COMPLIANCE_POINTS)
         os.replace(path, os.path.join(self.folder, f"{name}.txt"))
         expected = np.linspace(*COMPLIANCE_SPAN_V, COMPLIANCE_POINTS)
@@ -377,9 +384,9 @@ class Runs:
                 "current": abs(operating["i(vout)"]), "deviation": deviation(currents[:, 0])}
 
     def noise(self, params, corner):
+        path = self.table_path("noise.txt")
         name, log = self.run(f"noise_{corner}", noise_deck(params, corner))
         current = abs(spice.values(log, ["i(vout)"])["i(vout)"])
-        path = os.path.join(self.folder, "noise.txt")
         frequency, magnitude = spice.table(path, 1)
         os.replace(path, os.path.join(self.folder, f"{name}.txt"))
         decades = math.log10(NOISE_SWEEP_HZ[1] / NOISE_SWEEP_HZ[0])
