@@ -22,7 +22,7 @@ device. It runs as
 
 in batch ngspice, one run at a time with one thread, in the run folder
 ``build/sizing/dac_seed1``. The seed drives the kit's mismatch draws, and every
-other run is deterministic. The run made 153 ngspice runs and took 194 s. Its
+other run is deterministic. The run made 153 ngspice runs and took 226 s. Its
 result is the generated module ``params/sizing/dac.py``, from which
 ``params/bias_dac.py`` takes the sized fields. Every figure in this report
 comes from that run (``python3 -m goose_bias.sizing.dac --seed 1``), and a run
@@ -83,7 +83,11 @@ The area needed falls slowly with L, so the longest unit is chosen, 3.07/10 um
 1000 samples, 1.6 % above the hand figure of 2.182 %. The step spread is
 0.2497 LSB, z is 4.005, and the chance of a negative 63 to 64 step in any of
 40 samples is 0.124 %. The starting 2.5/10 um unit has a sigma_u of 2.446 %
-(hand figure 2.418 %) and reaches only z = 3.63.
+(hand figure 2.418 %) and reaches only z = 3.63. The estimate of sigma_u from
+1000 units carries a standard error of about 2.3 %, so the area varies by a few
+percent from seed to seed. The same unit search with seed 2
+(``goose_bias.sizing.dac.size_unit`` alone, as ``--seed 2`` would run it)
+chose 2.98/10 um (29.80 um2), again at the longest length.
 
 3  Reference ratio
 ==================
