@@ -25,8 +25,8 @@ in batch ngspice, one run at a time with one thread, in the run folder
 other run is deterministic. The run made 153 ngspice runs and took 226 s. Its
 result is the generated module ``params/sizing/dac.py``, from which
 ``params/bias_dac.py`` takes the sized fields. Every figure in this report
-comes from that run (``python3 -m goose_bias.sizing.dac --seed 1``), and a run
-with the same seed repeats it exactly.
+comes from that run (``python3 -m goose_bias.sizing.dac --seed 1``) unless
+another run is named, and a run with the same seed repeats it exactly.
 
 The chosen values are listed in table 1.
 
