@@ -32,7 +32,8 @@ compliance = bench("dac_compliance")
 def corner_files(folder, netlist_text):
     """A tt header as signoff writes it and a netlist, in folder."""
     header = folder / "header.spice"
-    header.write_text(f"* tt\n.lib {MODELS}/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    header.write_text(f"* tt\n.lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerDIO.lib dio_tt\n"
+                      f".temp 27\n.param vdd=1.2\n")
     netlist = folder / "cells.spice"
     netlist.write_text(netlist_text)
     return header, netlist

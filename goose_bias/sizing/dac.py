@@ -294,10 +294,11 @@ def code_nets(code):
 
 def bench(params, corner, code=CODE):
     """The DAC at one corner with IOUT held by a source and its current sensed as a voltage."""
-    section, supply = spice.CORNERS[corner]
+    section, diodes, supply = spice.CORNERS[corner]
     return "\n".join([
         f"bias_dac sizing bench, {corner}, code {code}",
         f".lib cornerMOSlv.lib {section}",
+        f".lib cornerDIO.lib {diodes}",
         schematic(params),
         f"Vdd vdd 0 dc {supply:g}",
         f"Vhigh high 0 dc {supply:g}",

@@ -12,11 +12,11 @@ import numpy as np
 
 from goose_bias import kit
 
-# corner: (cornerMOSlv section, VDD)
+# corner: (cornerMOSlv section, cornerDIO section, VDD)
 CORNERS = {
-    "tt":   ("mos_tt", 1.20),
-    "slow": ("mos_ss", 1.08),
-    "fast": ("mos_ff", 1.32),
+    "tt":   ("mos_tt", "dio_tt", 1.20),
+    "slow": ("mos_ss", "dio_ss", 1.08),
+    "fast": ("mos_ff", "dio_ff", 1.32),
 }
 
 RUN_LIMIT_S = 600
