@@ -17,12 +17,11 @@ budgets) and worked concrete cases through the plan by hand and with small
 ngspice decks on the kit's models. Thirteen faults were found. The plan was
 changed for each of them, and no requirement was eased.
 
-The folded mirror array, the guard ring, the device array, the npn array, the
-resistor bank, the cap array and the own checks for interleave, rings, wells and
-dummies are the only parts built so far. They cover S3, S4 and D4, and R8 and
-R9 in part. The DAC, the front end, the tile, the
-benches and the SNR stack do not exist yet, and every other row names the
-testbench, row or test that will cover it.
+The primitives, the own checks for interleave, rings, wells and dummies, and
+bias_dac with its linearity and compliance benches, its unit sizing and its two
+faults are built so far. They cover R1, R2, R12, S3, S4, D1, D4 and D5, and R7,
+R8 and R9 in part. The front end, the tile and the SNR stack do not exist yet,
+and every other row names the testbench, row or test that will cover it.
 
 The faults of the first review are listed in table 1.
 
@@ -32,17 +31,19 @@ The faults of the first review are listed in table 1.
    | id   | severity | failing case                                   | fix                                    | covered by                         |
    +======+==========+================================================+========================================+====================================+
    | R1   | high     | A plain NMOS sink at 5 nA per unit is in deep  | Each bit gets a cascode sized by its   | ``dac_compliance`` row at tt, slow |
-   |      |          | weak inversion. At code 64 over 0.3 V to 1.0 V | weight and biased from a replica of    | and fast, and the                  |
-   |      |          | a 2.5/10 um unit moves by 21 % (tt), 15 %      | the reference, and the cascode is the  | ``output_length_short`` fault. Not |
-   |      |          | (slow) and 27 % (fast), and a 0.5/50 um unit   | output device.                         | built yet.                         |
-   |      |          | by 6 to 10 %, against the 2 % row, so the      |                                        |                                    |
-   |      |          | clean design already fails and                 |                                        |                                    |
-   |      |          | ``output_length_short`` could never be caught. |                                        |                                    |
+   |      |          | weak inversion. At code 64 over 0.3 V to 1.0 V | weight and biased from a replica of    | and fast (0.61, 0.77 and 0.99 % on |
+   |      |          | a 2.5/10 um unit moves by 21 % (tt), 15 %      | the reference, and the cascode is the  | the extracted bias_dac, with       |
+   |      |          | (slow) and 27 % (fast), and a 0.5/50 um unit   | output device.                         | per-bit cascodes of 0.3/3.81 um),  |
+   |      |          | by 6 to 10 %, against the 2 % row, so the      |                                        | and the ``output_length_short``    |
+   |      |          | clean design already fails and                 |                                        | fault, which signoff's faults      |
+   |      |          | ``output_length_short`` could never be caught. |                                        | check catches.                     |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R2   | high     | Equal 1/0.13 um switches in every bit give a   | The switches are sized by bit weight.  | ``dac_dnl`` row at tt, slow and    |
-   |      |          | DNL of -1.03 LSB at the 63 to 64 step at slow, |                                        | fast. Not built yet.               |
-   |      |          | and 410 to 460 nA at mid code instead of       |                                        |                                    |
-   |      |          | 320 nA.                                        |                                        |                                    |
+   |      |          | DNL of -1.03 LSB at the 63 to 64 step at slow, |                                        | fast (at most 0.0046 LSB on the    |
+   |      |          | and 410 to 460 nA at mid code instead of       |                                        | extracted bias_dac, switches of    |
+   |      |          | 320 nA.                                        |                                        | 0.3/0.13 um a unit sized by        |
+   |      |          |                                                |                                        | weight), and the                   |
+   |      |          |                                                |                                        | ``msb_fingers_cut_dnl`` fault.     |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R3   | high     | With the sensor's far end on a fixed source,   | The sensor is a 1 nA current plus the  | Calibration step of the SNR bench, |
    |      |          | VIN is a divider between it and V_B, and the   | step beside a noiseless 133 kOhm G     | and a test case whose target lies  |
@@ -73,13 +74,14 @@ The faults of the first review are listed in table 1.
    |      |          | A^2/Hz, and the fast corner is left at about   |                                        |                                    |
    |      |          | 9.9 dB after losses.                           |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R7   | high     | A DAC mirror gain of 8 multiplies the          | V_B gets no capacitor, and the sizing  | Bias-path share printed by the SNR |
-   |      |          | reference noise power by 64, and .noise then   | lowers the mirror gain (1:1 cut the    | bench, and the sizing study. Not   |
-   |      |          | gives an ideal SNR of 10.52 dB at fast instead | fast-corner penalty from 1.14 to       | built yet.                         |
-   |      |          | of 11.66 dB with a noiseless bias. The planned | 0.27 dB) or filters the mirror gate    |                                    |
-   |      |          | V_B capacitor sits on about 90 kOhm (1/gm of   | (10 pF gave 12.56 dB).                 |                                    |
-   |      |          | Qd), and 30 pF there moves the SNR only from   |                                        |                                    |
-   |      |          | 12.32 to 12.36 dB.                             |                                        |                                    |
+   | R7   | high     | A DAC mirror gain of 8 multiplies the          | V_B gets no capacitor, and the sizing  | The sizing study ("Bias DAC        |
+   |      |          | reference noise power by 64, and .noise then   | lowers the mirror gain (1:1 cut the    | sizing", section 3) chose 64       |
+   |      |          | gives an ideal SNR of 10.52 dB at fast instead | fast-corner penalty from 1.14 to       | reference units (1:1), whose bias  |
+   |      |          | of 11.66 dB with a noiseless bias. The planned | 0.27 dB) or filters the mirror gate    | path at VIN is 0.163e-26 A^2/Hz at |
+   |      |          | V_B capacitor sits on about 90 kOhm (1/gm of   | (10 pF gave 12.56 dB).                 | tt against 0.17e-26, without a     |
+   |      |          | Qd), and 30 pF there moves the SNR only from   |                                        | gate filter. The bias-path share   |
+   |      |          | 12.32 to 12.36 dB.                             |                                        | printed by the SNR bench is not    |
+   |      |          |                                                |                                        | built yet.                         |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R8   | high     | One row of 137 units of 2.5/10 um is 1.49 mm   | The mirror sequence is folded in       | Partly. The folded mirror array (N |
    |      |          | long, and 30 pF of MIM with a dummy ring takes | serpentine order into an odd number of | = 7 in 3 rows and in 5 rows) is    |
@@ -122,11 +124,13 @@ The faults of the first review are listed in table 1.
    |      |          | minutes.                                       | (bounded further by S1), and the       | closing note. Not measured yet.    |
    |      |          |                                                | corners run in parallel.               |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R12  | medium   | At 5 nA the kit's sg13_lv_nmos needs almost no | Unit L stays between 5 and 10 um (the  | The sizing study, and the DAC      |
-   |      |          | V_GS. A 12.5/2 um unit has -0.005 V of V_GS at | PCell maximum).                        | bench's code-64 current at the     |
-   |      |          | tt and puts 1.55 uA at code 64 at fast instead |                                        | fast corner. DNL and INL are       |
-   |      |          | of 0.32 uA.                                    |                                        | relative and cannot show this      |
-   |      |          |                                                |                                        | error alone. Not built yet.        |
+   | R12  | medium   | At 5 nA the kit's sg13_lv_nmos needs almost no | Unit L stays between 5 and 10 um (the  | The sizing study keeps the unit at |
+   |      |          | V_GS. A 12.5/2 um unit has -0.005 V of V_GS at | PCell maximum).                        | 3.07/10 um, and ``dac_linearity``  |
+   |      |          | tt and puts 1.55 uA at code 64 at fast instead |                                        | prints the code 64 current and the |
+   |      |          | of 0.32 uA.                                    |                                        | gain error at every corner (374 nA |
+   |      |          |                                                |                                        | and +17 % at fast on the extracted |
+   |      |          |                                                |                                        | bias_dac, against 1.55 uA in the   |
+   |      |          |                                                |                                        | failing case).                     |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R13  | medium   | The variance of a noise record of length T_rec | The static record lasts at least 1800  | Static noise test. Not built yet.  |
    |      |          | spreads by sqrt(2 tau / T_rec). With           | time constants (S2 moves the test from |                                    |
@@ -209,19 +213,22 @@ The faults of this review are listed in table 3.
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | id   | severity | failing case                                   | fix                                    | covered by                         |
    +======+==========+================================================+========================================+====================================+
-   | D1   | high     | With each bit's mirror drains at the reference | A replica stack whose bottom device is | ``dac_compliance`` at three        |
-   |      |          | diode's own voltage (100.6 mV at tt, 132.1 mV  | narrower or longer than a unit, or two | corners and a printed mirror drain |
-   |      |          | at slow, 71.4 mV at fast), code 64 moved by    | units in series, holds the mirror      | voltage at each corner. Not built  |
-   |      |          | about 5 % over 0.3 V to 1.0 V at fast against  | drains at or above about 130 mV at     | yet. The replica stack is built as |
-   |      |          | the 2 % row, and wider or longer cascodes and  | every corner. The ratio error that     | ``devices_dac_replica`` (a 2.5/10  |
-   |      |          | narrower switches did not bring it under 3.1   | this gives is common to every bit, a   | um cascode diode on a 0.3/10 um    |
-   |      |          | %.                                             | gain error. Unit switches are 0.3/0.13 | bottom diode), and the switches as |
-   |      |          |                                                | um.                                    | ``devices_dac_switches``.          |
+   | D1   | high     | With each bit's mirror drains at the reference | A replica stack whose bottom device is | The project's row                  |
+   |      |          | diode's own voltage (100.6 mV at tt, 132.1 mV  | narrower or longer than a unit, or two | ``dac_drain_level`` holds the MSB  |
+   |      |          | at slow, 71.4 mV at fast), code 64 moved by    | units in series, holds the mirror      | mirror drain at or above 130 mV at |
+   |      |          | about 5 % over 0.3 V to 1.0 V at fast against  | drains at or above about 130 mV at     | every corner from                  |
+   |      |          | the 2 % row, and wider or longer cascodes and  | every corner. The ratio error that     | ``dac_compliance`` (222, 266 and   |
+   |      |          | narrower switches did not bring it under 3.1   | this gives is common to every bit, a   | 179 mV at tt, slow and fast,       |
+   |      |          | %.                                             | gain error. Unit switches are 0.3/0.13 | beside 92, 123 and 64 mV of the    |
+   |      |          |                                                | um.                                    | reference diode), with a bottom of |
+   |      |          |                                                |                                        | two 0.3/10 um devices in series,   |
+   |      |          |                                                |                                        | and ``dac_compliance`` holds at    |
+   |      |          |                                                |                                        | three corners.                     |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | D2   | high     | With 386 DAC devices, one per finger as        | Every transient of the SNR stack runs  | CI wall time in each closing note, |
-   |      |          | extraction gives, a time point took 9.4 ms,    | on the extracted tile with identical   | and a test that the merge keeps    |
-   |      |          | and the SNR runs in CI would take about 79     | parallel fingers merged into one       | the DC currents of the extracted   |
-   |      |          | minutes against 60.                            | instance with m. The mismatch runs     | DAC. Not built yet.                |
+   | D2   | high     | With 386 DAC devices, one per finger as        | Every transient of the SNR stack runs  | CI wall time in each closing note. |
+   |      |          | extraction gives, a time point took 9.4 ms,    | on the extracted tile with identical   | The merge test is not built yet,   |
+   |      |          | and the SNR runs in CI would take about 79     | parallel fingers merged into one       | because no transient of the SNR    |
+   |      |          | minutes against 60.                            | instance with m. The mismatch runs     | stack exists.                      |
    |      |          |                                                | never merge.                           |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | D3   | medium   | The bias path is 6.4 % of the noise at VIN at  | The static test runs one group's       | Static noise test, one comparison  |
@@ -242,14 +249,14 @@ The faults of this review are listed in table 3.
    |      |          |                                                |                                        | from outside the layout passes     |
    |      |          |                                                |                                        | unseen, a listed miss.             |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | D5   | medium   | The replica stack needs current sourced into   | A PMOS turnaround from VDD, the DAC's  | LVS and the ring check of          |
-   |      |          | VCAS, and an NMOS mirror group can only sink   | fourth device array, analog, in its    | ``bias_dac``, and                  |
-   |      |          | it.                                            | own NWell and ring, fed by one more    | ``dac_compliance`` at three        |
-   |      |          |                                                | NMOS unit on the mirror's gate.        | corners. Not built yet. The        |
-   |      |          |                                                |                                        | turnaround is built as             |
-   |      |          |                                                |                                        | ``devices_dac_turnaround`` and     |
-   |      |          |                                                |                                        | passes the ring and well checks    |
-   |      |          |                                                |                                        | alone.                             |
+   | D5   | medium   | The replica stack needs current sourced into   | A PMOS turnaround from VDD, the DAC's  | LVS (signoff and the kit's deck),  |
+   |      |          | VCAS, and an NMOS mirror group can only sink   | fourth device array, analog, in its    | the ring and well checks of        |
+   |      |          | it.                                            | own NWell and ring, fed by one more    | ``bias_dac``, with the turnaround  |
+   |      |          |                                                | NMOS unit on the mirror's gate.        | in its own NWell and ring, and     |
+   |      |          |                                                |                                        | ``dac_compliance`` at three        |
+   |      |          |                                                |                                        | corners.                           |
+   |      |          |                                                |                                        |                                    |
+   |      |          |                                                |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
 
 4  Readings of the requirements

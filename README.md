@@ -10,9 +10,9 @@ Every figure is simulated at 27 C with the kit's room-temperature models. No cry
 
 Two commands do all the set-up on a machine that has the tools listed below.
 
-| command     | what it does                                                                  |
-|-------------|-------------------------------------------------------------------------------|
-| `make`      | builds every cell of params/ into build/CELL/ (GDS, SPICE, CDL, LEF, pin list) |
+| command     | what it does                                                                                                                              |
+|-------------|-------------------------------------------------------------------------------------------------------------------------------------------|
+| `make`      | builds every cell of params/ into build/CELL/ (GDS, SPICE, CDL, LEF, pin list)                                                            |
 | `make test` | builds, runs pytest, `make kit-lvs`, `make antenna`, `make checks` and `make passives`, and runs `signoff run signoff/readout.toml` whole |
 
 `make views` copies the rebuilt LEF and pin lists into lef/ and pins/, where they are committed and held equal to the rebuilt ones.
@@ -37,39 +37,41 @@ Each cell is made from one parameter set in params/, a frozen dataclass whose fi
 
 The cells built now are listed below. The areas are those that `signoff run signoff/readout.toml` reported from LVS in a `make test` run of this tree on 2026-12-20, and the kit LVS column is the outcome of `make kit-lvs` in the same run.
 
-| cell                   | primitive     | configuration                                                                                   | area (um2) | kit LVS |
-|------------------------|---------------|-------------------------------------------------------------------------------------------------|------------|---------|
-| mirror_n3_r1           | mirror array  | 3 bits, 1 row, 2.5/10 um units, 2 reference units                                               | 880        | match   |
-| mirror_n7_r3           | mirror array  | 7 bits, 3 rows, 2.5/10 um units, 8 reference units                                              | 10177      | match   |
-| mirror_n7_r5           | mirror array  | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)                                          | 9327       | match   |
-| mirror_n8_r7           | mirror array  | 8 bits, 7 rows, 0.5/2 um units, 6 reference units                                               | 5838       | match   |
-| mirror_n2_max          | mirror array  | 2 bits, 1 row, 10/10 um units (PCell maximum)                                                   | 1538       | match   |
-| mirror_n3_min          | mirror array  | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)                                            | 324        | match   |
-| mirror_n3_odd          | mirror array  | 3 bits, 1 row, 2.505/0.895 um units (odd 5 nm steps)                                            | 454        | match   |
-| guard_ring_nmos        | guard ring    | ptap ring around one 2/1 um sg13_lv_nmos                                                        | 36         | match   |
-| guard_ring_nwell       | guard ring    | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell                                        | 89         | match   |
-| guard_ring_min         | guard ring    | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos                                                  | 20         | match   |
-| guard_ring_odd         | guard ring    | 0.885 um ring around a 1.235/6.665 um sg13_lv_pmos                                              | 93         | match   |
-| guard_ring_wide        | guard ring    | 1.76 um ring around a 6.52/7.935 um sg13_lv_pmos                                                | 234        | match   |
-| devices_dac_cascodes   | device array  | DAC cascodes CAS0 to CAS6, 1 to 64 fingers of 2.5/10 um, gates on VCAS, 7 rows                  | 15070      | match   |
-| devices_dac_switches   | device array  | DAC switches SW0 to SW6, 1 to 64 fingers of 0.3/0.13 um, gates D0 to D6, drains on IOUT, 3 rows | 1782       | match   |
-| devices_dac_replica    | device array  | replica stack: 2.5/10 um cascode diode on a 0.3/10 um bottom diode, VR inside                   | 566        | match   |
-| devices_dac_turnaround | device array  | PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA                                                 | 783        | match   |
-| devices_fe_mirror      | device array  | front end PMOS bias mirror, 4 + 4 fingers of 2/5 um, interleaved                                | 792        | match   |
-| devices_fe_p0          | device array  | P0, 4 fingers of 5/1 um sg13_lv_pmos                                                            | 310        | match   |
-| devices_fe_reset_n     | device array  | reset gate NMOS half, 0.5/0.13 um, gate RST                                                     | 91         | match   |
-| devices_fe_reset_p     | device array  | reset gate PMOS half, 0.5/0.13 um, gate RSTB                                                    | 125        | match   |
-| devices_fe_inverter    | device array  | RST inverter, 0.5/0.13 um nmos and 1/0.13 um pmos                                               | 175        | match   |
-| devices_min            | device array  | one nmos and one pmos finger of 0.3/0.13 um (smallest)                                          | 174        | match   |
-| devices_max            | device array  | one nmos and one pmos finger of 10/10 um (largest)                                              | 1401       | match   |
-| npn_q0_qd              | npn array     | Q0 of 8 devices (VC1, VIN) and Qd of 1 at the centre (diode on VB), Nx 1, emitters on VSS       | 842        | match   |
-| npn_nx10               | npn array     | QA of 2 devices and QB of 1 at the centre, Nx 10, own emitter net VE, Metal5 straps             | 1256       | match   |
-| res_rppd_1meg          | resistor bank | Rb: 1 MOhm rppd, 49 segments of 0.5 x 39.91 um                                                  | 2145       | match   |
-| res_rhigh_1meg         | resistor bank | 1 MOhm rhigh, 23 segments of 1 x 29.3 um                                                        | 1300       | match   |
-| res_rhigh_100k         | resistor bank | 100 kOhm rhigh, 5 segments of 1 x 13.42 um                                                      | 247        | match   |
-| cap_10p                | cap array     | C2: 10 pF, 2 x 2 units of 40.77 um in parallel                                                  | 7702       | match   |
-| cap_3p                 | cap array     | C1: 3 pF, one unit of 44.67 um                                                                  | 2469       | match   |
-| cap_ratio              | cap array     | 8 units against 1 of 10 um in common centroid, ring of 16 dummies                               | 5544       | match   |
+| cell                   | primitive     | configuration                                                                                                               | area (um2) | kit LVS |
+|------------------------|---------------|-----------------------------------------------------------------------------------------------------------------------------|------------|---------|
+| mirror_n3_r1           | mirror array  | 3 bits, 1 row, 2.5/10 um units, 2 reference units                                                                           | 880        | match   |
+| mirror_n7_r3           | mirror array  | 7 bits, 3 rows, 2.5/10 um units, 8 reference units                                                                          | 10177      | match   |
+| mirror_n7_r5           | mirror array  | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)                                                                      | 9327       | match   |
+| mirror_n8_r7           | mirror array  | 8 bits, 7 rows, 0.5/2 um units, 6 reference units                                                                           | 5838       | match   |
+| mirror_n2_max          | mirror array  | 2 bits, 1 row, 10/10 um units (PCell maximum)                                                                               | 1538       | match   |
+| mirror_n3_min          | mirror array  | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)                                                                        | 324        | match   |
+| mirror_n3_odd          | mirror array  | 3 bits, 1 row, 2.505/0.895 um units (odd 5 nm steps)                                                                        | 454        | match   |
+| guard_ring_nmos        | guard ring    | ptap ring around one 2/1 um sg13_lv_nmos                                                                                    | 36         | match   |
+| guard_ring_nwell       | guard ring    | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell                                                                    | 89         | match   |
+| guard_ring_min         | guard ring    | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos                                                                              | 20         | match   |
+| guard_ring_odd         | guard ring    | 0.885 um ring around a 1.235/6.665 um sg13_lv_pmos                                                                          | 93         | match   |
+| guard_ring_wide        | guard ring    | 1.76 um ring around a 6.52/7.935 um sg13_lv_pmos                                                                            | 234        | match   |
+| devices_dac_cascodes   | device array  | bias_dac's cascodes CAS0 to CAS6, 1 to 64 fingers of 0.3/3.81 um, gates on VCAS, 5 rows                                     | 5396       | match   |
+| devices_dac_switches   | device array  | bias_dac's switches SW0 to SW6, 1 to 64 fingers of 0.3/0.13 um, gates D0 to D6, drains on IOUT, 3 rows                      | 1782       | match   |
+| devices_dac_replica    | device array  | bias_dac's replica: 0.3/3.81 um cascode diode on two 0.3/10 um in series, and the 3.07/10 um unit that feeds the turnaround | 847        | match   |
+| devices_dac_turnaround | device array  | bias_dac's PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA                                                                  | 783        | match   |
+| mirror_dac             | mirror array  | bias_dac's mirror: 7 bits, 5 rows, 3.07/10 um units, 64 reference units (1:1), drains M0 to M6                              | 16830      | match   |
+| devices_fe_mirror      | device array  | front end PMOS bias mirror, 4 + 4 fingers of 2/5 um, interleaved                                                            | 792        | match   |
+| devices_fe_p0          | device array  | P0, 4 fingers of 5/1 um sg13_lv_pmos                                                                                        | 310        | match   |
+| devices_fe_reset_n     | device array  | reset gate NMOS half, 0.5/0.13 um, gate RST                                                                                 | 91         | match   |
+| devices_fe_reset_p     | device array  | reset gate PMOS half, 0.5/0.13 um, gate RSTB                                                                                | 125        | match   |
+| devices_fe_inverter    | device array  | RST inverter, 0.5/0.13 um nmos and 1/0.13 um pmos                                                                           | 175        | match   |
+| devices_min            | device array  | one nmos and one pmos finger of 0.3/0.13 um (smallest)                                                                      | 174        | match   |
+| devices_max            | device array  | one nmos and one pmos finger of 10/10 um (largest)                                                                          | 1401       | match   |
+| bias_dac               | block         | 7-bit cascoded current sink from the five DAC cells above, section 11                                                       | 28565      | match   |
+| npn_q0_qd              | npn array     | Q0 of 8 devices (VC1, VIN) and Qd of 1 at the centre (diode on VB), Nx 1, emitters on VSS                                   | 842        | match   |
+| npn_nx10               | npn array     | QA of 2 devices and QB of 1 at the centre, Nx 10, own emitter net VE, Metal5 straps                                         | 1256       | match   |
+| res_rppd_1meg          | resistor bank | Rb: 1 MOhm rppd, 49 segments of 0.5 x 39.91 um                                                                              | 2145       | match   |
+| res_rhigh_1meg         | resistor bank | 1 MOhm rhigh, 23 segments of 1 x 29.3 um                                                                                    | 1300       | match   |
+| res_rhigh_100k         | resistor bank | 100 kOhm rhigh, 5 segments of 1 x 13.42 um                                                                                  | 247        | match   |
+| cap_10p                | cap array     | C2: 10 pF, 2 x 2 units of 40.77 um in parallel                                                                              | 7702       | match   |
+| cap_3p                 | cap array     | C1: 3 pF, one unit of 44.67 um                                                                                              | 2469       | match   |
+| cap_ratio              | cap array     | 8 units against 1 of 10 um in common centroid, ring of 16 dummies                                                           | 5544       | match   |
 
 The primitives hold two rules of their own beyond the kit's device limits. A unit, guarded device or device array finger is at least 0.3 um wide, because narrower PCells widen their source and drain around the gate pad. A mirror unit is at least 0.5 um long, so that its gate pad holds a contact.
 
@@ -79,17 +81,17 @@ Every shape that a primitive draws lies on the kit's 5 nm grid, also for sizes o
 
 The check that holds each invariant of the primitives is listed below. `make test` runs every check that is built.
 
-| invariant                              | held by                                                              |
-|----------------------------------------|----------------------------------------------------------------------|
-| clean on the kit's KLayout DRC deck    | `signoff run`, drc                                                   |
-| clean on the kit's antenna rules       | `make antenna`: the kit's run_drc.py --antenna_only on bias_dac, frontend and readout_tile |
-| LVS-exact on the kit's KLayout LVS deck| `make kit-lvs`: the kit's run_lvs.py on every cell against CELL.cdl   |
-| LVS-exact for sign-off                 | `signoff run`, lvs (Magic and Netgen) against CELL.spice              |
-| ptap ring closed, one class to a ring  | `make checks`: goose_bias/checks/rings.py on the GDS                 |
-| analog wells apart from switch wells   | `make checks`: goose_bias/checks/wells.py on the GDS                 |
-| bits interleaved and centred           | `make checks`: goose_bias/checks/interleave.py on the GDS            |
-| dummies tied                           | both LVS runs, and `make checks`: goose_bias/checks/dummies.py on `signoff extract` output |
-| resistance and capacitance as designed | `make passives`: goose_bias/analysis/passives.py on `signoff extract` output |
+| invariant                               | held by                                                                                    |
+|-----------------------------------------|--------------------------------------------------------------------------------------------|
+| clean on the kit's KLayout DRC deck     | `signoff run`, drc                                                                         |
+| clean on the kit's antenna rules        | `make antenna`: the kit's run_drc.py --antenna_only on bias_dac, frontend and readout_tile |
+| LVS-exact on the kit's KLayout LVS deck | `make kit-lvs`: the kit's run_lvs.py on every cell against CELL.cdl                        |
+| LVS-exact for sign-off                  | `signoff run`, lvs (Magic and Netgen) against CELL.spice                                   |
+| ptap ring closed, one class to a ring   | `make checks`: goose_bias/checks/rings.py on the GDS                                       |
+| analog wells apart from switch wells    | `make checks`: goose_bias/checks/wells.py on the GDS                                       |
+| bits interleaved and centred            | `make checks`: goose_bias/checks/interleave.py on the GDS                                  |
+| dummies tied                            | both LVS runs, and `make checks`: goose_bias/checks/dummies.py on `signoff extract` output |
+| resistance and capacitance as designed  | `make passives`: goose_bias/analysis/passives.py on `signoff extract` output               |
 
 The two LVS runs read different views, written from the same parameter set. The kit's deck reads MOS devices only from M lines, keeps shorted dummies, and extracts every ptap1 and ntap1 as a device between its rail and the substrate or well net, with area and perimeter compared. CELL.cdl is written in that form, with the tap figures counted in grid steps from the constants the generator draws with. The deck compares them exactly: in a probe outside CI, mirror_n3_r1 failed with one ring bar's area 0.01 % high. signoff treats taps as wires and drops shorted dummies, so it compares against CELL.spice. run_lvs.py exits 0 on a mismatch, so `make kit-lvs` takes the outcome from the deck's log and from the cross-reference in its .lvsdb, and fails unless both report a match. Each run has its own folder in build/kit_lvs/.
 
@@ -105,30 +107,30 @@ The own checks read what was built, never the generator's record, and each print
 
 The GDS checks flatten the cell and trace it with klayout.db. Nets run through diffusion, poly, contacts, Metal1 to TopMetal1 and their vias, the npn13G2 emitter window, and the MIM plate with its Vmim, and take their names from the port labels. MOS devices are found where GatPoly crosses Activ, outside an NWell for nmos and inside one for pmos. The other devices are found by their kit layers, and their terminals are the nets at the contacts that the kit's LVS deck uses, as listed below.
 
-| device   | found by               | terminals                                                                 |
-|----------|------------------------|---------------------------------------------------------------------------|
-| npn13G2  | each TRANS polygon     | C at the contacts on Activ, B at the contacts on the nSD block, E at the emitter window |
-| rppd     | each PolyRes polygon   | the GatPoly heads at its two ends, which the body does not join           |
-| rhigh    | a PolyRes polygon under nSD | as rppd                                                              |
-| cap_cmim | each MIM polygon       | top at the MIM and its Vmim, bottom at the Metal5 under it                |
+| device   | found by                    | terminals                                                                               |
+|----------|-----------------------------|-----------------------------------------------------------------------------------------|
+| npn13G2  | each TRANS polygon          | C at the contacts on Activ, B at the contacts on the nSD block, E at the emitter window |
+| rppd     | each PolyRes polygon        | the GatPoly heads at its two ends, which the body does not join                         |
+| rhigh    | a PolyRes polygon under nSD | as rppd                                                                                 |
+| cap_cmim | each MIM polygon            | top at the MIM and its Vmim, bottom at the Metal5 under it                              |
 
-The Activ mask, nSD, SalBlock, RES, EXTBlock, Substrate, nBuLay, HeatTrans, HeatRes and TEXT layers of the PCells are read past, because they carry no net of their own here (n diffusion is told from p diffusion by pSD alone). Any other layer stops the check.
+The Activ mask, nSD, SalBlock, RES, EXTBlock, Substrate, nBuLay, HeatTrans, HeatRes, TEXT and diode recognition layers of the PCells are read past, because they carry no net of their own here (n diffusion is told from p diffusion by pSD alone). Any other layer stops the check.
 
 The rules of each check are listed below.
 
-| check      | reads                    | passes when                                                                 |
-|------------|--------------------------|-----------------------------------------------------------------------------|
-| interleave | GDS of each mirror array | each bit k holds exactly the slots 2^(N-1-k) + j 2^(N-k), so its pitch is 2^(N-k), each bit's and the reference's centroid lies less than one grid step (5 nm) from the array centre on both axes, and every finger has the unit's W and L |
-| interleave | GDS of each interleaved device array | every finger belongs to a group by its nets or is a tied dummy, each group has its finger count, and each group's centroid lies less than one grid step from the centre of its device kind's rows on both axes |
-| rings      | GDS of every cell        | every p+ tap polygon with a hole has exactly one hole, is a rectangular frame at least 0.78 um wide (the ptap1 minimum), carries a closed Metal1 loop and a contact on each bar, every MOS channel and the centre of every npn, resistor and capacitor lie in a ring's hole, and every analog or switch device lies in a ring whose analog and switch devices are of one class |
-| wells      | GDS of every cell        | no NWell polygon holds analog and switch devices together, and every pmos lies in an NWell |
-| dummies    | `signoff extract` netlist and pin list | every MOS with drain and source on one supply has its gate and bulk there too, an npn, resistor or capacitor with every terminal on one supply counts as tied, the number of tied dummies equals the parameter set's (on each rail where the primitive counts them by rail), and every gate net reaches a port or a terminal other than a gate |
+| check      | reads                                  | passes when                                                                                                                                                                                                                                                                                                                                                                    |
+|------------|----------------------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| interleave | GDS of each mirror array               | each bit k holds exactly the slots 2^(N-1-k) + j 2^(N-k), so its pitch is 2^(N-k), each bit's and the reference's centroid lies less than one grid step (5 nm) from the array centre on both axes, and every finger has the unit's W and L                                                                                                                                     |
+| interleave | GDS of each interleaved device array   | every finger belongs to a group by its nets or is a tied dummy, each group has its finger count, and each group's centroid lies less than one grid step from the centre of its device kind's rows on both axes                                                                                                                                                                 |
+| rings      | GDS of every cell                      | every p+ tap polygon with a hole has exactly one hole, is a rectangular frame at least 0.78 um wide (the ptap1 minimum), carries a closed Metal1 loop and a contact on each bar, every MOS channel and the centre of every npn, resistor and capacitor lie in a ring's hole, and every analog or switch device lies in a ring whose analog and switch devices are of one class |
+| wells      | GDS of every cell                      | no NWell polygon holds analog and switch devices together, and every pmos lies in an NWell                                                                                                                                                                                                                                                                                     |
+| dummies    | `signoff extract` netlist and pin list | every MOS with drain and source on one supply has its gate and bulk there too, an npn, resistor or capacitor with every terminal on one supply counts as tied, the number of tied dummies equals the parameter set's (on each rail where the primitive counts them by rail), and every gate net reaches a port or a terminal other than a gate                                 |
 
 The interleave check finds each unit finger, gathers the fingers into rows by height, and reads them in serpentine order, the even rows from the left and the odd rows from the right. Tied dummies are skipped, and the bit fingers are numbered 1 to 2^N - 1 in that order. The array centre is taken from the median row ends and the median row heights, so that one displaced finger does not move the centre with it. Rings are found as drawn (Activ with pSD outside an NWell), so that poly laid across a ring shows as a channel outside the hole and not as a notch.
 
 The ring and well checks read each device's class from the traced nets. VDD and VSS are the rails. A net is digital when it carries a digital port (D followed by a number, or RST), or when it is the diffusion of a device whose gate is digital and whose other diffusion sits on a rail (an inverter's output), repeated until no net changes. A device whose gate is digital is a switch, a device with every terminal on one rail is a neutral dummy, and every other device is analog. An npn, resistor or capacitor has no gate, so it is analog unless it is such a dummy. Where a device lies in nested rings, the innermost ring that holds one class passes it.
 
-The known limits of the checks are these. The dummies check tells nets apart by name, so a rail split into sub-nodes by wire resistors would hide its dummies and fail the count (a listed miss, `tests/test_dummies.py`, case rail_subnodes). The device array counts its dummies by rail, and the check compares the count on each rail. The mirror array and the guard ring give one total, because all their dummies sit on VSS. The class rule sees only the layout it reads, so a gate driven from outside the cell by a complement of RST (RSTB in devices_fe_reset_p) reads as analog. The front end makes RSTB with its own inverter, which the rule then traces, and the case of a reset PMOS in P0's NWell without that inverter is a listed miss (`tests/test_class_cases.py`). The mirror arrays name their bit drains D0 to D(N-1), which the rule reads as digital ports. No gate sits on those nets inside the mirror cells, so no class changes.
+The known limits of the checks are these. The dummies check tells nets apart by name, so a rail split into sub-nodes by wire resistors would hide its dummies and fail the count (a listed miss, `tests/test_dummies.py`, case rail_subnodes). The device array counts its dummies by rail, and the check compares the count on each rail. The mirror array and the guard ring give one total, because all their dummies sit on VSS. The class rule sees only the layout it reads, so a gate driven from outside the cell by a complement of RST (RSTB in devices_fe_reset_p) reads as analog. The front end makes RSTB with its own inverter, which the rule then traces, and the case of a reset PMOS in P0's NWell without that inverter is a listed miss (`tests/test_class_cases.py`). The mirror arrays name their bit drains D0 to D(N-1) by default, which the rule reads as digital ports. No gate sits on those nets inside the mirror cells, so no class changes. bias_dac's mirror names them M0 to M6, because its code inputs are D0 to D6.
 
 ### 4.2 Passive values
 
@@ -164,12 +166,12 @@ Each unit is turned so that its gate runs along the row and is contacted on its 
 
 The ports are listed below.
 
-| port      | direction | function                               |
-|-----------|-----------|----------------------------------------|
-| G         | input     | common gate                            |
-| REF       | input     | drains of the reference units          |
-| D0 to D(N-1) | output | drains of bit k, 2^k units each       |
-| VSS       | supply    | sources, rails, ring and substrate     |
+| port         | direction | function                                                      |
+|--------------|-----------|---------------------------------------------------------------|
+| G            | input     | common gate                                                   |
+| REF          | input     | drains of the reference units                                 |
+| D0 to D(N-1) | output    | drains of bit k, 2^k units each (the prefix D is a parameter) |
+| VSS          | supply    | sources, rails, ring and substrate                            |
 
 ## 7 Device array
 
@@ -203,17 +205,73 @@ Units in parallel sit 1.2 um apart under one TopMetal1 sheet and one Metal5 shee
 
 The kit's LVS deck removes a MIM whose plates sit on one net before it compares, so the CDL leaves the dummies out, as the schematic does. The case that expects them in the CDL stays in `tests/test_cap_array.py` as a listed miss.
 
-## 11 Repository
+## 11 Bias DAC
 
-| path                 | contents                                                   |
-|----------------------|------------------------------------------------------------|
-| goose_bias/          | kit layer, drawing, primitives, views and the build step   |
-| goose_bias/checks/   | the project's own checks: kit LVS, interleave, rings, wells, dummies |
-| goose_bias/analysis/ | figures computed from simulator output                     |
-| goose_bias/sizing/   | SciPy sizing over batch ngspice runs                       |
-| params/              | one parameter module for each cell                         |
-| params/sizing/       | sizes written by the sizing, read by the parameter modules |
-| signoff/             | configuration, locked limits and the pending list          |
-| lef/, pins/          | committed LEF and pin lists                                |
-| doc/                 | design review and study reports                            |
-| tests/               | pytest; cases/ for own inputs, fixtures/ for outside files |
+bias_dac is a 7-bit binary NMOS current sink with an LSB of 5 nA. The reference current IREF enters a diode-connected group of 64 units, so the mirror gain is 1:1 and mid code is 320 nA. Bit k has 2^k mirror units, 2^k cascode fingers and 2^k switch units, so every cascode finger carries one unit's current and holds its mirror drain at the same voltage in every bit. The switches, driven by D0 to D6, join the cascode drains to IOUT.
+
+The cascode gate VCAS comes from a replica stack, a cascode finger on a bottom device made of two 0.3/10 um transistors in series. The bottom device is much weaker than a unit, so the mirror drains sit well above the reference diode's own voltage, where a unit's current hardly moves with its drain. One more unit on the mirror's gate sinks the input of a PMOS turnaround from VDD, whose output feeds the replica one unit's current. The offset between the drains and the reference diode, and the mismatch of the turnaround, change every bit together, which is a gain error that the front end's calibration absorbs.
+
+The ports are listed below.
+
+| port     | direction | function                                            |
+|----------|-----------|-----------------------------------------------------|
+| IREF     | input     | reference current, 320 nA sunk into the block       |
+| D0 to D6 | input     | code, 0 V or VDD                                    |
+| IOUT     | output    | output current, sunk, for 0.3 V to 1.0 V at the pin |
+| VDD      | supply    | the turnaround and its NWell                        |
+| VSS      | supply    | sources, rails, rings and substrate                 |
+
+The block places five library cells, each in its own ring, and nothing else but wiring and seven antenna diodes. They are listed below, with the sizes that the sizing chose (see "Bias DAC sizing").
+
+| cell                   | contents                                                                      |
+|------------------------|-------------------------------------------------------------------------------|
+| mirror_dac             | 127 bit units and 64 reference units of 3.07/10 um, common centroid in 5 rows |
+| devices_dac_cascodes   | 127 cascode fingers of 0.3/3.81 um in seven groups, gates on VCAS             |
+| devices_dac_switches   | 127 switch units of 0.3/0.13 um in seven groups, in a switch ring             |
+| devices_dac_replica    | the replica stack, and the unit that feeds the turnaround                     |
+| devices_dac_turnaround | PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA, in its own NWell             |
+
+Each cell's parameter module takes its part from params/bias_dac.py, so the cell that is signed off alone is the one the block places. The mirror sits at the bottom, the cascodes above it, and the switches beside the replica and the turnaround at the top. The parts' labels are removed in the block, and each net runs from its Metal3 bus in a part on a Metal4 strap to a Metal5 trunk, which joins the other parts' buses of that net. The ports are Metal5 pins at the top edge. Every code input reaches switch gates alone, and its wiring would exceed the kit's antenna ratio by far, so a 0.78 um dantenna diode to the substrate sits under each code input's trunk. The schematic lists the diodes, and the CDL for the kit's deck is written flat, because the deck reads the layout flat and merges the taps of all five rings into one device.
+
+### 11.1 Figures
+
+The figures below come from the specification's benches on the extracted block, in `signoff run signoff/readout.toml` on this tree (2026-12-20). dac_linearity holds IOUT at 0.7 V and sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks six codes against separate operating points. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
+
+| corner | DNL (LSB) | INL (LSB) | smallest step (LSB) | compliance (%) | MSB drain (mV) | reference diode (mV) | code 64 (nA) | code 0 (nA) |
+|--------|-----------|-----------|---------------------|----------------|----------------|----------------------|--------------|-------------|
+| tt     | 0.0036    | 0.114     | 0.996               | 0.606          | 222.3          | 91.9                 | 354.1        | 0.49        |
+| slow   | 0.0025    | 0.074     | 0.998               | 0.765          | 266.3          | 122.6                | 352.8        | 0.02        |
+| fast   | 0.0046    | 0.141     | 0.996               | 0.988          | 178.9          | 63.8                 | 374.1        | 4.23        |
+
+The limits are 0.5 LSB of DNL, 1 LSB of INL and 2 % of compliance, so every row holds with margin. The project's own row dac_drain_level holds the MSB mirror drain at or above 130 mV at every corner. The code 64 current lies 10 to 17 % above 320 nA, which is the common gain error described above. Code 0 is the leakage of the 127 off switches (0.73 LSB at fast). It grows with the number of switches that are off, in step with the code, so it moves the gain and the offset but not the DNL.
+
+The 40 mismatch samples at tt were all monotonic, with a smallest step of 0.51 LSB. The same samples reached a DNL of up to 0.56 LSB and an INL of up to 0.48 LSB. The specification judges DNL and INL at the three corners without mismatch and monotonicity in the samples, so no row is missed, but a DNL within 0.5 LSB in every sample would need about four times the unit area.
+
+### 11.2 Planted faults
+
+The faults that the block carries are listed below. Each is a patch in tests/faults/ that signoff applies to a copy, after which `make build/bias_dac.built` rebuilds the block.
+
+| fault               | patch                                                     | must fail           |
+|---------------------|-----------------------------------------------------------|---------------------|
+| msb_fingers_cut_lvs | the MSB unit in slot 1 drawn as a tied dummy, layout only | lvs of bias_dac     |
+| msb_fingers_cut_dnl | the same patch                                            | spec dac_dnl        |
+| output_length_short | the MSB cascode cut to 0.13 um, in layout and schematic   | spec dac_compliance |
+
+With the MSB cascode at 0.13 um the code 64 current moved by 2.31, 1.20 and 5.90 % at tt, slow and fast on the schematic, so the row fails at tt and fast.
+
+## 12 Repository
+
+| path                 | contents                                                                                   |
+|----------------------|--------------------------------------------------------------------------------------------|
+| goose_bias/          | kit layer, drawing, primitives, views and the build step                                   |
+| goose_bias/blocks/   | bias_dac, built from the primitives                                                        |
+| goose_bias/checks/   | the project's own checks: kit LVS, antenna, interleave, rings, wells, dummies              |
+| goose_bias/analysis/ | figures computed from simulator output                                                     |
+| goose_bias/sizing/   | SciPy sizing over batch ngspice runs                                                       |
+| params/              | one parameter module for each cell                                                         |
+| params/sizing/       | sizes written by the sizing, read by the parameter modules                                 |
+| signoff/             | configuration, locked limits and the pending list                                          |
+| lef/, pins/          | committed LEF and pin lists                                                                |
+| benches/             | signoff benches and their Python commands, and the studies                                 |
+| doc/                 | design review and study reports                                                            |
+| tests/               | pytest; cases/ for own inputs, fixtures/ for outside files, faults/ for the planted faults |
