@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from goose_bias import kit
+from goose_bias import kit, ngspice
 from goose_bias.analysis import dac
 from goose_bias.analysis.dac import DacError, Settings
 from goose_bias.blocks.bias_dac import PORTS, schematic
@@ -200,7 +200,7 @@ def test_bad_settings_fail(tmp_path, key, value, message):
     ("No. of Data Rows : 128\nspot_0 = 4.9e-10\n", False),
 ])
 def test_ngspice_failure_lines(text, failed):
-    assert bool(dac.FAILED.search(text)) is failed
+    assert bool(ngspice.FAILURE.search(text)) is failed
 
 
 def test_ngspice_error_fails(tmp_path):

@@ -258,9 +258,10 @@ def test_run_without_ngspice_raises(tmp_path, monkeypatch):
         spice.run(folder, "bare", "bare\n.end\n")
 
 
-def test_run_without_spiceinit_raises(tmp_path):
+def test_run_without_the_kit_setup_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SpiceError, match="spiceinit"):
-        spice.run(str(tmp_path), "bare", "bare\n.end\n")
+        spice.run(str(tmp_path / "run"), "bare", "bare\n.end\n")
 
 
 # ----------------------------------------------------------------------------

@@ -5,19 +5,12 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 
-from goose_bias import kit
+from goose_bias import ngspice
 
 CODES       = 128
-RUN_LIMIT_S = 600
 PRINTED     = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-# ngspice in batch mode exits 0 after a failed analysis, and settles a
-# singular circuit through a transient op, so these lines void a run too
-FAILED      = re.compile(r"^\s*error\b|simulation\(s\) aborted|singular matrix", re.IGNORECASE | re.MULTILINE)
 
 
 class DacError(Exception):
@@ -250,43 +243,9 @@ def settings(environment=None):
                     corner=values["SIGNOFF_CORNER"], vdd=vdd, seed=environment.get("SIGNOFF_SEED", ""))
 
 
-def spiceinit_path():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.KIT, "libs.tech", "ngspice", ".spiceinit")
-
-
 def run(deck, folder, name, outputs=()):
-    """Batch ngspice on one deck in its folder, with the kit's set-up; returns what it printed.
-
-    The files named in outputs are removed first, so that a table left by an
-    earlier run is never read as this run's.
-    """
-    source = spiceinit_path()
-    if not os.path.isfile(source):
-        raise DacError(f"{source}: the kit's ngspice set-up is missing")
-    os.makedirs(folder, exist_ok=True)
-    for output in outputs:
-        if os.path.exists(os.path.join(folder, output)):
-            os.remove(os.path.join(folder, output))
-    shutil.copyfile(source, os.path.join(folder, ".spiceinit"))
-    with open(os.path.join(folder, f"{name}.cir"), "w") as stream:
-        stream.write(deck)
-
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
+    """Batch ngspice on one deck in its folder; returns what it printed."""
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except FileNotFoundError:
-        raise DacError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise DacError(f"ngspice on {name}.cir did not finish in {RUN_LIMIT_S} s") from None
-
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
-        stream.write(output)
-    if result.returncode != 0:
-        raise DacError(f"ngspice on {name}.cir exited {result.returncode}: {output.strip()[-300:]}")
-    failure = FAILED.search(output)
-    if failure:
-        line = output[output.rfind("\n", 0, failure.start()) + 1:].splitlines()[0].strip()
-        raise DacError(f"ngspice on {name}.cir failed: {line}")
-    return output
+        return ngspice.run(folder, name, deck, outputs)
+    except ngspice.NgspiceError as error:
+        raise DacError(str(error)) from None

@@ -5,11 +5,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
-from goose_bias import cells, kit
+from goose_bias import cells, ngspice
 from goose_bias.checks import arguments
 from goose_bias.primitives.cap_array import CapArray
 from goose_bias.primitives.resistor_bank import ResistorBank
@@ -29,7 +28,6 @@ HEAD_OHM_UM     = {"rppd": 35.0, "rhigh": 80.0}
 # stay well inside this bound. A factor of 2 or a missing group does not.
 AGREEMENT       = 0.10
 FREQUENCY_HZ    = 100e3
-RUN_LIMIT_S     = 300
 RESULT          = re.compile(r"^(resistance|capacitance)\s+(\S+)\s*$")
 
 
@@ -107,14 +105,6 @@ def deck_text(cell, netlist_path, ports, driven, quantity):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit_text():
-    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.KIT, "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(path):
-        raise PassiveError(f"{path}: the kit's ngspice set-up is missing")
-    with open(path) as stream:
-        return stream.read()
-
-
 def parse_result(text, quantity):
     """The one value that the deck echoes, which must be a finite positive number."""
     found = []
@@ -141,25 +131,11 @@ def simulate(cell, netlist_path, driven, quantity, folder):
         ports = subckt_ports(stream.read(), cell)
     if driven not in ports:
         raise PassiveError(f"{driven} is no port of .subckt {cell}")
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, f"{cell}_{driven}.cir")
-    with open(deck, "w") as stream:
-        stream.write(deck_text(cell, netlist_path, ports, driven, quantity))
-    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
-        stream.write(spiceinit_text())
-    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except FileNotFoundError:
-        raise PassiveError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise PassiveError(f"ngspice on {cell} did not finish in {RUN_LIMIT_S} s") from None
-    with open(os.path.join(folder, f"{cell}_{driven}.log"), "w") as stream:
-        stream.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise PassiveError(f"ngspice on {cell} exited {result.returncode}: {result.stderr.strip()[-300:]}")
-    return parse_result(result.stdout, quantity)
+        output = ngspice.run(folder, f"{cell}_{driven}", deck_text(cell, netlist_path, ports, driven, quantity))
+    except ngspice.NgspiceError as error:
+        raise PassiveError(str(error)) from None
+    return parse_result(output, quantity)
 
 
 # ----------------------------------------------------------------------------

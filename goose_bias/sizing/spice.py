@@ -5,12 +5,10 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 
 import numpy as np
 
-from goose_bias import kit
+from goose_bias import ngspice
 
 # corner: (cornerMOSlv section, cornerDIO section, VDD)
 CORNERS = {
@@ -19,9 +17,6 @@ CORNERS = {
     "fast": ("mos_ff", "dio_ff", 1.32),
 }
 
-RUN_LIMIT_S = 600
-FAILURE     = re.compile(r"^\s*(error\b.*|.*\baborted\b.*|doanalyses:.*|.*vector \S+ is not available.*)$",
-                         re.MULTILINE | re.IGNORECASE)
 PRINTED     = r"^{name}\s*=\s*(\S+)\s*$"
 
 
@@ -33,47 +28,20 @@ class SpiceError(Exception):
 # Run folder and runs
 # ----------------------------------------------------------------------------
 
-def spiceinit_path():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.KIT, "libs.tech", "ngspice", ".spiceinit")
-
-
 def prepare(folder):
     """Create the run folder and put the kit's .spiceinit beside the decks."""
-    source = spiceinit_path()
-    if not os.path.isfile(source):
-        raise SpiceError(f"{source}: the kit's ngspice set-up is missing")
-    os.makedirs(folder, exist_ok=True)
-    shutil.copy(source, os.path.join(folder, ".spiceinit"))
-    return folder
+    try:
+        return ngspice.prepare(folder)
+    except ngspice.NgspiceError as error:
+        raise SpiceError(str(error)) from None
 
 
 def run(folder, name, deck):
     """Run one deck in batch and return its log, which must hold no error."""
-    if not os.path.isfile(os.path.join(folder, ".spiceinit")):
-        raise SpiceError(f"{folder}: no .spiceinit, so the kit's models would not load")
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not installed")
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as stream:
-        stream.write(deck)
-
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice on {name} did not finish in {RUN_LIMIT_S} s") from None
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
-        stream.write(log)
-
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice on {name} exited {result.returncode}: {log.strip()[-400:]}")
-    failure = FAILURE.search(log)
-    if failure:
-        raise SpiceError(f"ngspice on {name} reported: {failure.group(0).strip()}")
-    return log
+        return ngspice.run(folder, name, deck)
+    except ngspice.NgspiceError as error:
+        raise SpiceError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------
