@@ -8,6 +8,7 @@ import os
 import numpy as np
 import pytest
 
+from goose_bias import cells
 from goose_bias.sizing import dac, spice
 from goose_bias.sizing.dac import (CascodeCandidate, ReferenceCandidate, ReplicaCandidate, SizingError,
                                    UnitCandidate)
@@ -285,6 +286,20 @@ def test_starting_block_compliance_at_tt(tmp_path):
     assert figure["drain"] == pytest.approx(0.2228, abs=0.002)
     assert figure["diode"] == pytest.approx(0.1006, abs=0.002)
     assert figure["deviation"] == pytest.approx(0.0078, abs=0.0005)
+
+
+def test_output_noise_agrees_with_shot_noise_by_hand(tmp_path):
+    # In weak inversion each unit's drain noise is 2 q I. The output units give
+    # 2 q I_out, and the reference group's 2 q IREF reaches the output times the
+    # square of the gain G = I_out / IREF, so the sum is 2 q I_out (1 + G). At
+    # 10 kHz a little 1/f noise sits above it, and the gate capacitance has not
+    # yet rolled it off. A factor of 2, or a reference left out, falls outside.
+    params = cells.load(os.path.join(ROOT, "params", "bias_dac.py"))
+    current, frequency, density = runs(tmp_path).noise(params, "tt")
+    at_10k = np.interp(4.0, np.log10(frequency), density)
+    gain = current / (params.reference_na * 1e-9)
+    hand = 2 * 1.602e-19 * current * (1 + gain)
+    assert at_10k == pytest.approx(hand, rel=0.25)
 
 
 # ----------------------------------------------------------------------------
