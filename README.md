@@ -235,7 +235,7 @@ Each cell's parameter module takes its part from params/bias_dac.py, so the cell
 
 ### 11.1 Figures
 
-The figures below come from the specification's benches on the extracted block, in `signoff run signoff/readout.toml` on this tree (2026-12-20). dac_linearity holds IOUT at 0.7 V and sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks six codes against separate operating points. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
+The figures below come from the specification's benches on the extracted block, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of commit 957cd8c (2 cores, 2026-12-20). A run of the same tree outside CI gave the same figures to the last printed digit. dac_linearity holds IOUT at 0.7 V and sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks six codes against separate operating points. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
 
 | corner | DNL (LSB) | INL (LSB) | smallest step (LSB) | compliance (%) | MSB drain (mV) | reference diode (mV) | code 64 (nA) | code 0 (nA) |
 |--------|-----------|-----------|---------------------|----------------|----------------|----------------------|--------------|-------------|
@@ -257,7 +257,7 @@ The faults that the block carries are listed below. Each is a patch in tests/fau
 | msb_fingers_cut_dnl | the same patch                                            | spec dac_dnl        |
 | output_length_short | the MSB cascode cut to 0.13 um, in layout and schematic   | spec dac_compliance |
 
-With the MSB cascode at 0.13 um the code 64 current moved by 2.31, 1.20 and 5.90 % at tt, slow and fast on the schematic, so the row fails at tt and fast.
+In the same CI run all three were caught. The LVS of the cut mirror found the MSB group at a merged width of 193.41 um in the layout against 196.48 um in the schematic, and its DNL rose to 0.98 LSB at every corner. With the MSB cascode at 0.13 um the code 64 current moved by 1.20 to 5.89 % over the corners, past the limit at tt and fast.
 
 ## 12 Repository
 
