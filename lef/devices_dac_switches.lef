@@ -8,7 +8,7 @@ MACRO devices_dac_switches
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN devices_dac_switches 0 0 ;
-  SIZE 69.870 BY 25.500 ;
+  SIZE 69.870 BY 27.280 ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
@@ -22,7 +22,7 @@ MACRO devices_dac_switches
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 58.060 1.710 58.360 23.290 ;
+        RECT 58.060 1.710 58.360 25.380 ;
     END
   END D0
   PIN C0
@@ -46,7 +46,7 @@ MACRO devices_dac_switches
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 60.160 1.710 60.460 23.290 ;
+        RECT 60.160 1.710 60.460 25.380 ;
     END
   END D1
   PIN C1
@@ -62,7 +62,7 @@ MACRO devices_dac_switches
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 61.560 1.710 61.860 23.290 ;
+        RECT 61.560 1.710 61.860 25.380 ;
     END
   END D2
   PIN C2
@@ -78,7 +78,7 @@ MACRO devices_dac_switches
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 62.960 1.710 63.260 23.290 ;
+        RECT 62.960 1.710 63.260 25.380 ;
     END
   END D3
   PIN C3
@@ -94,7 +94,7 @@ MACRO devices_dac_switches
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 64.360 1.710 64.660 23.290 ;
+        RECT 64.360 1.710 64.660 25.380 ;
     END
   END D4
   PIN C4
@@ -110,7 +110,7 @@ MACRO devices_dac_switches
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 65.760 1.710 66.060 23.290 ;
+        RECT 65.760 1.710 66.060 25.380 ;
     END
   END D5
   PIN C5
@@ -126,7 +126,7 @@ MACRO devices_dac_switches
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 67.160 1.710 67.460 23.290 ;
+        RECT 67.160 1.710 67.460 25.380 ;
     END
   END D6
   PIN C6
@@ -140,8 +140,8 @@ MACRO devices_dac_switches
   OBS
     LAYER Metal1 ;
       RECT 0.030 0.030 69.840 0.910 ;
-      RECT 0.030 0.910 0.910 24.590 ;
-      RECT 68.960 0.910 69.840 24.590 ;
+      RECT 0.030 0.910 0.910 26.370 ;
+      RECT 68.960 0.910 69.840 26.370 ;
       RECT 1.850 1.850 57.660 2.450 ;
       RECT 2.010 2.450 2.310 7.290 ;
       RECT 2.520 2.450 2.820 7.290 ;
@@ -937,7 +937,14 @@ MACRO devices_dac_switches
       RECT 49.455 22.470 49.755 23.290 ;
       RECT 50.665 22.470 50.965 23.290 ;
       RECT 51.875 22.470 52.175 23.290 ;
-      RECT 0.030 24.590 69.840 25.470 ;
+      RECT 57.910 24.880 58.510 25.480 ;
+      RECT 60.010 24.880 60.610 25.480 ;
+      RECT 61.410 24.880 62.010 25.480 ;
+      RECT 62.810 24.880 63.410 25.480 ;
+      RECT 64.210 24.880 64.810 25.480 ;
+      RECT 65.610 24.880 66.210 25.480 ;
+      RECT 67.010 24.880 67.610 25.480 ;
+      RECT 0.030 26.370 69.840 27.250 ;
     LAYER Metal2 ;
       RECT 57.310 0.270 57.710 0.670 ;
       RECT 57.310 1.950 57.710 2.350 ;
@@ -964,6 +971,13 @@ MACRO devices_dac_switches
       RECT 2.010 20.210 68.160 20.510 ;
       RECT 2.010 20.810 59.760 21.110 ;
       RECT 2.010 22.990 67.460 23.290 ;
+      RECT 58.010 24.980 58.410 25.380 ;
+      RECT 60.110 24.980 60.510 25.380 ;
+      RECT 61.510 24.980 61.910 25.380 ;
+      RECT 62.910 24.980 63.310 25.380 ;
+      RECT 64.310 24.980 64.710 25.380 ;
+      RECT 65.710 24.980 66.110 25.380 ;
+      RECT 67.110 24.980 67.510 25.380 ;
   END
 END devices_dac_switches
 

@@ -45,7 +45,8 @@ def test_parts_share_the_block_nets():
     assert {group.gate for group in cascodes.groups} == {"VCAS"}
     assert [group.gate for group in switches.groups] == [f"D{bit}" for bit in range(bias_dac.BITS)]
     assert {"VCAS", "VT"} <= set(replica.ports) and {"VCAS", "VT"} <= set(turnaround.ports)
-    assert not set(drains) & set(bias_dac.digital_ports(PARAMS))
+    assert not drains & {f"D{bit}" for bit in range(bias_dac.BITS)}
+    assert switches.diodes == tuple(f"D{bit}" for bit in range(bias_dac.BITS))
 
 
 def test_reference_current_follows_the_units():
@@ -70,6 +71,7 @@ def test_schematic_diode_connects_the_reference():
     assert call.split()[1:4] == ["IREF", "IREF", "M0"]
     diodes = [line for line in lines if line.startswith("XANT_")]
     assert [line.split()[1:3] for line in diodes] == [["VSS", f"D{bit}"] for bit in range(bias_dac.BITS)]
+    assert lines.index(diodes[-1]) < lines.index(".ends devices_dac_switches")
 
 
 def test_schematic_holds_every_part_once():
@@ -87,7 +89,8 @@ def test_cdl_is_flat_with_one_substrate():
     assert "devices_dac_replica_VR" in text and " VR " not in text
     assert re.search(r"^RRING0_mirror_dac VSS sub ptap1 ", text, re.MULTILINE)
     assert re.search(r"^MB6_mirror_dac M6 IREF VSS sub sg13_lv_nmos .* M=64$", text, re.MULTILINE)
-    assert text.count("DANT_D") == bias_dac.BITS
+    assert [line.split()[1:3] for line in text.splitlines() if line.startswith("DANT_")] == \
+        [["sub", f"D{bit}"] for bit in range(bias_dac.BITS)]
 
 
 def test_cdl_refuses_a_line_of_unknown_kind(monkeypatch):
@@ -177,5 +180,5 @@ def test_parts_are_placed_once_each():
     layout.read(os.path.join(BUILD, "bias_dac.gds"))
     top = layout.top_cell()
     children = sorted(layout.cell(instance.cell_index).name for instance in top.each_inst())
-    expected = sorted([part.name for part in PARAMS.parts] + ["dantenna"] * bias_dac.BITS)
+    expected = sorted(part.name for part in PARAMS.parts)
     assert children == expected

@@ -88,6 +88,10 @@ ARRAYS = [
     (dict(internal=("X",)),                                                     "internal: 'X' is no net"),
     (dict(internal=("OUT",)),                                                   "reaches only one terminal"),
     (dict(internal=["OUT"]),                                                    "internal: give a tuple"),
+    (dict(diodes=("VSS",)),                                                     "diodes: 'VSS' is no signal port"),
+    (dict(diodes=("X",)),                                                       "diodes: 'X' is no signal port"),
+    (dict(diodes=("OUT", "OUT")),                                               "diodes: a net is named twice"),
+    (dict(diodes=["OUT"]),                                                      "diodes: give a tuple"),
 ]
 
 
@@ -155,7 +159,39 @@ def test_schematic_lists_each_group_once_with_its_fingers():
     lines = device_array.schematic(params).splitlines()
     assert lines[1] == "XSW0 IOUT D0 C0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1"
     assert lines[7] == "XSW6 IOUT D6 C6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=64"
-    assert len(lines) == 9
+    assert lines[8] == "XANT_D0 VSS D0 dantenna w=0.78u l=0.78u"
+    assert len(lines) == 16
+
+
+def test_antenna_diode_reaches_the_kit_deck_as_a_diode():
+    params = array(diodes=("G",))
+    assert "DANT_G sub G dantenna A=0.6084p P=3.12u" in device_array.cdl(params)
+    internal = array(groups=(group(), group(name="B", gate="OUT", drain="Y")), internal=("OUT",))
+    assert refusal(lambda: DeviceArray(**{**internal.__dict__, "diodes": ("OUT",)})).startswith("diodes: 'OUT'")
+
+
+@pytest.mark.parametrize("centres, rows", [
+    ([0.0, 0.7, 1.4, 3.0], [0, 1, 0, 0]),
+    ([3.0, 1.4, 0.7, 0.0], [0, 0, 1, 0]),
+    ([0.0, 1.2, 2.4], [0, 0, 0]),
+    ([0.0, 1.195], [0, 1]),
+])
+def test_diodes_closer_than_a_pitch_take_another_row(centres, rows):
+    found = device_array._diode_rows(centres)
+    assert found == rows
+    for first, (centre, row) in enumerate(zip(centres, found)):
+        for other, other_row in zip(centres[first + 1:], found[first + 1:]):
+            assert row != other_row or abs(centre - other) >= device_array.DIODE_PITCH - 1e-6
+
+
+def test_switch_array_places_one_diode_a_code_input():
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(os.path.join(ROOT, "build", "devices_dac_switches", "devices_dac_switches.gds"))
+    top = layout.top_cell()
+    names = [layout.cell(instance.cell_index).name for instance in top.each_inst()]
+    assert names.count("dantenna") == 7
 
 
 def test_pmos_bulk_is_vdd_and_internal_nets_stay_inside():

@@ -5,7 +5,6 @@
 from dataclasses import dataclass
 
 from goose_bias import kit
-from goose_bias.checks.classes import DIGITAL_PORT
 from goose_bias.primitives import device_array, mirror_array
 from goose_bias.primitives.device_array import DeviceArray, Group
 from goose_bias.primitives.mirror_array import MirrorArray
@@ -71,8 +70,11 @@ class BiasDac:
 
     @property
     def switches(self):
+        # The code inputs reach gates alone, so the wiring above them would break the
+        # kit's antenna ratio without a diode on each
         return DeviceArray(
             name="devices_dac_switches", rows=self.switch_rows, kit=self.kit,
+            diodes=tuple(f"D{bit}" for bit in range(BITS)),
             groups=tuple(Group(f"SW{bit}", fingers=2 ** bit, width_um=self.switch_width_um,
                                length_um=self.switch_length_um, gate=f"D{bit}", source=f"C{bit}",
                                drain="IOUT", role="switch") for bit in range(BITS)))
@@ -118,10 +120,6 @@ class BiasDac:
         return list(PORTS)
 
 
-def digital_ports(params):
-    return [port for port in params.ports if DIGITAL_PORT.fullmatch(port)]
-
-
 def generator(part):
     return mirror_array if isinstance(part, MirrorArray) else device_array
 
@@ -149,13 +147,12 @@ def schematic(params):
     """The parts' subcircuits and the block over them, from the parameter set alone."""
     text = "".join(generator(part).schematic(part) for part in params.parts)
     lines = [f".subckt {params.name} {' '.join(params.ports)}"] + _calls(params, "")
-    lines += [f"XANT_{net} VSS {net} dantenna w={DIODE_SIDE:g}u l={DIODE_SIDE:g}u" for net in digital_ports(params)]
     lines.append(f".ends {params.name}")
     return text + "\n".join(lines) + "\n"
 
 
 # Nets before the model name on each kind of CDL line
-CDL_TERMINALS = {"M": 4, "R": 2}
+CDL_TERMINALS = {"M": 4, "R": 2, "D": 2}
 
 
 def cdl(params):
@@ -174,8 +171,6 @@ def cdl(params):
             terminals = [nets.get(net, net if net == "sub" else f"{part.name}_{net}")
                          for net in words[1:1 + count]]
             lines.append(" ".join([f"{words[0]}_{part.name}"] + terminals + words[1 + count:]))
-    area, perimeter = DIODE_SIDE ** 2, 4 * DIODE_SIDE
-    lines += [f"DANT_{net} sub {net} dantenna A={area:.4f}p P={perimeter:.2f}u" for net in digital_ports(params)]
     lines.append(f".ENDS {params.name}")
     return "\n".join(lines) + "\n"
 
@@ -205,9 +200,7 @@ VIA_REACH     = 0.15
 BUS_END       = 0.3
 PORT_LENGTH   = 1.0
 MIN_STRAP     = 0.6
-VIA_PAD       = 0.4
-DIODE_SIDE    = 0.78
-DIODE_METAL_INSET = 0.09
+
 TOP_MARGIN    = 1.0
 
 
@@ -276,8 +269,7 @@ def build(layout, params):
             bus = record["box"]
             buses.append((nets[port], kit.snap(bus.center().x * kit.DBU_UM + dx),
                           bus.bottom * kit.DBU_UM + dy + BUS_END, bus.top * kit.DBU_UM + dy - BUS_END))
-    diode_row = max(y + box.height() for box, (x, y) in zip(boxes, floorplan(boxes))) + PART_GAP
-    top = diode_row + DIODE_SIDE + TOP_MARGIN
+    top = max(y + box.height() for box, (x, y) in zip(boxes, floorplan(boxes))) + TOP_MARGIN
 
     # trunk of every net, ports reaching the top edge
     nets = sorted({bus[0] for bus in buses})
@@ -311,17 +303,6 @@ def build(layout, params):
         high = top if net in params.ports else max(heights) + VIA_REACH
         canvas.rect("Metal5", trunks[net] - WIRE_WIDTH / 2, min(heights) - VIA_REACH,
                     trunks[net] + WIRE_WIDTH / 2, high)
-
-    # Each code input reaches gates alone, so an antenna diode under its trunk keeps the
-    # kit's antenna ratio
-    diode = kit.pcell(layout, "dantenna", w=f"{DIODE_SIDE}u", l=f"{DIODE_SIDE}u")
-    for net in digital_ports(params):
-        x = trunks[net]
-        canvas.place(diode, x - DIODE_SIDE / 2, diode_row)
-        centre = diode_row + DIODE_SIDE / 2
-        half = DIODE_SIDE / 2 - DIODE_METAL_INSET
-        canvas.rect("Metal1", x - half, centre - half, x + half, centre + half)
-        canvas.via_stack(x, centre, 1, 5, pad=VIA_PAD)
 
     # ports at the top edge
     for net in params.ports:

@@ -51,6 +51,10 @@ RING_CLEARANCE  = 0.8
 VIA_PAD         = 0.4
 DUMMY_OVERLAP   = 0.1
 PSD_OVER_ACTIV  = (0.18, 0.3)
+DIODE_SIDE      = 0.78
+DIODE_METAL     = 0.09
+DIODE_CLEARANCE = 1.0
+DIODE_PITCH     = 1.2
 
 
 @dataclass(frozen=True)
@@ -77,6 +81,7 @@ class DeviceArray:
     rows: int = 1
     placement: str = "grouped"
     internal: tuple = ()
+    diodes: tuple = ()
     kit: str = kit.KIT
 
     def __post_init__(self):
@@ -102,6 +107,7 @@ class DeviceArray:
             if self.placement == "interleaved":
                 check_interleave(device, [group for group in self.groups if group.device == device])
         check_internal(self)
+        check_diodes(self)
 
     @property
     def devices(self):
@@ -182,6 +188,16 @@ def check_internal(params):
         uses = sum(group.nets.count(net) for group in params.groups)
         if uses < 2:
             raise ValueError(f"internal: {net!r} reaches only one terminal, so it must leave the array")
+
+
+def check_diodes(params):
+    if not isinstance(params.diodes, tuple):
+        raise ValueError("diodes: give a tuple of net names")
+    for net in params.diodes:
+        if net not in params.ports or net in RAILS.values():
+            raise ValueError(f"diodes: {net!r} is no signal port of the array, so no antenna diode can sit on it")
+    if len(set(params.diodes)) != len(params.diodes):
+        raise ValueError("diodes: a net is named twice")
 
 
 # ----------------------------------------------------------------------------
@@ -267,6 +283,7 @@ def schematic(params):
         bulk = RAILS[group.device]
         lines.append(f"X{group.name} {group.drain} {group.gate} {group.source} {bulk} {DEVICES[group.device]} "
                      f"w={group.width_um:g}u l={group.length_um:g}u ng=1 m={group.fingers}")
+    lines += [f"XANT_{net} VSS {net} dantenna w={DIODE_SIDE:g}u l={DIODE_SIDE:g}u" for net in params.diodes]
     lines.append(f".ends {params.name}")
     return "\n".join(lines) + "\n"
 
@@ -290,6 +307,9 @@ def cdl(params):
         rail = RAILS[device]
         lines.append(views.mos_line(f"MDUMMY{index}", rail, rail, rail, BULKS[device], DEVICES[device],
                                     width, length, count))
+
+    area, perimeter = DIODE_SIDE ** 2, 4 * DIODE_SIDE
+    lines += [f"DANT_{net} sub {net} dantenna A={area:.4f}p P={perimeter:.2f}u" for net in params.diodes]
 
     frame = Frame(params)
     lines += ring_lines(*frame.ring_size)
@@ -341,6 +361,18 @@ class Row:
                 + self.gate_nets.index(net) * TRACK_PITCH)
 
 
+def _diode_rows(centres):
+    """A row for each diode, the lowest that keeps it a pitch from every diode already placed there."""
+    rows, placed = [], []
+    for centre in centres:
+        row = 0
+        while any(other_row == row and abs(other - centre) < DIODE_PITCH - 1e-6 for other, other_row in placed):
+            row += 1
+        placed.append((centre, row))
+        rows.append(row)
+    return rows
+
+
 def _row_nets(params, device, fingers):
     """Source and drain nets, and gate nets, of the group fingers; rails reach the rail directly."""
     groups = [finger.group for finger in fingers if finger.group]
@@ -386,6 +418,13 @@ class Frame:
         self.row_end = max(row.rail_right for row in self.rows)
         if self.well:
             self.row_end = max(self.row_end, self.well[2])
+
+        # antenna diodes in a row above everything, staggered where buses sit close
+        self.diode_rows = []
+        if params.diodes:
+            self.diode_y = self.content_top + DIODE_CLEARANCE
+            self.diode_rows = _diode_rows([self.bus_x(net) for net in params.diodes])
+            self.content_top = self.diode_y + max(self.diode_rows) * DIODE_PITCH + DIODE_SIDE
 
     def bus_x(self, net):
         return self.row_end + BUS_OFFSET + BUS_WIDTH / 2 + self.params.buses.index(net) * BUS_PITCH
@@ -473,6 +512,15 @@ def build(layout, params):
     if frame.well:
         canvas.rect("NWell", *frame.well)
 
+    # antenna diodes, each on its net's bus
+    diode = kit.pcell(canvas.layout, "dantenna", w=f"{DIODE_SIDE}u", l=f"{DIODE_SIDE}u") if params.diodes else None
+    for net, row in zip(params.diodes, frame.diode_rows):
+        x, y = frame.bus_x(net), frame.diode_y + row * DIODE_PITCH
+        canvas.place(diode, x - DIODE_SIDE / 2, y)
+        canvas.rect("Metal1", x - DIODE_SIDE / 2 + DIODE_METAL, y + DIODE_METAL, x + DIODE_SIDE / 2 - DIODE_METAL,
+                    y + DIODE_SIDE - DIODE_METAL)
+        canvas.via_stack(x, y + DIODE_SIDE / 2, 1, 3, pad=VIA_PAD)
+
     # ring and busses
     ring_width, ring_height = frame.ring_size
     ptap_ring(canvas, 0.0, 0.0, ring_width, ring_height)
@@ -483,7 +531,10 @@ def build(layout, params):
     for net in params.buses:
         x = frame.bus_x(net)
         low = (RING_WIDTH_UM - VIA_PAD) / 2 if net == "VSS" else bottom
-        box = canvas.rect("Metal3", x - BUS_WIDTH / 2, low, x + BUS_WIDTH / 2, top)
+        high = top
+        if net in params.diodes:
+            high = frame.diode_y + frame.diode_rows[params.diodes.index(net)] * DIODE_PITCH + DIODE_SIDE / 2 + VIA_PAD / 2
+        box = canvas.rect("Metal3", x - BUS_WIDTH / 2, low, x + BUS_WIDTH / 2, high)
         if net not in params.internal:
             canvas.port(net, "Metal3", box, direction(params, net))
     return canvas

@@ -37,41 +37,41 @@ Each cell is made from one parameter set in params/, a frozen dataclass whose fi
 
 The cells built now are listed below. The areas are those that `signoff run signoff/readout.toml` reported from LVS in a `make test` run of this tree on 2026-12-20, and the kit LVS column is the outcome of `make kit-lvs` in the same run.
 
-| cell                   | primitive     | configuration                                                                                                               | area (um2) | kit LVS |
-|------------------------|---------------|-----------------------------------------------------------------------------------------------------------------------------|------------|---------|
-| mirror_n3_r1           | mirror array  | 3 bits, 1 row, 2.5/10 um units, 2 reference units                                                                           | 880        | match   |
-| mirror_n7_r3           | mirror array  | 7 bits, 3 rows, 2.5/10 um units, 8 reference units                                                                          | 10177      | match   |
-| mirror_n7_r5           | mirror array  | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)                                                                      | 9327       | match   |
-| mirror_n8_r7           | mirror array  | 8 bits, 7 rows, 0.5/2 um units, 6 reference units                                                                           | 5838       | match   |
-| mirror_n2_max          | mirror array  | 2 bits, 1 row, 10/10 um units (PCell maximum)                                                                               | 1538       | match   |
-| mirror_n3_min          | mirror array  | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)                                                                        | 324        | match   |
-| mirror_n3_odd          | mirror array  | 3 bits, 1 row, 2.505/0.895 um units (odd 5 nm steps)                                                                        | 454        | match   |
-| guard_ring_nmos        | guard ring    | ptap ring around one 2/1 um sg13_lv_nmos                                                                                    | 36         | match   |
-| guard_ring_nwell       | guard ring    | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell                                                                    | 89         | match   |
-| guard_ring_min         | guard ring    | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos                                                                              | 20         | match   |
-| guard_ring_odd         | guard ring    | 0.885 um ring around a 1.235/6.665 um sg13_lv_pmos                                                                          | 93         | match   |
-| guard_ring_wide        | guard ring    | 1.76 um ring around a 6.52/7.935 um sg13_lv_pmos                                                                            | 234        | match   |
-| devices_dac_cascodes   | device array  | bias_dac's cascodes CAS0 to CAS6, 1 to 64 fingers of 0.3/3.81 um, gates on VCAS, 5 rows                                     | 5396       | match   |
-| devices_dac_switches   | device array  | bias_dac's switches SW0 to SW6, 1 to 64 fingers of 0.3/0.13 um, gates D0 to D6, drains on IOUT, 3 rows                      | 1782       | match   |
-| devices_dac_replica    | device array  | bias_dac's replica: 0.3/3.81 um cascode diode on two 0.3/10 um in series, and the 3.07/10 um unit that feeds the turnaround | 847        | match   |
-| devices_dac_turnaround | device array  | bias_dac's PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA                                                                  | 783        | match   |
-| mirror_dac             | mirror array  | bias_dac's mirror: 7 bits, 5 rows, 3.07/10 um units, 64 reference units (1:1), drains M0 to M6                              | 16830      | match   |
-| devices_fe_mirror      | device array  | front end PMOS bias mirror, 4 + 4 fingers of 2/5 um, interleaved                                                            | 792        | match   |
-| devices_fe_p0          | device array  | P0, 4 fingers of 5/1 um sg13_lv_pmos                                                                                        | 310        | match   |
-| devices_fe_reset_n     | device array  | reset gate NMOS half, 0.5/0.13 um, gate RST                                                                                 | 91         | match   |
-| devices_fe_reset_p     | device array  | reset gate PMOS half, 0.5/0.13 um, gate RSTB                                                                                | 125        | match   |
-| devices_fe_inverter    | device array  | RST inverter, 0.5/0.13 um nmos and 1/0.13 um pmos                                                                           | 175        | match   |
-| devices_min            | device array  | one nmos and one pmos finger of 0.3/0.13 um (smallest)                                                                      | 174        | match   |
-| devices_max            | device array  | one nmos and one pmos finger of 10/10 um (largest)                                                                          | 1401       | match   |
-| bias_dac               | block         | 7-bit cascoded current sink from the five DAC cells above, section 11                                                       | 28565      | match   |
-| npn_q0_qd              | npn array     | Q0 of 8 devices (VC1, VIN) and Qd of 1 at the centre (diode on VB), Nx 1, emitters on VSS                                   | 842        | match   |
-| npn_nx10               | npn array     | QA of 2 devices and QB of 1 at the centre, Nx 10, own emitter net VE, Metal5 straps                                         | 1256       | match   |
-| res_rppd_1meg          | resistor bank | Rb: 1 MOhm rppd, 49 segments of 0.5 x 39.91 um                                                                              | 2145       | match   |
-| res_rhigh_1meg         | resistor bank | 1 MOhm rhigh, 23 segments of 1 x 29.3 um                                                                                    | 1300       | match   |
-| res_rhigh_100k         | resistor bank | 100 kOhm rhigh, 5 segments of 1 x 13.42 um                                                                                  | 247        | match   |
-| cap_10p                | cap array     | C2: 10 pF, 2 x 2 units of 40.77 um in parallel                                                                              | 7702       | match   |
-| cap_3p                 | cap array     | C1: 3 pF, one unit of 44.67 um                                                                                              | 2469       | match   |
-| cap_ratio              | cap array     | 8 units against 1 of 10 um in common centroid, ring of 16 dummies                                                           | 5544       | match   |
+| cell                   | primitive     | configuration                                                                                                                    | area (um2) | kit LVS |
+|------------------------|---------------|----------------------------------------------------------------------------------------------------------------------------------|------------|---------|
+| mirror_n3_r1           | mirror array  | 3 bits, 1 row, 2.5/10 um units, 2 reference units                                                                                | 880        | match   |
+| mirror_n7_r3           | mirror array  | 7 bits, 3 rows, 2.5/10 um units, 8 reference units                                                                               | 10177      | match   |
+| mirror_n7_r5           | mirror array  | 7 bits, 5 rows, 2/5 um units, 64 reference units (1:1)                                                                           | 9327       | match   |
+| mirror_n8_r7           | mirror array  | 8 bits, 7 rows, 0.5/2 um units, 6 reference units                                                                                | 5838       | match   |
+| mirror_n2_max          | mirror array  | 2 bits, 1 row, 10/10 um units (PCell maximum)                                                                                    | 1538       | match   |
+| mirror_n3_min          | mirror array  | 3 bits, 3 rows, 0.3/0.5 um units (primitive minimum)                                                                             | 324        | match   |
+| mirror_n3_odd          | mirror array  | 3 bits, 1 row, 2.505/0.895 um units (odd 5 nm steps)                                                                             | 454        | match   |
+| guard_ring_nmos        | guard ring    | ptap ring around one 2/1 um sg13_lv_nmos                                                                                         | 36         | match   |
+| guard_ring_nwell       | guard ring    | ptap ring around a 4/2 um sg13_lv_pmos in a tapped NWell                                                                         | 89         | match   |
+| guard_ring_min         | guard ring    | 0.78 um ring around a 0.3/0.13 um sg13_lv_nmos                                                                                   | 20         | match   |
+| guard_ring_odd         | guard ring    | 0.885 um ring around a 1.235/6.665 um sg13_lv_pmos                                                                               | 93         | match   |
+| guard_ring_wide        | guard ring    | 1.76 um ring around a 6.52/7.935 um sg13_lv_pmos                                                                                 | 234        | match   |
+| devices_dac_cascodes   | device array  | bias_dac's cascodes CAS0 to CAS6, 1 to 64 fingers of 0.3/3.81 um, gates on VCAS, 5 rows                                          | 5396       | match   |
+| devices_dac_switches   | device array  | bias_dac's switches SW0 to SW6, 1 to 64 fingers of 0.3/0.13 um, gates D0 to D6, drains on IOUT, 3 rows, a diode on each gate net | 1906       | match   |
+| devices_dac_replica    | device array  | bias_dac's replica: 0.3/3.81 um cascode diode on two 0.3/10 um in series, and the 3.07/10 um unit that feeds the turnaround      | 847        | match   |
+| devices_dac_turnaround | device array  | bias_dac's PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA                                                                       | 783        | match   |
+| mirror_dac             | mirror array  | bias_dac's mirror: 7 bits, 5 rows, 3.07/10 um units, 64 reference units (1:1), drains M0 to M6                                   | 16830      | match   |
+| devices_fe_mirror      | device array  | front end PMOS bias mirror, 4 + 4 fingers of 2/5 um, interleaved                                                                 | 792        | match   |
+| devices_fe_p0          | device array  | P0, 4 fingers of 5/1 um sg13_lv_pmos                                                                                             | 310        | match   |
+| devices_fe_reset_n     | device array  | reset gate NMOS half, 0.5/0.13 um, gate RST                                                                                      | 91         | match   |
+| devices_fe_reset_p     | device array  | reset gate PMOS half, 0.5/0.13 um, gate RSTB                                                                                     | 125        | match   |
+| devices_fe_inverter    | device array  | RST inverter, 0.5/0.13 um nmos and 1/0.13 um pmos                                                                                | 175        | match   |
+| devices_min            | device array  | one nmos and one pmos finger of 0.3/0.13 um (smallest)                                                                           | 174        | match   |
+| devices_max            | device array  | one nmos and one pmos finger of 10/10 um (largest)                                                                               | 1401       | match   |
+| bias_dac               | block         | 7-bit cascoded current sink from the five DAC cells above, section 11                                                            | 28565      | match   |
+| npn_q0_qd              | npn array     | Q0 of 8 devices (VC1, VIN) and Qd of 1 at the centre (diode on VB), Nx 1, emitters on VSS                                        | 842        | match   |
+| npn_nx10               | npn array     | QA of 2 devices and QB of 1 at the centre, Nx 10, own emitter net VE, Metal5 straps                                              | 1256       | match   |
+| res_rppd_1meg          | resistor bank | Rb: 1 MOhm rppd, 49 segments of 0.5 x 39.91 um                                                                                   | 2145       | match   |
+| res_rhigh_1meg         | resistor bank | 1 MOhm rhigh, 23 segments of 1 x 29.3 um                                                                                         | 1300       | match   |
+| res_rhigh_100k         | resistor bank | 100 kOhm rhigh, 5 segments of 1 x 13.42 um                                                                                       | 247        | match   |
+| cap_10p                | cap array     | C2: 10 pF, 2 x 2 units of 40.77 um in parallel                                                                                   | 7702       | match   |
+| cap_3p                 | cap array     | C1: 3 pF, one unit of 44.67 um                                                                                                   | 2469       | match   |
+| cap_ratio              | cap array     | 8 units against 1 of 10 um in common centroid, ring of 16 dummies                                                                | 5544       | match   |
 
 The primitives hold two rules of their own beyond the kit's device limits. A unit, guarded device or device array finger is at least 0.3 um wide, because narrower PCells widen their source and drain around the gate pad. A mirror unit is at least 0.5 um long, so that its gate pad holds a contact.
 
@@ -179,7 +179,7 @@ The device array places sg13_lv_nmos and sg13_lv_pmos fingers in named groups, e
 
 Each finger is a single-gate PCell whose gate is contacted on a head above the channel, as in the guard ring, so that lengths down to 0.13 um hold a contact. Source and drain stubs run down to Metal2 tracks under the row, or straight to the rail when their net is the row's rail, and gate stubs run up to tracks above the row. Every net's tracks meet on its Metal3 bus at the right side, where the ports are labelled. nmos rows sit on ptap1 rails on VSS. pmos rows sit above them in one NWell on ntap1 rails on VDD, with one pSD band over each row because the PCells' own pSD would leave notches between fingers. A ptap ring on VSS closes the array.
 
-A net named in the parameter set's internal list stays inside, without a port. The schematic lists each group as one device with m equal to its fingers, bulk on VSS for nmos and VDD for pmos, and leaves the tied dummies out.
+A net named in the parameter set's internal list stays inside, without a port. A net named in its diodes list gets a 0.78 um dantenna diode to the substrate on its bus, above the rows. A code input that reaches gates alone needs one, because the wiring of the block above it would exceed the kit's antenna ratio by far, and the cumulative rule is met wherever on the net the diode sits. The schematic lists each group as one device with m equal to its fingers, bulk on VSS for nmos and VDD for pmos, and leaves the tied dummies out.
 
 ## 8 npn13G2 finger array
 
@@ -221,21 +221,21 @@ The ports are listed below.
 | VDD      | supply    | the turnaround and its NWell                        |
 | VSS      | supply    | sources, rails, rings and substrate                 |
 
-The block places five library cells, each in its own ring, and nothing else but wiring and seven antenna diodes. They are listed below, with the sizes that the sizing chose (see "Bias DAC sizing").
+The block places five library cells, each in its own ring, and nothing else but wiring. They are listed below, with the sizes that the sizing chose (see "Bias DAC sizing").
 
-| cell                   | contents                                                                      |
-|------------------------|-------------------------------------------------------------------------------|
-| mirror_dac             | 127 bit units and 64 reference units of 3.07/10 um, common centroid in 5 rows |
-| devices_dac_cascodes   | 127 cascode fingers of 0.3/3.81 um in seven groups, gates on VCAS             |
-| devices_dac_switches   | 127 switch units of 0.3/0.13 um in seven groups, in a switch ring             |
-| devices_dac_replica    | the replica stack, and the unit that feeds the turnaround                     |
-| devices_dac_turnaround | PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA, in its own NWell             |
+| cell                   | contents                                                                                                    |
+|------------------------|-------------------------------------------------------------------------------------------------------------|
+| mirror_dac             | 127 bit units and 64 reference units of 3.07/10 um, common centroid in 5 rows                               |
+| devices_dac_cascodes   | 127 cascode fingers of 0.3/3.81 um in seven groups, gates on VCAS                                           |
+| devices_dac_switches   | 127 switch units of 0.3/0.13 um in seven groups, in a switch ring, with an antenna diode on each code input |
+| devices_dac_replica    | the replica stack, and the unit that feeds the turnaround                                                   |
+| devices_dac_turnaround | PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA, in its own NWell                                           |
 
-Each cell's parameter module takes its part from params/bias_dac.py, so the cell that is signed off alone is the one the block places. The mirror sits at the bottom, the cascodes above it, and the switches beside the replica and the turnaround at the top. The parts' labels are removed in the block, and each net runs from its Metal3 bus in a part on a Metal4 strap to a Metal5 trunk, which joins the other parts' buses of that net. The ports are Metal5 pins at the top edge. Every code input reaches switch gates alone, and its wiring would exceed the kit's antenna ratio by far, so a 0.78 um dantenna diode to the substrate sits under each code input's trunk. The schematic lists the diodes, and the CDL for the kit's deck is written flat, because the deck reads the layout flat and merges the taps of all five rings into one device.
+Each cell's parameter module takes its part from params/bias_dac.py, so the cell that is signed off alone is the one the block places. The mirror sits at the bottom, the cascodes above it, and the switches beside the replica and the turnaround at the top. The parts' labels are removed in the block, and each net runs from its Metal3 bus in a part on a Metal4 strap to a Metal5 trunk, which joins the other parts' buses of that net. The ports are Metal5 pins at the top edge. The CDL for the kit's deck is written flat, because the deck reads the layout flat and merges the taps of all five rings into one device.
 
 ### 11.1 Figures
 
-The figures below come from the specification's benches on the extracted block, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of commit 957cd8c (2 cores, 2026-12-20). A run of the same tree outside CI gave the same figures to the last printed digit. dac_linearity holds IOUT at 0.7 V and sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks six codes against separate operating points. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
+The figures below come from the specification's benches on the extracted block, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of this tree (2 cores, 2026-12-20). A run of the same tree outside CI gave the same figures to the last printed digit. dac_linearity holds IOUT at 0.7 V and sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks six codes against separate operating points. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
 
 | corner | DNL (LSB) | INL (LSB) | smallest step (LSB) | compliance (%) | MSB drain (mV) | reference diode (mV) | code 64 (nA) | code 0 (nA) |
 |--------|-----------|-----------|---------------------|----------------|----------------|----------------------|--------------|-------------|
