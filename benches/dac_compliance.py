@@ -90,21 +90,15 @@ def figures(currents, printed, lsb_na):
             ("max_na", max(currents) * 1e9)]
 
 
-def main():
-    try:
-        settings = dac.settings()
-        ports = dac.subckt_ports(settings.netlist, PARAMS.name)
-        output = dac.run(deck_text(settings, ports, PARAMS.reference_na), settings.folder, NAME, [TABLE])
-        currents = dac.read_sweep(os.path.join(settings.folder, TABLE), ["current"], POINTS, START_V, STOP_V)
-        printed = dac.read_printed(output, ["current_probe"] + list(PROBES))
-        result = figures(currents["current"], printed, PARAMS.lsb_na)
-    except dac.DacError as error:
-        print(f"{NAME}: {error}", file=sys.stderr)
-        return 1
+def measure(table, output):
+    currents = dac.read_sweep(table, ["current"], POINTS, START_V, STOP_V)
+    printed = dac.read_printed(output, ["current_probe"] + list(PROBES))
+    return figures(currents["current"], printed, PARAMS.lsb_na)
 
-    for name, value in result:
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main():
+    return dac.run_bench(NAME, PARAMS.name, lambda settings, ports: deck_text(settings, ports, PARAMS.reference_na),
+                         TABLE, measure)
 
 
 if __name__ == "__main__":

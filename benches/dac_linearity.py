@@ -93,21 +93,14 @@ def figures(currents, spots, lsb_na):
             ("sweep_error_lsb", worst)]
 
 
-def main():
-    try:
-        settings = dac.settings()
-        ports = dac.subckt_ports(settings.netlist, PARAMS.name)
-        output = dac.run(deck_text(settings, ports, PARAMS.reference_na), settings.folder, NAME, [TABLE])
-        currents = dac.read_codes(os.path.join(settings.folder, TABLE))
-        spots = dac.read_printed(output, [f"spot_{code}" for code in SPOT_CODES])
-        result = figures(currents, spots, PARAMS.lsb_na)
-    except dac.DacError as error:
-        print(f"{NAME}: {error}", file=sys.stderr)
-        return 1
+def measure(table, output):
+    spots = dac.read_printed(output, [f"spot_{code}" for code in SPOT_CODES])
+    return figures(dac.read_codes(table), spots, PARAMS.lsb_na)
 
-    for name, value in result:
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main():
+    return dac.run_bench(NAME, PARAMS.name, lambda settings, ports: deck_text(settings, ports, PARAMS.reference_na),
+                         TABLE, measure)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import sys
 from dataclasses import dataclass
 
 from goose_bias import ngspice
@@ -249,3 +250,21 @@ def run(deck, folder, name, outputs=()):
         return ngspice.run(folder, name, deck, outputs)
     except ngspice.NgspiceError as error:
         raise DacError(str(error)) from None
+
+
+def run_bench(name, cell, deck, table, measure):
+    """One signoff bench: its deck around the netlist, run once, and its figures printed; 1 on any failure.
+
+    deck(settings, ports) writes the deck, and measure(table_path, output) gives (name, value) pairs."""
+    try:
+        found = settings()
+        ports = subckt_ports(found.netlist, cell)
+        output = run(deck(found, ports), found.folder, name, [table])
+        result = measure(os.path.join(found.folder, table), output)
+    except DacError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in result:
+        print(f"{figure} = {value:.6g}")
+    return 0
