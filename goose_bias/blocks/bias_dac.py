@@ -135,18 +135,18 @@ def connections(part):
 # Netlists
 # ----------------------------------------------------------------------------
 
-def _calls(params, keyword):
+def _calls(params):
     lines = []
     for part in params.parts:
         nets = connections(part)
-        lines.append(f"X{part.name} {' '.join(nets[port] for port in part.ports)} {keyword}{part.name}")
+        lines.append(f"X{part.name} {' '.join(nets[port] for port in part.ports)} {part.name}")
     return lines
 
 
 def schematic(params):
     """The parts' subcircuits and the block over them, from the parameter set alone."""
     text = "".join(generator(part).schematic(part) for part in params.parts)
-    lines = [f".subckt {params.name} {' '.join(params.ports)}"] + _calls(params, "")
+    lines = [f".subckt {params.name} {' '.join(params.ports)}"] + _calls(params)
     lines.append(f".ends {params.name}")
     return text + "\n".join(lines) + "\n"
 
@@ -200,7 +200,6 @@ VIA_REACH     = 0.15
 BUS_END       = 0.3
 PORT_LENGTH   = 1.0
 MIN_STRAP     = 0.6
-
 TOP_MARGIN    = 1.0
 
 
@@ -258,8 +257,9 @@ def build(layout, params):
         _strip_labels(part_canvas)
         parts.append((part, part_canvas))
     boxes = [part_canvas.cell.dbbox() for _, part_canvas in parts]
+    corners = floorplan(boxes)
     buses = []
-    for (part, part_canvas), box, (x, y) in zip(parts, boxes, floorplan(boxes)):
+    for (part, part_canvas), box, (x, y) in zip(parts, boxes, corners):
         dx, dy = x - box.left, y - box.bottom
         canvas.place(part_canvas.cell, dx, dy)
         for device in part_canvas.devices:
@@ -269,7 +269,7 @@ def build(layout, params):
             bus = record["box"]
             buses.append((nets[port], kit.snap(bus.center().x * kit.DBU_UM + dx),
                           bus.bottom * kit.DBU_UM + dy + BUS_END, bus.top * kit.DBU_UM + dy - BUS_END))
-    top = max(y + box.height() for box, (x, y) in zip(boxes, floorplan(boxes))) + TOP_MARGIN
+    top = max(y + box.height() for box, (x, y) in zip(boxes, corners)) + TOP_MARGIN
 
     # trunk of every net, ports reaching the top edge
     nets = sorted({bus[0] for bus in buses})
