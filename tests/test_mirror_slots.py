@@ -76,3 +76,24 @@ def test_schematic_from_parameters():
         "XB1 D1 G VSS VSS sg13_lv_nmos w=2.5u l=10u ng=1 m=2",
         ".ends mirror_small",
     ]
+
+
+def test_drain_prefix_names_the_bit_drains():
+    params = MirrorArray(name="mirror_small", bits=2, rows=1, unit_width_um=2.5, unit_length_um=10.0,
+                         reference_units=4, drain_prefix="M")
+    assert params.ports == ["G", "REF", "M0", "M1", "VSS"]
+    assert "MB1 M1 G VSS sub sg13_lv_nmos" in mirror_array.cdl(params)
+
+
+@pytest.mark.parametrize("prefix, accepted", [
+    ("M", True), ("ABCDEFGH", True), ("B_", True),
+    ("", False), ("ABCDEFGHI", False), ("9", False), ("M1", False), (None, False),
+])
+def test_drain_prefix_limits(prefix, accepted):
+    make = lambda: MirrorArray(name="mirror_small", bits=2, rows=1, unit_width_um=2.5,  # noqa: E731
+                               unit_length_um=10.0, reference_units=4, drain_prefix=prefix)
+    if accepted:
+        make()
+    else:
+        with pytest.raises(ValueError, match="drain_prefix"):
+            make()
