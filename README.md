@@ -245,7 +245,7 @@ The figures below come from the specification's benches on the extracted block, 
 
 The limits are 0.5 LSB of DNL, 1 LSB of INL and 2 % of compliance, so every row holds with margin. The project's own row dac_drain_level holds the MSB mirror drain at or above 130 mV at every corner. The code 64 current lies 10 to 17 % above 320 nA, which is the common gain error described above. Code 0 is the leakage of the 127 off switches (0.73 LSB at fast). It grows with the number of switches that are off, in step with the code, so it moves the gain and the offset but not the DNL.
 
-The 40 mismatch samples at tt were all monotonic, with a smallest step of 0.51 LSB. The same samples reached a DNL of up to 0.56 LSB and an INL of up to 0.48 LSB. The specification judges DNL and INL at the three corners without mismatch and monotonicity in the samples, so no row is missed, but a DNL within 0.5 LSB in every sample would need about four times the unit area.
+The 40 mismatch samples at tt were all monotonic, with a smallest step of 0.51 LSB. The same samples reached a DNL of up to 0.56 LSB and an INL of up to 0.48 LSB. The specification judges DNL and INL at the three corners without mismatch and monotonicity in the samples, so no row is missed. Holding the DNL within 0.5 LSB in every sample, with the sizing's margin of z = 4, would need half the unit spread, which is about four times the unit area.
 
 ### 11.2 Planted faults
 
