@@ -20,7 +20,6 @@ START_V    = 0.3
 STOP_V     = 1.0
 POINTS     = 15
 PROBE_V    = 0.7
-OPTIONS    = "reltol=1e-5 vntol=1e-9"
 
 # the MSB mirror drain and the reference diode
 PROBES     = {"drain": "v(xdut.m6)", "diode": "v(iref)"}
@@ -35,32 +34,13 @@ def bit_level(bit, vdd, code=CODE):
 
 
 def deck_text(settings, ports, reference_na):
-    nets = {"IREF": "iref", "IOUT": "iout", "VDD": "vdd", "VSS": "0"}
-    nets.update({f"D{bit}": f"d{bit}" for bit in range(BITS)})
     step = (STOP_V - START_V) / (POINTS - 1)
-    sample = f", seed {settings.seed}" if settings.seed else ""
-    lines = [f"* {NAME}: {PARAMS.name} at code {CODE} from {START_V:g} V to {STOP_V:g} V at "
-             f"{settings.corner}{sample}",
-             f".include {settings.header}",
-             f".include {settings.netlist}",
-             f".options {OPTIONS}",
-             "",
-             dac.instance("XDUT", PARAMS.name, ports, nets),
-             "",
-             "* supply, reference and output",
-             f"VDD vdd 0 DC {settings.vdd:g}",
-             f"IREF vdd iref DC {reference_na:g}n",
-             f"VOUT iout 0 DC {PROBE_V:g}",
-             "",
-             f"* code {CODE}"]
+    title = f"{NAME}: {PARAMS.name} at code {CODE} from {START_V:g} V to {STOP_V:g} V"
+    lines = dac.deck_head(title, settings, ports, PARAMS.name, BITS, reference_na, PROBE_V)
+    lines += [f"* code {CODE}"]
     lines += [f"VD{bit} d{bit} 0 DC {bit_level(bit, settings.vdd):g}" for bit in range(BITS)]
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "set numdgt=10",
-              f"dc vout {START_V:g} {STOP_V:g} {step:.10g}",
+    lines += [""] + dac.CONTROL
+    lines += [f"dc vout {START_V:g} {STOP_V:g} {step:.10g}",
               "let current = -i(vout)",
               f"wrdata {TABLE} current",
               "",

@@ -17,10 +17,6 @@ NAME          = "dac_linearity"
 TABLE         = "linearity.txt"
 IOUT_V        = 0.7
 SPOT_CODES    = (0, 1, 63, 64, 126, 127)
-
-# ngspice's default tolerances left code 64 of a mismatch sample 0.004 LSB
-# away from its own op point. These keep every spot code within 0.0001 LSB.
-OPTIONS       = "reltol=1e-5 vntol=1e-9"
 AGREEMENT_LSB = 0.001
 
 
@@ -35,31 +31,12 @@ def bit_source(bit, vdd):
 
 
 def deck_text(settings, ports, reference_na):
-    nets = {"IREF": "iref", "IOUT": "iout", "VDD": "vdd", "VSS": "0"}
-    nets.update({f"D{bit}": f"d{bit}" for bit in range(BITS)})
-    sample = f", seed {settings.seed}" if settings.seed else ""
-    lines = [f"* {NAME}: {PARAMS.name} over codes 0 to {dac.CODES - 1} at {settings.corner}{sample}",
-             f".include {settings.header}",
-             f".include {settings.netlist}",
-             f".options {OPTIONS}",
-             "",
-             dac.instance("XDUT", PARAMS.name, ports, nets),
-             "",
-             "* supply, reference and output",
-             f"VDD vdd 0 DC {settings.vdd:g}",
-             f"IREF vdd iref DC {reference_na:g}n",
-             f"VOUT iout 0 DC {IOUT_V:g}",
-             "",
-             "* code bits",
-             "VCODE code 0 DC 0"]
+    title = f"{NAME}: {PARAMS.name} over codes 0 to {dac.CODES - 1}"
+    lines = dac.deck_head(title, settings, ports, PARAMS.name, BITS, reference_na, IOUT_V)
+    lines += ["* code bits", "VCODE code 0 DC 0"]
     lines += [bit_source(bit, settings.vdd) for bit in range(BITS)]
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "set numdgt=10",
-              f"dc vcode 0 {dac.CODES - 1} 1",
+    lines += [""] + dac.CONTROL
+    lines += [f"dc vcode 0 {dac.CODES - 1} 1",
               "let current = -i(vout)",
               f"wrdata {TABLE} current"]
 

@@ -13,6 +13,11 @@ from goose_bias import ngspice
 CODES       = 128
 PRINTED     = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
+# ngspice's default tolerances left code 64 of a mismatch sample 0.004 LSB
+# away from its own op point. These keep every spot code within 0.0001 LSB.
+OPTIONS     = "reltol=1e-5 vntol=1e-9"
+CONTROL     = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
+
 
 class DacError(Exception):
     pass
@@ -193,6 +198,25 @@ def subckt_ports(path, cell):
                 ports += following[1:].split()
             return [port for port in ports if "=" not in port]
     raise DacError(f"{path}: no .subckt {cell}")
+
+
+def deck_head(title, settings, ports, cell, bits, reference_na, iout_v):
+    """Title, models, netlist and options, the DAC on its bench nets, and its supply, reference and output."""
+    nets = {"IREF": "iref", "IOUT": "iout", "VDD": "vdd", "VSS": "0"}
+    nets.update({f"D{bit}": f"d{bit}" for bit in range(bits)})
+    sample = f", seed {settings.seed}" if settings.seed else ""
+    return [f"* {title} at {settings.corner}{sample}",
+            f".include {settings.header}",
+            f".include {settings.netlist}",
+            f".options {OPTIONS}",
+            "",
+            instance("XDUT", cell, ports, nets),
+            "",
+            "* supply, reference and output",
+            f"VDD vdd 0 DC {settings.vdd:g}",
+            f"IREF vdd iref DC {reference_na:g}n",
+            f"VOUT iout 0 DC {iout_v:g}",
+            ""]
 
 
 def instance(name, cell, ports, nets):
