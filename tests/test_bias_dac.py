@@ -95,7 +95,7 @@ def test_cdl_is_flat_with_one_substrate():
 
 def test_cdl_refuses_a_line_of_unknown_kind(monkeypatch):
     real = device_array.cdl
-    monkeypatch.setattr(device_array, "cdl", lambda part: real(part).replace(".ENDS", "Q1 a b c npn\n.ENDS"))
+    monkeypatch.setattr(device_array, "cdl", lambda part: real(part).replace(".ENDS", "L1 a b 1n\n.ENDS"))
     with pytest.raises(ValueError, match="of no kind the block knows"):
         bias_dac.cdl(PARAMS)
 
