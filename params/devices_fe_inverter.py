@@ -2,14 +2,7 @@
 # devices_fe_inverter.py: RST inverter that makes the reset complement
 # ============================================================================
 
-from goose_bias.primitives.device_array import DeviceArray, Group
+# The block's parameter set holds every size, so that this cell is the part it places
+from params.frontend import PARAMS as FRONTEND
 
-PARAMS = DeviceArray(
-    name   = "devices_fe_inverter",
-    groups = (
-        Group("INVN", fingers=1, width_um=0.5, length_um=0.13, gate="RST", source="VSS", drain="RSTB",
-              role="switch"),
-        Group("INVP", fingers=1, width_um=1.0, length_um=0.13, gate="RST", source="VDD", drain="RSTB",
-              device="pmos", role="switch"),
-    ),
-)
+PARAMS = FRONTEND.inverter

@@ -2,10 +2,7 @@
 # devices_fe_reset_n.py: NMOS half of the reset transmission gate
 # ============================================================================
 
-from goose_bias.primitives.device_array import DeviceArray, Group
+# The block's parameter set holds every size, so that this cell is the part it places
+from params.frontend import PARAMS as FRONTEND
 
-PARAMS = DeviceArray(
-    name   = "devices_fe_reset_n",
-    groups = (Group("RN", fingers=1, width_um=0.5, length_um=0.13, gate="RST", source="VRST", drain="VO2",
-                    role="switch"),),
-)
+PARAMS = FRONTEND.reset_n

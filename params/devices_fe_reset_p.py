@@ -2,10 +2,7 @@
 # devices_fe_reset_p.py: PMOS half of the reset transmission gate
 # ============================================================================
 
-from goose_bias.primitives.device_array import DeviceArray, Group
+# The block's parameter set holds every size, so that this cell is the part it places
+from params.frontend import PARAMS as FRONTEND
 
-PARAMS = DeviceArray(
-    name   = "devices_fe_reset_p",
-    groups = (Group("RP", fingers=1, width_um=0.5, length_um=0.13, gate="RSTB", source="VRST", drain="VO2",
-                    device="pmos", role="switch"),),
-)
+PARAMS = FRONTEND.reset_p

@@ -1,13 +1,8 @@
 # ============================================================================
-# res_rhigh_100k.py: 100 kOhm rhigh bank
+# res_rhigh_100k.py: second stage degeneration Rs2, 100 kOhm rhigh
 # ============================================================================
 
-from goose_bias.primitives.resistor_bank import ResistorBank
+# The block's parameter set holds every size, so that this cell is the part it places
+from params.frontend import PARAMS as FRONTEND
 
-PARAMS = ResistorBank(
-    name          = "res_rhigh_100k",
-    model         = "rhigh",
-    total_ohm     = 1e5,
-    width_um      = 1.0,
-    max_length_um = 15.0,
-)
+PARAMS = FRONTEND.rs2

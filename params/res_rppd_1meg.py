@@ -1,15 +1,8 @@
 # ============================================================================
-# res_rppd_1meg.py: 1 MOhm rppd bank for the bias resistor Rb
+# res_rppd_1meg.py: bias resistor Rb, 1 MOhm rppd bank
 # ============================================================================
 
-from goose_bias.primitives.resistor_bank import ResistorBank
+# The block's parameter set holds every size, so that this cell is the part it places
+from params.frontend import PARAMS as FRONTEND
 
-# The narrowest rppd keeps Rb, the largest bank of the tile, near 2100 um2.
-# Segments of at most 40 um give a bank about as tall as it is wide.
-PARAMS = ResistorBank(
-    name          = "res_rppd_1meg",
-    model         = "rppd",
-    total_ohm     = 1e6,
-    width_um      = 0.5,
-    max_length_um = 40.0,
-)
+PARAMS = FRONTEND.rb

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from goose_bias import kit
-from goose_bias.blocks import netlists
+from goose_bias.blocks import netlists, routing
 from goose_bias.primitives import device_array, mirror_array
 from goose_bias.primitives.device_array import DeviceArray, Group
 from goose_bias.primitives.mirror_array import MirrorArray
@@ -153,13 +153,7 @@ def dummy_rails(params):
 # ----------------------------------------------------------------------------
 
 PART_GAP      = 1.0
-WIRE_WIDTH    = 0.3
-STRAP_PITCH   = 0.6
-TRUNK_PITCH   = 0.7
-VIA_REACH     = 0.15
 BUS_END       = 0.3
-PORT_LENGTH   = 1.0
-MIN_STRAP     = 0.6
 TOP_MARGIN    = 1.0
 
 
@@ -181,28 +175,6 @@ def floorplan(boxes):
     corners.append((side, band))
     corners.append((side, band + replica.height() + PART_GAP))
     return corners
-
-
-def _trunk_slots(spans, desired, base, pinned):
-    """An x for every net's trunk, nearest its buses, apart from every trunk whose span it shares;
-    pinned nets keep the x given."""
-    taken = [(net, x) for net, x in pinned.items()]
-    slots = {net: kit.snap(x) for net, x in pinned.items()}
-    for net in sorted(set(spans) - set(pinned), key=lambda name: (-(spans[name][1] - spans[name][0]), name)):
-        low, high = spans[net]
-        start = round((desired[net] - base) / TRUNK_PITCH)
-        for step in range(4096):
-            index = start + (step + 1) // 2 * (1 if step % 2 else -1)
-            x = base + index * TRUNK_PITCH
-            clash = [other for other, other_x in taken
-                     if abs(other_x - x) < TRUNK_PITCH - 1e-6 and not (high < spans[other][0] or low > spans[other][1])]
-            if not clash:
-                taken.append((net, x))
-                slots[net] = kit.snap(x)
-                break
-        else:
-            raise RuntimeError(f"no trunk slot found for {net}")
-    return slots
 
 
 def build(layout, params):
@@ -227,57 +199,8 @@ def build(layout, params):
         nets = connections(part)
         for port, record in part_canvas.ports.items():
             bus = record["box"]
-            buses.append((nets[port], kit.snap(bus.center().x * kit.DBU_UM + dx),
-                          bus.bottom * kit.DBU_UM + dy + BUS_END, bus.top * kit.DBU_UM + dy - BUS_END))
+            buses.append(routing.Bus(nets[port], kit.snap(bus.center().x * kit.DBU_UM + dx),
+                                     bus.bottom * kit.DBU_UM + dy + BUS_END, bus.top * kit.DBU_UM + dy - BUS_END))
     top = max(y + box.height() for box, (x, y) in zip(boxes, corners)) + TOP_MARGIN
-
-    # trunk of every net, ports reaching the top edge
-    nets = sorted({bus[0] for bus in buses})
-    spans, desired = {}, {}
-    for net in nets:
-        mine = [bus for bus in buses if bus[0] == net]
-        spans[net] = (min(bus[2] for bus in mine), top if net in params.ports else max(bus[3] for bus in mine))
-        desired[net] = sum(bus[1] for bus in mine) / len(mine)
-
-    # A port with one bus rises straight from it, so the code inputs keep their buses' pitch
-    pinned = {net: desired[net] for net in params.ports
-              if sum(bus[0] == net for bus in buses) == 1}
-    trunks = _trunk_slots(spans, desired, kit.snap(min(desired.values())), pinned)
-
-    # straps from each bus to its trunk
-    straps = []
-    for net, x, low, high in sorted(buses, key=lambda bus: (bus[2], bus[1])):
-        left, right = min(x, trunks[net]) - VIA_REACH, max(x, trunks[net]) + VIA_REACH
-        if right - left < MIN_STRAP:
-            middle = (left + right) / 2
-            left, right = kit.snap(middle - MIN_STRAP / 2), kit.snap(middle + MIN_STRAP / 2)
-        y = _strap_track(straps, left, right, low, high, net)
-        straps.append((net, left, right, y))
-        canvas.rect("Metal4", left, y - WIRE_WIDTH / 2, right, y + WIRE_WIDTH / 2)
-        canvas.via("Via3", x, y)
-        canvas.via("Via4", trunks[net], y)
-
-    # trunks
-    for net in nets:
-        heights = [y for name, _, _, y in straps if name == net]
-        high = top if net in params.ports else max(heights) + VIA_REACH
-        canvas.rect("Metal5", trunks[net] - WIRE_WIDTH / 2, min(heights) - VIA_REACH,
-                    trunks[net] + WIRE_WIDTH / 2, high)
-
-    # ports at the top edge
-    for net in params.ports:
-        x = trunks[net]
-        pin = canvas.rect("Metal5", x - WIRE_WIDTH / 2, top - PORT_LENGTH, x + WIRE_WIDTH / 2, top)
-        canvas.port(net, "Metal5", pin, DIRECTIONS.get(net, "input"))
+    routing.route(canvas, buses, params.ports, top, DIRECTIONS)
     return canvas
-
-
-def _strap_track(straps, left, right, low, high, net):
-    """The lowest height on a bus whose strap keeps a track apart from every strap it overlaps."""
-    y = kit.snap(low)
-    while y <= high:
-        if all(abs(y - other_y) >= STRAP_PITCH - 1e-6 or right + kit.METAL_SPACE <= other_left
-               or left - kit.METAL_SPACE >= other_right for _, other_left, other_right, other_y in straps):
-            return y
-        y = kit.snap(y + STRAP_PITCH / 2)
-    raise RuntimeError(f"no strap track is left on a {net} bus between {low:.3f} and {high:.3f} um")
