@@ -9,14 +9,14 @@ MACRO npn_q0_qd
   ORIGIN 0 0 ;
   FOREIGN npn_q0_qd 0 0 ;
   SIZE 82.010 BY 10.270 ;
-  PIN VC1
+  PIN V1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
         RECT 0.200 9.370 82.010 9.670 ;
     END
-  END VC1
+  END V1
   PIN VIN
     DIRECTION INPUT ;
     USE SIGNAL ;

@@ -33,10 +33,10 @@ PARAMS = Frontend(
     p0_width_um         = 2.0,
     p0_length_um        = 1.0,
     p0_fingers          = 1,
-    reset_width_um      = 0.5,
+    reset_width_um      = 1.5,
     reset_length_um     = 0.13,
-    inverter_n_width_um = 0.5,
-    inverter_p_width_um = 1.0,
+    inverter_n_width_um = 1.5,
+    inverter_p_width_um = 3.0,
     inverter_length_um  = 0.13,
     bias_na             = 320.0,
 )

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from goose_bias import kit
-from goose_bias.blocks import netlists
+from goose_bias.blocks import netlists, routing
 from goose_bias.primitives import cap_array, device_array, npn_array, resistor_bank
 from goose_bias.primitives import cap_array as caps
 from goose_bias.primitives.cap_array import CapArray
@@ -186,3 +186,183 @@ def cdl(params):
 
 def dummy_rails(params):
     return netlists.dummy_rails(params, generator)
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+PART_GAP     = 1.0
+RISE         = 0.8
+ROW_GAP      = 2.0
+BUS_END      = 0.3
+VIA_PAD      = 0.4
+RISER_WIDTH  = 0.3
+CORNER       = 0.44
+TOP_MARGIN   = 1.0
+
+# Top plates leave the caps on TopMetal1 and drop onto their trunks with TopVia1
+PLATE_WIDTH  = 2.0
+PLATE_SPACE  = 1.64
+TOPVIA       = 0.42
+TOPVIA_PAD   = (0.62, 0.8)
+ANCHOR_RISE  = 1.5
+
+# Rows from the bottom, each a list of parts from the left, a tuple being a stack of parts
+# from the bottom, and the length of the buses that rise into the channel above each row.
+# The small switch and bias arrays stack beside the resistors, whose buses all sit in the
+# channel above them, so that every array's straps keep a band of their own.
+ROWS = (("cap_10p", "cap_3p"),
+        ("res_rppd_1meg", "res_rhigh_1meg", "res_rhigh_r1", "res_rhigh_100k",
+         ("devices_fe_p0", "devices_fe_reset_n", "devices_fe_reset_p")),
+        ("npn_q0_qd", "devices_fe_mirror", "devices_fe_inverter"))
+BUS_LENGTHS = (4.0, 8.0, 0.0)
+
+
+def _strip_labels(canvas):
+    """Drop a part's own labels and pin shapes; the block labels its ports in the top cell."""
+    for metal in kit.METALS:
+        for purpose in (kit.PIN_PURPOSE, kit.LABEL_PURPOSE):
+            canvas.cell.shapes(canvas.layer(metal, purpose)).clear()
+
+
+def _names(item):
+    return item if isinstance(item, tuple) else (item,)
+
+
+def floorplan(params, boxes):
+    """Lower left corner of every part by name, and the height above each row where its channel starts."""
+    corners, channels = {}, []
+    y = 0.0
+    for row in ROWS:
+        x, top = 0.0, y
+        for item in row:
+            stack_y = y
+            for name in _names(item):
+                corners[name] = (x, stack_y)
+                stack_y += boxes[name].height() + PART_GAP
+            x += max(boxes[name].width() for name in _names(item)) + PART_GAP
+            top = max(top, stack_y - PART_GAP)
+        channels.append(top)
+        y = top + channel_height(len(channels) - 1)
+    return corners, channels
+
+
+def channel_height(row):
+    """The gap above a row: its buses, and above the caps both top plates' anchors."""
+    height = RISE + BUS_LENGTHS[row] + 1.0 if BUS_LENGTHS[row] else ROW_GAP
+    if row == 0:
+        height = max(height, ANCHOR_RISE + 2 * PLATE_WIDTH + PLATE_SPACE + 1.0)
+    return height
+
+
+def _um(value):
+    return value * kit.DBU_UM
+
+
+def _ring(bar, frame):
+    """Outer edges of a part's ptap ring from its VSS bar, which runs along the ring's bottom."""
+    left, bottom, right, _ = bar
+    return left, bottom, right, frame.top - (left - frame.left)
+
+
+def _riser(canvas, x, y, channel, length):
+    """Metal1 up to Metal3 at a point, carried on Metal2 into the channel above the part."""
+    canvas.via("Via1", x, y)
+    canvas.rect("Metal1", x - VIA_PAD / 2, y - VIA_PAD / 2, x + VIA_PAD / 2, y + VIA_PAD / 2)
+    bottom = kit.snap(channel + RISE)
+    canvas.rect("Metal2", x - RISER_WIDTH / 2, y - VIA_PAD / 2, x + RISER_WIDTH / 2, bottom + VIA_PAD / 2)
+    canvas.via("Via2", x, bottom)
+    canvas.rect("Metal3", x - RISER_WIDTH / 2, bottom - VIA_PAD / 2, x + RISER_WIDTH / 2, bottom + length)
+    return bottom
+
+
+def _access(canvas, part, part_canvas, dx, dy, channel, length):
+    """Buses and tracks where the block's straps meet the part's ports, in block coordinates."""
+    nets = connections(part)
+    frame = part_canvas.cell.dbbox()
+    frame = type(frame)(frame.left + dx, frame.bottom + dy, frame.right + dx, frame.top + dy)
+    buses, tracks, plates = [], [], []
+    for port, record in part_canvas.ports.items():
+        net = nets[port]
+        box = record["box"]
+        left, bottom = _um(box.left) + dx, _um(box.bottom) + dy
+        right, top = _um(box.right) + dx, _um(box.top) + dy
+        centre_x, centre_y = kit.snap((left + right) / 2), kit.snap((bottom + top) / 2)
+        if isinstance(part, DeviceArray):
+            buses.append(routing.Bus(net, centre_x, bottom + BUS_END, top - BUS_END))
+        elif record["metal"] == "TopMetal1":
+            plates.append((net, left, right, top))
+        elif isinstance(part, NpnArray) and port != "VSS":
+            tracks.append(routing.Track(net, centre_y, left + BUS_END, right - BUS_END))
+        elif isinstance(part, NpnArray):
+            canvas.via_stack(centre_x, centre_y, 1, 3, pad=VIA_PAD)
+            canvas.rect("Metal3", centre_x - VIA_PAD / 2, centre_y - VIA_PAD / 2,
+                        centre_x + VIA_PAD / 2, centre_y + VIA_PAD / 2)
+            buses.append(routing.Bus(net, centre_x, centre_y, centre_y))
+        elif port == "VSS":
+            ring_left, _, _, ring_top = _ring((left, bottom, right, top), frame)
+            x, y = kit.snap(ring_left + CORNER), kit.snap(ring_top - CORNER)
+            low = _riser(canvas, x, y, channel, length)
+            buses.append(routing.Bus(net, x, low, low + length - BUS_END))
+        else:
+            low = _riser(canvas, centre_x, centre_y, channel, length)
+            buses.append(routing.Bus(net, centre_x, low, low + length - BUS_END))
+    return buses, tracks, plates
+
+
+def _plate(canvas, plate, x, anchor):
+    """A top plate on TopMetal1 from its sheet up to the anchor, across to the trunk and down onto it."""
+    _, left, right, top = plate
+    rise = kit.snap(min(max(x, left + PLATE_WIDTH / 2), right - PLATE_WIDTH / 2))
+    half = PLATE_WIDTH / 2
+    canvas.rect("TopMetal1", rise - half, top - PLATE_WIDTH, rise + half, anchor + half)
+    canvas.rect("TopMetal1", min(rise, x) - half, anchor - half, max(rise, x) + half, anchor + half)
+    canvas.rect("TopVia1", x - TOPVIA / 2, anchor - TOPVIA / 2, x + TOPVIA / 2, anchor + TOPVIA / 2)
+    width, height = TOPVIA_PAD
+    canvas.rect("Metal5", x - width / 2, anchor - height / 2, x + width / 2, anchor + height / 2)
+
+
+def build(layout, params):
+    from goose_bias.draw import Canvas
+
+    canvas = Canvas(layout, params.name)
+
+    # parts
+    parts = {}
+    for part in params.parts:
+        part_canvas = generator(part).build(layout, part)
+        _strip_labels(part_canvas)
+        parts[part.name] = (part, part_canvas)
+    boxes = {name: part_canvas.cell.dbbox() for name, (_, part_canvas) in parts.items()}
+    corners, channels = floorplan(params, boxes)
+
+    buses, tracks, plates = [], [], []
+    for index, row in enumerate(ROWS):
+        for name in [name for item in row for name in _names(item)]:
+            part, part_canvas = parts[name]
+            box, (x, y) = boxes[name], corners[name]
+            dx, dy = x - box.left, y - box.bottom
+            canvas.place(part_canvas.cell, dx, dy)
+            for device in part_canvas.devices:
+                canvas.devices.append(dict(device, part=part.name, x_um=device["x_um"] + dx,
+                                           y_um=device["y_um"] + dy))
+            found = _access(canvas, part, part_canvas, dx, dy, channels[index], BUS_LENGTHS[index])
+            buses += found[0]
+            tracks += found[1]
+            plates += found[2]
+
+    # Each top plate's trunk stays above its own cap, except where a track holds it elsewhere,
+    # and the anchors climb from left to right so that no plate crosses another
+    plates.sort(key=lambda plate: plate[1])
+    ends, ranges = [], {}
+    for order, plate in enumerate(plates):
+        ends.append((plate[0], kit.snap(channels[0] + ANCHOR_RISE + order * (PLATE_WIDTH + PLATE_SPACE))))
+        if not any(track.net == plate[0] for track in tracks):
+            ranges[plate[0]] = (plate[1] + PLATE_WIDTH / 2, plate[2] - PLATE_WIDTH / 2)
+
+    top = channels[-1] + TOP_MARGIN
+    trunks = routing.route(canvas, buses, params.ports, top, DIRECTIONS, tracks=tracks, ends=ends, ranges=ranges)
+    for plate, (net, anchor) in zip(plates, ends):
+        _plate(canvas, plate, trunks[net], anchor)
+    return canvas

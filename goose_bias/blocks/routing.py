@@ -77,16 +77,18 @@ def _reach(x, trunk):
     return left, right
 
 
-def route(canvas, buses, ports, top, directions, tracks=(), ends=(), pinned=None):
+def route(canvas, buses, ports, top, directions, tracks=(), ends=(), pinned=None, ranges=None):
     """Straps from every bus and track to its net's trunk, and the trunks; ports rise to the top edge.
 
-    ends are (net, y) points that a trunk must reach, for wiring the block draws itself.
+    ends are (net, y) points that a trunk must reach, for wiring the block draws itself, and
+    ranges hold a net's trunk between two x.
     Returns the x of every trunk."""
     tracks, ends = list(tracks), list(ends)
     nets = sorted({bus.net for bus in buses} | {track.net for track in tracks} | {net for net, _ in ends})
 
     # trunk of every net, ports reaching the top edge
-    spans, desired, ranges = {}, {}, {}
+    spans, desired = {}, {}
+    ranges = dict(ranges or {})
     for net in nets:
         mine = [bus for bus in buses if bus.net == net]
         lows = [bus.low for bus in mine] + [track.y for track in tracks if track.net == net] \
@@ -96,7 +98,8 @@ def route(canvas, buses, ports, top, directions, tracks=(), ends=(), pinned=None
         spans[net] = (min(lows), top if net in ports else max(highs))
         rows = [track for track in tracks if track.net == net]
         if rows:
-            ranges[net] = (max(track.left for track in rows), min(track.right for track in rows))
+            low, high = ranges.get(net, (-float("inf"), float("inf")))
+            ranges[net] = (max([low] + [track.left for track in rows]), min([high] + [track.right for track in rows]))
         xs = [bus.x for bus in mine] or [sum(ranges[net]) / 2]
         desired[net] = sum(xs) / len(xs)
 
@@ -119,8 +122,14 @@ def route(canvas, buses, ports, top, directions, tracks=(), ends=(), pinned=None
         canvas.via("Via3", x, track.y)
         canvas.via("Via4", x, track.y)
 
-    # straps from each bus to its trunk, points first since they cannot move
+    # straps from each bus to its trunk, points first since they cannot move; a bus that a strap
+    # of its own net already crosses takes a via onto it
     for bus in sorted(buses, key=lambda bus: (bus.high > bus.low, bus.low, bus.x)):
+        crossing = [y for net, left, right, y in straps if net == bus.net and bus.low <= y <= bus.high
+                    and left + VIA_REACH <= bus.x <= right - VIA_REACH]
+        if crossing:
+            canvas.via("Via3", bus.x, crossing[0])
+            continue
         left, right = _reach(bus.x, trunks[bus.net])
         y = strap_track(straps, left, right, bus.low, bus.high, bus.net)
         straps.append((bus.net, left, right, y))
