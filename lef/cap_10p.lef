@@ -9,14 +9,14 @@ MACRO cap_10p
   ORIGIN 0 0 ;
   FOREIGN cap_10p 0 0 ;
   SIZE 87.760 BY 87.760 ;
-  PIN TOP
+  PIN VOUT
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal1 ;
         RECT 2.450 2.450 85.310 85.310 ;
     END
-  END TOP
+  END VOUT
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

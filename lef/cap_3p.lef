@@ -9,14 +9,14 @@ MACRO cap_3p
   ORIGIN 0 0 ;
   FOREIGN cap_3p 0 0 ;
   SIZE 49.690 BY 49.690 ;
-  PIN TOP
+  PIN V1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal1 ;
         RECT 2.450 2.450 47.240 47.240 ;
     END
-  END TOP
+  END V1
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

@@ -33,14 +33,14 @@ MACRO devices_fe_mirror
         RECT 66.310 2.410 66.610 8.570 ;
     END
   END IBIAS
-  PIN IQD
+  PIN VB
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
         RECT 67.010 2.410 67.310 8.570 ;
     END
-  END IQD
+  END VB
   OBS
     LAYER Metal1 ;
       RECT 0.030 0.030 68.990 0.910 ;

@@ -9,22 +9,22 @@ MACRO res_rhigh_100k
   ORIGIN 0 0 ;
   FOREIGN res_rhigh_100k 0 0 ;
   SIZE 13.380 BY 18.460 ;
-  PIN A
+  PIN VDD
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 3.490 1.710 4.450 2.370 ;
     END
-  END A
-  PIN B
+  END VDD
+  PIN VS2
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 8.930 16.090 9.890 16.750 ;
     END
-  END B
+  END VS2
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

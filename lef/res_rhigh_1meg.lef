@@ -9,22 +9,22 @@ MACRO res_rhigh_1meg
   ORIGIN 0 0 ;
   FOREIGN res_rhigh_1meg 0 0 ;
   SIZE 37.860 BY 34.340 ;
-  PIN A
+  PIN VOUT
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 3.490 1.710 4.450 2.370 ;
     END
-  END A
-  PIN B
+  END VOUT
+  PIN R2L
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 33.410 31.970 34.370 32.630 ;
     END
-  END B
+  END R2L
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

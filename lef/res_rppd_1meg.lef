@@ -9,22 +9,22 @@ MACRO res_rppd_1meg
   ORIGIN 0 0 ;
   FOREIGN res_rppd_1meg 0 0 ;
   SIZE 47.720 BY 44.950 ;
-  PIN A
+  PIN VB
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 2.990 1.690 3.450 2.390 ;
     END
-  END A
-  PIN B
+  END VB
+  PIN VIN
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 44.270 42.560 44.730 43.260 ;
     END
-  END B
+  END VIN
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;

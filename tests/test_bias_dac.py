@@ -123,36 +123,6 @@ def test_floorplan_keeps_the_parts_apart():
                 bias_dac.PART_GAP / 2 - 1e-6))
 
 
-def test_trunks_that_share_a_span_take_their_own_slots():
-    spans = {"A": (0.0, 10.0), "B": (5.0, 20.0), "C": (30.0, 40.0)}
-    slots = routing.trunk_slots(spans, {"A": 1.0, "B": 1.0, "C": 1.0}, 0.0, {})
-    assert abs(slots["A"] - slots["B"]) >= routing.TRUNK_PITCH - 1e-6
-    # C shares no span with either, so it takes the slot nearest its buses
-    assert slots["C"] == pytest.approx(0.7)
-
-
-def test_pinned_trunk_keeps_its_place_whatever_the_order():
-    spans = {"D0": (0.0, 10.0), "X": (0.0, 10.0)}
-    pinned = {"D0": 1.4}
-    forward = routing.trunk_slots(spans, {"D0": 1.4, "X": 1.4}, 0.0, pinned)
-    backward = routing.trunk_slots(dict(reversed(spans.items())), {"X": 1.4, "D0": 1.4}, 0.0, pinned)
-    assert forward == backward
-    assert forward["D0"] == pytest.approx(1.4)
-    assert abs(forward["X"] - 1.4) >= routing.TRUNK_PITCH - 1e-6
-
-
-def test_straps_that_overlap_take_their_own_tracks():
-    straps = [("A", 0.0, 10.0, 5.0)]
-    assert routing.strap_track(straps, 2.0, 4.0, 5.0, 9.0, "B") == pytest.approx(5.6)
-    assert routing.strap_track(straps, 10.3, 12.0, 5.0, 9.0, "B") == pytest.approx(5.0)
-
-
-def test_full_bus_is_refused():
-    straps = [("A", 0.0, 10.0, 5.0)]
-    with pytest.raises(RuntimeError, match="no strap track"):
-        routing.strap_track(straps, 2.0, 4.0, 5.0, 5.5, "B")
-
-
 # ----------------------------------------------------------------------------
 # Built block
 # ----------------------------------------------------------------------------

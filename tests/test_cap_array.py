@@ -155,8 +155,8 @@ def test_ratio_is_eight_to_one_with_its_dummy_ring():
 
 def test_schematic_puts_the_top_plate_first():
     assert cap_array.schematic(load("cap_10p")) == (
-        ".subckt cap_10p TOP VSS\n"
-        "XC2 TOP VSS cap_cmim w=40.77u l=40.77u m=4\n"
+        ".subckt cap_10p VOUT VSS\n"
+        "XC2 VOUT VSS cap_cmim w=40.77u l=40.77u m=4\n"
         ".ends cap_10p\n")
     assert cap_array.schematic(load("cap_ratio")).splitlines()[1:3] == [
         "XCM TOPM VSS cap_cmim w=10u l=10u m=8",

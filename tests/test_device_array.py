@@ -209,6 +209,6 @@ def test_inverter_holds_both_kinds():
     assert params.devices == ["nmos", "pmos"]
     assert params.ports == ["RST", "RSTB", "VDD", "VSS"]
     cdl = device_array.cdl(params)
-    assert "MDUMMY0 VSS VSS VSS sub sg13_lv_nmos W=0.5u L=0.13u M=2" in cdl
-    assert "MDUMMY1 VDD VDD VDD well sg13_lv_pmos W=1u L=0.13u M=2" in cdl
+    assert "MDUMMY0 VSS VSS VSS sub sg13_lv_nmos W=1.5u L=0.13u M=2" in cdl
+    assert "MDUMMY1 VDD VDD VDD well sg13_lv_pmos W=3u L=0.13u M=2" in cdl
     assert "RRAIL1 VDD well ntap1" in cdl

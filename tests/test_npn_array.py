@@ -160,8 +160,8 @@ def test_ring_keeps_the_pcell_hole():
 def test_schematic_of_q0_and_qd():
     params = cells.load(os.path.join(ROOT, "params", "npn_q0_qd.py"))
     assert npn_array.schematic(params) == (
-        ".subckt npn_q0_qd VC1 VIN VB VSS\n"
-        "XQ0 VC1 VIN VSS VSS npn13G2 Nx=1 m=8\n"
+        ".subckt npn_q0_qd V1 VIN VB VSS\n"
+        "XQ0 V1 VIN VSS VSS npn13G2 Nx=1 m=8\n"
         "XQd VB VB VSS VSS npn13G2 Nx=1 m=1\n"
         ".ends npn_q0_qd\n")
 
@@ -227,7 +227,7 @@ def q0_and_qd(text, q0_emitters=8, qd_emitters=1):
 def test_extracted_q0_and_qd_keep_own_straps():
     with open(os.path.join(BUILD, "extracted", "npn_q0_qd.spice")) as stream:
         q0, qd = q0_and_qd(stream.read())
-    assert q0 == ("VC1", "VIN")
+    assert q0 == ("V1", "VIN")
     assert qd == ("VB", "VB")
 
 

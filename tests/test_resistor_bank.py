@@ -219,6 +219,7 @@ MODULES = {
     "res_rppd_1meg":      (49, 39.91),
     "res_rhigh_1meg":     (23, 29.30),
     "res_rhigh_100k":     (5, 13.42),
+    "res_rhigh_r1":       (10, 14.77),
     "res_case_even":      (4, 9.57),
     "res_case_single":    (1, 1.45),
     "res_case_short":     (3, 1.04),

@@ -115,12 +115,11 @@ def route(canvas, buses, ports, top, directions, tracks=(), ends=(), pinned=None
     for track in tracks:
         x = trunks[track.net]
         left, right = _reach(x, x)
-        if not strap_track(straps, left, right, track.y, track.y, track.net) == kit.snap(track.y):
-            raise RuntimeError(f"the {track.net} track at {track.y:.3f} um meets another strap")
-        straps.append((track.net, left, right, kit.snap(track.y)))
-        canvas.rect("Metal4", left, track.y - WIRE_WIDTH / 2, right, track.y + WIRE_WIDTH / 2)
-        canvas.via("Via3", x, track.y)
-        canvas.via("Via4", x, track.y)
+        y = strap_track(straps, left, right, track.y, track.y, track.net)
+        straps.append((track.net, left, right, y))
+        canvas.rect("Metal4", left, y - WIRE_WIDTH / 2, right, y + WIRE_WIDTH / 2)
+        canvas.via("Via3", x, y)
+        canvas.via("Via4", x, y)
 
     # straps from each bus to its trunk, points first since they cannot move; a bus that a strap
     # of its own net already crosses takes a via onto it
