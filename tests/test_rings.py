@@ -11,7 +11,7 @@ import pytest
 from goose_bias import cells, kit
 from goose_bias.checks import rings
 from goose_bias.checks.layout import trace
-from goose_bias.blocks import bias_dac
+from goose_bias.blocks import bias_dac, frontend
 from goose_bias.primitives import npn_array
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -36,11 +36,14 @@ def verdict(path):
 def ring_count(cell):
     """One ring closes each cell, except the npn array, whose devices each sit in their own, and a
     block, whose parts each keep theirs."""
-    params = cells.load(os.path.join(ROOT, "params", f"{cell}.py"))
+    return rings_of(cells.load(os.path.join(ROOT, "params", f"{cell}.py")))
+
+
+def rings_of(params):
     if isinstance(params, npn_array.NpnArray):
         return len(npn_array.sequence(params))
-    if isinstance(params, bias_dac.BiasDac):
-        return len(params.parts)
+    if isinstance(params, (bias_dac.BiasDac, frontend.Frontend)):
+        return sum(rings_of(part) for part in params.parts)
     return 1
 
 

@@ -38,9 +38,11 @@ def cdl(params, generator, connections):
 
 
 def dummy_rails(params, generator):
-    """Tied dummies of every part, by rail."""
+    """Tied dummies of every part, by rail; a primitive that gives one total has them all on VSS."""
     rails = {}
     for part in params.parts:
-        for rail, count in generator(part).dummy_rails(part).items():
+        module = generator(part)
+        counts = module.dummy_rails(part) if hasattr(module, "dummy_rails") else {"VSS": module.dummy_count(part)}
+        for rail, count in counts.items():
             rails[rail] = rails.get(rail, 0) + count
     return rails

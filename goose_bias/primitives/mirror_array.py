@@ -142,10 +142,6 @@ def schematic(params):
     return "\n".join(lines) + "\n"
 
 
-def dummy_rails(params):
-    return {"VSS": dummy_count(params)}
-
-
 def dummy_count(params):
     """An edge dummy at both ends of every row, and the padding that fills the last places."""
     return 2 * params.rows + params.rows * params.columns - params.sequence_length
