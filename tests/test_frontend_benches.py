@@ -121,6 +121,13 @@ def test_op_deck(tmp_path):
     assert "let p0_vdss_0 = @n.xdut.xstage.xp0.nsg13_lv_pmos[vdss]" in lines
 
 
+def test_inner_nodes_follow_the_walk():
+    with open(os.path.join(CASES, "flat.spice")) as stream:
+        found = frontend.find_devices(stream.read().replace(" vs2 ", " net_7 "))
+    lines = frontend.op_control(found)
+    assert {"let vs2 = v(xdut.net_7)", "let v1 = v(xdut.v1)", "let vb = v(xdut.vb)"} <= set(lines)
+
+
 def test_saturation_deck(tmp_path):
     lines = operating.saturation_text(settings(tmp_path), devices("flat.spice"), 0.6305518785).splitlines()
     assert lines[0] == "* saturation: 3 npn13G2 at V_BE 0.6305518785 V at tt"

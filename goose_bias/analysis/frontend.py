@@ -412,8 +412,8 @@ RESET_LEVEL_V = 0.3
 NODESET     = ".nodeset v(vin)=0.63"
 BENCH_NETS  = {"VIN": "vin", "IBIAS": "ibias", "RST": "rst", "VRST": "vrst", "VOUT": "vout", "VDD": "vdd",
                "VSS": "0"}
-NODES       = {"vin": "v(vin)", "vb": "v(xdut.vb)", "v1": "v(xdut.v1)", "vs2": "v(xdut.vs2)", "vout": "v(vout)",
-               "i_vrst": "i(vrst)", "sensor_current": "(v(vin) - v(hold)) * sensor_gain"}
+NODES       = {"vin": "v(vin)", "vout": "v(vout)", "i_vrst": "i(vrst)",
+               "sensor_current": "(v(vin) - v(hold)) * sensor_gain"}
 PARAMETERS  = {"q0": ("ic", "ib", "gm"), "qd": ("ic",), "p0": ("ids", "vdss", "vds", "gm"), "c2": ("capacitance",)}
 
 
@@ -472,6 +472,12 @@ def deck_head(title, settings, ports, bias_na):
 def probes(devices):
     """Names and expressions of the op point's printed values."""
     found = dict(NODES)
+
+    # inner nodes by the nets that the walk found, as extraction may leave them unlabelled
+    for name, device, terminal in [("vb", devices.qd[0], "c"), ("v1", devices.q0[0], "c"),
+                                   ("vs2", devices.p0[0], "s")]:
+        found[name] = f"v(xdut.{device.terminals[terminal].lower()})"
+
     for group in PARAMETERS:
         for index, device in enumerate(getattr(devices, group)):
             for parameter in PARAMETERS[group]:
