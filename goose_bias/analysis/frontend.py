@@ -12,31 +12,31 @@ from goose_bias.analysis import dac
 from goose_bias.analysis.dac import DacError
 
 # sensor model
-SENSOR_OHM       = 133e3
-BIAS_OHM         = 1e6
-SENSOR_FARAD     = 2e-12
-SENSOR_BIAS_A    = 1e-9
-SENSOR_STEP_A    = 300e-12
-SHOT_A           = SENSOR_BIAS_A + SENSOR_STEP_A / 2
-ELECTRON_C       = 1.602176634e-19
+SENSOR_OHM             = 133e3
+BIAS_OHM               = 1e6
+SENSOR_FARAD           = 2e-12
+SENSOR_BIAS_A          = 1e-9
+SENSOR_STEP_A          = 300e-12
+SHOT_A                 = SENSOR_BIAS_A + SENSOR_STEP_A / 2
+ELECTRON_C             = 1.602176634e-19
 
 # section 3.3.3 of the reference document, for comparison only
-REFERENCE_POLE_KHZ = 600.0
+REFERENCE_POLE_KHZ     = 600.0
 
 # Q0's V_CE,sat is where its current is this share below its value at 1.0 V
-SATURATION_DROP  = 0.01
+SATURATION_DROP        = 0.01
 SATURATION_REFERENCE_V = 1.0
 
 # the sensor's far end may carry no more than this at the op point
-HOLD_LIMIT_A     = 1e-12
+HOLD_LIMIT_A           = 1e-12
 
-PRINTED          = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+PRINTED                = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 # kit models that the walk picks out, with the device that each holds
-KIT_DEVICES      = {"npn13g2": "q.qnpn13g2", "sg13_lv_pmos": "n.nsg13_lv_pmos", "cap_cmim": "c.c1"}
-TERMINALS        = {"npn13g2": ("c", "b", "e", "bn"), "sg13_lv_pmos": ("d", "g", "s", "b"),
-                    "cap_cmim": ("plus", "minus")}
-DEPTH_LIMIT      = 20
+KIT_DEVICES            = {"npn13g2": "q.qnpn13g2", "sg13_lv_pmos": "n.nsg13_lv_pmos", "cap_cmim": "c.c1"}
+TERMINALS              = {"npn13g2": ("c", "b", "e", "bn"), "sg13_lv_pmos": ("d", "g", "s", "b"),
+                          "cap_cmim": ("plus", "minus")}
+DEPTH_LIMIT            = 20
 
 
 class FrontendError(Exception):
@@ -402,19 +402,24 @@ def read_devices(path, cell="frontend"):
 # Decks
 # ----------------------------------------------------------------------------
 
-ROOT        = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-SENSOR_DECK = os.path.join(ROOT, "benches", "sensor.sp")
-OPTIONS     = "reltol=1e-6 abstol=1e-15 vntol=1e-12"
-RESET_LEVEL_V = 0.3
+ROOT                   = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+SENSOR_DECK            = os.path.join(ROOT, "benches", "sensor.sp")
+RESET_LEVEL_V          = 0.3
+
+# Tight tolerances, because the sensor's far end must carry well under 1 pA
+# at the op point, and 1 pA is 133 nV across the sensor's 133 kOhm
+OPTIONS                = "reltol=1e-6 abstol=1e-15 vntol=1e-12"
 
 # A start near the diode's V_BE keeps the slow corner's first op from a
 # singular first iteration in the rppd bank, which voids the run
-NODESET     = ".nodeset v(vin)=0.63"
-BENCH_NETS  = {"VIN": "vin", "IBIAS": "ibias", "RST": "rst", "VRST": "vrst", "VOUT": "vout", "VDD": "vdd",
-               "VSS": "0"}
-NODES       = {"vin": "v(vin)", "vout": "v(vout)", "i_vrst": "i(vrst)",
-               "sensor_current": "(v(vin) - v(hold)) * sensor_gain"}
-PARAMETERS  = {"q0": ("ic", "ib", "gm"), "qd": ("ic",), "p0": ("ids", "vdss", "vds", "gm"), "c2": ("capacitance",)}
+NODESET                = ".nodeset v(vin)=0.63"
+
+BENCH_NETS             = {"VIN": "vin", "IBIAS": "ibias", "RST": "rst", "VRST": "vrst", "VOUT": "vout",
+                          "VDD": "vdd", "VSS": "0"}
+NODES                  = {"vin": "v(vin)", "vout": "v(vout)", "i_vrst": "i(vrst)",
+                          "sensor_current": "(v(vin) - v(hold)) * sensor_gain"}
+PARAMETERS             = {"q0": ("ic", "ib", "gm"), "qd": ("ic",), "p0": ("ids", "vdss", "vds", "gm"),
+                          "c2": ("capacitance",)}
 
 
 @dataclass(frozen=True)
