@@ -15,20 +15,24 @@ from params.frontend import PARAMS  # noqa: E402
 NAME           = "frontend_step"
 SYMBOL_S       = 10e-6
 RESET_S        = 200e-9
+
 # 5 ns edges stopped the fast corner's transient at reset's first falling
 # edge (time step too small in the antenna diode on RST)
 EDGE_S         = 10e-9
+
 STEPS          = 500
 SAMPLE_AHEAD_S = 10e-9
 
 # The first two symbols settle the input and the integrator and are dropped.
-# Reset leaves a few percent of the last symbol on C2, so each kept state
-# follows a 1 twice and a 0 once, which keeps that memory out of the step.
+# Reset leaves part of the last symbol on C2 (about 15 % at slow), so each
+# kept state follows a 1 twice and a 0 once, which keeps that memory out of
+# the step.
 STATES         = (0, 1, 1, 0, 0, 1, 1, 0)
 DROPPED        = 2
 
 # The op's tight tolerances made the transient take minutes (over 300 s at
-# reltol 1e-5). At 1e-4 the step moves by 0.02 % from 3e-5 and a halved step.
+# reltol 1e-5). At 1e-4 the step is within 0.02 % of its value at 3e-5 or
+# with half the time step.
 TRAN_OPTIONS   = "reltol=1e-4 abstol=1e-12 vntol=1e-6"
 
 
