@@ -24,7 +24,7 @@ STEPS          = 500
 SAMPLE_AHEAD_S = 10e-9
 
 # The first two symbols settle the input and the integrator and are dropped.
-# Reset leaves part of the last symbol on C2 (about 15 % at slow), so each
+# Reset leaves part of the last symbol on C2 (about 16 % at slow), so each
 # kept state follows a 1 twice and a 0 once, which keeps that memory out of
 # the step.
 STATES         = (0, 1, 1, 0, 0, 1, 1, 0)

@@ -124,8 +124,9 @@ falls short of it. The figures in table 4 are from the schematic.
    ====== ======== ======== ========= ========= ===== ============
 
 The spread is the largest distance of a kept sample from its state's mean. At
-slow the first two samples show that reset leaves about 15 % of the symbol's
-swing on C2, so each sample carries part of the previous symbol. The sequence is chosen so that both
+slow, VOUT is still 29.6 mV above its reset level when reset ends after the
+first symbol, about 16 % of that symbol's swing of 188 mV, so each sample
+carries part of the previous symbol. The sequence is chosen so that both
 states follow a 1 equally often, which keeps this memory out of the step.
 
 6  Tests
