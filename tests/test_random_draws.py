@@ -2,6 +2,8 @@
 # test_random_draws.py: random primitive draws and their scoring
 # ============================================================================
 
+import re
+
 import pytest
 
 from goose_bias import kit
@@ -50,6 +52,88 @@ def test_a_refused_draw_keeps_its_reason():
         bits=2, rows=2, unit_width_um=2.5, unit_length_um=5.0, reference_units=2))
     assert not draws.accept(draw)
     assert draw["result"].startswith("refused: rows")
+
+
+# ----------------------------------------------------------------------------
+# Drain prefixes, internal nets and diodes
+# ----------------------------------------------------------------------------
+
+def drawn(primitive, seeds=range(1, 6), count=40):
+    return [draw for seed in seeds for draw in draws.draws(seed, count) if draw["primitive"] is primitive]
+
+
+def test_a_seed_repeats_its_prefixes_and_nets():
+    def names(seed):
+        return [(draw["fields"].get("drain_prefix"), draw["fields"].get("internal"), draw["fields"].get("diodes"))
+                for draw in draws.draws(seed, 16)]
+    assert names(7) == names(7)
+    assert names(7) != names(8)
+
+
+def test_every_prefix_is_accepted():
+    mirrors = drawn(MirrorArray)
+    for draw in mirrors:
+        assert draws.accept(draw), draw["result"]
+        assert re.fullmatch(r"[A-Za-z][A-Za-z_]{0,7}", draw["fields"]["drain_prefix"])
+
+
+def test_every_internal_and_diode_list_is_accepted():
+    for draw in drawn(DeviceArray):
+        assert draws.accept(draw), draw["result"]
+        params, fields = draw["params"], draw["fields"]
+        signal = [port for port in params.ports if port not in ("VDD", "VSS")]
+        assert set(fields["diodes"]) <= set(signal)
+        for net in fields["internal"]:
+            assert sum(group.nets.count(net) for group in fields["groups"]) >= 2
+
+
+def test_prefixes_and_nets_are_drawn_off_their_defaults():
+    prefixes = [draw["fields"]["drain_prefix"] for draw in drawn(MirrorArray, seeds=[7])]
+    arrays = [draw["fields"] for draw in drawn(DeviceArray, seeds=[7])]
+    assert "D" in prefixes
+    assert {len(prefix) for prefix in prefixes} >= {1, 8}
+    assert any("_" in prefix for prefix in prefixes)
+    assert any(prefix != prefix.upper() for prefix in prefixes)
+    assert any(fields["diodes"] for fields in arrays) and any(not fields["diodes"] for fields in arrays)
+    assert any(len(fields["diodes"]) > 1 for fields in arrays)
+    assert any(fields["internal"] for fields in arrays) and any(not fields["internal"] for fields in arrays)
+
+
+def test_no_shared_net_gives_no_internal_net():
+    groups = (Group("A", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VSS", drain="OUT"),)
+    for seed in range(20):
+        nets = draws.draw_array_nets(draws.random.Random(seed), groups)
+        assert nets["internal"] == ()
+        assert set(nets["diodes"]) <= {"G", "OUT"}
+
+
+@pytest.mark.parametrize("primitive, fields, reason", [
+    (MirrorArray, dict(drain_prefix="_D"), "refused: drain_prefix"),
+    (MirrorArray, dict(drain_prefix="DRAINSOUT"), "refused: drain_prefix"),
+    (DeviceArray, dict(diodes=("VSS",)), "refused: diodes"),
+    (DeviceArray, dict(internal=("OUT",)), "refused: internal"),
+])
+def test_a_refused_prefix_or_net_keeps_its_reason(primitive, fields, reason):
+    base = dict(bits=2, rows=1, unit_width_um=2.5, unit_length_um=5.0, reference_units=2)
+    if primitive is DeviceArray:
+        base = dict(groups=PAIR)
+    draw = dict(name="draw_refused", primitive=primitive, about="", fields=dict(base, **fields))
+    assert not draws.accept(draw)
+    assert draw["result"].startswith(reason)
+
+
+def test_a_written_module_gives_the_drawn_parameter_set():
+    for draw in draws.draws(7, 4):
+        if draw["primitive"] in (MirrorArray, DeviceArray):
+            assert draws.accept(draw)
+            namespace = {}
+            exec(draws.module_text(draw), namespace)
+            assert namespace["PARAMS"] == draw["params"]
+
+
+def test_name_lists_print_joined():
+    draw = dict(fields=dict(internal=(), diodes=("G", "OUT"), drain_prefix="M_"))
+    assert draws.parameters(draw) == "internal=- diodes=G,OUT prefix=M_"
 
 
 # ----------------------------------------------------------------------------

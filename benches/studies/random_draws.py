@@ -9,6 +9,7 @@ import math
 import os
 import random
 import shutil
+import string
 import subprocess
 import sys
 import time
@@ -36,6 +37,7 @@ MIRROR_ROWS       = (1, 3)
 MIRROR_REFERENCE  = (2, 4)
 MIRROR_WIDTH_UM   = (0.3, 10.0)
 MIRROR_LENGTH_UM  = (0.5, 10.0)
+MIRROR_PREFIX     = (1, 8)
 
 RING_DEVICES      = ("nmos", "pmos")
 RING_DEVICE_W_UM  = (0.3, 10.0)
@@ -75,6 +77,7 @@ FIELD_LABELS = {
     "ring_width_um": "ring", "placement": "place", "groups": "groups", "emitter_count": "Nx", "emitter": "E",
     "strap_metal": "strap", "centre": "centre", "model": "model", "total_ohm": "R", "width_um": "W",
     "max_length_um": "Lmax", "side_um": "side", "columns": "cols", "bottom": "bottom", "dummy_ring": "dummies",
+    "drain_prefix": "prefix", "internal": "internal", "diodes": "diodes",
 }
 
 
@@ -88,10 +91,18 @@ def draw_on_grid(rng, limits, step=kit.GRID_UM):
     return round(rng.randint(low, high) * step, 3)
 
 
+def draw_prefix(rng):
+    """The default D in half the draws, otherwise a letter and up to seven letters or underscores."""
+    if rng.random() < 0.5:
+        return "D"
+    rest = rng.randint(*MIRROR_PREFIX) - 1
+    return rng.choice(string.ascii_letters) + "".join(rng.choice(string.ascii_letters + "_") for _ in range(rest))
+
+
 def draw_mirror(rng):
     return dict(bits=rng.choice(MIRROR_BITS), rows=rng.choice(MIRROR_ROWS),
                 unit_width_um=draw_on_grid(rng, MIRROR_WIDTH_UM), unit_length_um=draw_on_grid(rng, MIRROR_LENGTH_UM),
-                reference_units=rng.choice(MIRROR_REFERENCE))
+                reference_units=rng.choice(MIRROR_REFERENCE), drain_prefix=draw_prefix(rng))
 
 
 def draw_ring(rng):
@@ -123,8 +134,27 @@ def draw_array(rng):
     least = min(sum(group.fingers for group in groups if group.device == device)
                 for device in {group.device for group in groups})
     rows = max(row for row in ARRAY_ROWS if row <= least)
-    return dict(groups=tuple(groups), rows=rng.choice([row for row in ARRAY_ROWS if row <= rows]),
-                placement=placement)
+    fields = dict(groups=tuple(groups), rows=rng.choice([row for row in ARRAY_ROWS if row <= rows]),
+                  placement=placement)
+    return dict(fields, **draw_array_nets(rng, groups))
+
+
+def draw_subset(rng, items):
+    """None of the items in half the draws, otherwise one or more of them in their own order."""
+    if not items or rng.random() < 0.5:
+        return ()
+    chosen = set(rng.sample(items, rng.randint(1, len(items))))
+    return tuple(item for item in items if item in chosen)
+
+
+def draw_array_nets(rng, groups):
+    """Internal nets among those that reach two terminals or more, then diodes on the signal ports left."""
+    nets = []
+    for group in groups:
+        nets += [net for net in group.nets if net not in ("VDD", "VSS") and net not in nets]
+    shared = [net for net in nets if sum(group.nets.count(net) for group in groups) >= 2]
+    internal = draw_subset(rng, shared)
+    return dict(internal=internal, diodes=draw_subset(rng, [net for net in nets if net not in internal]))
 
 
 def draw_npn(rng):
@@ -380,9 +410,16 @@ def group_text(group):
             f"{group.gate},{group.source},{group.drain}")
 
 
+def value_text(field, value):
+    if field == "groups":
+        return " ".join(map(group_text, value))
+    if isinstance(value, tuple):
+        return ",".join(value) or "-"
+    return str(value)
+
+
 def parameters(draw):
-    return " ".join(f"{FIELD_LABELS[field]}=" + (" ".join(map(group_text, value)) if field == "groups" else str(value))
-                    for field, value in draw["fields"].items())
+    return " ".join(f"{FIELD_LABELS[field]}={value_text(field, value)}" for field, value in draw["fields"].items())
 
 
 def print_table(rows):
