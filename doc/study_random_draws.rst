@@ -14,12 +14,17 @@ Random parameter draws of the primitives
 of each primitive, uniformly inside the primitive's own rules and on the kit's
 5 nm grid. Mirror arrays are kept small (1 to 4 bits, 1 or 3 rows, 2 or 4
 reference units) with any legal unit W from 0.3 to 10 um and L from 0.5 to 10
-um. Guard rings take either device, W from 0.3 to 10 um, L from 0.13 to 10 um
+um. In half the mirror draws the drain prefix is drawn instead of left at D,
+as a letter of either case followed by up to seven letters or underscores.
+Guard rings take either device, W from 0.3 to 10 um, L from 0.13 to 10 um
 and a ring from 0.78 to 2.0 um. Device arrays take one to three groups of one
 role, each of either device kind with 1 to 6 fingers, W from 0.3 to 10 um and L
 from 0.13 to 10 um, on nets drawn from a small set that holds both rails,
 grouped or interleaved in 1 or 3 rows. Interleaved groups share one W and L
-and hold even finger counts. npn arrays take one to three groups of 1 to 16
+and hold even finger counts. In half the device array draws that have a net
+reaching two terminals or more, one or more such nets are kept internal, and in
+half the draws antenna diodes are placed on one or more of the signal ports left
+(every port but VDD and VSS). npn arrays take one to three groups of 1 to 16
 devices of 1 to 10 emitters, any centre group or none, the emitter on VSS or its
 own net, and any strap metal. Resistor banks take either model, a width from
 0.5 to 4 um on the bank's 10 nm step, a maximum segment length from 2.1 to
@@ -67,6 +72,10 @@ known failing sizes as forced draws and did not yet run the kit's LVS deck.
    |      | banks and cap arrays |       |        | segments, above the bound of 256)            |
    |      | added                |       |        |                                              |
    +------+----------------------+-------+--------+----------------------------------------------+
+   | 7    | drain prefixes,      | 96    | 95     | none; 1 resistor bank refused (506 segments, |
+   |      | antenna diodes and   |       |        | above the bound of 256)                      |
+   |      | internal nets drawn  |       |        |                                              |
+   +------+----------------------+-------+--------+----------------------------------------------+
 
 LVS and extraction passed in every run. The runs of seeds 1 and 2 after the
 repairs used the script's first form without the kit's LVS deck, and seeds 1
@@ -78,6 +87,13 @@ banks and cap arrays, took 336 s with six jobs. Every one of its 16 npn arrays,
 14 accepted resistor banks and 16 cap arrays (5 of them two groups, 2 with the
 dummy ring) passed every check, and its two
 refused banks were refused with the reason given in table 1.
+The run of seed 7, the first with drain prefixes, internal nets and antenna
+diodes drawn, took 472 s with four jobs. Every one of its 16 mirror arrays passed,
+8 of them with a prefix other than D (4 of those in mixed or lower case, 1 with
+an underscore), and so did its 16 device arrays, 8 of which carried 1 to 4
+antenna diodes (14 in all). None of its device arrays drew an internal net,
+although 7 of them had a net that could be kept inside, so internal nets remain
+untried by the draws. Its one refused bank needed 506 segments.
 
 3  Failures and repairs
 =======================
