@@ -36,7 +36,8 @@ bottom net. Every accepted draw is built, run
 through the kit's KLayout LVS deck against its CDL, through the own interleave
 (mirror arrays and interleaved device arrays), ring and well checks on its GDS
 and the dummies check on its ``signoff extract`` netlist, and through ``signoff
-run --only drc,lvs,pex``. The draws are a score and gate nothing.
+run --only drc,lvs,pex``. With ``--only NAME,...`` the named draws of a seed
+and count are replayed alone. The draws are a score and gate nothing.
 A new seed is drawn at each review.
 
 2  Results
@@ -92,8 +93,8 @@ diodes drawn, took 472 s with four jobs. Every one of its 16 mirror arrays passe
 8 of them with a prefix other than D (4 of those in mixed or lower case, 1 with
 an underscore), and so did its 16 device arrays, 8 of which carried 1 to 4
 antenna diodes (14 in all). None of its device arrays drew an internal net,
-although 7 of them had a net that could be kept inside, so internal nets remain
-untried by the draws. Its one refused bank needed 506 segments.
+although 7 of them had a net that could be kept inside, so internal nets were
+tried by the replays of section 4. Its one refused bank needed 506 segments.
 
 3  Failures and repairs
 =======================
@@ -117,3 +118,42 @@ sign-off configuration.
    0.1 um short of the end bars, the gaps are closed with p+ Activ without
    contacts, and the Metal1 overlay covers each bar's full width. Cell:
    guard_ring_wide (1.76 um ring).
+
+4  Open failures
+================
+
+Because seed 7 drew no internal net, the five device arrays with internal nets
+among the first 40 draws of seed 7 and the first 16 draws of seed 8 were
+replayed with ``--only``. They are listed in table 2. Each of them passed DRC,
+both LVS runs, extraction and the ring and well checks.
+
+.. table:: Table 2. Replayed device arrays with internal nets
+
+   +------------------+-------------+----------+---------------------------+
+   | draw             | placement   | internal | result                    |
+   +==================+=============+==========+===========================+
+   | draw_s7_array_20 | grouped     | C        | pass                      |
+   +------------------+-------------+----------+---------------------------+
+   | draw_s7_array_35 | interleaved | C        | fail interleave           |
+   +------------------+-------------+----------+---------------------------+
+   | draw_s7_array_40 | interleaved | C        | fail interleave           |
+   +------------------+-------------+----------+---------------------------+
+   | draw_s8_array_05 | interleaved | D1, B, A | fail dummies, interleave  |
+   +------------------+-------------+----------+---------------------------+
+   | draw_s8_array_16 | grouped     | G, B     | fail dummies              |
+   +------------------+-------------+----------+---------------------------+
+
+Two causes were found, and both are open. The four failing parameter sets are
+kept in tests/cases/random_draws/ as listed misses of
+tests/test_random_draws.py.
+
+1. The interleave check gives each finger to a group by the names of its nets,
+   which it takes from the port labels. An internal net has no label and is
+   traced as an unnamed net, so every finger on it belongs to no group (in
+   draw_s7_array_40, "finger at 13.010, 5.847 um has gate RST, source VSS and
+   drain $2, which is no group"). Both LVS runs match these layouts.
+2. The device array accepts an internal net that reaches gates alone, and such
+   a net floats. The dummies check fails it on the extracted netlist ("gate net
+   d1 floats" in draw_s8_array_05 and "gate net g floats" in
+   draw_s8_array_16). The draws take gate nets and diffusion nets from separate
+   sets, so every internal gate net they draw reaches gates alone.

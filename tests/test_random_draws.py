@@ -2,11 +2,13 @@
 # test_random_draws.py: random primitive draws and their scoring
 # ============================================================================
 
+import os
 import re
 
 import pytest
 
-from goose_bias import kit
+from goose_bias import cells, kit
+from goose_bias.checks import interleave
 from goose_bias.primitives.cap_array import CapArray
 from goose_bias.primitives.device_array import DeviceArray, Group
 from goose_bias.primitives.guard_ring import GuardRing
@@ -136,6 +138,26 @@ def test_name_lists_print_joined():
     assert draws.parameters(draw) == "internal=- diodes=G,OUT prefix=M_"
 
 
+def test_named_draws_are_replayed_alone():
+    every = draws.draws(7, 40)
+    replayed = draws.named(every, ["draw_s7_array_35", "draw_s7_mirror_02"])
+    assert [draw["name"] for draw in replayed] == ["draw_s7_mirror_02", "draw_s7_array_35"]
+    assert replayed[1]["fields"] == draws.draws(7, 40)[6 * 34 + 2]["fields"]
+    assert draws.named(every, []) == every
+
+
+@pytest.mark.parametrize("names", [["draw_s7_array_41"], ["draw_s8_array_01"], ["draw_s7_array_1"]])
+def test_a_name_that_was_not_drawn_fails(names):
+    with pytest.raises(ValueError, match="not among the draws"):
+        draws.named(draws.draws(7, 40), names)
+
+
+def test_a_garbled_only_list_stops_the_run(capsys):
+    with pytest.raises(SystemExit):
+        draws.main(["--seed", "7", "--count", "2", "--only", "draw_s7_mirror_01;draw_s7_array_01"])
+    assert "not among the draws" in capsys.readouterr().err
+
+
 # ----------------------------------------------------------------------------
 # Scoring
 # ----------------------------------------------------------------------------
@@ -220,3 +242,28 @@ def test_missing_signoff_report_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(draws, "ROOT", str(tmp_path))
     with pytest.raises(RuntimeError, match="no report"):
         draws.signoff(str(tmp_path / "absent.toml"), 1, str(tmp_path / "signoff.log"))
+
+
+# ----------------------------------------------------------------------------
+# Open draws
+# ----------------------------------------------------------------------------
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "random_draws")
+
+
+@pytest.mark.xfail(strict=True, raises=interleave.InterleaveError,
+                   reason="the interleave check names groups by port labels, and an internal net has none")
+@pytest.mark.parametrize("name", ["draw_s7_array_35", "draw_s7_array_40", "draw_s8_array_05"])
+def test_interleaved_array_with_an_internal_net_passes_interleave(name, tmp_path):
+    draw = {"name": name, "module": os.path.join(CASES, f"{name}.py")}
+    draws.build(draw, str(tmp_path / "cells"), str(tmp_path / "tmp"))
+    assert draw.get("built"), draw.get("result")
+    interleave.check_groups(str(tmp_path / "cells" / name / f"{name}.gds"), cells.load(draw["module"]))
+
+
+@pytest.mark.xfail(strict=True, reason="the device array accepts an internal net that reaches gates alone, "
+                                       "which floats")
+@pytest.mark.parametrize("name", ["draw_s8_array_05", "draw_s8_array_16"])
+def test_internal_net_on_gates_alone_is_refused(name):
+    with pytest.raises(cells.ParameterError, match="internal"):
+        cells.load(os.path.join(CASES, f"{name}.py"))

@@ -217,6 +217,16 @@ def draws(seed, count):
     return result
 
 
+def named(every, names):
+    """The draws named, to replay some draws of a seed; a name that was not drawn is an error."""
+    if not names:
+        return every
+    missing = set(names) - {draw["name"] for draw in every}
+    if missing:
+        raise ValueError(f"--only: {', '.join(sorted(missing))} not among the draws of this seed and count")
+    return [draw for draw in every if draw["name"] in names]
+
+
 def accept(draw):
     """The primitive's own checks; a refused draw keeps the message."""
     try:
@@ -436,7 +446,12 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=16, help="random draws of each primitive")
     parser.add_argument("--jobs", type=int, default=4, help="parallel klayout runs and signoff cores")
     parser.add_argument("--out", default="build/draws", help="scratch folder, relative to the repository")
+    parser.add_argument("--only", default="", help="comma-separated draw names to replay, the others skipped")
     args = parser.parse_args(argv)
+    try:
+        every = named(draws(args.seed, args.count), [name for name in args.only.split(",") if name])
+    except ValueError as error:
+        parser.error(str(error))
     start = time.monotonic()
 
     # scratch folders
@@ -446,8 +461,7 @@ def main(argv=None):
         shutil.rmtree(folder, ignore_errors=True)
         os.makedirs(folder)
 
-    # draw and check
-    every = draws(args.seed, args.count)
+    # check the draws
     accepted = [draw for draw in every if accept(draw)]
     for draw in accepted:
         write_module(draw, params_folder)
