@@ -2,9 +2,13 @@
 # test_random_draws.py: random primitive draws and their scoring
 # ============================================================================
 
+import os
+import re
+
 import pytest
 
-from goose_bias import kit
+from goose_bias import cells, kit
+from goose_bias.checks import interleave
 from goose_bias.primitives.cap_array import CapArray
 from goose_bias.primitives.device_array import DeviceArray, Group
 from goose_bias.primitives.guard_ring import GuardRing
@@ -50,6 +54,108 @@ def test_a_refused_draw_keeps_its_reason():
         bits=2, rows=2, unit_width_um=2.5, unit_length_um=5.0, reference_units=2))
     assert not draws.accept(draw)
     assert draw["result"].startswith("refused: rows")
+
+
+# ----------------------------------------------------------------------------
+# Drain prefixes, internal nets and diodes
+# ----------------------------------------------------------------------------
+
+def drawn(primitive, seeds=range(1, 6), count=40):
+    return [draw for seed in seeds for draw in draws.draws(seed, count) if draw["primitive"] is primitive]
+
+
+def test_a_seed_repeats_its_prefixes_and_nets():
+    def names(seed):
+        return [(draw["fields"].get("drain_prefix"), draw["fields"].get("internal"), draw["fields"].get("diodes"))
+                for draw in draws.draws(seed, 16)]
+    assert names(7) == names(7)
+    assert names(7) != names(8)
+
+
+def test_every_prefix_is_accepted():
+    mirrors = drawn(MirrorArray)
+    for draw in mirrors:
+        assert draws.accept(draw), draw["result"]
+        assert re.fullmatch(r"[A-Za-z][A-Za-z_]{0,7}", draw["fields"]["drain_prefix"])
+
+
+def test_every_internal_and_diode_list_is_accepted():
+    for draw in drawn(DeviceArray):
+        assert draws.accept(draw), draw["result"]
+        params, fields = draw["params"], draw["fields"]
+        signal = [port for port in params.ports if port not in ("VDD", "VSS")]
+        assert set(fields["diodes"]) <= set(signal)
+        for net in fields["internal"]:
+            assert sum(group.nets.count(net) for group in fields["groups"]) >= 2
+
+
+def test_prefixes_and_nets_are_drawn_off_their_defaults():
+    prefixes = [draw["fields"]["drain_prefix"] for draw in drawn(MirrorArray, seeds=[7])]
+    arrays = [draw["fields"] for draw in drawn(DeviceArray, seeds=[7])]
+    assert "D" in prefixes
+    assert {len(prefix) for prefix in prefixes} >= {1, 8}
+    assert any("_" in prefix for prefix in prefixes)
+    assert any(prefix != prefix.upper() for prefix in prefixes)
+    assert any(fields["diodes"] for fields in arrays) and any(not fields["diodes"] for fields in arrays)
+    assert any(len(fields["diodes"]) > 1 for fields in arrays)
+    assert any(fields["internal"] for fields in arrays) and any(not fields["internal"] for fields in arrays)
+
+
+def test_no_shared_net_gives_no_internal_net():
+    groups = (Group("A", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VSS", drain="OUT"),)
+    for seed in range(20):
+        nets = draws.draw_array_nets(draws.random.Random(seed), groups)
+        assert nets["internal"] == ()
+        assert set(nets["diodes"]) <= {"G", "OUT"}
+
+
+@pytest.mark.parametrize("primitive, fields, reason", [
+    (MirrorArray, dict(drain_prefix="_D"), "refused: drain_prefix"),
+    (MirrorArray, dict(drain_prefix="DRAINSOUT"), "refused: drain_prefix"),
+    (DeviceArray, dict(diodes=("VSS",)), "refused: diodes"),
+    (DeviceArray, dict(internal=("OUT",)), "refused: internal"),
+])
+def test_a_refused_prefix_or_net_keeps_its_reason(primitive, fields, reason):
+    base = dict(bits=2, rows=1, unit_width_um=2.5, unit_length_um=5.0, reference_units=2)
+    if primitive is DeviceArray:
+        base = dict(groups=PAIR)
+    draw = dict(name="draw_refused", primitive=primitive, about="", fields=dict(base, **fields))
+    assert not draws.accept(draw)
+    assert draw["result"].startswith(reason)
+
+
+def test_a_written_module_gives_the_drawn_parameter_set():
+    for draw in draws.draws(7, 4):
+        if draw["primitive"] in (MirrorArray, DeviceArray):
+            assert draws.accept(draw)
+            namespace = {}
+            exec(draws.module_text(draw), namespace)
+            assert namespace["PARAMS"] == draw["params"]
+
+
+def test_name_lists_print_joined():
+    draw = dict(fields=dict(internal=(), diodes=("G", "OUT"), drain_prefix="M_"))
+    assert draws.parameters(draw) == "internal=- diodes=G,OUT prefix=M_"
+
+
+def test_named_draws_are_replayed_alone():
+    every = draws.draws(7, 40)
+    replayed = draws.named(every, ["draw_s7_array_35", "draw_s7_mirror_02"])
+    assert [draw["name"] for draw in replayed] == ["draw_s7_mirror_02", "draw_s7_array_35"]
+    assert replayed[1]["fields"] == draws.draws(7, 40)[6 * 34 + 2]["fields"]
+    assert draws.named(every, []) == every
+
+
+@pytest.mark.parametrize("names", [["draw_s7_array_41"], ["draw_s8_array_01"], ["draw_s7_array_1"]])
+def test_a_name_that_was_not_drawn_fails(names):
+    with pytest.raises(ValueError, match="not among the draws"):
+        draws.named(draws.draws(7, 40), names)
+
+
+def test_a_garbled_only_list_stops_the_run(capsys):
+    with pytest.raises(SystemExit):
+        draws.main(["--seed", "7", "--count", "2", "--only", "draw_s7_mirror_01;draw_s7_array_01"])
+    assert "not among the draws" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
@@ -136,3 +242,28 @@ def test_missing_signoff_report_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(draws, "ROOT", str(tmp_path))
     with pytest.raises(RuntimeError, match="no report"):
         draws.signoff(str(tmp_path / "absent.toml"), 1, str(tmp_path / "signoff.log"))
+
+
+# ----------------------------------------------------------------------------
+# Open draws
+# ----------------------------------------------------------------------------
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "random_draws")
+
+
+@pytest.mark.xfail(strict=True, raises=interleave.InterleaveError,
+                   reason="the interleave check names groups by port labels, and an internal net has none")
+@pytest.mark.parametrize("name", ["draw_s7_array_35", "draw_s7_array_40", "draw_s8_array_05"])
+def test_interleaved_array_with_an_internal_net_passes_interleave(name, tmp_path):
+    draw = {"name": name, "module": os.path.join(CASES, f"{name}.py")}
+    draws.build(draw, str(tmp_path / "cells"), str(tmp_path / "tmp"))
+    assert draw.get("built"), draw.get("result")
+    interleave.check_groups(str(tmp_path / "cells" / name / f"{name}.gds"), cells.load(draw["module"]))
+
+
+@pytest.mark.xfail(strict=True, reason="the device array accepts an internal net that reaches gates alone, "
+                                       "which floats")
+@pytest.mark.parametrize("name", ["draw_s8_array_05", "draw_s8_array_16"])
+def test_internal_net_on_gates_alone_is_refused(name):
+    with pytest.raises(cells.ParameterError, match="internal"):
+        cells.load(os.path.join(CASES, f"{name}.py"))
