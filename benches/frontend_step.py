@@ -16,11 +16,13 @@ NAME           = "frontend_step"
 SYMBOL_S       = 10e-6
 RESET_S        = 200e-9
 
-# 5 ns edges stopped the fast corner's transient at reset's first falling
-# edge (time step too small in the antenna diode on RST)
-EDGE_S         = 10e-9
+# Shorter edges stopped the transient at a reset edge with the time step too
+# small in an antenna diode (5 ns on RST at fast, 10 ns on RSTB at tt)
+EDGE_S         = 20e-9
 
-STEPS          = 500
+# At 500 points a symbol (20 ns) the time step collapsed at a reset edge at tt or
+# fast, with no convergence in minutes; 2000 (5 ns) ran at every corner in 10 to 13 s
+STEPS          = 2000
 SAMPLE_AHEAD_S = 10e-9
 
 # The first two symbols settle the input and the integrator and are dropped.

@@ -75,7 +75,7 @@ def test_reset_and_inverter_are_switches_with_diodes():
     for part in (PARAMS.reset_n, PARAMS.reset_p, PARAMS.inverter):
         assert {group.role for group in part.groups} == {"switch"}
     assert PARAMS.reset_n.diodes == ("RST",) and PARAMS.inverter.diodes == ("RST",)
-    assert PARAMS.reset_p.diodes == ("RSTB",)
+    assert PARAMS.reset_p.diodes == ()
     assert {group.role for group in PARAMS.mirror.groups + PARAMS.p0.groups} == {"analog"}
 
 

@@ -125,8 +125,8 @@ class Frontend:
             groups=(Group("P0", fingers=self.p0_fingers, width_um=self.p0_width_um, length_um=self.p0_length_um,
                           gate="V1", source="VS2", drain="VOUT", device="pmos"),))
 
-    # The reset and inverter inputs reach gates alone, so each array carries
-    # an antenna diode on them
+    # RST reaches gates alone and will be wired across the tile, so both arrays on it
+    # carry an antenna diode. RSTB is the inverter's drain, which protects it.
     @property
     def reset_n(self):
         return DeviceArray(
@@ -137,7 +137,7 @@ class Frontend:
     @property
     def reset_p(self):
         return DeviceArray(
-            name="devices_fe_reset_p", kit=self.kit, diodes=("RSTB",),
+            name="devices_fe_reset_p", kit=self.kit,
             groups=(Group("RP", fingers=1, width_um=self.reset_width_um, length_um=self.reset_length_um,
                           gate="RSTB", source="VRST", drain="VOUT", device="pmos", role="switch"),))
 
