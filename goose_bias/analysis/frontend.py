@@ -407,8 +407,12 @@ SENSOR_DECK            = os.path.join(ROOT, "benches", "sensor.sp")
 RESET_LEVEL_V          = 0.3
 
 # Tight tolerances, because the sensor's far end must carry well under 1 pA
-# at the op point, and 1 pA is 133 nV across the sensor's 133 kOhm
-OPTIONS                = "reltol=1e-6 abstol=1e-15 vntol=1e-12"
+# at the op point, and 1 pA is 133 nV across the sensor's 133 kOhm. The op
+# starts with gmin stepping (noopiter): on the extracted block at slow, the
+# first plain iteration found a singular matrix at a tied dummy npn, whose
+# inner nodes carry almost no conductance with every terminal on VSS, and the
+# stepping reaches the same point (within 1e-9 V) without that warning.
+OPTIONS                = "reltol=1e-6 abstol=1e-15 vntol=1e-12 noopiter"
 
 # A start near the diode's V_BE keeps the slow corner's first op from a
 # singular first iteration in the rppd bank, which voids the run
