@@ -17,11 +17,12 @@ budgets) and worked concrete cases through the plan by hand and with small
 ngspice decks on the kit's models. Thirteen faults were found. The plan was
 changed for each of them, and no requirement was eased.
 
-The primitives, the own checks for interleave, rings, wells and dummies, and
+The primitives, the own checks for interleave, rings, wells and dummies,
 bias_dac with its linearity and compliance benches, its unit sizing and its two
-faults are built so far. They cover R1, R2, R12, S3, S4, D1, D4 and D5, and R7,
-R8 and R9 in part. The front end, the tile and the SNR stack do not exist yet,
-and every other row names the testbench, row or test that will cover it.
+faults, and the front end with its operating point, signal step and ring fault
+are built so far. They cover R1, R2, R9, R12, S3, S4, D1, D4 and D5, and R3,
+R4, R7 and R8 in part. The tile and the SNR stack do not exist yet, and every
+other row names the testbench, row or test that will cover it.
 
 The faults of the first review are listed in table 1.
 
@@ -45,20 +46,32 @@ The faults of the first review are listed in table 1.
    |      |          |                                                |                                        | weight), and the                   |
    |      |          |                                                |                                        | ``msb_fingers_cut_dnl`` fault.     |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R3   | high     | With the sensor's far end on a fixed source,   | The sensor is a 1 nA current plus the  | Calibration step of the SNR bench, |
-   |      |          | VIN is a divider between it and V_B, and the   | step beside a noiseless 133 kOhm G     | and a test case whose target lies  |
-   |      |          | code range moves the Q0 current by -20 % to    | element to VIN's operating point, and  | outside the code range. Not built  |
-   |      |          | +8 % around mid code. At slow the planned      | a code bisection that cannot bracket   | yet.                               |
-   |      |          | current lies 24 % above code 127 and the       | its target stops the bench with an     |                                    |
-   |      |          | sensor carries -35 to +17 nA instead of 1 nA.  | error.                                 |                                    |
+   | R3   | high     | With the sensor's far end on a fixed source,   | The sensor is a 1 nA current plus the  | The sensor model                   |
+   |      |          | VIN is a divider between it and V_B, and the   | step beside a noiseless 133 kOhm G     | (``benches/sensor.sp``) carries    |
+   |      |          | code range moves the Q0 current by -20 % to    | element to VIN's operating point, and  | the 1 nA current, the 300 pA step  |
+   |      |          | +8 % around mid code. At slow the planned      | a code bisection that cannot bracket   | and a noiseless 133 kOhm G element |
+   |      |          | current lies 24 % above code 127 and the       | its target stops the bench with an     | whose far end the front end's      |
+   |      |          | sensor carries -35 to +17 nA instead of 1 nA.  | error.                                 | testbenches hold at VIN's own      |
+   |      |          |                                                |                                        | operating point, where it carries  |
+   |      |          |                                                |                                        | under 0.002 pA at every corner on  |
+   |      |          |                                                |                                        | the extracted front end            |
+   |      |          |                                                |                                        | (``frontend_op``). The calibration |
+   |      |          |                                                |                                        | step of the SNR bench, with a test |
+   |      |          |                                                |                                        | case whose target lies outside the |
+   |      |          |                                                |                                        | code range, is not built yet.      |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R4   | high     | With C1 integrating at the first node and C2   | Noise sources are grouped where they   | Static noise test, SNR bench and   |
-   |      |          | at 100 fF, the second stage adds 0.58 mV rms   | enter (VIN and the second stage input) | matched-filter comparison. Not     |
-   |      |          | against a 2.03 mV step and the true SNR is     | and sized from .noise, and the         | built yet.                         |
-   |      |          | about 4 dB. A white plus 1/f source at VIN     | integration moves to R2 C2 near the    |                                    |
-   |      |          | cannot follow the input-referred density,      | symbol time.                           |                                    |
-   |      |          | which rises as f^2 above the first node's      |                                        |                                    |
-   |      |          | pole, and the bench would print about 11.7 dB. |                                        |                                    |
+   | R4   | high     | With C1 integrating at the first node and C2   | Noise sources are grouped where they   | The front end integrates on C2 (10 |
+   |      |          | at 100 fF, the second stage adds 0.58 mV rms   | enter (VIN and the second stage input) | pF) at R2 (1 MOhm), R2 C2 = 10.0   |
+   |      |          | against a 2.03 mV step and the true SNR is     | and sized from .noise, and the         | us at tt, and C1 (3 pF) only       |
+   |      |          | about 4 dB. A white plus 1/f source at VIN     | integration moves to R2 C2 near the    | limits the first node's bandwidth. |
+   |      |          | cannot follow the input-referred density,      | symbol time.                           | ``frontend_step`` samples the step |
+   |      |          | which rises as f^2 above the first node's      |                                        | at every corner (row               |
+   |      |          | pole, and the bench would print about 11.7 dB. |                                        | ``fe_step_sense``, and             |
+   |      |          |                                                |                                        | ``fe_step_ratio`` against a hand   |
+   |      |          |                                                |                                        | figure at tt). The noise grouping, |
+   |      |          |                                                |                                        | the static noise test, the SNR     |
+   |      |          |                                                |                                        | bench and the matched-filter       |
+   |      |          |                                                |                                        | comparison are not built yet.      |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R5   | high     | ngspice's trnoise draws a new sequence on      | Gaussian trrandom sources, which       | A test that runs the SNR bench     |
    |      |          | every run, even with a seed (three runs of one | repeat, are sized from .noise, and the | twice and expects the same figure. |
@@ -86,17 +99,20 @@ The faults of the first review are listed in table 1.
    | R8   | high     | One row of 137 units of 2.5/10 um is 1.49 mm   | The mirror sequence is folded in       | Partly. The folded mirror array (N |
    |      |          | long, and 30 pF of MIM with a dummy ring takes | serpentine order into an odd number of | = 7 in 3 rows and in 5 rows) is    |
    |      |          | 35,000 to 41,000 um2. Together they need       | rows, integrating capacitors get no    | built and passes ``signoff run``   |
-   |      |          | 88,000 to 94,000 um2 against 80,000 um2 before | dummy ring, the integration moves to   | for drc, lvs and pex. The          |
+   |      |          | 88,000 to 94,000 um2 against 80,000 um2 before | dummy ring, the integration moves to   | for drc, lvs and pex, and the      |
    |      |          | any bounding-box loss.                         | R2 (about 10 pF instead of 48 pF at    | interleave check finds every bit's |
    |      |          |                                                | R1), and the area budget is a          | slots and centroid in the GDS of   |
    |      |          |                                                | floorplan.                             | each mirror array in ``make        |
-   |      |          |                                                |                                        | checks``, and                      |
-   |      |          |                                                |                                        | ``tests/test_interleave.py`` fails |
-   |      |          |                                                |                                        | exchanged slots, an emptied slot   |
-   |      |          |                                                |                                        | and the LSB one grid step off the  |
-   |      |          |                                                |                                        | centre.                            |
-   |      |          |                                                |                                        |                                    |
-   |      |          |                                                |                                        | The ``tile_area`` row is not built |
+   |      |          |                                                |                                        | checks``                           |
+   |      |          |                                                |                                        | (``tests/test_interleave.py``      |
+   |      |          |                                                |                                        | fails exchanged slots, an emptied  |
+   |      |          |                                                |                                        | slot and the LSB one grid step off |
+   |      |          |                                                |                                        | the centre). The front end's C1    |
+   |      |          |                                                |                                        | and C2 carry no dummy ring, C2 is  |
+   |      |          |                                                |                                        | 10 pF at R2, and the extracted     |
+   |      |          |                                                |                                        | frontend takes 28190 um2 beside    |
+   |      |          |                                                |                                        | the 28565 um2 of bias_dac. The     |
+   |      |          |                                                |                                        | ``tile_area`` row is not built     |
    |      |          |                                                |                                        | yet.                               |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R9   | medium   | An npn array with common collector and base    | Named device groups have their own     | ``tests/test_npn_array.py`` builds |
@@ -107,8 +123,12 @@ The faults of the first review are listed in table 1.
    |      |          |                                                |                                        | with shared straps or a shared     |
    |      |          |                                                |                                        | base are caught. The dummies check |
    |      |          |                                                |                                        | passes the two end dummies, whose  |
-   |      |          |                                                |                                        | every terminal is on VSS. LVS of   |
-   |      |          |                                                |                                        | the front end is not built yet.    |
+   |      |          |                                                |                                        | every terminal is on VSS. The      |
+   |      |          |                                                |                                        | front end places the same cell,    |
+   |      |          |                                                |                                        | and ``signoff run`` lvs and the    |
+   |      |          |                                                |                                        | kit's LVS deck both match frontend |
+   |      |          |                                                |                                        | with Q0 on V1 and VIN and Qd on    |
+   |      |          |                                                |                                        | VB.                                |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R10  | medium   | With 200 symbols of each state the SNR         | The bench prints the standard error,   | Standard error printed by the SNR  |
    |      |          | estimate spreads by 0.33 dB, and a filter with | the comparison allows three standard   | bench, and the matched-filter      |
@@ -194,6 +214,15 @@ The faults of the second review are listed in table 2.
    |      |          |                                                |                                        | terminal is on one rail, and       |
    |      |          |                                                |                                        | ``tests/test_parts.py`` fails a    |
    |      |          |                                                |                                        | resistor in a ring with a switch.  |
+   |      |          |                                                |                                        | On frontend the ring check finds   |
+   |      |          |                                                |                                        | 22 rings, holding 110 analog       |
+   |      |          |                                                |                                        | devices (Q0, Qd, the resistors,    |
+   |      |          |                                                |                                        | the caps, P0 and the mirror), 4    |
+   |      |          |                                                |                                        | switch devices (the reset gate and |
+   |      |          |                                                |                                        | the inverter) and 22 tied dummies, |
+   |      |          |                                                |                                        | each ring of one class. The        |
+   |      |          |                                                |                                        | planted fault ``ring_gap``, which  |
+   |      |          |                                                |                                        | opens Q0's rings, is caught by it. |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
 
 3  Review of the device array change
