@@ -8,7 +8,7 @@ MACRO devices_fe_reset_p
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN devices_fe_reset_p 0 0 ;
-  SIZE 12.550 BY 12.560 ;
+  SIZE 12.550 BY 10.980 ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
@@ -30,7 +30,7 @@ MACRO devices_fe_reset_p
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 9.140 2.410 9.440 10.660 ;
+        RECT 9.140 2.410 9.440 8.070 ;
     END
   END RSTB
   PIN VRST
@@ -52,8 +52,8 @@ MACRO devices_fe_reset_p
   OBS
     LAYER Metal1 ;
       RECT 0.030 0.030 12.520 0.910 ;
-      RECT 0.030 0.910 0.910 11.650 ;
-      RECT 11.640 0.910 12.520 11.650 ;
+      RECT 0.030 0.910 0.910 10.070 ;
+      RECT 11.640 0.910 12.520 10.070 ;
       RECT 2.545 2.550 8.740 3.150 ;
       RECT 2.710 3.150 3.010 5.290 ;
       RECT 3.220 3.150 3.520 5.290 ;
@@ -71,15 +71,13 @@ MACRO devices_fe_reset_p
       RECT 5.200 6.690 5.870 7.250 ;
       RECT 4.145 6.990 4.505 7.250 ;
       RECT 4.175 7.250 4.475 8.070 ;
-      RECT 8.990 10.160 9.590 10.760 ;
-      RECT 0.030 11.650 12.520 12.530 ;
+      RECT 0.030 10.070 12.520 10.950 ;
     LAYER Metal2 ;
       RECT 7.690 0.270 8.090 0.670 ;
       RECT 8.390 2.650 8.790 3.050 ;
       RECT 2.710 3.790 10.140 4.090 ;
       RECT 2.710 4.390 10.840 4.690 ;
       RECT 2.710 7.770 9.440 8.070 ;
-      RECT 9.090 10.260 9.490 10.660 ;
   END
 END devices_fe_reset_p
 

@@ -211,8 +211,8 @@ MACRO frontend
       RECT 130.230 117.340 130.830 117.940 ;
       RECT 123.170 118.830 133.760 119.710 ;
       RECT 123.170 120.770 135.660 121.650 ;
-      RECT 123.170 121.650 124.050 132.390 ;
-      RECT 134.780 121.650 135.660 132.390 ;
+      RECT 123.170 121.650 124.050 130.810 ;
+      RECT 134.780 121.650 135.660 130.810 ;
       RECT 125.685 123.290 131.880 123.890 ;
       RECT 125.850 123.890 126.150 126.030 ;
       RECT 126.360 123.890 126.660 126.030 ;
@@ -247,8 +247,7 @@ MACRO frontend
       RECT 48.750 128.130 49.630 129.330 ;
       RECT 85.670 128.130 86.550 129.330 ;
       RECT 48.750 129.330 86.550 130.210 ;
-      RECT 132.130 130.900 132.730 131.500 ;
-      RECT 123.170 132.390 135.660 133.270 ;
+      RECT 123.170 130.810 135.660 131.690 ;
       RECT 0.030 138.460 2.590 138.760 ;
       RECT 2.990 138.460 4.310 138.760 ;
       RECT 4.710 138.460 6.030 138.760 ;
@@ -585,7 +584,6 @@ MACRO frontend
       RECT 82.460 128.000 82.760 141.850 ;
       RECT 125.850 128.510 132.580 128.810 ;
       RECT 49.040 129.570 49.340 141.850 ;
-      RECT 132.230 131.000 132.630 131.400 ;
       RECT 44.350 138.610 44.650 141.850 ;
       RECT 0.320 140.180 0.620 141.850 ;
       RECT 40.380 150.650 40.680 154.300 ;
@@ -784,7 +782,7 @@ MACRO frontend
       RECT 131.780 110.090 132.080 115.750 ;
       RECT 130.880 121.010 131.180 128.810 ;
       RECT 131.580 123.150 131.880 128.810 ;
-      RECT 132.280 123.150 132.580 131.400 ;
+      RECT 132.280 123.150 132.580 128.810 ;
       RECT 132.980 123.150 133.280 128.810 ;
       RECT 133.680 123.150 133.980 128.810 ;
       RECT 0.320 141.450 0.620 149.650 ;
