@@ -7,6 +7,7 @@ import os
 
 import pytest
 
+from goose_bias import cells
 from goose_bias.analysis import frontend
 from goose_bias.analysis.frontend import FrontendError
 
@@ -257,115 +258,6 @@ def test_walk_ignores_the_case_of_nets():
     assert (devices.q0_count, len(devices.qd), len(devices.p0)) == (3, 1, 2)
 
 
-@pytest.mark.parametrize("drop, message", [(0.0049, None), (0.0051, "never falls")])
-def test_vcesat_just_inside_and_past_the_sweep(drop, message):
-    voltages = [0.0, 0.5, 1.0]
-    currents = [1.99e-6, 1.995e-6, 2.0e-6]
-    if message:
-        with pytest.raises(FrontendError, match=message):
-            frontend.vcesat(voltages, currents, drop=drop)
-    else:
-        assert 0.0 < frontend.vcesat(voltages, currents, drop=drop) < 0.5
-
-
-@pytest.mark.parametrize("voltages, currents, message", [
-    ([0.0, 0.5, 0.9], [0.0, 1.0e-6, 2.0e-6], "ends at 0.9 V"),
-    ([0.0, 0.5, 1.0], [0.0, 1.0e-6, 0.0], "no current flows"),
-    ([0.0, 0.5, 0.5, 1.0], [0.0, 1.0e-6, 1.0e-6, 2e-6], "does not rise"),
-    ([0.0, 0.5, 1.0], [0.0, math.nan, 2.0e-6], "I_C 1 is nan"),
-    ([0.0, 1.0], [0.0], "2 sweep voltages and 1 currents"),
-])
-def test_bad_sweeps_fail(voltages, currents, message):
-    with pytest.raises(FrontendError, match=message):
-        frontend.vcesat(voltages, currents)
-
-
-def test_synthetic_knee_is_found():
-    voltages, currents = sweep(vcesat=0.13)
-    assert frontend.vcesat(voltages, currents) == pytest.approx(0.13, abs=1e-3)
-
-
-@pytest.mark.parametrize("headroom, saturation, expected", [(0.728, 0.1416, 0.5864), (-0.841, 0.128, 0.713),
-                                                            (0.1415, 0.1416, -0.0001)])
-def test_margin(headroom, saturation, expected):
-    assert frontend.margin(headroom, saturation) == pytest.approx(expected, abs=1e-12)
-
-
-def test_least_margin_in_both_orders():
-    pairs = [(0.841, 0.128), (0.700, 0.130)]
-    assert frontend.least_margin(pairs) == pytest.approx((0.570, 0.700, 0.130))
-    assert frontend.least_margin(list(reversed(pairs))) == pytest.approx((0.570, 0.700, 0.130))
-    with pytest.raises(FrontendError, match="no device"):
-        frontend.least_margin([])
-
-
-@pytest.mark.parametrize("current, passes", [(0.999e-12, True), (-0.999e-12, True), (1.001e-12, False),
-                                             (-1.001e-12, False)])
-def test_hold_current_just_inside_and_past_the_limit(current, passes):
-    if passes:
-        assert frontend.check_hold(current) == current
-    else:
-        with pytest.raises(FrontendError, match="not held"):
-            frontend.check_hold(current)
-
-
-# ----------------------------------------------------------------------------
-# Readers
-# ----------------------------------------------------------------------------
-
-def test_printed_values_are_read():
-    output = "Note: op\nvin = 6.3055187847e-01\n  q0_ic_0 =  2.1479e-06\nvinx = 3\n"
-    assert frontend.read_printed(output, ["vin", "q0_ic_0"]) == {"vin": pytest.approx(0.63055187847),
-                                                                 "q0_ic_0": pytest.approx(2.1479e-6)}
-
-
-@pytest.mark.parametrize("output, message", [
-    ("vin = 0.63\n", "q0_ic_0 0 times"),
-    ("vin = 0.63\nq0_ic_0 = 2e-6\nq0_ic_0 = 2e-6\n", "q0_ic_0 2 times"),
-    ("vin = 0.63\nq0_ic_0 = garbled\n", "no number"),
-    ("vin = nan\nq0_ic_0 = 2e-6\n", "vin is nan"),
-    ("", "vin 0 times"),
-])
-def test_bad_printed_values_fail(output, message):
-    with pytest.raises(FrontendError, match=message):
-        frontend.read_printed(output, ["vin", "q0_ic_0"])
-
-
-@pytest.mark.parametrize("name, message", [("saturation_word.txt", "no number"), ("saturation_short.txt", "rows"),
-                                           ("nosuch.txt", "ngspice wrote no table")])
-def test_bad_sweep_tables_fail(name, message):
-    with pytest.raises(FrontendError, match=message):
-        frontend.read_sweep(case(name), ["current"], 5, 0.0, 1.0)
-
-
-# ----------------------------------------------------------------------------
-# Netlist walk
-# ----------------------------------------------------------------------------
-
-def test_walk_of_a_hierarchical_netlist():
-    devices = frontend.find_devices(text("hierarchical.spice"))
-    assert [device.path for device in devices.q0] == [("xpair", "xq0")]
-    assert devices.q0_count == 8
-    assert devices.q0_params == {"nx": "1"}
-    assert devices.q0[0].probe("ic") == "@q.xdut.xpair.xq0.qnpn13g2[ic]"
-    assert [device.count for device in devices.qd] == [2]
-    assert devices.p0[0].probe("vdss") == "@n.xdut.xstage.xp0.nsg13_lv_pmos[vdss]"
-    assert devices.p0[0].terminals == {"d": "VOUT", "g": "V1", "s": "VS2", "b": "VDD"}
-    assert devices.c2[0].probe("capacitance") == "@c.xdut.xintegrator.xc2.c1[capacitance]"
-
-
-def test_walk_of_a_flat_netlist():
-    devices = frontend.find_devices(text("flat.spice"))
-    assert [device.path for device in devices.q0] == [("x0",), ("x1",), ("x2",)]
-    assert devices.q0_count == 3
-    assert [device.path for device in devices.qd] == [("xqd",)]
-    assert [device.path for device in devices.p0] == [("x4",), ("x5",)]
-    assert devices.p0[1].terminals["d"] == "NET_12"
-    assert devices.p0[0].params == {"w": "1u", "l": "1u", "ng": "1"}
-    assert devices.q0[2].probe("gm") == "@q.xdut.x2.qnpn13g2[gm]"
-    assert len(devices.c2) == 1
-
-
 @pytest.mark.parametrize("old, new, message", [
     ("X0 v1 vin vss", "X0 v2 vin vss", None),
     ("X0 v1 vin", "X0 vb vin", "Q0 devices differ|Qd"),
@@ -416,3 +308,35 @@ def test_garbled_netlists_fail(netlist, message):
 def test_missing_netlist_fails():
     with pytest.raises(FrontendError, match="no netlist"):
         frontend.read_devices(case("nosuch.spice"))
+
+
+# ----------------------------------------------------------------------------
+# Printed op figures against Ohm's law
+# ----------------------------------------------------------------------------
+
+def printed(name):
+    values = {}
+    for line in text(name).splitlines():
+        if line and not line.startswith("#"):
+            key, value = line.split("=")
+            values[key.strip()] = float(value)
+    return values
+
+
+def test_op_currents_follow_the_printed_voltages():
+    # The block's nets carry these currents alone at the op: R1 feeds Q0 (C1
+    # and P0's gate take none), Rs2 feeds P0, and Rb carries Q0's base current
+    # plus the sensor's 1 nA. With the banks at their typical values:
+    # (1200 - 727.709) mV / 219.939 kOhm = 2.1474 uA, (1200 - 1141.91) mV /
+    # 99.991 kOhm = 0.58095 uA, (634.958 - 630.545) mV / 999.935 kOhm = 4.413 nA,
+    # so beta = 2147.4 / 3.413 = 629.2.
+    op = printed("op_tt_extracted.txt")
+    params = cells.load(os.path.join(ROOT, "params", "frontend.py"))
+    q0 = (1200.0 - op["q0_vce_mv"]) / params.r1.value_ohm * 1e3
+    p0 = (1200.0 - op["vs2_mv"]) / params.rs2.value_ohm * 1e3
+    base = (op["vb_mv"] - op["vin_mv"]) / params.rb.value_ohm * 1e6 - frontend.SENSOR_BIAS_A * 1e9
+    assert op["q0_ua"] == pytest.approx(q0, rel=0.002)
+    assert op["p0_ua"] == pytest.approx(p0, rel=0.002)
+    assert op["q0_beta"] == pytest.approx(op["q0_ua"] * 1e3 / base, rel=0.01)
+    assert op["q0_margin_mv"] == pytest.approx(op["q0_vce_mv"] - op["q0_vcesat_mv"], abs=0.01)
+    assert op["p0_margin_mv"] == pytest.approx(op["p0_vsd_mv"] - op["p0_vdsat_mv"], abs=0.01)

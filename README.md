@@ -35,7 +35,7 @@ The specification is signoff/readout.limits.toml, an unchanged copy of the locke
 
 Each cell is made from one parameter set in params/, a frozen dataclass whose fields carry their unit. A set outside the kit's limits or a rule of its primitive raises ValueError naming the field and the limit. The schematic is written from the parameters alone, never from the drawn geometry.
 
-The cells built now are listed below. The areas are those that `signoff run signoff/readout.toml` reported from LVS in a `make test` run of this tree on 2026-12-20, and the kit LVS column is the outcome of `make kit-lvs` in the same run.
+The cells built now are listed below. The areas are those that `signoff run signoff/readout.toml` reported from LVS in a `make test` run of this tree on 2026-12-21, and the kit LVS column is the outcome of `make kit-lvs` in the same run.
 
 | cell                   | primitive     | configuration                                                                                                                    | area (um2) | kit LVS |
 |------------------------|---------------|----------------------------------------------------------------------------------------------------------------------------------|------------|---------|
@@ -56,22 +56,24 @@ The cells built now are listed below. The areas are those that `signoff run sign
 | devices_dac_replica    | device array  | bias_dac's replica: 0.3/3.81 um cascode diode on two 0.3/10 um in series, and the 3.07/10 um unit that feeds the turnaround      | 847        | match   |
 | devices_dac_turnaround | device array  | bias_dac's PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA                                                                       | 783        | match   |
 | mirror_dac             | mirror array  | bias_dac's mirror: 7 bits, 5 rows, 3.07/10 um units, 64 reference units (1:1), drains M0 to M6                                   | 16830      | match   |
-| devices_fe_mirror      | device array  | front end PMOS bias mirror, 4 + 4 fingers of 2/5 um, interleaved                                                                 | 792        | match   |
-| devices_fe_p0          | device array  | P0, 4 fingers of 5/1 um sg13_lv_pmos                                                                                             | 310        | match   |
-| devices_fe_reset_n     | device array  | reset gate NMOS half, 0.5/0.13 um, gate RST                                                                                      | 91         | match   |
-| devices_fe_reset_p     | device array  | reset gate PMOS half, 0.5/0.13 um, gate RSTB                                                                                     | 125        | match   |
-| devices_fe_inverter    | device array  | RST inverter, 0.5/0.13 um nmos and 1/0.13 um pmos                                                                                | 175        | match   |
+| devices_fe_mirror      | device array  | front end PMOS bias mirror, MIN on IBIAS and MOUT to VB, 4 + 4 fingers of 2/5 um, interleaved                                    | 792        | match   |
+| devices_fe_p0          | device array  | P0, one finger of 2/1 um sg13_lv_pmos, gate V1, source VS2, drain VOUT                                                           | 174        | match   |
+| devices_fe_reset_n     | device array  | reset gate NMOS half, 1.5/0.13 um, gate RST, a diode on RST                                                                      | 121        | match   |
+| devices_fe_reset_p     | device array  | reset gate PMOS half, 1.5/0.13 um, gate RSTB                                                                                     | 152        | match   |
+| devices_fe_inverter    | device array  | RST inverter, 1.5/0.13 um nmos and 3/0.13 um pmos, a diode on RST                                                                | 229        | match   |
 | devices_min            | device array  | one nmos and one pmos finger of 0.3/0.13 um (smallest)                                                                           | 174        | match   |
 | devices_max            | device array  | one nmos and one pmos finger of 10/10 um (largest)                                                                               | 1401       | match   |
 | bias_dac               | block         | 7-bit cascoded current sink from the five DAC cells above, section 11                                                            | 28565      | match   |
-| npn_q0_qd              | npn array     | Q0 of 8 devices (VC1, VIN) and Qd of 1 at the centre (diode on VB), Nx 1, emitters on VSS                                        | 842        | match   |
+| npn_q0_qd              | npn array     | Q0 of 8 devices (V1, VIN) and Qd of 1 at the centre (diode on VB), Nx 1, emitters on VSS                                         | 842        | match   |
 | npn_nx10               | npn array     | QA of 2 devices and QB of 1 at the centre, Nx 10, own emitter net VE, Metal5 straps                                              | 1256       | match   |
-| res_rppd_1meg          | resistor bank | Rb: 1 MOhm rppd, 49 segments of 0.5 x 39.91 um                                                                                   | 2145       | match   |
-| res_rhigh_1meg         | resistor bank | 1 MOhm rhigh, 23 segments of 1 x 29.3 um                                                                                         | 1300       | match   |
-| res_rhigh_100k         | resistor bank | 100 kOhm rhigh, 5 segments of 1 x 13.42 um                                                                                       | 247        | match   |
-| cap_10p                | cap array     | C2: 10 pF, 2 x 2 units of 40.77 um in parallel                                                                                   | 7702       | match   |
-| cap_3p                 | cap array     | C1: 3 pF, one unit of 44.67 um                                                                                                   | 2469       | match   |
+| res_rppd_1meg          | resistor bank | Rb: 1 MOhm rppd from VB to VIN, 49 segments of 0.5 x 39.91 um                                                                    | 2145       | match   |
+| res_rhigh_1meg         | resistor bank | R2: 1 MOhm rhigh from VOUT to R2L, 23 segments of 1 x 29.3 um                                                                    | 1300       | match   |
+| res_rhigh_100k         | resistor bank | Rs2: 100 kOhm rhigh from VDD to VS2, 5 segments of 1 x 13.42 um                                                                  | 247        | match   |
+| res_rhigh_r1           | resistor bank | R1: 220 kOhm rhigh from VDD to V1, 10 segments of 1 x 14.77 um                                                                   | 400        | match   |
+| cap_10p                | cap array     | C2: 10 pF on VOUT, 2 x 2 units of 40.77 um in parallel                                                                           | 7702       | match   |
+| cap_3p                 | cap array     | C1: 3 pF on V1, one unit of 44.67 um                                                                                             | 2469       | match   |
 | cap_ratio              | cap array     | 8 units against 1 of 10 um in common centroid, ring of 16 dummies                                                                | 5544       | match   |
+| frontend               | block         | integrating voltage-amplifier front end from the twelve front end cells above, section 12                                       | 28190      | match   |
 
 The primitives hold two rules of their own beyond the kit's device limits. A unit, guarded device or device array finger is at least 0.3 um wide, because narrower PCells widen their source and drain around the gate pad. A mirror unit is at least 0.5 um long, so that its gate pad holds a contact.
 
@@ -134,7 +136,7 @@ The known limits of the checks are these. The dummies check tells nets apart by 
 
 ### 4.2 Passive values
 
-`make passives` runs each resistor bank and cap array from its `signoff extract` netlist in ngspice at tt (res_typ, cap_typ), one thread and one run folder a cell in build/passives/. A bank is driven by 1 V at A with B and VSS at 0 V, and its resistance is the inverse of the current. A cap array is driven by 1 V of AC at 100 kHz on one group's top net with every other port at 0 V, and its capacitance is the imaginary part of the current over 2 pi f. Each figure is set beside a hand value, and the check fails a figure more than 10 % away, a netlist that is missing or cannot be simulated, and simulator output it cannot read.
+`make passives` runs each resistor bank and cap array from its `signoff extract` netlist in ngspice at tt (res_typ, cap_typ), one thread and one run folder a cell in build/passives/. A bank is driven by 1 V at its first end with the other end and VSS at 0 V, and its resistance is the inverse of the current. A cap array is driven by 1 V of AC at 100 kHz on one group's top net with every other port at 0 V, and its capacitance is the imaginary part of the current over 2 pi f. Each figure is set beside a hand value, and the check fails a figure more than 10 % away, a netlist that is missing or cannot be simulated, and simulator output it cannot read.
 
 The hand resistance is N (R_s l / (w + 2 dw) + 2 r_z / w), from the typical sheet value R_s (260 ohm/sq for rppd, 1360 for rhigh), the width offset dw (+0.006 um and -0.04 um) and the head resistance r_z (35 and 80 ohm um) of the kit's model cards. The hand capacitance is the unit count times 1.5 fF/um2 of area plus 0.04 fF/um of edge. Both were held against ngspice runs of two-segment and two-unit netlists, which agreed within 0.1 % (`tests/test_passives.py`).
 
@@ -142,11 +144,12 @@ The figures of the same `make test` run are listed below. The extraction carries
 
 | cell           | driven | extracted    | hand         | deviation |
 |----------------|--------|--------------|--------------|-----------|
-| res_rppd_1meg  | A      | 999.935 kOhm | 999.933 kOhm | +0.00 %   |
-| res_rhigh_1meg | A      | 999.882 kOhm | 999.880 kOhm | +0.00 %   |
-| res_rhigh_100k | A      | 99.992 kOhm  | 99.991 kOhm  | +0.00 %   |
-| cap_10p        | TOP    | 10.029 pF    | 9.999 pF     | +0.29 %   |
-| cap_3p         | TOP    | 3.012 pF     | 3.000 pF     | +0.38 %   |
+| res_rppd_1meg  | VB     | 999.935 kOhm | 999.933 kOhm | +0.00 %   |
+| res_rhigh_1meg | VOUT   | 999.882 kOhm | 999.880 kOhm | +0.00 %   |
+| res_rhigh_100k | VDD    | 99.992 kOhm  | 99.991 kOhm  | +0.00 %   |
+| res_rhigh_r1   | VDD    | 219.939 kOhm | 219.939 kOhm | -0.00 %   |
+| cap_10p        | VOUT   | 10.029 pF    | 9.999 pF     | +0.29 %   |
+| cap_3p         | V1     | 3.012 pF     | 3.000 pF     | +0.38 %   |
 | cap_ratio      | TOPM   | 1.254 pF     | 1.213 pF     | +3.38 %   |
 | cap_ratio      | TOPU   | 0.163 pF     | 0.152 pF     | +7.46 %   |
 
@@ -259,12 +262,55 @@ The faults that the block carries are listed below. Each is a patch in tests/fau
 
 In the same CI run all three were caught. The LVS of the cut mirror found the MSB group at a merged width of 193.41 um in the layout against 196.48 um in the schematic, and its DNL rose to 0.98 LSB at every corner. With the MSB cascode at 0.13 um the code 64 current moved by 1.20 to 5.89 % over the corners, past the limit at tt and fast.
 
-## 12 Repository
+## 12 Front end
+
+frontend is the integrating voltage amplifier that turns the sensor's 300 pA step into a step at VOUT for a later comparator. Q0, a group of 8 npn13G2 devices with its emitters on VSS, senses VIN. Its bias diode Qd, one device at the centre of the same array, sets V_B, and Rb (1 MOhm of rppd) joins V_B to VIN, so Q0 carries about eight times Qd's current less the drop of its base current across Rb. A PMOS mirror turns the current that the DAC sinks out of IBIAS into Qd's current. R1 (220 kOhm of rhigh) loads Q0 and sets a first-stage gain of about 18, and C1 (3 pF) limits that node's noise bandwidth. The second stage P0 (2/1 um) with its source degeneration Rs2 (100 kOhm) drives its current into R2 (1 MOhm) and C2 (10 pF), so R2 C2 is 10 us, one symbol. A transmission gate resets VOUT to VRST while RST is high, and an inverter inside the block makes the gate's complement RSTB. VIN is not reset, because its time constant (about 0.23 us) is far shorter than a symbol.
+
+The ports are listed below.
+
+| port  | direction | function                                                         |
+|-------|-----------|------------------------------------------------------------------|
+| VIN   | inout     | sensor node                                                      |
+| IBIAS | input     | bias current, 320 nA at the planned point, sunk by bias_dac      |
+| RST   | input     | reset, active high, 0 V or VDD                                   |
+| VRST  | input     | reset level of VOUT (0.3 V in the testbenches)                   |
+| VOUT  | output    | integrator output, sampled at the end of each symbol             |
+| VDD   | supply    | R1, Rs2, the mirror, the reset gate's PMOS half and the inverter |
+| VSS   | supply    | emitters, R2, C1, C2, rings and substrate                        |
+
+The block places twelve library cells and nothing else but wiring. They are listed below. Each cell's parameter module takes its part from params/frontend.py, so the cell that is signed off alone is the one the block places. R1 is 220 kOhm instead of the starting value of 100 kOhm, because R1 must drop P0's V_SG and its degeneration at Q0's current, and C2 is 10 pF instead of 100 fF, so that R2 C2 is one symbol. The reset gate and the inverter are 1.5 um wide because the kit's antenna rule Ant.e counts the MIM bottom plates on VSS against the gate area of the VSS-tied dummies, and at 0.5 um those 0.13 um dummies reached a ratio of 36200 against 20000.
+
+| cell                | contents                                                              |
+|---------------------|-----------------------------------------------------------------------|
+| npn_q0_qd           | Q0 (8 devices, collector V1, base VIN) and Qd (1, on VB) at the centre |
+| res_rppd_1meg       | Rb, VB to VIN                                                         |
+| res_rhigh_r1        | R1, VDD to V1                                                         |
+| res_rhigh_100k      | Rs2, VDD to VS2                                                       |
+| res_rhigh_1meg      | R2, VOUT to VSS                                                       |
+| cap_3p              | C1, V1 to VSS, no dummy ring                                          |
+| cap_10p             | C2, VOUT to VSS, no dummy ring                                        |
+| devices_fe_mirror   | PMOS mirror, MIN on IBIAS and MOUT to VB, ABBA, in its own NWell      |
+| devices_fe_p0       | P0, in its own NWell                                                  |
+| devices_fe_reset_n  | the reset gate's NMOS half, in a switch ring                          |
+| devices_fe_reset_p  | the reset gate's PMOS half, in a switch ring and NWell                |
+| devices_fe_inverter | the RST inverter, in a switch ring and NWell                          |
+
+The caps sit in the bottom row, the resistor banks above them with the three small arrays of P0 and the reset gate stacked at their side, and the npn array, the mirror and the inverter in the top row. Each part keeps its own ring. A resistor bank's ends and every ring are carried up on Metal2 into the channel above their row, where they become short Metal3 buses. From there, and from the device arrays' Metal3 buses and the npn array's Metal3 tracks, each net runs on Metal4 straps to one Metal5 trunk, and the ports are Metal5 pins at the top edge. No trunk crosses a cap, because the caps' bottom plates are Metal5. The top plates leave the caps on TopMetal1 and drop onto their trunks through TopVia1 in the channel above the caps. This routing is shared with bias_dac. RST carries an antenna diode in both arrays it reaches, because the tile will wire it across its width, and RSTB, an inverter drain, needs none.
+
+### 12.1 Figures
+
+{FIGURES}
+
+### 12.2 Planted fault
+
+ring_gap is a patch in tests/faults/ that stops the left side bar of every Q0 device's guard ring 0.6 um short of its top bar, on Activ and on Metal1. The gap is wider than the spacing rules, and the ring's other three sides still join both ends of the bar, so signoff's DRC and LVS pass on the patched copy (`signoff run --only drc,lvs` on such a copy passed both). The ring check fails it, because each of Q0's devices then lies outside every ring's hole. signoff runs it as a [[fault]] whose command is the ring check on frontend.
+
+## 13 Repository
 
 | path                 | contents                                                                                   |
 |----------------------|--------------------------------------------------------------------------------------------|
 | goose_bias/          | kit layer, drawing, primitives, views and the build step                                   |
-| goose_bias/blocks/   | bias_dac, built from the primitives                                                        |
+| goose_bias/blocks/   | bias_dac and frontend, built from the primitives, and their shared netlists and routing    |
 | goose_bias/checks/   | the project's own checks: kit LVS, antenna, interleave, rings, wells, dummies              |
 | goose_bias/analysis/ | figures computed from simulator output                                                     |
 | goose_bias/sizing/   | SciPy sizing over batch ngspice runs                                                       |
