@@ -37,6 +37,12 @@ def test_bad_field_is_refused(field, value, words):
         dataclasses.replace(PARAMS, **{field: value})
 
 
+@pytest.mark.parametrize("index", range(5))
+def test_each_part_is_the_cell_signed_off_alone(index):
+    part = PARAMS.parts[index]
+    assert cells.load(os.path.join(ROOT, "params", f"{part.name}.py")) == part
+
+
 def test_parts_share_the_block_nets():
     mirror, cascodes, switches, replica, turnaround = PARAMS.parts
     drains = {mirror.drain(bit) for bit in range(bias_dac.BITS)}

@@ -128,7 +128,7 @@ The rules of each check are listed below.
 | wells      | GDS of every cell                      | no NWell polygon holds analog and switch devices together, and every pmos lies in an NWell                                                                                                                                                                                                                                                                                     |
 | dummies    | `signoff extract` netlist and pin list | every MOS with drain and source on one supply has its gate and bulk there too, an npn, resistor or capacitor with every terminal on one supply counts as tied, the number of tied dummies equals the parameter set's (on each rail where the primitive counts them by rail), and every gate net reaches a port or a terminal other than a gate                                 |
 
-The interleave check finds each unit finger, gathers the fingers into rows by height, and reads them in serpentine order, the even rows from the left and the odd rows from the right. Tied dummies are skipped, and the bit fingers are numbered 1 to 2^N - 1 in that order. The array centre is taken from the median row ends and the median row heights, so that one displaced finger does not move the centre with it. Rings are found as drawn (Activ with pSD outside an NWell), so that poly laid across a ring shows as a channel outside the hole and not as a notch.
+The interleave check judges the mirror arrays and the interleaved device arrays as cells of their own. A block places those same cells unchanged (`tests/test_bias_dac.py` and `tests/test_frontend.py` hold each part equal to its cell), and the check reports a block as having nothing to judge, because the block's GDS carries no part's labels. The interleave check finds each unit finger, gathers the fingers into rows by height, and reads them in serpentine order, the even rows from the left and the odd rows from the right. Tied dummies are skipped, and the bit fingers are numbered 1 to 2^N - 1 in that order. The array centre is taken from the median row ends and the median row heights, so that one displaced finger does not move the centre with it. Rings are found as drawn (Activ with pSD outside an NWell), so that poly laid across a ring shows as a channel outside the hole and not as a notch.
 
 The ring and well checks read each device's class from the traced nets. VDD and VSS are the rails. A net is digital when it carries a digital port (D followed by a number, or RST), or when it is the diffusion of a device whose gate is digital and whose other diffusion sits on a rail (an inverter's output), repeated until no net changes. A device whose gate is digital is a switch, a device with every terminal on one rail is a neutral dummy, and every other device is analog. An npn, resistor or capacitor has no gate, so it is analog unless it is such a dummy. Where a device lies in nested rings, the innermost ring that holds one class passes it.
 
