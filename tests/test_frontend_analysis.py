@@ -209,7 +209,7 @@ def test_printed_values_are_read():
     ("vin = 0.63\n", "q0_ic_0 0 times"),
     ("vin = 0.63\nq0_ic_0 = 2e-6\nq0_ic_0 = 2e-6\n", "q0_ic_0 2 times"),
     ("vin = 0.63\nq0_ic_0 = garbled\n", "no number"),
-    ("vin = nan\nq0_ic_0 = 2e-6\n", "vin is nan"),
+    ("vin = nan\nq0_ic_0 = 2e-6\n", "vin = nan"),
     ("", "vin 0 times"),
 ])
 def test_bad_printed_values_fail(output, message):

@@ -4,14 +4,12 @@
 
 import math
 import os
-import re
-import sys
 from dataclasses import dataclass
 
-from goose_bias import ngspice
+from goose_bias.analysis.bench import (BenchError, Settings, instance, read_printed, read_sweep,  # noqa: F401
+                                       read_table, report, run, settings, subckt_ports)
 
 CODES       = 128
-PRINTED     = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 # ngspice's default tolerances left code 64 of a mismatch sample 0.004 LSB
 # away from its own op point. These keep every spot code within 0.0001 LSB.
@@ -19,8 +17,8 @@ OPTIONS     = "reltol=1e-5 vntol=1e-9"
 CONTROL     = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
 
 
-class DacError(Exception):
-    pass
+# A DAC figure that cannot be made fails as any bench does
+DacError = BenchError
 
 
 # ----------------------------------------------------------------------------
@@ -104,39 +102,6 @@ def deviation_pct(currents):
 # Simulator output
 # ----------------------------------------------------------------------------
 
-def read_table(path, names, rows):
-    """Columns of a wrdata file with wr_singlescale and wr_vecnames, by name.
-
-    The first line names the columns. Lines starting with # are comments,
-    which ngspice never writes, so that case files can name their generator.
-    """
-    if not os.path.isfile(path):
-        raise DacError(f"{path}: ngspice wrote no table")
-    with open(path, errors="replace") as stream:
-        lines = [line.split() for line in stream if line.strip() and not line.lstrip().startswith("#")]
-    if not lines:
-        raise DacError(f"{path}: empty table")
-    header, body = lines[0], lines[1:]
-    if header != list(names):
-        raise DacError(f"{path}: columns {' '.join(header)}, expected {' '.join(names)}")
-    if len(body) != rows:
-        raise DacError(f"{path}: {len(body)} rows, expected {rows}")
-
-    columns = {name: [] for name in names}
-    for number, words in enumerate(body, start=2):
-        if len(words) != len(names):
-            raise DacError(f"{path}: line {number} holds {len(words)} values, expected {len(names)}")
-        for name, word in zip(names, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise DacError(f"{path}: line {number}: {word!r} is no number") from None
-            if not math.isfinite(value):
-                raise DacError(f"{path}: line {number}: {name} is {value}")
-            columns[name].append(value)
-    return columns
-
-
 def read_codes(path, name="current"):
     """The 128 code currents of a linearity sweep, which must run over codes 0 to 127 in order."""
     columns = read_table(path, ["v-sweep", name], CODES)
@@ -146,59 +111,9 @@ def read_codes(path, name="current"):
     return columns[name]
 
 
-def read_sweep(path, names, points, start, stop):
-    """The columns of a sweep of points from start to stop, each in its order."""
-    columns = read_table(path, ["v-sweep"] + list(names), points)
-    scale = columns["v-sweep"]
-    step = (stop - start) / (points - 1)
-    for index, value in enumerate(scale):
-        if abs(value - (start + index * step)) > 1e-6 * max(1.0, abs(step)):
-            raise DacError(f"{path}: point {index} is at {value:g}, expected {start + index * step:g}")
-    return columns
-
-
-def read_printed(text, names):
-    """Values that the deck prints as 'name = value', each exactly once."""
-    found = {name: [] for name in names}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if match and match.group(1) in found:
-            found[match.group(1)].append(match.group(2))
-
-    values = {}
-    for name, words in found.items():
-        if len(words) != 1:
-            raise DacError(f"ngspice printed {name} {len(words)} times, expected once")
-        try:
-            values[name] = float(words[0])
-        except ValueError:
-            raise DacError(f"ngspice printed {name} = {words[0]!r}, which is no number") from None
-        if not math.isfinite(values[name]):
-            raise DacError(f"ngspice printed {name} = {values[name]}")
-    return values
-
-
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-
-def subckt_ports(path, cell):
-    """The port list of .subckt CELL in a netlist, continuation lines included."""
-    if not os.path.isfile(path):
-        raise DacError(f"{path}: no netlist")
-    with open(path, errors="replace") as stream:
-        lines = stream.read().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = words[2:]
-            for following in lines[index + 1:]:
-                if not following.startswith("+"):
-                    break
-                ports += following[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise DacError(f"{path}: no .subckt {cell}")
-
 
 def deck_head(title, settings, ports, cell, bits, reference_na, iout_v):
     """Title, models, netlist and options, the DAC on its bench nets, and its supply, reference and output."""
@@ -219,76 +134,18 @@ def deck_head(title, settings, ports, cell, bits, reference_na, iout_v):
             ""]
 
 
-def instance(name, cell, ports, nets):
-    """An X line that joins each port of the cell to its bench net by name, whatever the port order."""
-    wanted = {port.upper(): net for port, net in nets.items()}
-    found = [port.upper() for port in ports]
-    if len(set(found)) != len(found):
-        raise DacError(f".subckt {cell} names a port twice: {' '.join(ports)}")
-    missing = sorted(set(wanted) - set(found))
-    unknown = sorted(set(found) - set(wanted))
-    if missing or unknown:
-        raise DacError(f".subckt {cell} lacks {', '.join(missing) or 'no port'} "
-                       f"and has {', '.join(unknown) or 'no other port'}")
-    return f"{name} {' '.join(wanted[port] for port in found)} {cell}"
-
-
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Settings:
-    folder: str
-    header: str
-    netlist: str
-    corner: str
-    vdd: float
-    seed: str
-
-
-def settings(environment=None):
-    """The corner and files that signoff hands a command bench."""
-    environment = os.environ if environment is None else environment
-    values = {}
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
-        if not environment.get(key):
-            raise DacError(f"{key} is not set, so this is no run of signoff")
-        values[key] = environment[key]
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(values[key]):
-            raise DacError(f"{key}: {values[key]} is missing")
-    try:
-        vdd = float(values["SIGNOFF_VDD"])
-    except ValueError:
-        raise DacError(f"SIGNOFF_VDD = {values['SIGNOFF_VDD']!r} is no number") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise DacError(f"SIGNOFF_VDD = {vdd} is no supply")
-    return Settings(folder=values["SIGNOFF_DIR"], header=values["SIGNOFF_HEADER"], netlist=values["SIGNOFF_NETLIST"],
-                    corner=values["SIGNOFF_CORNER"], vdd=vdd, seed=environment.get("SIGNOFF_SEED", ""))
-
-
-def run(deck, folder, name, outputs=()):
-    """Batch ngspice on one deck in its folder; returns what it printed."""
-    try:
-        return ngspice.run(folder, name, deck, outputs)
-    except ngspice.NgspiceError as error:
-        raise DacError(str(error)) from None
-
 
 def run_bench(name, cell, deck, table, measure):
     """One signoff bench: its deck around the netlist, run once, and its figures printed; 1 on any failure.
 
     deck(settings, ports) writes the deck, and measure(table_path, output) gives (name, value) pairs."""
-    try:
+    def work():
         found = settings()
         ports = subckt_ports(found.netlist, cell)
         output = run(deck(found, ports), found.folder, name, [table])
-        result = measure(os.path.join(found.folder, table), output)
-    except DacError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
+        return measure(os.path.join(found.folder, table), output)
 
-    for figure, value in result:
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return report(name, work)

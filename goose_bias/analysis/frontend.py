@@ -8,8 +8,8 @@ import re
 import sys
 from dataclasses import dataclass, field
 
-from goose_bias.analysis import dac
-from goose_bias.analysis.dac import DacError
+from goose_bias.analysis import bench
+from goose_bias.analysis.bench import BenchError, read_printed, read_sweep, run  # noqa: F401
 
 # sensor model
 SENSOR_OHM             = 133e3
@@ -30,7 +30,6 @@ SATURATION_REFERENCE_V = 1.0
 # the sensor's far end may carry no more than this at the op point
 HOLD_LIMIT_A           = 1e-12
 
-PRINTED                = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 # kit models that the walk picks out, with the device that each holds
 KIT_DEVICES            = {"npn13g2": "q.qnpn13g2", "sg13_lv_pmos": "n.nsg13_lv_pmos", "cap_cmim": "c.c1"}
@@ -39,8 +38,8 @@ TERMINALS              = {"npn13g2": ("c", "b", "e", "bn"), "sg13_lv_pmos": ("d"
 DEPTH_LIMIT            = 20
 
 
-class FrontendError(Exception):
-    pass
+# A front end figure that cannot be made fails as any bench does
+FrontendError = BenchError
 
 
 def _finite(value, what):
@@ -197,28 +196,6 @@ def check_hold(current_a):
 # ----------------------------------------------------------------------------
 # Simulator output
 # ----------------------------------------------------------------------------
-
-def read_printed(text, names):
-    """Values that a deck prints as 'name = value', each exactly once."""
-    found = {name: [] for name in names}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if match and match.group(1) in found:
-            found[match.group(1)].append(match.group(2))
-
-    values = {}
-    for name, words in found.items():
-        if len(words) != 1:
-            raise FrontendError(f"ngspice printed {name} {len(words)} times, expected once")
-        values[name] = _finite(words[0], f"ngspice printed {name}")
-    return values
-
-
-def read_sweep(path, names, points, start, stop):
-    try:
-        return dac.read_sweep(path, names, points, start, stop)
-    except DacError as error:
-        raise FrontendError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------
@@ -440,10 +417,7 @@ class Settings:
 def settings(environment=None):
     """The corner and files that signoff hands a command bench, with its temperature."""
     environment = os.environ if environment is None else environment
-    try:
-        found = dac.settings(environment)
-    except DacError as error:
-        raise FrontendError(str(error)) from None
+    found = bench.settings(environment)
     if not environment.get("SIGNOFF_TEMP"):
         raise FrontendError("SIGNOFF_TEMP is not set, so this is no run of signoff")
     celsius = _finite(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
@@ -452,10 +426,7 @@ def settings(environment=None):
 
 
 def instance(ports):
-    try:
-        return dac.instance("XDUT", "frontend", ports, BENCH_NETS)
-    except DacError as error:
-        raise FrontendError(str(error)) from None
+    return bench.instance("XDUT", "frontend", ports, BENCH_NETS)
 
 
 def deck_head(title, settings, ports, bias_na):
@@ -604,29 +575,14 @@ def op_point(output, devices, vdd):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(deck, folder, name, outputs=()):
-    try:
-        return dac.run(deck, folder, name, outputs)
-    except DacError as error:
-        raise FrontendError(str(error)) from None
-
-
 def run_bench(name, measure):
     """One signoff bench: measure(settings, ports, devices) gives (name, value) pairs; 1 on any failure."""
-    try:
+    def work():
         found = settings()
-        try:
-            ports = dac.subckt_ports(found.netlist, "frontend")
-        except DacError as error:
-            raise FrontendError(str(error)) from None
-        result = measure(found, ports, read_devices(found.netlist))
-    except FrontendError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
+        ports = bench.subckt_ports(found.netlist, "frontend")
+        return measure(found, ports, read_devices(found.netlist))
 
-    for figure, value in result:
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return bench.report(name, work)
 
 
 # ----------------------------------------------------------------------------
