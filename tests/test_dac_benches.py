@@ -2,56 +2,28 @@
 # test_dac_benches.py: decks and figures of the two DAC benches
 # ============================================================================
 
-import importlib.util
 import os
 import re
 
 import pytest
 
-from goose_bias import kit, ngspice
+from benchtools import bench, corner_files, environment, printed, whole_run
+from goose_bias import ngspice
 from goose_bias.analysis import dac
 from goose_bias.analysis.dac import DacError, Settings
 from goose_bias.blocks.bias_dac import PORTS, schematic
 from params.bias_dac import PARAMS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.KIT, "libs.tech", "ngspice", "models")
-
-
-def bench(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 linearity = bench("dac_linearity")
 compliance = bench("dac_compliance")
 
 
-def corner_files(folder, netlist_text):
-    """A tt header as signoff writes it and a netlist, in folder."""
-    header = folder / "header.spice"
-    header.write_text(f"* tt\n.lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerDIO.lib dio_tt\n"
-                      f".temp 27\n.param vdd=1.2\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text(netlist_text)
-    return header, netlist
-
-
-def environment(folder, header, netlist):
-    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_SEED": ""}
-
-
 def settings(folder):
     return Settings(folder=str(folder), header="/h/header.spice", netlist="/h/cells.spice", corner="tt",
                     vdd=1.2, seed="")
-
-
-def printed(text):
-    pairs = [line.split(" = ") for line in text.splitlines()]
-    return {name: float(value) for name, value in pairs}
 
 
 # ----------------------------------------------------------------------------
@@ -230,13 +202,6 @@ def test_missing_kit_setup_fails(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 # Whole benches on the schematic at tt
 # ----------------------------------------------------------------------------
-
-def whole_run(module, folder, monkeypatch, capsys, netlist_text):
-    header, netlist = corner_files(folder, netlist_text)
-    for key, value in environment(folder, header, netlist).items():
-        monkeypatch.setenv(key, value)
-    code = module.main()
-    return code, capsys.readouterr()
 
 
 def test_linearity_bench_on_the_schematic(tmp_path, monkeypatch, capsys):

@@ -2,12 +2,11 @@
 # test_frontend_benches.py: sensor model, decks and runs of the front end
 # ============================================================================
 
-import importlib.util
 import os
 
 import pytest
 
-from goose_bias import kit
+from benchtools import bench, corner_files, environment, printed, whole_run
 from goose_bias.analysis import frontend
 from goose_bias.analysis.frontend import FrontendError, OpPoint, Settings
 from goose_bias.blocks.frontend import PORTS, schematic
@@ -15,15 +14,7 @@ from params.frontend import PARAMS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "frontend")
-MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.KIT, "libs.tech", "ngspice", "models")
 BOLTZMANN = 1.380649e-23
-
-
-def bench(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 operating = bench("frontend_op")
@@ -38,27 +29,6 @@ def devices(name="hierarchical.spice"):
 def settings(folder):
     return Settings(folder=str(folder), header="/h/header.spice", netlist="/h/cells.spice", corner="tt", vdd=1.2,
                     seed="", kelvin=300.15)
-
-
-def corner_files(folder, netlist_text):
-    """A tt header as signoff writes it and a netlist, in folder."""
-    header = folder / "header.spice"
-    header.write_text(f"* tt\n.lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerRES.lib res_typ\n"
-                      f".lib {MODELS}/cornerCAP.lib cap_typ\n.lib {MODELS}/cornerHBT.lib hbt_typ\n"
-                      f".lib {MODELS}/cornerDIO.lib dio_tt\n.temp 27\n.param vdd=1.2\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text(netlist_text)
-    return header, netlist
-
-
-def environment(folder, header, netlist):
-    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": ""}
-
-
-def printed(text):
-    pairs = [line.split(" = ") for line in text.splitlines()]
-    return {name: float(value) for name, value in pairs}
 
 
 # ----------------------------------------------------------------------------
@@ -216,13 +186,6 @@ def test_step_figures_without_c2_fail():
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-
-def whole_run(module, folder, monkeypatch, capsys, netlist_text):
-    header, netlist = corner_files(folder, netlist_text)
-    for key, value in environment(folder, header, netlist).items():
-        monkeypatch.setenv(key, value)
-    code = module.main()
-    return code, capsys.readouterr()
 
 
 def test_op_bench_on_the_schematic(tmp_path, monkeypatch, capsys):

@@ -134,6 +134,7 @@ class Settings:
     corner: str
     vdd: float
     seed: str
+    kelvin: float = None
 
 
 def settings(environment=None):
@@ -153,8 +154,17 @@ def settings(environment=None):
         raise BenchError(f"SIGNOFF_VDD = {values['SIGNOFF_VDD']!r} is no number") from None
     if not math.isfinite(vdd) or vdd <= 0:
         raise BenchError(f"SIGNOFF_VDD = {vdd} is no supply")
+    kelvin = None
+    if environment.get("SIGNOFF_TEMP"):
+        try:
+            kelvin = float(environment["SIGNOFF_TEMP"]) + 273.15
+        except ValueError:
+            raise BenchError(f"SIGNOFF_TEMP = {environment['SIGNOFF_TEMP']!r} is no number") from None
+        if not math.isfinite(kelvin) or kelvin <= 0:
+            raise BenchError(f"SIGNOFF_TEMP = {environment['SIGNOFF_TEMP']} is no temperature")
     return Settings(folder=values["SIGNOFF_DIR"], header=values["SIGNOFF_HEADER"], netlist=values["SIGNOFF_NETLIST"],
-                    corner=values["SIGNOFF_CORNER"], vdd=vdd, seed=environment.get("SIGNOFF_SEED", ""))
+                    corner=values["SIGNOFF_CORNER"], vdd=vdd, seed=environment.get("SIGNOFF_SEED", ""),
+                    kelvin=kelvin)
 
 
 def run(deck, folder, name, outputs=()):

@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass, field
 
 from goose_bias.analysis import bench
-from goose_bias.analysis.bench import BenchError, read_printed, read_sweep, run  # noqa: F401
+from goose_bias.analysis.bench import BenchError, Settings, read_printed, read_sweep, run  # noqa: F401
 
 # sensor model
 SENSOR_OHM             = 133e3
@@ -403,26 +403,12 @@ PARAMETERS             = {"q0": ("ic", "ib", "gm"), "qd": ("ic",), "p0": ("ids",
                           "c2": ("capacitance",)}
 
 
-@dataclass(frozen=True)
-class Settings:
-    folder: str
-    header: str
-    netlist: str
-    corner: str
-    vdd: float
-    seed: str
-    kelvin: float
-
-
 def settings(environment=None):
-    """The corner and files that signoff hands a command bench, with its temperature."""
-    environment = os.environ if environment is None else environment
+    """The corner and files that signoff hands a command bench, which must give its temperature here."""
     found = bench.settings(environment)
-    if not environment.get("SIGNOFF_TEMP"):
+    if found.kelvin is None:
         raise FrontendError("SIGNOFF_TEMP is not set, so this is no run of signoff")
-    celsius = _finite(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
-    return Settings(folder=found.folder, header=found.header, netlist=found.netlist, corner=found.corner,
-                    vdd=found.vdd, seed=found.seed, kelvin=celsius + 273.15)
+    return found
 
 
 def instance(ports):

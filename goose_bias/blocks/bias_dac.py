@@ -157,13 +157,6 @@ BUS_END       = 0.3
 TOP_MARGIN    = 1.0
 
 
-def _strip_labels(canvas):
-    """Drop a part's own labels and pin shapes; the block labels its ports in the top cell."""
-    for metal in kit.METALS:
-        for purpose in (kit.PIN_PURPOSE, kit.LABEL_PURPOSE):
-            canvas.cell.shapes(canvas.layer(metal, purpose)).clear()
-
-
 def floorplan(boxes):
     """Lower left corners of the parts: mirror, cascodes above it, then the switches beside the
     replica and the turnaround stacked."""
@@ -186,7 +179,7 @@ def build(layout, params):
     parts = []
     for part in params.parts:
         part_canvas = generator(part).build(layout, part)
-        _strip_labels(part_canvas)
+        routing.strip_labels(part_canvas)
         parts.append((part, part_canvas))
     boxes = [part_canvas.cell.dbbox() for _, part_canvas in parts]
     corners = floorplan(boxes)

@@ -219,13 +219,6 @@ ROWS = (("cap_10p", "cap_3p"),
 BUS_LENGTHS = (4.0, 8.0, 0.0)
 
 
-def _strip_labels(canvas):
-    """Drop a part's own labels and pin shapes; the block labels its ports in the top cell."""
-    for metal in kit.METALS:
-        for purpose in (kit.PIN_PURPOSE, kit.LABEL_PURPOSE):
-            canvas.cell.shapes(canvas.layer(metal, purpose)).clear()
-
-
 def _names(item):
     return item if isinstance(item, tuple) else (item,)
 
@@ -332,7 +325,7 @@ def build(layout, params):
     parts = {}
     for part in params.parts:
         part_canvas = generator(part).build(layout, part)
-        _strip_labels(part_canvas)
+        routing.strip_labels(part_canvas)
         parts[part.name] = (part, part_canvas)
     boxes = {name: part_canvas.cell.dbbox() for name, (_, part_canvas) in parts.items()}
     corners, channels = floorplan(params, boxes)

@@ -32,6 +32,13 @@ class Track:
     right: float
 
 
+def strip_labels(canvas):
+    """Drop a part's own labels and pin shapes; the block labels its ports in the top cell."""
+    for metal in kit.METALS:
+        for purpose in (kit.PIN_PURPOSE, kit.LABEL_PURPOSE):
+            canvas.cell.shapes(canvas.layer(metal, purpose)).clear()
+
+
 def trunk_slots(spans, desired, base, pinned, ranges=None):
     """An x for every net's trunk, nearest its buses, apart from every trunk whose span it shares;
     pinned nets keep the x given, and a net with a range keeps inside it."""
