@@ -88,6 +88,7 @@ ARRAYS = [
     (dict(internal=("X",)),                                                     "internal: 'X' is no net"),
     (dict(internal=("OUT",)),                                                   "reaches only one terminal"),
     (dict(internal=["OUT"]),                                                    "internal: give a tuple"),
+    (dict(groups=(group(), group(name="B", drain="Y")), internal=("G",)),      "internal: 'G' reaches gates alone"),
     (dict(diodes=("VSS",)),                                                     "diodes: 'VSS' is no signal port"),
     (dict(diodes=("X",)),                                                       "diodes: 'X' is no signal port"),
     (dict(diodes=("OUT", "OUT")),                                               "diodes: a net is named twice"),
@@ -98,6 +99,17 @@ ARRAYS = [
 @pytest.mark.parametrize("changes, message", ARRAYS)
 def test_refused_arrays(changes, message):
     assert message in refusal(lambda: array(**changes))
+
+
+def test_internal_net_on_a_gate_and_a_drain_is_taken():
+    params = array((group(), group(name="B", gate="OUT", drain="Y")), internal=("OUT",))
+    assert params.ports == ["G", "Y", "VSS"]
+
+
+def test_internal_net_on_two_gates_alone_is_refused():
+    message = refusal(lambda: array((group(), group(name="B", drain="Y")), internal=("G",)))
+    assert message == ("internal: 'G' reaches gates alone, which would float inside the array, "
+                       "so it must leave the array")
 
 
 def test_every_refusal_names_its_field():

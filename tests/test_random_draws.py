@@ -40,9 +40,11 @@ def test_draws_lie_inside_the_rules_and_on_the_grid():
     assert sum(draw["primitive"] is ResistorBank for draw in every) == 40
     assert sum(draw["primitive"] is CapArray for draw in every) == 40
     for draw in every:
-        # A bank's total may need more segments than the bank's bound, which it refuses
+        # A bank's total may need more segments than the bank's bound, and an array's
+        # internal net may reach gates alone, which the primitives refuse
         if not draws.accept(draw):
-            assert draw["primitive"] is ResistorBank and draw["result"].startswith("refused: total_ohm"), draw
+            assert (draw["primitive"] is ResistorBank and draw["result"].startswith("refused: total_ohm")
+                    or draw["primitive"] is DeviceArray and "reaches gates alone" in draw["result"]), draw
         lengths = [value for field, value in draw["fields"].items() if field.endswith("_um")]
         lengths += [value for group in draw["fields"].get("groups", ()) if isinstance(group, Group)
                     for value in (group.width_um, group.length_um)]
@@ -79,9 +81,19 @@ def test_every_prefix_is_accepted():
         assert re.fullmatch(r"[A-Za-z][A-Za-z_]{0,7}", draw["fields"]["drain_prefix"])
 
 
-def test_every_internal_and_diode_list_is_accepted():
+def on_gates_alone(fields):
+    return [net for net in fields["internal"]
+            if not any(net in (group.source, group.drain) for group in fields["groups"])]
+
+
+def test_every_internal_and_diode_list_is_accepted_unless_a_net_reaches_gates_alone():
     for draw in drawn(DeviceArray):
-        assert draws.accept(draw), draw["result"]
+        floating = on_gates_alone(draw["fields"])
+        assert draws.accept(draw) != bool(floating), draw["result"] if "result" in draw else draw["fields"]
+        if floating:
+            assert draw["result"] == (f"refused: internal: {floating[0]!r} reaches gates alone, which would float "
+                                      f"inside the array, so it must leave the array")
+            continue
         params, fields = draw["params"], draw["fields"]
         signal = [port for port in params.ports if port not in ("VDD", "VSS")]
         assert set(fields["diodes"]) <= set(signal)
@@ -109,11 +121,16 @@ def test_no_shared_net_gives_no_internal_net():
         assert set(nets["diodes"]) <= {"G", "OUT"}
 
 
+GATES_ALONE = (Group("A", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VSS", drain="OUT"),
+               Group("B", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VSS", drain="Y"))
+
+
 @pytest.mark.parametrize("primitive, fields, reason", [
     (MirrorArray, dict(drain_prefix="_D"), "refused: drain_prefix"),
     (MirrorArray, dict(drain_prefix="DRAINSOUT"), "refused: drain_prefix"),
     (DeviceArray, dict(diodes=("VSS",)), "refused: diodes"),
-    (DeviceArray, dict(internal=("OUT",)), "refused: internal"),
+    (DeviceArray, dict(internal=("OUT",)), "refused: internal: 'OUT' reaches only one terminal"),
+    (DeviceArray, dict(groups=GATES_ALONE, internal=("G",)), "refused: internal: 'G' reaches gates alone"),
 ])
 def test_a_refused_prefix_or_net_keeps_its_reason(primitive, fields, reason):
     base = dict(bits=2, rows=1, unit_width_um=2.5, unit_length_um=5.0, reference_units=2)
@@ -253,7 +270,7 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "rando
 
 @pytest.mark.xfail(strict=True, raises=interleave.InterleaveError,
                    reason="the interleave check names groups by port labels, and an internal net has none")
-@pytest.mark.parametrize("name", ["draw_s7_array_35", "draw_s7_array_40", "draw_s8_array_05"])
+@pytest.mark.parametrize("name", ["draw_s7_array_35", "draw_s7_array_40"])
 def test_interleaved_array_with_an_internal_net_passes_interleave(name, tmp_path):
     draw = {"name": name, "module": os.path.join(CASES, f"{name}.py")}
     draws.build(draw, str(tmp_path / "cells"), str(tmp_path / "tmp"))
@@ -261,9 +278,14 @@ def test_interleaved_array_with_an_internal_net_passes_interleave(name, tmp_path
     interleave.check_groups(str(tmp_path / "cells" / name / f"{name}.gds"), cells.load(draw["module"]))
 
 
-@pytest.mark.xfail(strict=True, reason="the device array accepts an internal net that reaches gates alone, "
-                                       "which floats")
-@pytest.mark.parametrize("name", ["draw_s8_array_05", "draw_s8_array_16"])
-def test_internal_net_on_gates_alone_is_refused(name):
-    with pytest.raises(cells.ParameterError, match="internal"):
+@pytest.mark.parametrize("name, net", [("draw_s8_array_05", "D1"), ("draw_s8_array_16", "G")])
+def test_internal_net_on_gates_alone_is_refused(name, net):
+    with pytest.raises(cells.ParameterError, match=f"internal: '{net}' reaches gates alone"):
         cells.load(os.path.join(CASES, f"{name}.py"))
+
+
+@pytest.mark.parametrize("name", ["draw_s8_array_05", "draw_s8_array_16"])
+def test_draw_with_an_internal_net_on_gates_alone_counts_as_refused(name):
+    draw = next(draw for draw in draws.draws(8, 16) if draw["name"] == name)
+    assert not draws.accept(draw)
+    assert draw["result"].startswith("refused: internal: ") and "reaches gates alone" in draw["result"]

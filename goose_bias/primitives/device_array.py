@@ -188,6 +188,9 @@ def check_internal(params):
         uses = sum(group.nets.count(net) for group in params.groups)
         if uses < 2:
             raise ValueError(f"internal: {net!r} reaches only one terminal, so it must leave the array")
+        if not any(net in (group.source, group.drain) for group in params.groups):
+            raise ValueError(f"internal: {net!r} reaches gates alone, which would float inside the array, "
+                             f"so it must leave the array")
 
 
 def check_diodes(params):
