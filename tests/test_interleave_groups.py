@@ -6,11 +6,14 @@ import os
 
 import pytest
 
+from conftest import draw_cases
+from goose_bias import cells
 from goose_bias.checks import interleave
 from goose_bias.checks.interleave import Finger
 from goose_bias.primitives.device_array import Group
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "interleave")
 PITCH = 2000
 GROUPS = (Group("A", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VDD", drain="G", device="pmos"),
           Group("B", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VDD", drain="OUT", device="pmos"))
@@ -82,6 +85,109 @@ def test_worst_group_in_both_orders(order):
     found, _ = judged("-ABAB-", {2: 100})
     ordered = [found[index] for index in order]
     assert interleave.worst_offset(ordered).name == "B"
+
+
+# ----------------------------------------------------------------------------
+# Internal nets
+# ----------------------------------------------------------------------------
+
+INTERNAL = (Group("A", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VDD", drain="X", device="pmos"),
+            Group("B", fingers=2, width_um=1.0, length_um=1.0, gate="X", source="VDD", drain="OUT", device="pmos"))
+
+
+def internal_fingers(a_drains, b_gates):
+    """-ABBA- with the traced net of each A drain and each B gate, in column order."""
+    a_drains, b_gates = iter(a_drains), iter(b_gates)
+    traced = []
+    for column, name in enumerate("-ABBA-"):
+        if name == "-":
+            traced.append(Finger(column * PITCH, 0, "VDD", "VDD", "VDD"))
+        elif name == "A":
+            traced.append(Finger(column * PITCH, 0, "G", "VDD", next(a_drains)))
+        else:
+            traced.append(Finger(column * PITCH, 0, next(b_gates), "VDD", "OUT"))
+    return traced
+
+
+def test_internal_net_on_an_unlabelled_net_passes():
+    found, faults = interleave.judge_groups(internal_fingers(["$2", "$2"], ["$2", "$2"]), INTERNAL, "VDD", ("X",))
+    assert faults == [] and [group.fingers for group in found] == [2, 2]
+
+
+def test_internal_net_without_internal_list_is_no_group():
+    _, faults = interleave.judge_groups(internal_fingers(["$2", "$2"], ["$2", "$2"]), INTERNAL, "VDD")
+    assert faults[0] == "finger at 2.000, 0.000 um has gate G, source VDD and drain $2, which is no group"
+
+
+@pytest.mark.parametrize("apart, net", [(0, "$1"), (0, "$9"), (1, "$1"), (1, "$9")])
+def test_finger_on_another_net_than_its_group_fails(apart, net):
+    drains = ["$5", "$5"]
+    drains[apart] = net
+    _, faults = interleave.judge_groups(internal_fingers(drains, ["$5", "$5"]), INTERNAL, "VDD", ("X",))
+    column = [2.0, 8.0][apart]
+    assert faults[0] == (f"finger at {column:.3f}, 0.000 um has gate G, source VDD and drain {net}, which fits A "
+                         f"with X on {net} by its labels, but the other fingers have X on $5")
+    assert "A has 1 fingers, expected 2" in faults
+
+
+def test_two_internal_names_on_one_net_fail():
+    groups = (INTERNAL[0], Group("B", fingers=2, width_um=1.0, length_um=1.0, gate="H", source="VDD", drain="Y",
+                                 device="pmos"))
+    traced = [Finger(column * PITCH, 0, *nets) for column, nets in enumerate([
+        ("VDD", "VDD", "VDD"), ("G", "VDD", "$3"), ("H", "VDD", "$3"), ("H", "$3", "VDD"), ("G", "VDD", "$3"),
+        ("VDD", "VDD", "VDD")])]
+    found, faults = interleave.judge_groups(traced, groups, "VDD", ("X", "Y"))
+    assert faults == ["internal nets X and Y are both traced to $3, so the mapping is not one to one"]
+    assert [group.fingers for group in found] == [2, 2]
+
+
+@pytest.mark.parametrize("traced", ["VDD", "(open)", "OUT"])
+def test_labelled_or_open_net_in_an_internal_place_is_no_group(traced):
+    _, faults = interleave.judge_groups(internal_fingers([traced, "$2"], ["$2", "$2"]), INTERNAL, "VDD", ("X",))
+    assert faults[0] == f"finger at 2.000, 0.000 um has gate G, source VDD and drain {traced}, which is no group"
+
+
+@pytest.mark.parametrize("limit, fails", [(4, False), (3, True)])
+def test_mappings_just_inside_and_past_the_bound(limit, fails, monkeypatch):
+    monkeypatch.setattr(interleave, "MAX_MAPPINGS", limit)
+    groups = (INTERNAL[0], Group("B", fingers=2, width_um=1.0, length_um=1.0, gate="G", source="VDD", drain="Y",
+                                 device="pmos"))
+    traced = [Finger(column * PITCH, 0, "G", "VDD", net) for column, net in enumerate(["$2", "$3", "$3", "$2"])]
+    if fails:
+        with pytest.raises(interleave.InterleaveError, match="2 x 2 traced nets, more mappings than the 3"):
+            interleave.judge_groups(traced, groups, "VDD", ("X", "Y"))
+    else:
+        _, faults = interleave.judge_groups(traced, groups, "VDD", ("X", "Y"))
+        assert faults == []
+
+
+# Device arrays drawn by tests/cases/interleave/make_internal_cases.py
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return draw_cases("tests/cases/interleave/make_internal_cases.py", tmp_path_factory.mktemp("internal"))
+
+
+CASCODE = cells.load(os.path.join(CASES, "internal_cascode.py"))
+
+
+def test_interleaved_array_with_internal_nets_passes(drawn):
+    report = interleave.check_groups(str(drawn("internal_cascode")), CASCODE)
+    assert report.splitlines()[0] == "interleave internal_cascode: 4 interleaved groups, worst centroid A at 0.0 nm"
+
+
+def test_joined_internal_nets_fail(drawn):
+    with pytest.raises(interleave.InterleaveError) as error:
+        interleave.check_groups(str(drawn("internal_joined")), CASCODE)
+    assert "fault: internal nets X and Y are both traced to $" in str(error.value)
+
+
+def test_finger_cut_from_its_internal_net_fails(drawn):
+    with pytest.raises(interleave.InterleaveError) as error:
+        interleave.check_groups(str(drawn("internal_apart")), CASCODE)
+    faults = [line for line in str(error.value).splitlines() if line.startswith("  fault:")]
+    assert "which fits A with X on $" in faults[0] and "but the other fingers have X on $" in faults[0]
+    assert "  fault: A has 3 fingers, expected 4" in faults
 
 
 @pytest.mark.parametrize("cell", ["devices_dac_turnaround", "devices_fe_mirror"])

@@ -262,14 +262,12 @@ def test_missing_signoff_report_fails(tmp_path, monkeypatch):
 
 
 # ----------------------------------------------------------------------------
-# Open draws
+# Replayed draws with internal nets
 # ----------------------------------------------------------------------------
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "random_draws")
 
 
-@pytest.mark.xfail(strict=True, raises=interleave.InterleaveError,
-                   reason="the interleave check names groups by port labels, and an internal net has none")
 @pytest.mark.parametrize("name", ["draw_s7_array_35", "draw_s7_array_40"])
 def test_interleaved_array_with_an_internal_net_passes_interleave(name, tmp_path):
     draw = {"name": name, "module": os.path.join(CASES, f"{name}.py")}

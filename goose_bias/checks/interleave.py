@@ -2,7 +2,10 @@
 # interleave.py: bit pitch and centroid of a binary mirror array
 # ============================================================================
 
+import itertools
+import math
 import os
+import re
 import statistics
 import sys
 from dataclasses import dataclass
@@ -22,6 +25,12 @@ DBU_NM = kit.DBU_UM * 1000
 
 # Fingers whose centres lie closer than this in y belong to one row.
 ROW_TOLERANCE_NM = 500
+
+# The tracer names a net without a port label by its cluster ($12)
+UNLABELLED = re.compile(r"\$\d+")
+
+# Internal net mappings tried before the check gives up on a layout
+MAX_MAPPINGS = 100000
 
 
 class InterleaveError(Exception):
@@ -202,47 +211,144 @@ def judge(fingers, bits, reference_units, prefix="D"):
 # Interleaved device arrays
 # ----------------------------------------------------------------------------
 
-def member_of(finger, groups, rail):
-    """The group whose nets the finger carries, 'dummy' for one tied to the rail, or None."""
-    nets = [names(net) for net in (finger.gate, finger.source, finger.drain)]
-    if all(rail in net for net in nets):
+def where(finger):
+    return f"finger at {finger.x * DBU_NM / 1000:.3f}, {finger.y * DBU_NM / 1000:.3f} um"
+
+
+def fits(finger, groups, rail, internal):
+    """'dummy' for a finger tied to the rail, else each (group, internal net bindings) its nets allow.
+
+    A named net of the group must be among the traced net's labels, and an internal
+    one must stand on a traced net without a label."""
+    traced = (finger.gate, finger.source, finger.drain)
+    if all(rail in names(net) for net in traced):
         return "dummy"
+    options = []
     for group in groups:
-        forward = group.source in nets[1] and group.drain in nets[2]
-        reverse = group.source in nets[2] and group.drain in nets[1]
-        if group.gate in nets[0] and (forward or reverse):
-            return group.name
-    return None
+        for gate, source, drain in ((traced[0], traced[1], traced[2]), (traced[0], traced[2], traced[1])):
+            bindings = set()
+            for wanted, net in zip(group.nets, (gate, source, drain)):
+                if wanted in internal and UNLABELLED.fullmatch(net):
+                    bindings.add((wanted, net))
+                elif wanted in internal or wanted not in names(net):
+                    break
+            else:
+                option = (group.name, tuple(sorted(bindings)))
+                if option not in options:
+                    options.append(option)
+    return options
 
 
-def judge_groups(fingers, groups, rail):
-    """Each interleaved group's finger count and centroid offset, and every fault found."""
-    if not fingers:
-        raise InterleaveError("no fingers were found")
-    centre = centre_of(rows_of(fingers))
-    members = {group.name: [] for group in groups}
-    faults = []
-    for finger in fingers:
-        name = member_of(finger, groups, rail)
-        if name is None:
-            faults.append(f"finger at {finger.x * DBU_NM / 1000:.3f}, {finger.y * DBU_NM / 1000:.3f} um has gate "
-                          f"{finger.gate}, source {finger.source} and drain {finger.drain}, which is no group")
-        elif name != "dummy":
-            members[name].append(finger)
+def agreeing(options, mapping):
+    return [group for group, bindings in options if all(mapping.get(name) == net for name, net in bindings)]
 
-    found = []
-    for group in groups:
-        if not members[group.name]:
-            faults.append(f"{group.name} has no finger")
+
+def collisions(mapping):
+    """Internal names that share one traced net, by net."""
+    shared = {}
+    for name, net in mapping.items():
+        if net is not None:
+            shared.setdefault(net, []).append(name)
+    return {net: names_of for net, names_of in shared.items() if len(names_of) > 1}
+
+
+def score(mapping, options, counts):
+    """Fingers left without a group, shared nets and wrong finger counts under one mapping, fewest first."""
+    members = dict.fromkeys(counts, 0)
+    unfit = 0
+    for choices in options:
+        if choices == "dummy":
             continue
-        found.append(Group(group.name, len(members[group.name]), group.fingers, [], [],
-                           offset_nm(members[group.name], centre)))
-    for group in found:
-        if group.fingers != group.expected_fingers:
-            faults.append(count_fault(group))
-        if off_centre(group):
-            faults.append(centroid_fault(group))
-    return found, faults
+        groups = agreeing(choices, mapping)
+        if groups:
+            members[groups[0]] += 1
+        else:
+            unfit += 1
+    return unfit, len(collisions(mapping)), sum(members[group] != count for group, count in counts.items())
+
+
+def internal_nets(options, counts, internal):
+    """The traced net of each internal name, and a fault for each pair of names on one net.
+
+    Every mapping of the names onto the unlabelled nets they could take is tried, and the
+    one that leaves the fewest fingers without a group is kept."""
+    candidates = {name: set() for name in internal}
+    for choices in options:
+        if choices != "dummy":
+            for _, bindings in choices:
+                for name, net in bindings:
+                    candidates[name].add(net)
+    choices_of = [sorted(candidates[name]) or [None] for name in internal]
+    if math.prod(len(nets) for nets in choices_of) > MAX_MAPPINGS:
+        raise InterleaveError(f"internal nets {', '.join(internal)} could take "
+                              f"{' x '.join(str(len(nets)) for nets in choices_of)} traced nets, more mappings "
+                              f"than the {MAX_MAPPINGS} the check tries")
+    mappings = [dict(zip(internal, nets)) for nets in itertools.product(*choices_of)]
+    mapping = min(mappings, key=lambda item: score(item, options, counts))
+    faults = [f"internal nets {' and '.join(shared)} are both traced to {net}, so the mapping is not one to one"
+              for net, shared in collisions(mapping).items()]
+    return mapping, faults
+
+
+def misfit(finger, choices, mapping):
+    """Why a finger belongs to no group."""
+    text = f"{where(finger)} has gate {finger.gate}, source {finger.source} and drain {finger.drain}"
+    if not choices:
+        return f"{text}, which is no group"
+    fitting, held = [], set()
+    for group, bindings in choices:
+        moved = [(name, net) for name, net in bindings if mapping[name] != net]
+        fitting.append(f"{group} with " + " and ".join(f"{name} on {net}" for name, net in moved))
+        held.update(name for name, _ in moved)
+    return (f"{text}, which fits {' or '.join(fitting)} by its labels, but the other fingers have "
+            + " and ".join(f"{name} on {mapping[name]}" for name in sorted(held)))
+
+
+def judge_kinds(kinds, internal=()):
+    """Each interleaved group's finger count and centroid offset, and every fault found.
+
+    kinds holds (fingers, groups, rail) for each device kind, each judged on its own centre.
+    Internal nets are mapped across every kind at once, because a net may reach both."""
+    for fingers, _, _ in kinds:
+        if not fingers:
+            raise InterleaveError("no fingers were found")
+    options = [[fits(finger, groups, rail, internal) for finger in fingers] for fingers, groups, rail in kinds]
+    counts = {group.name: group.fingers for _, groups, _ in kinds for group in groups}
+    mapping, faults = internal_nets([item for kind in options for item in kind], counts, internal)
+
+    found_by_kind = []
+    for (fingers, groups, _), choices_of in zip(kinds, options):
+        centre = centre_of(rows_of(fingers))
+        members = {group.name: [] for group in groups}
+        for finger, choices in zip(fingers, choices_of):
+            if choices == "dummy":
+                continue
+            matched = agreeing(choices, mapping)
+            if matched:
+                members[matched[0]].append(finger)
+            else:
+                faults.append(misfit(finger, choices, mapping))
+
+        found = []
+        for group in groups:
+            if not members[group.name]:
+                faults.append(f"{group.name} has no finger")
+                continue
+            found.append(Group(group.name, len(members[group.name]), group.fingers, [], [],
+                               offset_nm(members[group.name], centre)))
+        for group in found:
+            if group.fingers != group.expected_fingers:
+                faults.append(count_fault(group))
+            if off_centre(group):
+                faults.append(centroid_fault(group))
+        found_by_kind.append(found)
+    return found_by_kind, faults
+
+
+def judge_groups(fingers, groups, rail, internal=()):
+    """One device kind's groups, as judge_kinds."""
+    found_by_kind, faults = judge_kinds([(fingers, groups, rail)], internal)
+    return found_by_kind[0], faults
 
 
 def check_groups(path, params):
@@ -251,14 +357,17 @@ def check_groups(path, params):
         traced = trace(path)
     except LayoutError as error:
         raise InterleaveError(str(error)) from error
-    every, lines, faults = [], [], []
+    kinds = []
     for device in params.devices:
         groups = [group for group in params.groups if group.device == device]
         fingers = [Finger(item.x, item.y, item.gate, item.source, item.drain) for item in traced.devices
                    if item.kind == device]
-        found, more = judge_groups(fingers, groups, RAILS[device])
+        kinds.append((fingers, groups, RAILS[device]))
+    found_by_kind, faults = judge_kinds(kinds, params.internal)
+
+    every, lines = [], []
+    for device, found in zip(params.devices, found_by_kind):
         every += found
-        faults += more
         lines += [f"  {group.name:<6} {device}  {group.fingers:>3} fingers  centroid offset x, y "
                   f"{group.offset_nm[0]:+.1f}, {group.offset_nm[1]:+.1f} nm" for group in found]
     worst = f"worst centroid {worst_offset(every).name} at " \
