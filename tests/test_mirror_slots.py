@@ -87,7 +87,7 @@ def test_drain_prefix_names_the_bit_drains():
 
 @pytest.mark.parametrize("prefix, accepted", [
     ("M", True), ("ABCDEFGH", True), ("B_", True),
-    ("", False), ("ABCDEFGHI", False), ("9", False), ("M1", False), (None, False),
+    ("", False), ("ABCDEFGHI", False), ("9", False), ("M1", False), ("_M", False), (None, False),
 ])
 def test_drain_prefix_limits(prefix, accepted):
     make = lambda: MirrorArray(name="mirror_small", bits=2, rows=1, unit_width_um=2.5,  # noqa: E731
@@ -97,3 +97,10 @@ def test_drain_prefix_limits(prefix, accepted):
     else:
         with pytest.raises(ValueError, match="drain_prefix"):
             make()
+
+
+def test_leading_underscore_is_refused_with_the_rule():
+    with pytest.raises(ValueError) as error:
+        MirrorArray(name="mirror_small", bits=2, rows=1, unit_width_um=2.5, unit_length_um=10.0, reference_units=4,
+                    drain_prefix="_M")
+    assert str(error.value) == "drain_prefix: '_M' must be a letter followed by at most seven letters or underscores"

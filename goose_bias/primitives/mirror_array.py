@@ -67,7 +67,8 @@ class MirrorArray:
                              f"because reference units are placed in symmetric pairs")
         # A block that reads the cell flat must keep the drains apart from its code inputs D0 to D6
         if not isinstance(self.drain_prefix, str) or not re.fullmatch(r"[A-Za-z][A-Za-z_]{0,7}", self.drain_prefix):
-            raise ValueError(f"drain_prefix: {self.drain_prefix!r} must be one to eight letters or underscores")
+            raise ValueError(f"drain_prefix: {self.drain_prefix!r} must be a letter followed by at most seven "
+                             f"letters or underscores")
         if self.rows > self.sequence_length:
             raise ValueError(f"rows: {self.rows} rows exceed the {self.sequence_length} units")
 
