@@ -22,7 +22,8 @@ role, each of either device kind with 1 to 6 fingers, W from 0.3 to 10 um and L
 from 0.13 to 10 um, on nets drawn from a small set that holds both rails,
 grouped or interleaved in 1 or 3 rows. Interleaved groups share one W and L
 and hold even finger counts. In half the device array draws that have a net
-reaching two terminals or more, one or more such nets are kept internal, and in
+reaching two terminals or more, one or more such nets are kept internal (the
+device array refuses a draw whose internal net reaches gates alone), and in
 half the draws antenna diodes are placed on one or more of the signal ports left
 (every port but VDD and VSS). npn arrays take one to three groups of 1 to 16
 devices of 1 to 10 emitters, any centre group or none, the emitter on VSS or its
@@ -119,41 +120,63 @@ sign-off configuration.
    contacts, and the Metal1 overlay covers each bar's full width. Cell:
    guard_ring_wide (1.76 um ring).
 
-4  Open failures
+4  Internal nets
 ================
 
 Because seed 7 drew no internal net, the five device arrays with internal nets
 among the first 40 draws of seed 7 and the first 16 draws of seed 8 were
-replayed with ``--only``. They are listed in table 2. Each of them passed DRC,
-both LVS runs, extraction and the ring and well checks.
+replayed with ``--only``, before and after the repairs below. They are listed
+in table 2. Before the repairs each of them passed DRC, both LVS runs,
+extraction and the ring and well checks, and four of them failed the
+interleave or dummies check.
 
 .. table:: Table 2. Replayed device arrays with internal nets
 
-   +------------------+-------------+----------+---------------------------+
-   | draw             | placement   | internal | result                    |
-   +==================+=============+==========+===========================+
-   | draw_s7_array_20 | grouped     | C        | pass                      |
-   +------------------+-------------+----------+---------------------------+
-   | draw_s7_array_35 | interleaved | C        | fail interleave           |
-   +------------------+-------------+----------+---------------------------+
-   | draw_s7_array_40 | interleaved | C        | fail interleave           |
-   +------------------+-------------+----------+---------------------------+
-   | draw_s8_array_05 | interleaved | D1, B, A | fail dummies, interleave  |
-   +------------------+-------------+----------+---------------------------+
-   | draw_s8_array_16 | grouped     | G, B     | fail dummies              |
-   +------------------+-------------+----------+---------------------------+
+   +------------------+-------------+----------+---------------------------+---------------------------+
+   | draw             | placement   | internal | before the repairs        | after the repairs         |
+   +==================+=============+==========+===========================+===========================+
+   | draw_s7_array_20 | grouped     | C        | pass                      | pass                      |
+   +------------------+-------------+----------+---------------------------+---------------------------+
+   | draw_s7_array_35 | interleaved | C        | fail interleave           | pass                      |
+   +------------------+-------------+----------+---------------------------+---------------------------+
+   | draw_s7_array_40 | interleaved | C        | fail interleave           | pass                      |
+   +------------------+-------------+----------+---------------------------+---------------------------+
+   | draw_s8_array_05 | interleaved | D1, B, A | fail dummies, interleave  | refused (D1 reaches gates |
+   |                  |             |          |                           | alone)                    |
+   +------------------+-------------+----------+---------------------------+---------------------------+
+   | draw_s8_array_16 | grouped     | G, B     | fail dummies              | refused (G reaches gates  |
+   |                  |             |          |                           | alone)                    |
+   +------------------+-------------+----------+---------------------------+---------------------------+
 
-Two causes were found, and both are open. The four failing parameter sets are
-kept in tests/cases/random_draws/ as listed misses of
-tests/test_random_draws.py.
+After the repairs, the replay of seed 7 (``--seed 7 --count 40 --only
+draw_s7_array_20,draw_s7_array_35,draw_s7_array_40 --jobs 4``) built its three
+draws and passed them through the kit's LVS deck, the four own checks and
+signoff's drc, lvs and pex in 32 s. The replay of seed 8 (``--seed 8 --count 16
+--only draw_s8_array_05,draw_s8_array_16``) refused both draws, so nothing was
+built or signed off.
 
-1. The interleave check gives each finger to a group by the names of its nets,
-   which it takes from the port labels. An internal net has no label and is
-   traced as an unnamed net, so every finger on it belongs to no group (in
+Two causes were found. Both are repaired, and the draws are kept in
+tests/cases/random_draws/ as cases of tests/test_random_draws.py.
+
+1. The interleave check gave each finger to a group by the names of its nets,
+   which it took from the port labels. An internal net has no label and is
+   traced as an unnamed net, so every finger on it belonged to no group (in
    draw_s7_array_40, "finger at 13.010, 5.847 um has gate RST, source VSS and
-   drain $2, which is no group"). Both LVS runs match these layouts.
-2. The device array accepts an internal net that reaches gates alone, and such
-   a net floats. The dummies check fails it on the extracted netlist ("gate net
-   d1 floats" in draw_s8_array_05 and "gate net g floats" in
-   draw_s8_array_16). The draws take gate nets and diffusion nets from separate
-   sets, so every internal gate net they draw reaches gates alone.
+   drain $2, which is no group"), although both LVS runs matched these
+   layouts. A finger now belongs to a group when its labelled nets carry the
+   group's named nets and its unlabelled nets stand where the group has
+   internal nets. Each internal name must map to one traced net across every
+   finger, and no two names to the same net. Cases: draw_s7_array_35 and
+   draw_s7_array_40, and internal_cascode of tests/cases/interleave/, which
+   passes as drawn and fails with its two internal buses joined or with the
+   drain via of one finger taken out.
+2. The device array accepted an internal net that reaches gates alone, and such
+   a net floats. The dummies check failed it on the extracted netlist ("gate
+   net d1 floats" in draw_s8_array_05 and "gate net g floats" in
+   draw_s8_array_16). The device array now refuses an internal net that reaches
+   no source or drain, with the reason, and the draws count such a draw as
+   refused. The draws take gate nets and diffusion nets from separate sets, so
+   every internal gate net they draw is refused. Among the first 40 draws of
+   seeds 1 to 5, 32 of the 200 device arrays are refused for this reason, as
+   counted by the primitive's own checks alone. Cases: draw_s8_array_05 and
+   draw_s8_array_16.

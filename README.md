@@ -121,12 +121,14 @@ The rules of each check are listed below.
 | check      | reads                                  | passes when                                                                                                                                                                                                                                                                                                                                                                    |
 |------------|----------------------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | interleave | GDS of each mirror array               | each bit k holds exactly the slots 2^(N-1-k) + j 2^(N-k), so its pitch is 2^(N-k), each bit's and the reference's centroid lies less than one grid step (5 nm) from the array centre on both axes, and every finger has the unit's W and L                                                                                                                                     |
-| interleave | GDS of each interleaved device array   | every finger belongs to a group by its nets or is a tied dummy, each group has its finger count, and each group's centroid lies less than one grid step from the centre of its device kind's rows on both axes                                                                                                                                                                 |
+| interleave | GDS of each interleaved device array   | every finger belongs to a group by its nets or is a tied dummy, each internal net name maps to one unlabelled traced net and no two names to the same one, each group has its finger count, and each group's centroid lies less than one grid step from the centre of its device kind's rows on both axes                                                                      |
 | rings      | GDS of every cell                      | every p+ tap polygon with a hole has exactly one hole, is a rectangular frame at least 0.78 um wide (the ptap1 minimum), carries a closed Metal1 loop and a contact on each bar, every MOS channel and the centre of every npn, resistor and capacitor lie in a ring's hole, and every analog or switch device lies in a ring whose analog and switch devices are of one class |
 | wells      | GDS of every cell                      | no NWell polygon holds analog and switch devices together, and every pmos lies in an NWell                                                                                                                                                                                                                                                                                     |
 | dummies    | `signoff extract` netlist and pin list | every MOS with drain and source on one supply has its gate and bulk there too, an npn, resistor or capacitor with every terminal on one supply counts as tied, the number of tied dummies equals the parameter set's (on each rail where the primitive counts them by rail), and every gate net reaches a port or a terminal other than a gate                                 |
 
 The interleave check finds each unit finger, gathers the fingers into rows by height, and reads them in serpentine order, the even rows from the left and the odd rows from the right. Tied dummies are skipped, and the bit fingers are numbered 1 to 2^N - 1 in that order. The array centre is taken from the median row ends and the median row heights, so that one displaced finger does not move the centre with it. Rings are found as drawn (Activ with pSD outside an NWell), so that poly laid across a ring shows as a channel outside the hole and not as a notch.
+
+In an interleaved device array a finger belongs to a group when its traced nets carry the labels of the group's named nets and are unlabelled where the group has internal nets, with source and drain in either order. An internal net has no port label, so the tracer names it by its cluster ($2). Every mapping of the internal names onto the unlabelled nets they could take is tried, and the one that leaves the fewest fingers without a group is kept. Two names mapped to one net, and a finger whose internal net is not the one its name maps to, are faults.
 
 The ring and well checks read each device's class from the traced nets. VDD and VSS are the rails. A net is digital when it carries a digital port (D followed by a number, or RST), or when it is the diffusion of a device whose gate is digital and whose other diffusion sits on a rail (an inverter's output), repeated until no net changes. A device whose gate is digital is a switch, a device with every terminal on one rail is a neutral dummy, and every other device is analog. An npn, resistor or capacitor has no gate, so it is analog unless it is such a dummy. Where a device lies in nested rings, the innermost ring that holds one class passes it.
 
@@ -179,7 +181,7 @@ The device array places sg13_lv_nmos and sg13_lv_pmos fingers in named groups, e
 
 Each finger is a single-gate PCell whose gate is contacted on a head above the channel, as in the guard ring, so that lengths down to 0.13 um hold a contact. Source and drain stubs run down to Metal2 tracks under the row, or straight to the rail when their net is the row's rail, and gate stubs run up to tracks above the row. Every net's tracks meet on its Metal3 bus at the right side, where the ports are labelled. nmos rows sit on ptap1 rails on VSS. pmos rows sit above them in one NWell on ntap1 rails on VDD, with one pSD band over each row because the PCells' own pSD would leave notches between fingers. A ptap ring on VSS closes the array.
 
-A net named in the parameter set's internal list stays inside, without a port. A net named in its diodes list gets a 0.78 um dantenna diode to the substrate on its bus, above the rows. A code input that reaches gates alone needs one, because the wiring of the block above it would exceed the kit's antenna ratio by far, and the cumulative rule is met wherever on the net the diode sits. The schematic lists each group as one device with m equal to its fingers, bulk on VSS for nmos and VDD for pmos, and leaves the tied dummies out.
+A net named in the parameter set's internal list stays inside, without a port. It must reach two terminals or more, and at least one of them must be a source or drain, because a net that reaches gates alone would float. A net named in its diodes list gets a 0.78 um dantenna diode to the substrate on its bus, above the rows. A code input that reaches gates alone needs one, because the wiring of the block above it would exceed the kit's antenna ratio by far, and the cumulative rule is met wherever on the net the diode sits. The schematic lists each group as one device with m equal to its fingers, bulk on VSS for nmos and VDD for pmos, and leaves the tied dummies out.
 
 ## 8 npn13G2 finger array
 
