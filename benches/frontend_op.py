@@ -79,7 +79,8 @@ def figures(point, vcesat):
             ("vs2_mv", point.vs2 * 1e3),
             ("p0_gm_us", point.p0_gm * 1e6),
             ("rb_kohm", point.rb * 1e-3),
-            ("sensor_hold_pa", point.sensor_current * 1e12)]
+            ("sensor_hold_pa", point.sensor_current * 1e12),
+            ("ibias_mv", point.ibias * 1e3)]
 
 
 def measure(settings, ports, devices):

@@ -139,7 +139,7 @@ def test_step_deck(tmp_path):
 # ----------------------------------------------------------------------------
 
 def op_values(**changes):
-    values = {"vin": 0.6306, "vb": 0.6350, "v1": 0.7276, "vs2": 1.1419, "vout": 0.3009, "i_vrst": 0.28e-6,
+    values = {"vin": 0.6306, "vb": 0.6350, "v1": 0.7276, "vs2": 1.1419, "vout": 0.3009, "ibias": 0.8234, "i_vrst": 0.28e-6,
               "sensor_current": 1e-16, "vin_open": 0.6306, "q0_ic_0": 2.148e-6, "q0_ib_0": 3.41e-9,
               "q0_gm_0": 81.15e-6, "qd_ic_0": 0.317e-6, "p0_ids_0": 0.58e-6, "p0_vdss_0": 0.128,
               "p0_vds_0": 0.841, "p0_gm_0": 10.57e-6, "c2_capacitance_0": 10e-12}
@@ -155,6 +155,7 @@ def test_op_figures_in_their_units():
                                  "q0_rpi_kohm", "input_pole_khz"]
     assert result["q0_margin_mv"] == pytest.approx(727.6 - 141.6)
     assert result["p0_margin_mv"] == pytest.approx(841 - 128)
+    assert result["ibias_mv"] == pytest.approx(823.4)
     assert result["q0_beta"] == pytest.approx(2.148e-6 / 3.41e-9)
     assert result["rb_kohm"] == pytest.approx((0.6350 - 0.6306) / (3.41e-9 + 1e-9 + 1e-16) * 1e-3)
 

@@ -397,7 +397,7 @@ NODESET                = ".nodeset v(vin)=0.63"
 
 BENCH_NETS             = {"VIN": "vin", "IBIAS": "ibias", "RST": "rst", "VRST": "vrst", "VOUT": "vout",
                           "VDD": "vdd", "VSS": "0"}
-NODES                  = {"vin": "v(vin)", "vout": "v(vout)", "i_vrst": "i(vrst)",
+NODES                  = {"vin": "v(vin)", "vout": "v(vout)", "ibias": "v(ibias)", "i_vrst": "i(vrst)",
                           "sensor_current": "(v(vin) - v(hold)) * sensor_gain"}
 PARAMETERS             = {"q0": ("ic", "ib", "gm"), "qd": ("ic",), "p0": ("ids", "vdss", "vds", "gm"),
                           "c2": ("capacitance",)}
