@@ -16,26 +16,25 @@ NAME           = "frontend_step"
 SYMBOL_S       = 10e-6
 RESET_S        = 200e-9
 
-# Shorter edges stopped the transient at a reset edge with the time step too
-# small in an antenna diode (5 ns on RST at fast, 10 ns on RSTB at tt)
-EDGE_S         = 20e-9
-
-# At 500 points a symbol (20 ns) the time step collapsed at a reset edge at tt or
-# fast, with no convergence in minutes; 2000 (5 ns) ran at every corner in 10 to 13 s
-STEPS          = 2000
+# Reset edges of 50 ns, 500 points a symbol (20 ns) and reltol 1e-3 are the
+# settings that ran at every corner on both netlists. With 20 ns edges or
+# reltol 1e-4 the time step collapsed at a reset edge at one corner or
+# another (the extracted block at slow stalled past 600 s), and 5 ns steps
+# cost 116 s a corner there. The step moved by under 0.1 uV between these
+# settings on the extracted block at slow.
+EDGE_S         = 50e-9
+STEPS          = 500
 SAMPLE_AHEAD_S = 10e-9
 
 # The first two symbols settle the input and the integrator and are dropped.
-# Reset leaves part of the last symbol on C2 (about 16 % at slow), so each
-# kept state follows a 1 twice and a 0 once, which keeps that memory out of
-# the step.
+# The first stage settles for part of each integration, so a sample keeps a
+# share of the last symbol (about 5 % of the step), and each kept state follows
+# a 1 twice and a 0 once, which keeps that memory out of the step.
 STATES         = (0, 1, 1, 0, 0, 1, 1, 0)
 DROPPED        = 2
 
-# The op's tight tolerances made the transient take minutes (over 300 s at
-# reltol 1e-5). At 1e-4 the step is within 0.02 % of its value at 3e-5 or
-# with half the time step.
-TRAN_OPTIONS   = "reltol=1e-4 abstol=1e-12 vntol=1e-6"
+# The op's tight tolerances made the transient take minutes (over 300 s at reltol 1e-5)
+TRAN_OPTIONS   = "reltol=1e-3 abstol=1e-12 vntol=1e-6"
 
 
 # ----------------------------------------------------------------------------

@@ -106,14 +106,14 @@ def test_saturation_deck(tmp_path):
 
 
 def test_step_timing():
-    # reset high for 200 ns from each symbol's start, 20 ns edges, and the
+    # reset high for 200 ns from each symbol's start, 50 ns edges, and the
     # sample 10 ns before the next rising edge
-    assert stepping.reset_source(1.2) == "VRESET rst 0 PULSE(1.2 0 2e-07 2e-08 2e-08 9.76e-06 1e-05)"
-    assert stepping.sample_times()[0] == pytest.approx(9.97e-6)
-    assert stepping.sample_times()[-1] == pytest.approx(79.97e-6)
-    assert stepping.sample_after_reset() == pytest.approx(9.97e-6 - 210e-9)
+    assert stepping.reset_source(1.2) == "VRESET rst 0 PULSE(1.2 0 2e-07 5e-08 5e-08 9.7e-06 1e-05)"
+    assert stepping.sample_times()[0] == pytest.approx(9.94e-6)
+    assert stepping.sample_times()[-1] == pytest.approx(79.94e-6)
+    assert stepping.sample_after_reset() == pytest.approx(9.94e-6 - 225e-9)
     source = stepping.state_source()
-    assert source.startswith("VSTATE state 0 PWL(0 0 1e-05 0 1.002e-05 1 2e-05 1 2.002e-05 1 3e-05 1 3.002e-05 0")
+    assert source.startswith("VSTATE state 0 PWL(0 0 1e-05 0 1.005e-05 1 2e-05 1 2.005e-05 1 3e-05 1 3.005e-05 0")
 
 
 def test_kept_states_follow_each_state_alike():
@@ -129,8 +129,8 @@ def test_step_deck(tmp_path):
     lines = stepping.deck_text(settings(tmp_path), PORTS, devices(), 320.0).splitlines()
     assert "XDUT vin ibias rst vrst vout vdd 0 frontend" in lines
     assert lines.index("op") < lines.index(f"option {stepping.TRAN_OPTIONS}") < lines.index(
-        "tran 5e-09 8e-05 0 5e-09")
-    assert "meas tran at_7 find v(vout) at=7.997e-05" in lines
+        "tran 2e-08 8e-05 0 2e-08")
+    assert "meas tran at_7 find v(vout) at=7.994e-05" in lines
     assert sum(line.startswith("print sample_") for line in lines) == len(stepping.STATES)
 
 
