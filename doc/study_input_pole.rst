@@ -49,26 +49,27 @@ not used by any bench.
 ======================
 
 r_pi is beta / gm of Q0 at the testbench's operating point, with beta as
-I_C / I_B. The figures in table 2 are from the schematic (``frontend`` written
-by ``goose_bias.blocks.frontend.schematic`` from ``params/frontend.py``, with
-IBIAS at 320 nA), run with
+I_C / I_B. The figures in table 2 are from the extracted front end, in a
+``signoff run`` of this tree on 2026-12-21 with a configuration that includes
+``signoff/readout.limits.toml``, lists ``frontend`` alone and holds the front
+end section of ``signoff/readout.toml``:
 
 .. code-block:: sh
 
-   signoff sim build/SCRATCH.toml frontend_op --schematic --corner CORNER
+   signoff run build/fe.toml --only spec
 
-where the scratch configuration includes ``signoff/readout.limits.toml`` and
-lists ``frontend`` alone. Rb is held at its nominal 1 MOhm in the pole. The
-extracted figures will be added when the layout exists.
+Rb is held at its nominal 1 MOhm in the pole. The same testbench on the
+schematic (``signoff sim ... --schematic``) gave the same poles within
+0.1 kHz.
 
-.. table:: Table 2. Input pole with r_pi, schematic
+.. table:: Table 2. Input pole with r_pi, extracted
 
    ====== ========== ====== ========= =========== ==========
    corner Q0 (uA)    beta   gm (uS)   r_pi (MOhm) pole (kHz)
    ====== ========== ====== ========= =========== ==========
-   tt     2.148      630.6  81.15     7.770       688.2
-   slow   1.921      358.3  72.59     4.936       694.0
-   fast   2.317      1161.5 87.53     13.27       683.9
+   tt     2.147      629.2  81.13     7.755       688.2
+   slow   1.921      357.6  72.57     4.928       694.1
+   fast   2.316      1158.9 87.51     13.24       683.9
    ====== ========== ====== ========= =========== ==========
 
 r_pi raises the pole by 0.9 to 2.4 %, so the pole stays near 690 kHz at every
@@ -77,57 +78,61 @@ corner, and its time constant (0.23 us) is 2.3 % of the 10 us symbol.
 4  Operating point
 ==================
 
-The operating point is that of the ``frontend_op`` testbench. IBIAS is sunk by
-a bench current source of 320 nA, RST is held at VDD, VRST is at 0.3 V and the
-sensor is in state 0. Q0's V_CE,sat is the V_CE at which a lone npn13G2 of
-Q0's size (8 devices) at Q0's own V_BE carries 1 % less current than at
-1.0 V. P0's V_DS,sat is the PSP model's own ``vdss``. The figures are listed
-in table 3.
+The operating point is that of the ``frontend_op`` testbench in the same run.
+IBIAS is sunk by a bench current source of 320 nA, RST is held at VDD, VRST is
+at 0.3 V and the sensor is in state 0. Q0's V_CE,sat is the V_CE at which a
+lone npn13G2 of Q0's size (8 devices) at Q0's own V_BE carries 1 % less
+current than at 1.0 V. P0's V_DS,sat is the PSP model's own ``vdss``. The
+figures are listed in table 3.
 
-.. table:: Table 3. Operating point, schematic (mV unless marked)
+.. table:: Table 3. Operating point, extracted (mV unless marked)
 
-   ====== ===== ====== ====== ========= ======= ========= ======== ========= ====
+   ====== ===== ====== ====== ========= ======= ========= ======== ========= =====
    corner VIN   Rb     V_CE   V_CE,sat  Q0      P0        V_DS,sat P0        VOUT
                 (kOhm)        of Q0     margin  \|V_SD\|           margin
-   ====== ===== ====== ====== ========= ======= ========= ======== ========= ====
-   tt     630.6 999.9  727.6  141.6     586.0   841.0     128.1    712.9     300.9
-   slow   635.6 1099.2 552.6  141.9     410.7   710.7     127.0    583.7     302.0
-   fast   626.4 900.6  936.9  141.4     795.5   984.7     123.5    861.1     300.1
-   ====== ===== ====== ====== ========= ======= ========= ======== ========= ====
+   ====== ===== ====== ====== ========= ======= ========= ======== ========= =====
+   tt     630.5 999.9  727.7  141.6     586.1   841.7     128.0    713.6     300.3
+   slow   635.6 1099.2 552.7  141.9     410.9   712.2     126.9    585.3     300.5
+   fast   626.4 900.6  937.0  141.4     795.6   984.8     123.5    861.3     300.0
+   ====== ===== ====== ====== ========= ======= ========= ======== ========= =====
 
-The least margin is Q0's at slow, 410.7 mV. P0's margin is taken with VOUT at
+The least margin is Q0's at slow, 410.9 mV. P0's margin is taken with VOUT at
 the reset level. VOUT can rise over a symbol toward I_P0 R2, by up to 0.37 V
-at slow, so the row for P0 requires 400 mV at reset. P0 has 183.7 mV above that
-at slow. The sensor's far end carries below 0.001 pA at every corner.
+at slow, so the row for P0 requires 400 mV at reset. P0 has 185.3 mV above that
+at slow. The sensor's far end carries below 0.002 pA at every corner.
 
 5  Signal step
 ==============
 
 The ``frontend_step`` testbench runs eight 10 us symbols with reset asserted for
-the first 200 ns of each, and drops the first two. VOUT is sampled 10 ns before
-each reset. A step of the sensor to state 1 draws more current from VIN,
-which lowers Q0's current, raises V1 and lowers P0's current, so the step of
-VOUT is negative. The hand figure is -300 pA x R_in x gm_Q0 R1 x Gm2 x R2 x
-(1 - exp(-t_s / R2 C2)), with R_in = 133 kOhm || Rb || r_pi and
-Gm2 = gm_P0 / (1 + gm_P0 Rs2), from the testbench's own operating point. It
-leaves out C1's pole, the input pole and every r_o, so the simulated step
-falls short of it. The figures in table 4 are from the schematic.
+the first 200 ns of each (50 ns edges), and drops the first two. VOUT is
+sampled 10 ns before each reset. A step of the sensor to state 1 draws more
+current from VIN, which lowers Q0's current, raises V1 and lowers P0's
+current, so the step of VOUT is negative. The hand figure is -300 pA x R_in x
+gm_Q0 R1 x Gm2 x R2 x (1 - exp(-t_s / R2 C2)), with R_in = 133 kOhm || Rb ||
+r_pi and Gm2 = gm_P0 / (1 + gm_P0 Rs2), from the testbench's own operating
+point. It leaves out the settling of V1 and VIN after each state change and
+P0's output resistance, so the simulated step falls short of it. The figures
+in table 4 are from the same run.
 
-.. table:: Table 4. Signal step, schematic
+.. table:: Table 4. Signal step, extracted
 
    ====== ======== ======== ========= ========= ===== ============
    corner mu0 (mV) mu1 (mV) step (mV) hand (mV) ratio spread (uV)
    ====== ======== ======== ========= ========= ===== ============
-   tt     474.62   472.91   -1.717    -1.985    0.865 62
-   slow   506.36   504.68   -1.679    -1.954    0.859 427
-   fast   339.16   337.75   -1.411    -1.558    0.906 26
+   tt     472.653  470.955  -1.698    -1.976    0.859 62
+   slow   487.075  485.466  -1.608    -1.944    0.827 95
+   fast   338.744  337.345  -1.399    -1.553    0.901 27
    ====== ======== ======== ========= ========= ===== ============
 
-The spread is the largest distance of a kept sample from its state's mean. At
-slow, VOUT is still 29.6 mV above its reset level when reset ends after the
-first symbol, about 16 % of that symbol's swing of 188 mV, so each sample
-carries part of the previous symbol. The sequence is chosen so that both
-states follow a 1 equally often, which keeps this memory out of the step.
+The spread is the largest distance of a kept sample from its state's mean.
+V1 settles (R1 C1 is 0.66 us) during the first part of each integration, so
+each sample keeps about 5 % of the previous symbol's step. The sequence is
+chosen so that both states follow a 1 equally often, which keeps this memory
+out of the step. An earlier form of the block, with a reset gate of 0.5 um,
+left 29.6 mV of the previous symbol on C2 at slow when reset ended, and its
+kept samples spread by 427 uV on the schematic. With the 1.5 um gate the
+spread at slow is 93 uV on the schematic and 95 uV extracted.
 
 6  Tests
 ========

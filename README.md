@@ -301,7 +301,27 @@ The caps sit in the bottom row, the resistor banks above them with the three sma
 
 ### 12.1 Figures
 
-{FIGURES}
+The figures below come from the project's two front end testbenches on the extracted block, in `signoff run` of this tree with a configuration that holds frontend alone and the rows of signoff/readout.toml's front end section (2026-12-21, 2 cores). The testbenches sink IBIAS with a 320 nA current source and put the sensor model of `benches/sensor.sp` on VIN, whose 133 kOhm far end is held at VIN's own operating point. frontend_op holds RST at VDD and VRST at 0.3 V. Q0's V_CE,sat is the V_CE at which a lone npn13G2 of Q0's size at Q0's own V_BE carries 1 % less than at 1.0 V, and P0's V_DS,sat is the PSP model's own vdss. The operating point is listed below, in mV unless marked.
+
+| corner | Q0 (uA) | Qd (uA) | VIN   | Q0 V_CE | Q0 V_CE,sat | Q0 margin | P0 (uA) | P0 V_SD | P0 V_DS,sat | P0 margin | VOUT at reset | IBIAS pin | beta | r_pi (MOhm) |
+|--------|---------|---------|-------|---------|-------------|-----------|---------|---------|-------------|-----------|---------------|-----------|------|-------------|
+| tt     | 2.147   | 0.317   | 630.5 | 727.7   | 141.6       | 586.1     | 0.581   | 841.7   | 128.0       | 713.6     | 300.3         | 823.4     | 629  | 7.75        |
+| slow   | 1.921   | 0.313   | 635.6 | 552.7   | 141.9       | 410.9     | 0.539   | 712.2   | 126.9       | 585.3     | 300.5         | 655.2     | 358  | 4.93        |
+| fast   | 2.316   | 0.320   | 626.4 | 937.0   | 141.4       | 795.6     | 0.468   | 984.8   | 123.5       | 861.3     | 300.0         | 993.9     | 1159 | 13.24       |
+
+The project's own rows hold Q0's margin at or above 0 mV (fe_q0_active) and P0's at or above 400 mV (fe_p0_saturated) at every corner. P0's bound covers the rise of VOUT over a symbol, because the margin is taken with VOUT at the reset level and VOUT climbs toward I_P0 R2 during integration, by up to about 0.37 V at slow. The least margins are both at slow, 410.9 mV for Q0 and 185 mV above its bound for P0. The IBIAS pin sits at 994 mV at fast, at the top of the 0.3 V to 1.0 V over which bias_dac's compliance is held.
+
+frontend_step runs eight 10 us symbols at 100 kHz with the sensor stepping between its two states in the fixed order 0, 1, 1, 0, 0, 1, 1, 0. RST is high for the first 200 ns of each symbol, with 50 ns edges, and VOUT is sampled 10 ns before each reset. The first two symbols are dropped, and mu0 and mu1 are the means of the kept samples of each state. The hand figure is -300 pA x R_in x gm_Q0 R1 x Gm2 x R2 x (1 - exp(-t_s / R2 C2)) from the testbench's own operating point, with R_in = 133 kOhm || Rb || r_pi, Gm2 = gm_P0 / (1 + gm_P0 Rs2) and t_s = 9.715 us from the end of reset. The step of each corner is listed below.
+
+| corner | mu0 (mV) | mu1 (mV) | mu1 - mu0 (mV) | hand (mV) | ratio | first stage gain | R2 C2 (us) |
+|--------|----------|----------|----------------|-----------|-------|------------------|------------|
+| tt     | 472.653  | 470.955  | -1.698         | -1.976    | 0.859 | 17.8             | 10.0       |
+| slow   | 487.075  | 485.466  | -1.608         | -1.944    | 0.827 | 19.9             | 13.7       |
+| fast   | 338.744  | 337.345  | -1.399         | -1.553    | 0.901 | 14.5             | 6.8        |
+
+The step is negative, because more current out of VIN lowers Q0's current, raises V1 and cuts P0's current. The row fe_step_sense holds that sense at every corner, and fe_step_ratio holds the ratio at tt between 0.8 and 1.25, which a factor of 2 in the gain chain or an exchanged sense would leave. The hand figure leaves out the settling of V1 (R1 C1 is 0.66 us) and of VIN after each state change, and P0's output resistance in parallel with R2, so the simulated step falls 10 to 17 % short of it. A sample keeps about 5 % of the previous symbol's step, because V1 settles during the first part of each integration, and the order of the states cancels that share out of mu1 - mu0.
+
+The input pole of the sensor model, 1 / (2 pi (133 kOhm || 1 MOhm) 2 pF), is 677.9 kHz, beside the figure of about 600 kHz of "A SiGe BiCMOS amplifier for spin-qubits low-frequency readout" (section 3.3.3), which is a comparison only. With Q0's r_pi in parallel it is 688.2, 694.1 and 683.9 kHz at tt, slow and fast (see "Input pole").
 
 ### 12.2 Planted fault
 
