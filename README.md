@@ -59,7 +59,7 @@ The cells built now are listed below. The areas are those that `signoff run sign
 | devices_fe_mirror      | device array  | front end PMOS bias mirror, MIN on IBIAS and MOUT to VB, 4 + 4 fingers of 2/5 um, interleaved                                    | 792        | match   |
 | devices_fe_p0          | device array  | P0, one finger of 2/1 um sg13_lv_pmos, gate V1, source VS2, drain VOUT                                                           | 174        | match   |
 | devices_fe_reset_n     | device array  | reset gate NMOS half, 1.5/0.13 um, gate RST, a diode on RST                                                                      | 121        | match   |
-| devices_fe_reset_p     | device array  | reset gate PMOS half, 1.5/0.13 um, gate RSTB                                                                                     | 152        | match   |
+| devices_fe_reset_p     | device array  | reset gate PMOS half, 1.5/0.13 um, gate RSTB                                                                                     | 138        | match   |
 | devices_fe_inverter    | device array  | RST inverter, 1.5/0.13 um nmos and 3/0.13 um pmos, a diode on RST                                                                | 229        | match   |
 | devices_min            | device array  | one nmos and one pmos finger of 0.3/0.13 um (smallest)                                                                           | 174        | match   |
 | devices_max            | device array  | one nmos and one pmos finger of 10/10 um (largest)                                                                               | 1401       | match   |
