@@ -124,7 +124,7 @@ def test_dummies_add_up_over_the_parts():
 
 def test_floorplan_keeps_parts_apart_and_rows_above_their_channels():
     boxes = {part.name: db.DBox(0, 0, 10 + index, 5 + 2 * index) for index, part in enumerate(PARAMS.parts)}
-    corners, channels = frontend.floorplan(PARAMS, boxes)
+    corners, channels = frontend.floorplan(boxes)
     placed = [db.DBox(x, y, x + boxes[name].width(), y + boxes[name].height()) for name, (x, y) in corners.items()]
     for index, first in enumerate(placed):
         for second in placed[index + 1:]:

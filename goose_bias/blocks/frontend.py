@@ -223,7 +223,7 @@ def _names(item):
     return item if isinstance(item, tuple) else (item,)
 
 
-def floorplan(params, boxes):
+def floorplan(boxes):
     """Lower left corner of every part by name, and the height above each row where its channel starts."""
     corners, channels = {}, []
     y = 0.0
@@ -273,8 +273,7 @@ def _riser(canvas, x, y, channel, length):
 def _access(canvas, part, part_canvas, dx, dy, channel, length):
     """Buses and tracks where the block's straps meet the part's ports, in block coordinates."""
     nets = connections(part)
-    frame = part_canvas.cell.dbbox()
-    frame = type(frame)(frame.left + dx, frame.bottom + dy, frame.right + dx, frame.top + dy)
+    frame = part_canvas.cell.dbbox().moved(dx, dy)
     buses, tracks, plates = [], [], []
     for port, record in part_canvas.ports.items():
         net = nets[port]
@@ -328,7 +327,7 @@ def build(layout, params):
         routing.strip_labels(part_canvas)
         parts[part.name] = (part, part_canvas)
     boxes = {name: part_canvas.cell.dbbox() for name, (_, part_canvas) in parts.items()}
-    corners, channels = floorplan(params, boxes)
+    corners, channels = floorplan(boxes)
 
     buses, tracks, plates = [], [], []
     for index, row in enumerate(ROWS):
