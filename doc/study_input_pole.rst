@@ -49,15 +49,11 @@ not used by any bench.
 ======================
 
 r_pi is beta / gm of Q0 at the testbench's operating point, with beta as
-I_C / I_B. The figures in table 2 are from the extracted front end, in a
-``signoff run`` of this tree on 2026-12-21 with a configuration that includes
-``signoff/readout.limits.toml``, lists ``frontend`` alone and holds the front
-end section of ``signoff/readout.toml``:
-
-.. code-block:: sh
-
-   signoff run build/fe.toml --only spec
-
+I_C / I_B. The figures in table 2 are from the extracted front end, in the
+``signoff run signoff/readout.toml`` of a ``.ci/run`` on a fresh clone of this
+tree (2 cores, 2026-12-21). A run outside CI with a configuration that lists
+``frontend`` alone and holds the front end section of
+``signoff/readout.toml`` gave the same figures to the last printed digit.
 Rb is held at its nominal 1 MOhm in the pole. The same testbench on the
 schematic (``signoff sim ... --schematic``) gave the same poles within
 0.1 kHz.

@@ -301,7 +301,7 @@ The caps sit in the bottom row, the resistor banks above them with the three sma
 
 ### 12.1 Figures
 
-The figures below come from the project's two front end testbenches on the extracted block, in `signoff run` of this tree with a configuration that holds frontend alone and the rows of signoff/readout.toml's front end section (2026-12-21, 2 cores). The testbenches sink IBIAS with a 320 nA current source and put the sensor model of `benches/sensor.sp` on VIN, whose 133 kOhm far end is held at VIN's own operating point. frontend_op holds RST at VDD and VRST at 0.3 V. Q0's V_CE,sat is the V_CE at which a lone npn13G2 of Q0's size at Q0's own V_BE carries 1 % less than at 1.0 V, and P0's V_DS,sat is the PSP model's own vdss. The operating point is listed below, in mV unless marked.
+The figures below come from the project's two front end testbenches on the extracted block, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of this tree (2 cores, 2026-12-21). A run with frontend alone outside CI gave the same figures to the last printed digit. The testbenches sink IBIAS with a 320 nA current source and put the sensor model of `benches/sensor.sp` on VIN, whose 133 kOhm far end is held at VIN's own operating point. frontend_op holds RST at VDD and VRST at 0.3 V. Q0's V_CE,sat is the V_CE at which a lone npn13G2 of Q0's size at Q0's own V_BE carries 1 % less than at 1.0 V, and P0's V_DS,sat is the PSP model's own vdss. The operating point is listed below, in mV unless marked.
 
 | corner | Q0 (uA) | Qd (uA) | VIN   | Q0 V_CE | Q0 V_CE,sat | Q0 margin | P0 (uA) | P0 V_SD | P0 V_DS,sat | P0 margin | VOUT at reset | IBIAS pin | beta | r_pi (MOhm) |
 |--------|---------|---------|-------|---------|-------------|-----------|---------|---------|-------------|-----------|---------------|-----------|------|-------------|
