@@ -9,7 +9,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from goose_bias.analysis import frontend  # noqa: E402
+from goose_bias.analysis import bench, frontend  # noqa: E402
 from params.frontend import PARAMS  # noqa: E402
 
 NAME        = "frontend_op"
@@ -46,7 +46,7 @@ def saturation_text(settings, devices, vbe):
                       f"VBE b 0 DC {vbe:.10g}",
                       f"VCE c 0 DC {frontend.SATURATION_REFERENCE_V:g}",
                       "",
-                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+                      *bench.CONTROL,
                       f"dc vce 0 {frontend.SATURATION_REFERENCE_V:g} {step:.10g}",
                       "let current = -i(vce)",
                       f"wrdata {TABLE} current",

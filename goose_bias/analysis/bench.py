@@ -13,6 +13,10 @@ from goose_bias import ngspice
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
+# One thread, and tables in the form that read_table takes
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
+
+
 class BenchError(Exception):
     pass
 

@@ -6,15 +6,14 @@ import math
 import os
 from dataclasses import dataclass
 
-from goose_bias.analysis.bench import (BenchError, Settings, instance, read_printed, read_sweep,  # noqa: F401
-                                       read_table, report, run, settings, subckt_ports)
+from goose_bias.analysis.bench import (CONTROL, BenchError, Settings, instance, read_printed,  # noqa: F401
+                                       read_sweep, read_table, report, run, settings, subckt_ports)
 
 CODES       = 128
 
 # ngspice's default tolerances left code 64 of a mismatch sample 0.004 LSB
 # away from its own op point. These keep every spot code within 0.0001 LSB.
 OPTIONS     = "reltol=1e-5 vntol=1e-9"
-CONTROL     = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
 
 
 # A DAC figure that cannot be made fails as any bench does
