@@ -53,6 +53,8 @@ INSIDE = [
     lambda: pair(groups=(Group("A", 8, "TA"), Group("B", 1, "TB")), rows=3, columns=3),
     lambda: pair(groups=(Group("A", 2, "TA"), Group("B", 1, "TB")), rows=1, columns=3),
     lambda: pair(groups=(Group("A", 6, "TA"), Group("B", 2, "TB")), rows=2, columns=4),
+    lambda: single(units=256, rows=16, columns=16, side_um=26.13),
+    lambda: pair(groups=(Group("A", 98, "TA"), Group("B", 98, "TB")), rows=14, columns=14, side_um=26.135),
 ]
 
 OUTSIDE = [
@@ -86,6 +88,10 @@ OUTSIDE = [
      "every group's count even, except one group that takes the centre unit when rows and columns are both odd"),
     (lambda: pair(groups=(Group("A", 3, "TA"), Group("B", 3, "TB")), rows=2, columns=3), "groups",
      "A (3) and B (3) have odd unit counts"),
+    (lambda: single(units=256, rows=16, columns=16, side_um=26.135), "side_um",
+     "174858 um2 of MIM in 256 units of 26.135 um exceeds the kit's MIM.gR total of 174800 um2"),
+    (lambda: pair(groups=(Group("A", 98, "TA"), Group("B", 98, "TB")), rows=14, columns=14, side_um=26.135,
+                  dummy_ring=True), "side_um", "in 256 units of 26.135 um exceeds the kit's MIM.gR"),
 ]
 
 

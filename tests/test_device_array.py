@@ -156,6 +156,38 @@ def test_grouped_rows_keep_order_and_end_in_dummies():
     assert device_array.dummy_count(params) == 6
 
 
+@pytest.mark.parametrize("fingers, rows, counts", [
+    (4, 3, [2, 1, 1]), (6, 5, [2, 1, 1, 1, 1]), (7, 5, [2, 2, 1, 1, 1]), (8, 5, [2, 2, 2, 1, 1])])
+def test_grouped_fingers_spread_over_every_row(fingers, rows, counts):
+    params = array((group(fingers=fingers),), rows=rows)
+    placed = [sum(finger.group is not None for finger in row) for row in device_array.rows_of(params, "nmos")]
+    assert placed == counts
+
+
+def test_full_rows_keep_a_short_last_row():
+    params = array((group(fingers=7),), rows=3)
+    placed = [sum(finger.group is not None for finger in row) for row in device_array.rows_of(params, "nmos")]
+    assert placed == [3, 3, 1]
+
+
+def test_spread_rows_build(tmp_path):
+    import klayout.db as db
+
+    from test_build import CASES, run_build
+
+    cases = {"spread_4_in_3": [2, 1, 1], "spread_6_in_5": [2, 1, 1, 1, 1], "spread_7_in_5": [2, 2, 1, 1, 1],
+             "spread_8_in_5": [2, 2, 2, 1, 1]}
+    result = run_build([os.path.join(CASES, f"{name}.py") for name in cases], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for name, counts in cases.items():
+        layout = db.Layout()
+        layout.read(str(tmp_path / name / f"{name}.gds"))
+        heights = [round(instance.dtrans.disp.y, 3) for instance in layout.top_cell().each_inst()
+                   if layout.cell(instance.cell_index).name.startswith("nmos")]
+        # each row ends in a dummy at both sides
+        assert [heights.count(height) - 2 for height in sorted(set(heights))] == counts, name
+
+
 def test_row_end_dummies_take_their_neighbours_size():
     params = array((group(fingers=1, width_um=0.5), group(name="B", fingers=1, drain="Y", width_um=4.0)))
     row = device_array.rows_of(params, "nmos")[0]

@@ -35,7 +35,7 @@ def test_draws_lie_inside_the_rules_and_on_the_grid():
     every = draws.draws(3, 40)
     assert sum(draw["primitive"] is MirrorArray for draw in every) == 40
     assert sum(draw["primitive"] is GuardRing for draw in every) == 40
-    assert sum(draw["primitive"] is DeviceArray for draw in every) == 40
+    assert sum(draw["primitive"] is DeviceArray for draw in every) == 80
     assert sum(draw["primitive"] is NpnArray for draw in every) == 40
     assert sum(draw["primitive"] is ResistorBank for draw in every) == 40
     assert sum(draw["primitive"] is CapArray for draw in every) == 40
@@ -102,8 +102,8 @@ def test_every_internal_and_diode_list_is_accepted_unless_a_net_reaches_gates_al
 
 
 def test_prefixes_and_nets_are_drawn_off_their_defaults():
-    prefixes = [draw["fields"]["drain_prefix"] for draw in drawn(MirrorArray, seeds=[7])]
-    arrays = [draw["fields"] for draw in drawn(DeviceArray, seeds=[7])]
+    prefixes = [draw["fields"]["drain_prefix"] for draw in drawn(MirrorArray)]
+    arrays = [draw["fields"] for draw in drawn(DeviceArray)]
     assert "D" in prefixes
     assert {len(prefix) for prefix in prefixes} >= {1, 8}
     assert any("_" in prefix for prefix in prefixes)
@@ -142,12 +142,14 @@ def test_a_refused_prefix_or_net_keeps_its_reason(primitive, fields, reason):
 
 
 def test_a_written_module_gives_the_drawn_parameter_set():
+    written = set()
     for draw in draws.draws(7, 4):
-        if draw["primitive"] in (MirrorArray, DeviceArray):
-            assert draws.accept(draw)
+        if draws.accept(draw):
             namespace = {}
             exec(draws.module_text(draw), namespace)
             assert namespace["PARAMS"] == draw["params"]
+            written.add(draw["primitive"])
+    assert written == {primitive for _, primitive, _, _ in draws.PRIMITIVES}
 
 
 def test_name_lists_print_joined():
@@ -159,7 +161,7 @@ def test_named_draws_are_replayed_alone():
     every = draws.draws(7, 40)
     replayed = draws.named(every, ["draw_s7_array_35", "draw_s7_mirror_02"])
     assert [draw["name"] for draw in replayed] == ["draw_s7_mirror_02", "draw_s7_array_35"]
-    assert replayed[1]["fields"] == draws.draws(7, 40)[6 * 34 + 2]["fields"]
+    assert replayed[1]["fields"] == draws.draws(7, 40)[len(draws.PRIMITIVES) * 34 + 2]["fields"]
     assert draws.named(every, []) == every
 
 
@@ -282,8 +284,7 @@ def test_internal_net_on_gates_alone_is_refused(name, net):
         cells.load(os.path.join(CASES, f"{name}.py"))
 
 
-@pytest.mark.parametrize("name", ["draw_s8_array_05", "draw_s8_array_16"])
-def test_draw_with_an_internal_net_on_gates_alone_counts_as_refused(name):
-    draw = next(draw for draw in draws.draws(8, 16) if draw["name"] == name)
+def test_draw_with_an_internal_net_on_gates_alone_counts_as_refused():
+    draw = next(draw for draw in draws.draws(8, 8) if draw["name"] == "draw_s8_array_02")
     assert not draws.accept(draw)
     assert draw["result"].startswith("refused: internal: ") and "reaches gates alone" in draw["result"]

@@ -14,6 +14,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
@@ -32,8 +33,8 @@ from goose_bias.primitives.resistor_bank import ResistorBank  # noqa: E402
 # Draw ranges (um)
 # ----------------------------------------------------------------------------
 
-MIRROR_BITS       = (1, 2, 3, 4)
-MIRROR_ROWS       = (1, 3)
+MIRROR_BITS       = (1, 8)
+MIRROR_ROWS       = (1, 3, 5, 7, 9)
 MIRROR_REFERENCE  = (2, 4)
 MIRROR_WIDTH_UM   = (0.3, 10.0)
 MIRROR_LENGTH_UM  = (0.5, 10.0)
@@ -45,26 +46,27 @@ RING_DEVICE_L_UM  = (0.13, 10.0)
 RING_WIDTH_UM     = (0.78, 2.0)
 
 ARRAY_GROUPS      = (1, 2, 3)
-ARRAY_FINGERS     = (1, 6)
-ARRAY_ROWS        = (1, 3)
+ARRAY_FINGERS     = (1, 16)
+ARRAY_ROWS        = (1, 3, 5, 7)
 ARRAY_WIDTH_UM    = (0.3, 10.0)
 ARRAY_LENGTH_UM   = (0.13, 10.0)
 ARRAY_NETS        = ("A", "B", "C", "VDD", "VSS")
 ARRAY_GATES       = {"analog": ("G", "H"), "switch": ("D0", "D1", "RST")}
+SINGLE_FINGERS    = (1, 64)
 
 NPN_GROUPS        = (1, 2, 3)
-NPN_DEVICES       = (1, 16)
+NPN_DEVICES       = (1, npn_array.MAX_DEVICES)
 NPN_EMITTERS      = (1, 10)
 NPN_NETS          = ("C0", "C1", "C2", "B0", "B1", "VB")
 NPN_EMITTER_NETS  = ("VSS", "VE")
 
 BANK_MODELS       = ("rppd", "rhigh")
-BANK_WIDTH_UM     = (0.5, 4.0)
-BANK_LENGTH_UM    = (2.1, 60.0)
-BANK_TOTAL_OHM    = (2e3, 1e6)
+BANK_WIDTH_UM     = (resistor_bank.MODELS["rppd"].min_width_um, resistor_bank.MAX_WIDTH_UM)
+BANK_LENGTH_UM    = (resistor_bank.MODELS["rhigh"].min_length_um, resistor_bank.MAX_LENGTH_UM)
+BANK_TOTAL_OHM    = (1e3, 1e7)
 
-CAP_SIDE_UM       = (1.145, 40.0)
-CAP_ACROSS        = (1, 4)
+CAP_SIDE_UM       = (cap_array.SIDE_MIN_UM, cap_array.SIDE_MAX_UM)
+CAP_ACROSS        = (1, cap_array.MAX_ACROSS)
 CAP_BOTTOMS       = ("VSS", "VREF")
 
 CHECKS            = "drc,lvs,pex"
@@ -100,9 +102,11 @@ def draw_prefix(rng):
 
 
 def draw_mirror(rng):
-    return dict(bits=rng.choice(MIRROR_BITS), rows=rng.choice(MIRROR_ROWS),
+    bits, reference = rng.randint(*MIRROR_BITS), rng.choice(MIRROR_REFERENCE)
+    units = 2 ** bits - 1 + reference
+    return dict(bits=bits, rows=rng.choice([row for row in MIRROR_ROWS if row <= units]),
                 unit_width_um=draw_on_grid(rng, MIRROR_WIDTH_UM), unit_length_um=draw_on_grid(rng, MIRROR_LENGTH_UM),
-                reference_units=rng.choice(MIRROR_REFERENCE), drain_prefix=draw_prefix(rng))
+                reference_units=reference, drain_prefix=draw_prefix(rng))
 
 
 def draw_ring(rng):
@@ -173,36 +177,53 @@ def draw_npn(rng):
                 centre=centre)
 
 
+def draw_single(rng):
+    """One grouped group on any odd row count up to its fingers."""
+    role = rng.choice(("analog", "switch"))
+    group = draw_group(rng, 0, role)
+    group = replace(group, fingers=rng.randint(*SINGLE_FINGERS))
+    rows = rng.choice(range(1, group.fingers + 1, 2))
+    return dict(dict(groups=(group,), rows=rows, placement="grouped"), **draw_array_nets(rng, [group]))
+
+
 def draw_bank(rng):
-    """Width on the bank's 10 nm step, the maximum length on the grid, the total log-uniform."""
+    """Width on the grid, the maximum length on the grid from the model's Lmin, the total log-uniform."""
+    model = rng.choice(BANK_MODELS)
     total = math.exp(rng.uniform(*(math.log(limit) for limit in BANK_TOTAL_OHM)))
-    return dict(model=rng.choice(BANK_MODELS), total_ohm=float(round(total)),
-                width_um=draw_on_grid(rng, BANK_WIDTH_UM, resistor_bank.STEP_UM),
-                max_length_um=draw_on_grid(rng, BANK_LENGTH_UM))
+    lengths = (resistor_bank.MODELS[model].min_length_um, BANK_LENGTH_UM[1])
+    return dict(model=model, total_ohm=float(round(total)), width_um=draw_on_grid(rng, BANK_WIDTH_UM),
+                max_length_um=draw_on_grid(rng, lengths))
 
 
 def draw_caps(rng):
-    """One group in parallel, or two groups whose counts fit common centroid, with or without dummies."""
+    """One group in parallel, or two groups whose counts fit common centroid, with or without dummies.
+
+    The side is drawn last, up to the largest that keeps the array's MIM within the kit's MIM.gR total."""
     rows, columns = rng.randint(*CAP_ACROSS), rng.randint(*CAP_ACROSS)
     units = rows * columns
-    fields = dict(side_um=draw_on_grid(rng, CAP_SIDE_UM), rows=rows, columns=columns)
     if units < 3 or rng.random() < 0.5:
-        return dict(fields, groups=(cap_array.Group("CA", units=units, top="TA"),),
-                    bottom=rng.choice(CAP_BOTTOMS))
-    first = rng.randrange(2, units - (1 if units % 2 else 0), 2) if units >= 4 else 2
-    groups = (cap_array.Group("CA", units=first, top="TA"), cap_array.Group("CB", units=units - first, top="TB"))
-    ring = rng.random() < 0.5
-    return dict(fields, groups=groups, bottom="VSS" if ring else rng.choice(CAP_BOTTOMS), dummy_ring=ring)
+        fields = dict(groups=(cap_array.Group("CA", units=units, top="TA"),), bottom=rng.choice(CAP_BOTTOMS))
+    else:
+        first = rng.randrange(2, units - (1 if units % 2 else 0), 2) if units >= 4 else 2
+        groups = (cap_array.Group("CA", units=first, top="TA"),
+                  cap_array.Group("CB", units=units - first, top="TB"))
+        ring = rng.random() < 0.5
+        fields = dict(groups=groups, bottom="VSS" if ring else rng.choice(CAP_BOTTOMS), dummy_ring=ring)
+    border = 2 if fields.get("dummy_ring") else 0
+    largest = kit.snap_down(math.sqrt(kit.MIM_TOTAL_MAX_UM2 / ((rows + border) * (columns + border))))
+    side = draw_on_grid(rng, (CAP_SIDE_UM[0], min(CAP_SIDE_UM[1], largest)))
+    return dict(dict(side_um=side, rows=rows, columns=columns), **fields)
 
 
 # Name part, primitive, description and drawing function, in the order drawn
 PRIMITIVES = [
-    ("mirror", MirrorArray,  "mirror array",   draw_mirror),
-    ("guard",  GuardRing,    "guard ring",     draw_ring),
-    ("array",  DeviceArray,  "device array",   draw_array),
-    ("npn",    NpnArray,     "npn array",      draw_npn),
-    ("bank",   ResistorBank, "resistor bank",  draw_bank),
-    ("caps",   CapArray,     "cap array",      draw_caps),
+    ("mirror", MirrorArray,  "mirror array",                draw_mirror),
+    ("guard",  GuardRing,    "guard ring",                  draw_ring),
+    ("array",  DeviceArray,  "device array",                draw_array),
+    ("single", DeviceArray,  "single grouped device array", draw_single),
+    ("npn",    NpnArray,     "npn array",                   draw_npn),
+    ("bank",   ResistorBank, "resistor bank",               draw_bank),
+    ("caps",   CapArray,     "cap array",                   draw_caps),
 ]
 
 

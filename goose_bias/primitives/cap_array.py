@@ -104,6 +104,10 @@ class CapArray:
                              f"be a supply ({' or '.join(SUPPLIES)}) so that they stay neutral")
         if self.ratioed:
             check_centroid(self)
+        if self.mim_um2 > kit.MIM_TOTAL_MAX_UM2:
+            raise ValueError(f"side_um: {self.mim_um2:.0f} um2 of MIM in {self.drawn_units} units of "
+                             f"{self.side_um} um exceeds the kit's MIM.gR total of "
+                             f"{kit.MIM_TOTAL_MAX_UM2:.0f} um2")
 
     @property
     def ratioed(self):
@@ -112,6 +116,15 @@ class CapArray:
     @property
     def units(self):
         return self.rows * self.columns
+
+    @property
+    def drawn_units(self):
+        border = 2 if self.dummy_ring else 0
+        return (self.rows + border) * (self.columns + border)
+
+    @property
+    def mim_um2(self):
+        return self.drawn_units * self.side_um ** 2
 
     @property
     def ports(self):

@@ -248,10 +248,16 @@ def rows_of(params, device):
             columns += 1
             padding += params.rows
     sequence = [None] * (padding // 2) + sequence + [None] * (padding // 2)
+    counts = [min(columns, max(0, len(sequence) - row * columns)) for row in range(params.rows)]
+    if not counts[-1]:
+        # Full rows of ceil(fingers / rows) would leave the last row empty, so the
+        # fingers are spread evenly instead, the longer rows first
+        counts = [len(sequence) // params.rows + (row < len(sequence) % params.rows) for row in range(params.rows)]
 
     rows = []
-    for row in range(params.rows):
-        members = sequence[row * columns:(row + 1) * columns]
+    for row, count in enumerate(counts):
+        start = sum(counts[:row])
+        members = sequence[start:start + count]
         if row % 2:
             members = members[::-1]
         fingers = []

@@ -19,8 +19,8 @@ MAX_SEGMENTS = 256
 MAX_WIDTH_UM = 10.0
 MAX_LENGTH_UM = 1000.0
 
-# Widths and lengths stay on a 10 nm step, because odd 5 nm steps broke
-# contacts and vias of other PCells of the kit.
+# Segment lengths are set on a 10 nm step. Widths may take any point of the
+# kit's 5 nm grid.
 STEP_UM = 0.01
 
 # Rounding a segment to the 10 nm step moves it by 5 nm at most, which is
@@ -97,11 +97,6 @@ def _number(field, value, unit):
         raise ValueError(f"{field}: {value!r} is no number of {unit}")
 
 
-def _on_step(value):
-    steps = value / STEP_UM
-    return abs(steps - round(steps)) <= 1e-6
-
-
 @dataclass(frozen=True)
 class ResistorBank:
     name: str
@@ -129,8 +124,7 @@ class ResistorBank:
                              f"{figures.min_width_um} um")
         if self.width_um > MAX_WIDTH_UM:
             raise ValueError(f"width_um: {self.width_um} um is above the bank's bound of {MAX_WIDTH_UM} um")
-        if not _on_step(self.width_um):
-            raise ValueError(f"width_um: {self.width_um} um is off the {STEP_UM} um step")
+        kit.check_grid("width_um", self.width_um)
 
         _number("max_length_um", self.max_length_um, "um")
         if self.max_length_um < figures.min_length_um:

@@ -1,0 +1,11 @@
+# ============================================================================
+# spread_8_in_5.py: one grouped group of 8 fingers in 5 rows
+# ============================================================================
+
+from goose_bias.primitives.device_array import DeviceArray, Group
+
+PARAMS = DeviceArray(
+    name   = "spread_8_in_5",
+    rows   = 5,
+    groups = (Group("A", fingers=8, width_um=1.0, length_um=0.5, gate="G", source="VSS", drain="D"),),
+)
