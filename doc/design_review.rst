@@ -288,7 +288,56 @@ The faults of this review are listed in table 3.
    |      |          |                                                |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
 
-4  Readings of the requirements
+4  Review of the noise and calibration change
+=============================================
+
+Measurements of the two built blocks changed the plan. A windowed .noise
+estimate of the built front end fell short of the SNR row, each sample kept a
+part of the previous symbol's step, the tile had no operating point at code 0
+with the sensor's DC current in place, and the DAC's 40 mismatch samples took
+most of CI's time. The plan now sizes the front end for SNR before the
+transient stack, brackets the calibration from code 1, injects flicker noise,
+holds the carry-over to 2 % and runs the mismatch samples at the major carries.
+One reviewer who was given only the requirements and the plan worked cases
+through the change with short ngspice runs on the schematic netlists and the
+DAC sweeps of a CI run. Four faults were found, and the plan was changed for
+each.
+
+The faults of this review are listed in table 4.
+
+.. table:: Table 4. Faults of the review of the noise and calibration change
+
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | id   | severity | failing case                                   | fix                                    | covered by                         |
+   +======+==========+================================================+========================================+====================================+
+   | E1   | high     | At slow, code 127 gives about 700 nA at IBIAS, | The sizing writes a Q0 target for each | The tile's calibration test whose  |
+   |      |          | and the base current's drop across Rb pulls    | corner below the current at code 120   | target lies above the slow         |
+   |      |          | Q0 to Qd from 8 to 5.2, so Q0 reaches only     | there, with the IBIAS pin at or above  | corner's reach, and the sizing's   |
+   |      |          | 3.41 uA. With 470 kOhm of degeneration at the  | 0.3 V, and may change the Q0 to Qd     | constraints. Not built yet.        |
+   |      |          | mirror's input, the IBIAS pin falls under the  | ratio and IREF. Only the mirror's      |                                    |
+   |      |          | DAC's 0.3 V floor above code 107. One Q0       | output device is degenerated.          |                                    |
+   |      |          | target for every corner cannot be bracketed at |                                        |                                    |
+   |      |          | slow.                                          |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | E2   | medium   | Degeneration alone cannot bring the bias group | The bias group is judged by its share  | The ``fe_bias_share`` row at three |
+   |      |          | to its line. At fast the DAC and Qd still gave | of the windowed sampled variance (at   | corners. Not built yet.            |
+   |      |          | 0.183e-26 A^2/Hz at 100 kHz against 0.18e-26,  | most 8 %). The sizing also takes the   |                                    |
+   |      |          | and the DAC's density at 10 kHz is about 50 %  | Q0 targets, the device ratio, IREF and |                                    |
+   |      |          | above its 100 kHz value.                       | an RC filter between the mirror's      |                                    |
+   |      |          |                                                | gates.                                 |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+E3ROW
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | E4   | medium   | P0's flicker is 86 % of the second stage's     | Flicker is injected above a 1 % share, | The static test of the flicker     |
+   |      |          | variance from 100 Hz at tt. A 100 Hz source    | and a smaller share is printed and     | sources and the SNR bench's        |
+   |      |          | held by an RC spreads by 12.8 % over 18 ms, so | taken off snr_db. The flicker sources  | printed flicker share. Not built   |
+   |      |          | a correct source fails a 10 % static bound in  | are tested in a run of their own of at | yet.                               |
+   |      |          | about 44 % of seeds. Flicker under a 5 %       | least 80 ms (6.1 % spread).            |                                    |
+   |      |          | share, left out, reads snr_db up to 0.22 dB    |                                        |                                    |
+   |      |          | high.                                          |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+
+5  Readings of the requirements
 ===============================
 
 Two readings of the requirements shape the plan. The 1 MOhm bias resistor of

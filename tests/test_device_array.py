@@ -77,14 +77,17 @@ ARRAYS = [
     (dict(groups=(group(), group(drain="X"))),                                  "groups: the name 'A' is used twice"),
     (dict(groups=(group(), group(name="B", gate="D1", role="switch"))),       "analog group 'A' and switch group 'B'"),
     (dict(groups=(group(name="B", gate="D1", role="switch"), group())),       "analog group 'A' and switch group 'B'"),
+    (dict(groups=(group(), group(name="B"))),                                 "'A' and 'B' join the same gate"),
+    (dict(groups=(group(), group(name="B", source="OUT", drain="VSS"))),      "'A' and 'B' join the same gate"),
     (dict(kit="nokit"),                                                         "kit: 'nokit'"),
     (dict(groups=()),                                                           "groups: give a tuple"),
     (dict(groups=[group()]),                                                    "groups: give a tuple"),
     (dict(rows=2),                                                              "rows: 2 must be odd"),
     (dict(rows=3),                                                              "rows: 3 rows exceed the 2 nmos"),
     (dict(placement="random"),                                                  "placement: 'random'"),
-    (dict(placement="interleaved", groups=(group(), group(name="B", width_um=2.0))), "share one W and L"),
-    (dict(placement="interleaved", groups=(group(fingers=1), group(name="B", fingers=3))), "odd finger counts"),
+    (dict(placement="interleaved", groups=(group(), group(name="B", drain="Y", width_um=2.0))), "share one W and L"),
+    (dict(placement="interleaved", groups=(group(fingers=1), group(name="B", drain="Y", fingers=3))),
+     "odd finger counts"),
     (dict(internal=("X",)),                                                     "internal: 'X' is no net"),
     (dict(internal=("OUT",)),                                                   "reaches only one terminal"),
     (dict(internal=["OUT"]),                                                    "internal: give a tuple"),
@@ -99,6 +102,10 @@ ARRAYS = [
 @pytest.mark.parametrize("changes, message", ARRAYS)
 def test_refused_arrays(changes, message):
     assert message in refusal(lambda: array(**changes))
+
+
+def test_groups_on_the_same_nets_of_two_device_kinds_are_taken():
+    assert array((group(), group(name="B", device="pmos"))).devices == ["nmos", "pmos"]
 
 
 def test_internal_net_on_a_gate_and_a_drain_is_taken():

@@ -44,7 +44,8 @@ def test_draws_lie_inside_the_rules_and_on_the_grid():
         # internal net may reach gates alone, which the primitives refuse
         if not draws.accept(draw):
             assert (draw["primitive"] is ResistorBank and draw["result"].startswith("refused: total_ohm")
-                    or draw["primitive"] is DeviceArray and "reaches gates alone" in draw["result"]), draw
+                    or draw["primitive"] is DeviceArray and ("reaches gates alone" in draw["result"]
+                                                             or "join the same gate" in draw["result"])), draw
         lengths = [value for field, value in draw["fields"].items() if field.endswith("_um")]
         lengths += [value for group in draw["fields"].get("groups", ()) if isinstance(group, Group)
                     for value in (group.width_um, group.length_um)]
@@ -86,9 +87,17 @@ def on_gates_alone(fields):
             if not any(net in (group.source, group.drain) for group in fields["groups"])]
 
 
+def parallel(fields):
+    keys = [(group.device, group.gate, frozenset((group.source, group.drain))) for group in fields["groups"]]
+    return len(set(keys)) < len(keys)
+
+
 def test_every_internal_and_diode_list_is_accepted_unless_a_net_reaches_gates_alone():
     for draw in drawn(DeviceArray):
         floating = on_gates_alone(draw["fields"])
+        if parallel(draw["fields"]):
+            assert not draws.accept(draw) and "join the same gate" in draw["result"]
+            continue
         assert draws.accept(draw) != bool(floating), draw["result"] if "result" in draw else draw["fields"]
         if floating:
             assert draw["result"] == (f"refused: internal: {floating[0]!r} reaches gates alone, which would float "
@@ -260,7 +269,7 @@ def test_draw_with_missing_layout_fails_its_own_checks(tmp_path):
 def test_missing_signoff_report_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(draws, "ROOT", str(tmp_path))
     with pytest.raises(RuntimeError, match="no report"):
-        draws.signoff(str(tmp_path / "absent.toml"), 1, str(tmp_path / "signoff.log"))
+        draws.signoff(str(tmp_path / "absent.toml"), "absent", 1, str(tmp_path / "signoff.log"))
 
 
 # ----------------------------------------------------------------------------
@@ -288,3 +297,42 @@ def test_draw_with_an_internal_net_on_gates_alone_counts_as_refused():
     draw = next(draw for draw in draws.draws(8, 8) if draw["name"] == "draw_s8_array_02")
     assert not draws.accept(draw)
     assert draw["result"].startswith("refused: internal: ") and "reaches gates alone" in draw["result"]
+
+
+def test_groups_on_the_same_nets_are_refused():
+    with pytest.raises(cells.ParameterError, match="'G0' and 'G1' join the same gate, source and drain"):
+        cells.load(os.path.join(CASES, "draw_s8_array_07.py"))
+
+
+# ----------------------------------------------------------------------------
+# Sign-off runs within the kit's MIM total
+# ----------------------------------------------------------------------------
+
+def cap_draw(name, side_um, across=16):
+    params = CapArray(name=name, side_um=side_um, rows=across, columns=across,
+                      groups=(draws.cap_array.Group("CA", units=across * across, top="TA"),))
+    return {"name": name, "params": params}
+
+
+def batch_names(built):
+    return [[draw["name"] for draw in batch] for batch in draws.batches(built)]
+
+
+def test_caps_that_fit_together_share_one_run():
+    mirror = {"name": "mirror", "params": None}
+    built = [cap_draw("small", 10.0), mirror, cap_draw("large", 18.0)]
+    assert batch_names(built) == [["mirror", "large", "small"]]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_caps_past_the_total_take_runs_of_their_own(order):
+    sides = (26.13, 20.0)
+    built = [cap_draw(f"cap{index}", sides[index]) for index in order]
+    assert batch_names(built) == [["cap0"], ["cap1"]]
+    assert [draws.config_name(index) for index in range(2)] == ["random_draws", "random_draws_2"]
+
+
+@pytest.mark.parametrize("side_um, runs", [(3.015, [["full", "unit"]]), (3.02, [["full"], ["unit"]])])
+def test_a_cap_just_past_the_room_left_takes_another_run(side_um, runs):
+    built = [cap_draw("full", 26.13), cap_draw("unit", side_um, across=1)]
+    assert batch_names(built) == runs

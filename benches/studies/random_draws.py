@@ -312,13 +312,39 @@ def build(draw, cells, scratch):
 # Sign-off
 # ----------------------------------------------------------------------------
 
-def config_text(names, cells):
+def batches(built):
+    """Draws split so that no sign-off run holds more MIM than the kit's MIM.gR total.
+
+    signoff's drc judges MIM.gR on the MIM of every cell of a run together, so
+    cap arrays that each keep the rule would fail it side by side. The largest
+    arrays are placed first, each into the first batch with room for it."""
+    caps = sorted((draw for draw in built if isinstance(draw.get("params"), CapArray)),
+                  key=lambda draw: -draw["params"].mim_um2)
+    groups = [[draw for draw in built if draw not in caps]]
+    totals = [0.0]
+    for draw in caps:
+        area = draw["params"].mim_um2
+        index = next((index for index, total in enumerate(totals) if total + area <= kit.MIM_TOTAL_MAX_UM2), None)
+        if index is None:
+            groups.append([])
+            totals.append(0.0)
+            index = len(groups) - 1
+        groups[index].append(draw)
+        totals[index] += area
+    return [group for group in groups if group]
+
+
+def config_name(index):
+    return CONFIG_NAME if index == 0 else f"{CONFIG_NAME}_{index + 1}"
+
+
+def config_text(name, names, cells):
     rule = "# " + "=" * 76
-    listed = ",\n             ".join(", ".join(f'"{name}"' for name in names[start:start + 3])
+    listed = ",\n             ".join(", ".join(f'"{cell}"' for cell in names[start:start + 3])
                                     for start in range(0, len(names), 3))
     return "\n".join([
-        rule, f"# {CONFIG_NAME}.toml: sign-off of the random parameter draws", rule, "",
-        f'name = "{CONFIG_NAME}"',
+        rule, f"# {name}.toml: sign-off of the random parameter draws", rule, "",
+        f'name = "{name}"',
         'kind = "analog"',
         f'kit  = "{kit.KIT}"', "",
         "[library]",
@@ -328,11 +354,11 @@ def config_text(names, cells):
         f'lef       = ["{cells}/{{cell}}/{{cell}}.lef"]', ""])
 
 
-def signoff(config, cores, log):
+def signoff(config, name, cores, log):
     command = ["signoff", "run", config, "--only", CHECKS, "-j", str(cores)]
     with open(log, "w") as stream:
         run = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, text=True)
-    report = os.path.join(ROOT, "build", "signoff", CONFIG_NAME, "report.json")
+    report = os.path.join(ROOT, "build", "signoff", name, "report.json")
     if not os.path.isfile(report):
         raise RuntimeError(f"signoff wrote no report (exit {run.returncode}); see {log}")
     with open(report) as stream:
@@ -502,15 +528,20 @@ def main(argv=None):
         for draw in built:
             own_checks(draw, cells)
         relative = os.path.relpath(cells, ROOT)
-        config = os.path.join(out, f"{CONFIG_NAME}.toml")
-        with open(config, "w") as stream:
-            stream.write(config_text([draw["name"] for draw in built], relative))
-        extract(os.path.relpath(config, ROOT), os.path.join(out, "extract.log"))
-        for draw in built:
-            dummies_result(draw, cells, os.path.join(ROOT, "build", "extracted"))
-        report, path = signoff(os.path.relpath(config, ROOT), args.jobs, os.path.join(out, "signoff.log"))
-        apply_report(report, {draw["name"]: draw for draw in built})
-        print(f"signoff {report.get('verdict')} in {time.monotonic() - start - built_s:.0f} s; report {path}")
+        verdicts = []
+        for index, batch in enumerate(batches(built)):
+            name = config_name(index)
+            config = os.path.join(out, f"{name}.toml")
+            with open(config, "w") as stream:
+                stream.write(config_text(name, [draw["name"] for draw in batch], relative))
+            extract(os.path.relpath(config, ROOT), os.path.join(out, f"{name}_extract.log"))
+            for draw in batch:
+                dummies_result(draw, cells, os.path.join(ROOT, "build", "extracted"))
+            report, path = signoff(os.path.relpath(config, ROOT), name, args.jobs,
+                                   os.path.join(out, f"{name}.log"))
+            apply_report(report, {draw["name"]: draw for draw in batch})
+            verdicts.append(f"{name} {report.get('verdict')}")
+        print(f"signoff {', '.join(verdicts)} in {time.monotonic() - start - built_s:.0f} s")
 
     # results
     print()

@@ -95,6 +95,7 @@ class DeviceArray:
                 raise ValueError(f"groups: the name {group.name!r} is used twice, and each group needs its own")
             seen.add(group.name)
         check_one_role(self.groups)
+        check_parallel(self.groups)
         if self.placement not in PLACEMENTS:
             raise ValueError(f"placement: {self.placement!r} is not one of {', '.join(PLACEMENTS)}")
         if not isinstance(self.rows, int) or self.rows < 1 or self.rows % 2 == 0:
@@ -167,6 +168,17 @@ def check_one_role(groups):
     if len(roles) > 1:
         raise ValueError(f"groups: analog group {roles['analog']!r} and switch group {roles['switch']!r} "
                          f"in one array, which must be analog or switch alone")
+
+
+def check_parallel(groups):
+    seen = {}
+    for group in groups:
+        key = (group.device, group.gate, frozenset((group.source, group.drain)))
+        if key in seen:
+            raise ValueError(f"groups: {seen[key]!r} and {group.name!r} join the same gate, source and drain "
+                             f"({group.gate}, {group.source}, {group.drain}), so they are one device that no "
+                             f"netlist or layout check can split, and must be one group")
+        seen[key] = group.name
 
 
 def check_interleave(device, groups):

@@ -180,7 +180,7 @@ The ports are listed below.
 
 ## 7 Device array
 
-The device array places sg13_lv_nmos and sg13_lv_pmos fingers in named groups, each with its finger count, W and L, its gate, source and drain nets, and its role, analog or switch. One array holds one role only, so that each ring holds one class. The fingers of each device kind fill an odd number of rows in serpentine order, grouped in the order of the parameter set or interleaved. Interleaved groups share one W and L, and their fingers form a palindrome (ABBA for a pair), with dummies padding both ends so that the rows are full and every group keeps its centroid on the array centre. Every row ends in a dummy at each side, sized like its neighbour, with gate, source and drain on the row's rail.
+The device array places sg13_lv_nmos and sg13_lv_pmos fingers in named groups, each with its finger count, W and L, its gate, source and drain nets, and its role, analog or switch. One array holds one role only, so that each ring holds one class. The fingers of each device kind fill an odd number of rows in serpentine order, grouped in the order of the parameter set or interleaved. Grouped fingers fill full rows of ceil(fingers / rows), which leaves at most the last row short. Where that would leave the last row empty (4 fingers in 3 rows, or 6 to 8 in 5), the fingers are spread evenly instead, the longer rows first, so that every row holds a finger. Interleaved groups share one W and L, and their fingers form a palindrome (ABBA for a pair), with dummies padding both ends so that the rows are full and every group keeps its centroid on the array centre. Every row ends in a dummy at each side, sized like its neighbour, with gate, source and drain on the row's rail.
 
 Each finger is a single-gate PCell whose gate is contacted on a head above the channel, as in the guard ring, so that lengths down to 0.13 um hold a contact. Source and drain stubs run down to Metal2 tracks under the row, or straight to the rail when their net is the row's rail, and gate stubs run up to tracks above the row. Every net's tracks meet on its Metal3 bus at the right side, where the ports are labelled. nmos rows sit on ptap1 rails on VSS. pmos rows sit above them in one NWell on ntap1 rails on VDD, with one pSD band over each row because the PCells' own pSD would leave notches between fingers. A ptap ring on VSS closes the array.
 
@@ -196,7 +196,7 @@ The collector is the PCell's upper Metal1 bar and the base the lower one. The sc
 
 ## 9 Resistor bank
 
-The resistor bank places equal straight rppd or rhigh segments (b = 0) side by side and joins them in series by Metal1 straps at alternating ends, with one dummy segment at each side whose two ends are on VSS. The parameter set gives the model, the total value, the segment width and the maximum segment length. The bank takes the fewest segments no longer than the maximum and sets their length, on a 10 nm step, so that the series value at the typical corner equals the total within 1 %. Each segment is valued as the kit's ngspice model values it, at sheet x l / (w + 2 dw) + 2 rzspec / w, with dw of +0.006 um for rppd and -0.04 um for rhigh and rzspec of 35 and 80 ohm um. The offset counts twice, because the subcircuit and its model card each add it. The segment count is at most 256.
+The resistor bank places equal straight rppd or rhigh segments (b = 0) side by side and joins them in series by Metal1 straps at alternating ends, with one dummy segment at each side whose two ends are on VSS. The parameter set gives the model, the total value, the segment width and the maximum segment length. The width may take any point of the kit's 5 nm grid from 0.5 to 10 um. Banks at odd 5 nm widths (rppd at 1.005 and 2.335 um, rhigh at 0.505 and 3.875 um) passed signoff's drc, lvs and pex, the kit's LVS deck and the ring and well checks in a run outside CI, and res_rppd_odd and res_rhigh_odd keep that case in CI. The bank takes the fewest segments no longer than the maximum and sets their length, on a 10 nm step, so that the series value at the typical corner equals the total within 1 %. Each segment is valued as the kit's ngspice model values it, at sheet x l / (w + 2 dw) + 2 rzspec / w, with dw of +0.006 um for rppd and -0.04 um for rhigh and rzspec of 35 and 80 ohm um. The offset counts twice, because the subcircuit and its model card each add it. The segment count is at most 256.
 
 The ends A and B are Metal1 pads inside the ring, and the inner nodes are named mid1, mid2 and so on. The schematic lists every segment as its own device, because signoff merges series resistors before it compares them, and leaves the tied dummies out. The kit's deck reads the CDL's R lines with the model in `$[...]` and sums the lengths of the series chain.
 
@@ -204,7 +204,7 @@ The value is set at 27 C. The temperature coefficients (rhigh tc1 is -2300 ppm/K
 
 ## 10 Cap array
 
-The cap array places equal square cap_cmim units in rows and columns, all in parallel or split into two named groups, each group with its own top-plate net and every unit sharing one bottom-plate net (VSS by default). The top plate is the MIM, reached through Vmim and TopMetal1, and is always the first terminal. The bottom plate is the PCell's Metal5. The unit side runs from 1.145 um, the smallest square that meets the 1.3 um2 of MIM.f, to 72.975 um, where a unit reaches the kit's 8 pF. The array pitch holds the PCell's 1.2 um margin beyond its MIM on each axis.
+The cap array places equal square cap_cmim units in rows and columns, all in parallel or split into two named groups, each group with its own top-plate net and every unit sharing one bottom-plate net (VSS by default). The top plate is the MIM, reached through Vmim and TopMetal1, and is always the first terminal. The bottom plate is the PCell's Metal5. The unit side runs from 1.145 um, the smallest square that meets the 1.3 um2 of MIM.f, to 72.975 um, where a unit reaches the kit's 8 pF. The MIM of the whole array, dummies included, must stay within 174800 um2, the chip total of the kit's rule MIM.gR, which the kit's deck applies to each cell alone. A 16 x 16 array reaches that bound at a side of 26.13 um. The array pitch holds the PCell's 1.2 um margin beyond its MIM on each axis.
 
 Units in parallel sit 1.2 um apart under one TopMetal1 sheet and one Metal5 sheet. The units of two groups sit in mirrored pairs about the array centre, and a group with an odd count takes the centre unit, so both groups keep their centroid on the centre. Their rows are 5.04 um apart, and each gap is a TopMetal1 channel that serves one group, alternating between the two. The channels join a spine at the left for the first group and at the right for the second, where the top ports are labelled. A ring of dummy units is drawn only around two groups, with each dummy's top plate taken through TopVia1 to the bottom plate, which must then be a supply. A ptap ring on VSS closes every array.
 
