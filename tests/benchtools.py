@@ -48,3 +48,12 @@ def whole_run(module, folder, monkeypatch, capsys, netlist_text):
         monkeypatch.setenv(key, value)
     code = module.main()
     return code, capsys.readouterr()
+
+
+def whole_run_at_seed(module, folder, monkeypatch, capsys, netlist_text, seed):
+    """A bench command as signoff runs it in the mismatch sample that SIGNOFF_SEED names."""
+    header, netlist = corner_files(folder, netlist_text)
+    for key, value in dict(environment(folder, header, netlist), SIGNOFF_SEED=seed).items():
+        monkeypatch.setenv(key, value)
+    code = module.main()
+    return code, capsys.readouterr()

@@ -195,6 +195,87 @@ def test_compliance_without_a_figure_fails(currents, message):
 
 
 # ----------------------------------------------------------------------------
+# Major carries
+# ----------------------------------------------------------------------------
+
+def carry_currents(steps=(), lsb=5e-9):
+    """The ideal line at the carry codes, with the step into each upper code given set to that many LSB."""
+    currents = line(lsb)
+    for code, step in dict(steps).items():
+        currents[code] = currents[code - 1] + step * lsb
+    return {code: currents[code] for code in dac.CARRY_CODES}
+
+
+def test_carry_codes():
+    assert dac.CARRIES == ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64))
+    assert dac.CARRY_CODES == (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127)
+
+
+def test_ideal_carries():
+    result = dac.carries(carry_currents())
+    assert result.lsb == pytest.approx(5e-9, rel=1e-9)
+    assert list(result.steps) == [1, 2, 4, 8, 16, 32, 64]
+    assert list(result.steps.values()) == pytest.approx([1.0] * 7, abs=1e-9)
+    assert result.monotonic == 1
+
+
+def test_carry_steps_match_the_sweep():
+    # Codes 31 and 64 moved: the endpoints stay, so both forms share the LSB
+    currents = bumped({31: 0.3, 64: -0.45, 100: 0.2})
+    swept = dac.linearity(currents)
+    result = dac.carries({code: currents[code] for code in dac.CARRY_CODES})
+    assert result.lsb == pytest.approx(swept.lsb, rel=1e-12)
+    for high, step in result.steps.items():
+        assert step == pytest.approx(swept.steps[high - 1], abs=1e-12), high
+    assert (result.min_step_lsb, result.min_step_code) == (pytest.approx(0.55, abs=1e-9), 64)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.6), (0.6, 0.4)])
+def test_least_carry_step_in_either_order(first, second):
+    result = dac.carries(carry_currents({32: first, 64: second}))
+    assert result.min_step_lsb == pytest.approx(0.4, abs=1e-9)
+    assert result.min_step_code == (32 if first < second else 64)
+    assert result.monotonic == 1
+
+
+@pytest.mark.parametrize("step, monotonic", [(-2e-7, 0), (0.0, 0), (2e-7, 1)])
+def test_monotonic_at_a_flat_carry(step, monotonic):
+    result = dac.carries(carry_currents({16: step}))
+    assert result.monotonic == monotonic
+    assert (result.min_step_lsb, result.min_step_code) == (pytest.approx(step, abs=1e-9), 16)
+
+
+def test_one_falling_carry_is_not_monotonic():
+    result = dac.carries(carry_currents({8: 1.2, 64: -0.05}))
+    assert result.monotonic == 0
+    assert (result.min_step_lsb, result.min_step_code) == (pytest.approx(-0.05, abs=1e-9), 64)
+
+
+def test_missing_carry_code_fails():
+    currents = carry_currents()
+    del currents[63]
+    with pytest.raises(DacError, match="no current for code 63 "):
+        dac.carries(currents)
+
+
+@pytest.mark.parametrize("value, message", [(float("nan"), "code 31 is nan"), ("3.1e-7x", "code 31 is '3.1e-7x'"),
+                                            (None, "code 31 is None")])
+def test_garbled_carry_current_fails(value, message):
+    currents = carry_currents()
+    currents[31] = value
+    with pytest.raises(DacError, match=message):
+        dac.carries(currents)
+
+
+@pytest.mark.parametrize("top", [0.5e-9, 0.0])
+def test_flat_or_falling_carry_endpoints_fail(top):
+    currents = carry_currents()
+    currents[127] = top
+    with pytest.raises(DacError, match="no LSB"):
+        dac.carries(currents)
+
+
+# ----------------------------------------------------------------------------
 # Simulator output
 # ----------------------------------------------------------------------------
 

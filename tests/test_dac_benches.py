@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from benchtools import bench, corner_files, environment, printed, whole_run
+from benchtools import bench, corner_files, environment, printed, whole_run, whole_run_at_seed
 from goose_bias import ngspice
 from goose_bias.analysis import dac
 from goose_bias.analysis.dac import DacError, Settings
@@ -51,7 +51,20 @@ def test_linearity_deck(tmp_path):
     assert "XDUT 0 vdd iout d6 d5 d4 d3 d2 d1 d0 iref bias_dac" in lines
     assert {"VDD vdd 0 DC 1.2", "IREF vdd iref DC 40n", "VOUT iout 0 DC 0.7", "dc vcode 0 127 1",
             "set num_threads=1"} <= set(lines)
-    assert sum(line == "op" for line in lines) == len(linearity.SPOT_CODES)
+    assert sum(line == "op" for line in lines) == len(linearity.SWEEP_SPOTS)
+    assert set(linearity.SPOT_CODES) | set(dac.CARRY_CODES) <= set(linearity.SWEEP_SPOTS)
+
+
+def test_sample_deck_runs_only_the_carries(tmp_path):
+    sample = Settings(folder=str(tmp_path), header="/h/header.spice", netlist="/h/cells.spice", corner="tt",
+                      vdd=1.2, seed="2")
+    lines = linearity.deck_text(sample, PORTS, 40.0, full=False).splitlines()
+    assert lines[0] == ("* dac_linearity: bias_dac at codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64 and 127 "
+                        "at tt, seed 2")
+    assert [line for line in lines if line.startswith("alter ")] == [f"alter vcode dc = {code}"
+                                                                      for code in dac.CARRY_CODES]
+    assert sum(line == "op" for line in lines) == 14
+    assert not [line for line in lines if line.startswith(("dc ", "wrdata"))]
 
 
 def test_compliance_deck(tmp_path):
@@ -107,11 +120,15 @@ def sweep(lsb=5e-9):
     return [0.5e-9 + code * lsb for code in range(128)]
 
 
+def spots_of(currents, codes):
+    return {f"spot_{code}": currents[code] for code in codes}
+
+
 @pytest.mark.parametrize("error_lsb, agrees", [(0.0009, True), (-0.0009, True), (0.0011, False),
                                                (-0.0011, False)])
 def test_sweep_must_agree_with_op_points(error_lsb, agrees):
     currents = sweep()
-    spots = {f"spot_{code}": currents[code] for code in linearity.SPOT_CODES}
+    spots = spots_of(currents, linearity.SWEEP_SPOTS)
     spots["spot_64"] += error_lsb * 5e-9
     if agrees:
         names = [name for name, _ in linearity.figures(currents, spots, 5.0)]
@@ -123,12 +140,88 @@ def test_sweep_must_agree_with_op_points(error_lsb, agrees):
 
 def test_linearity_figures_in_their_units():
     currents = sweep(5.5e-9)
-    spots = {f"spot_{code}": currents[code] for code in linearity.SPOT_CODES}
+    spots = spots_of(currents, linearity.SWEEP_SPOTS)
     result = dict(linearity.figures(currents, spots, 5.0))
     assert result["lsb_na"] == pytest.approx(5.5)
     assert result["gain_error_pct"] == pytest.approx(10.0)
     assert (result["i0_na"], result["i127_na"]) == (pytest.approx(0.5), pytest.approx(0.5 + 127 * 5.5))
     assert result["monotonic"] == 1
+
+
+@pytest.mark.parametrize("gap_lsb, agrees", [(0.0099, True), (0.0101, False)])
+def test_least_carry_step_must_match_the_least_swept_step(gap_lsb, agrees):
+    # Code 5 lowered: step 4 to 5, which is no carry, is the least by gap_lsb
+    currents = sweep()
+    currents[5] -= gap_lsb * 5e-9
+    spots = spots_of(currents, linearity.SWEEP_SPOTS)
+    if agrees:
+        result = dict(linearity.figures(currents, spots, 5.0))
+        assert result["min_step_lsb"] == pytest.approx(1 - gap_lsb, abs=1e-9)
+        assert result["min_carry_step_lsb"] == pytest.approx(1.0, abs=1e-9)
+    else:
+        with pytest.raises(DacError, match="least carry step .* is \\+0.0101 LSB from the least swept step "
+                                           "\\(0.9899 LSB, into code 5\\)"):
+            linearity.figures(currents, spots, 5.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.6), (0.6, 0.7)])
+def test_full_sweep_gives_its_least_carry_step_in_either_order(first, second):
+    # Steps into codes 32 and 64 of first and second nominal LSB
+    currents = sweep()
+    for start, step in ((32, first), (64, second)):
+        for code in range(start, 128):
+            currents[code] += (step - 1) * 5e-9
+    result = dict(linearity.figures(currents, spots_of(currents, linearity.SWEEP_SPOTS), 5.0))
+    assert result["min_carry_step_lsb"] == pytest.approx(result["min_step_lsb"], abs=1e-12)
+    assert result["min_carry_step_lsb"] == pytest.approx(0.6 * 127 / 126.3, abs=1e-9)
+    assert result["min_carry_code"] == (32 if first < second else 64)
+
+
+@pytest.mark.parametrize("seed, full", [("", True), ("1", True), ("2", False), ("40", False)])
+def test_corners_and_the_first_sample_sweep_every_code(seed, full):
+    assert linearity.sweeps_every_code(seed) is full
+
+
+@pytest.mark.parametrize("seed", ["x", "0", "-1", "1.5"])
+def test_unknown_seed_fails(seed):
+    with pytest.raises(DacError, match="no sample number"):
+        linearity.sweeps_every_code(seed)
+
+
+def printed_ops(currents, codes=dac.CARRY_CODES):
+    return "".join(f"spot_{code} = {currents[code]:.10e}\n" for code in codes)
+
+
+def test_sample_figures_from_the_carries():
+    currents = sweep(5.5e-9)
+    currents[32] = currents[31] + 0.25 * 5.5e-9
+    result = dict(linearity.measure("/nosuch/linearity.txt", printed_ops(currents), full=False))
+    assert list(result)[:2] == ["monotonic", "min_carry_step_lsb"]
+    assert result["monotonic"] == 1
+    assert (result["min_carry_step_lsb"], result["min_carry_code"]) == (pytest.approx(0.25, abs=1e-9), 32)
+    assert result["lsb_na"] == pytest.approx(5.5)
+    assert "dnl_lsb" not in result and "min_step_lsb" not in result
+
+
+def test_sample_with_a_falling_carry_is_not_monotonic():
+    currents = sweep()
+    currents[8] = currents[7] - 0.1 * 5e-9
+    result = dict(linearity.measure("/nosuch/linearity.txt", printed_ops(currents), full=False))
+    assert result["monotonic"] == 0
+    assert (result["min_carry_step_lsb"], result["min_carry_code"]) == (pytest.approx(-0.1, abs=1e-9), 8)
+
+
+def test_sample_without_a_carry_op_point_fails():
+    codes = [code for code in dac.CARRY_CODES if code != 63]
+    with pytest.raises(DacError, match="printed spot_63 0 times"):
+        linearity.measure("/nosuch/linearity.txt", printed_ops(sweep(), codes), full=False)
+
+
+@pytest.mark.parametrize("word, message", [("3.16e-07x", "no number"), ("nan", "spot_63 = nan")])
+def test_sample_with_a_garbled_op_point_fails(word, message):
+    text = printed_ops(sweep()).replace(f"spot_63 = {sweep()[63]:.10e}", f"spot_63 = {word}")
+    with pytest.raises(DacError, match=message):
+        linearity.measure("/nosuch/linearity.txt", text, full=False)
 
 
 def test_compliance_figures_in_their_units():
@@ -212,6 +305,17 @@ def test_linearity_bench_on_the_schematic(tmp_path, monkeypatch, capsys):
     assert figures["monotonic"] in (0, 1)
     assert figures["sweep_error_lsb"] <= linearity.AGREEMENT_LSB
     assert (tmp_path / ".spiceinit").is_file() and (tmp_path / "dac_linearity.log").is_file()
+
+
+def test_linearity_sample_on_the_schematic(tmp_path, monkeypatch, capsys):
+    code, output = whole_run_at_seed(linearity, tmp_path, monkeypatch, capsys, schematic(PARAMS), "2")
+    assert code == 0, output.err
+    figures = printed(output.out)
+    assert list(figures)[:2] == ["monotonic", "min_carry_step_lsb"]
+    assert figures["min_carry_code"] in [high for _, high in dac.CARRIES]
+    deck = (tmp_path / "dac_linearity.cir").read_text().splitlines()
+    assert deck[0].endswith("at tt, seed 2") and "dc vcode 0 127 1" not in deck
+    assert not (tmp_path / linearity.TABLE).exists()
 
 
 def test_compliance_bench_on_the_schematic(tmp_path, monkeypatch, capsys):

@@ -11,6 +11,10 @@ from goose_bias.analysis.bench import (CONTROL, BenchError, Settings, instance, 
 
 CODES       = 128
 
+# Both codes of every major carry (2^k - 1 to 2^k), and code 127 for the endpoint LSB
+CARRIES     = tuple((2 ** bit - 1, 2 ** bit) for bit in range(CODES.bit_length() - 1))
+CARRY_CODES = tuple(sorted({code for pair in CARRIES for code in pair} | {CODES - 1}))
+
 # ngspice's default tolerances left code 64 of a mismatch sample 0.004 LSB
 # away from its own op point. These keep every spot code within 0.0001 LSB.
 OPTIONS     = "reltol=1e-5 vntol=1e-9"
@@ -69,8 +73,20 @@ class Linearity:
         return min(self.steps)
 
     @property
+    def min_step_code(self):
+        """The code that the least step leads into."""
+        return self.steps.index(self.min_step_lsb) + 1
+
+    @property
     def monotonic(self):
         return 1 if all(step > 0 for step in self.steps) else 0
+
+
+def _endpoints(first, last):
+    # A falling or flat endpoint line would flip the sense of every step
+    if last <= first:
+        raise DacError(f"code {CODES - 1} sinks {last:.6g}, no more than code 0 ({first:.6g}), "
+                       f"so there is no LSB to measure against")
 
 
 def linearity(currents):
@@ -78,11 +94,7 @@ def linearity(currents):
     currents = _finite(currents, "code")
     if len(currents) != CODES:
         raise DacError(f"{len(currents)} code currents, expected {CODES}")
-
-    # A falling or flat endpoint line would flip the sense of every step
-    if currents[-1] <= currents[0]:
-        raise DacError(f"code {CODES - 1} sinks {currents[-1]:.6g}, no more than code 0 ({currents[0]:.6g}), "
-                       f"so there is no LSB to measure against")
+    _endpoints(currents[0], currents[-1])
     return Linearity(tuple(currents))
 
 
@@ -95,6 +107,55 @@ def deviation_pct(currents):
     if smallest <= 0:
         raise DacError(f"the smallest output current is {smallest:.6g}, which is no current sunk")
     return (max(currents) - smallest) / smallest * 100.0
+
+
+# ----------------------------------------------------------------------------
+# Major carries
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Carries:
+    currents: dict
+
+    @property
+    def lsb(self):
+        """The endpoint LSB, (I127 - I0) / 127, as in the full sweep."""
+        return (self.currents[CODES - 1] - self.currents[0]) / (CODES - 1)
+
+    @property
+    def steps(self):
+        """The step into the upper code of each major carry, by that code, in LSB."""
+        return {high: (self.currents[high] - self.currents[low]) / self.lsb for low, high in CARRIES}
+
+    @property
+    def min_step_lsb(self):
+        return min(self.steps.values())
+
+    @property
+    def min_step_code(self):
+        steps = self.steps
+        return min(steps, key=steps.get)
+
+    @property
+    def monotonic(self):
+        return 1 if all(step > 0 for step in self.steps.values()) else 0
+
+
+def carries(currents):
+    """The major carry steps from a mapping of code to current, which must hold every code of CARRY_CODES."""
+    missing = [str(code) for code in CARRY_CODES if code not in currents]
+    if missing:
+        raise DacError(f"no current for code {', '.join(missing)} of the major carries")
+    values = {}
+    for code in CARRY_CODES:
+        try:
+            values[code] = float(currents[code])
+        except (TypeError, ValueError):
+            raise DacError(f"code {code} is {currents[code]!r}, which is no current") from None
+        if not math.isfinite(values[code]):
+            raise DacError(f"code {code} is {values[code]}")
+    _endpoints(values[0], values[CODES - 1])
+    return Carries(values)
 
 
 # ----------------------------------------------------------------------------
