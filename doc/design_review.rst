@@ -20,8 +20,8 @@ changed for each of them, and no requirement was eased.
 The primitives, the own checks for interleave, rings, wells and dummies,
 bias_dac with its linearity and compliance benches, its unit sizing and its two
 faults, and the front end with its operating point, signal step and ring fault
-are built so far. They cover R1, R2, R9, R12, S3, S4, D1, D4 and D5, and R3,
-R4, R7 and R8 in part. The tile and the SNR stack do not exist yet, and every
+are built so far. They cover R1, R2, R9, R12, S3, S4, D1, D4, D5 and E3, and
+R3, R4, R7 and R8 in part. The tile and the SNR stack do not exist yet, and every
 other row names the testbench, row or test that will cover it.
 
 The faults of the first review are listed in table 1.
@@ -326,7 +326,16 @@ The faults of this review are listed in table 4.
    |      |          | above its 100 kHz value.                       | an RC filter between the mirror's      |                                    |
    |      |          |                                                | gates.                                 |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-E3ROW
+   | E3   | high     | The DAC's bits do not add: the current at code | The mismatch samples after the first   | ``dac_linearity`` in the 40        |
+   |      |          | 127 exceeds the sum of its bit currents by     | run the seven pure carry steps, each   | samples of ``dac_monotonic``, and  |
+   |      |          | about 0.3 LSB (0.37 at fast). Steps predicted  | code its own operating point. The full | the carry tests of                 |
+   |      |          | from the bit currents missed the sweep by      | sweep at the corners and in the first  | tests/test_dac_benches.py and      |
+   |      |          | 0.047 to 0.087 LSB at the 63 to 64 step,       | sample holds the smallest carry step   | tests/test_dac_analysis.py: a pair |
+   |      |          | against a 0.01 LSB check.                      | equal to the smallest swept step       | 0.0101 LSB apart fails, the        |
+   |      |          |                                                | within 0.01 LSB.                       | smallest step is picked in both    |
+   |      |          |                                                |                                        | orders, a falling carry reads non- |
+   |      |          |                                                |                                        | monotonic, and a missing or        |
+   |      |          |                                                |                                        | garbled code fails.                |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | E4   | medium   | P0's flicker is 86 % of the second stage's     | Flicker is injected above a 1 % share, | The static test of the flicker     |
    |      |          | variance from 100 Hz at tt. A 100 Hz source    | and a smaller share is printed and     | sources and the SNR bench's        |

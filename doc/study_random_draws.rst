@@ -10,34 +10,39 @@ Random parameter draws of the primitives
 1  Method
 =========
 
-``benches/studies/random_draws.py --seed N --count 16`` draws 16 parameter sets
-of each primitive, uniformly inside the primitive's own rules and on the kit's
-5 nm grid. Mirror arrays are kept small (1 to 4 bits, 1 or 3 rows, 2 or 4
-reference units) with any legal unit W from 0.3 to 10 um and L from 0.5 to 10
-um. In half the mirror draws the drain prefix is drawn instead of left at D,
-as a letter of either case followed by up to seven letters or underscores.
-Guard rings take either device, W from 0.3 to 10 um, L from 0.13 to 10 um
-and a ring from 0.78 to 2.0 um. Device arrays take one to three groups of one
-role, each of either device kind with 1 to 6 fingers, W from 0.3 to 10 um and L
-from 0.13 to 10 um, on nets drawn from a small set that holds both rails,
-grouped or interleaved in 1 or 3 rows. Interleaved groups share one W and L
-and hold even finger counts. In half the device array draws that have a net
-reaching two terminals or more, one or more such nets are kept internal (the
-device array refuses a draw whose internal net reaches gates alone), and in
-half the draws antenna diodes are placed on one or more of the signal ports left
-(every port but VDD and VSS). npn arrays take one to three groups of 1 to 16
-devices of 1 to 10 emitters, any centre group or none, the emitter on VSS or its
-own net, and any strap metal. Resistor banks take either model, a width from
-0.5 to 4 um on the bank's 10 nm step, a maximum segment length from 2.1 to
-60 um and a total drawn log-uniform from 2 kOhm to 1 MOhm, which the bank
-refuses when it needs more than 256 segments. Cap arrays take a side from
-1.145 to 40 um and 1 to 4 rows and columns, either in parallel or as two groups
-that fit common centroid, with or without the dummy ring, on VSS or another
-bottom net. Every accepted draw is built, run
+``benches/studies/random_draws.py --seed N --count M`` draws M parameter sets
+of each primitive, uniformly inside the range that the primitive's constructor
+accepts and on the kit's 5 nm grid. Mirror arrays take 1 to 8 bits, any odd
+row count up to 9 that the units fill, 2 or 4 reference units, unit W from 0.3
+to 10 um and L from 0.5 to 10 um. In half the mirror draws the drain prefix is
+drawn instead of left at D, as a letter of either case followed by up to seven
+letters or underscores. Guard rings take either device, W from 0.3 to 10 um, L
+from 0.13 to 10 um and a ring from 0.78 to 2.0 um. Device arrays take one to
+three groups of one role, each of either device kind with 1 to 16 fingers, W
+from 0.3 to 10 um and L from 0.13 to 10 um, on nets drawn from a small set that
+holds both rails, grouped or interleaved in 1 to 7 rows. Interleaved groups
+share one W and L and hold even finger counts. In half the device array draws
+that have a net reaching two terminals or more, one or more such nets are kept
+internal, and in half the draws antenna diodes are placed on one or more of the
+signal ports left (every port but VDD and VSS). A second kind of device array
+draw holds one grouped group of 1 to 64 fingers on any odd row count up to its
+fingers. npn arrays take one to three groups of 1 to 64 devices of 1 to 10
+emitters, any centre group or none, the emitter on VSS or its own net, and any
+strap metal. Resistor banks take either model, a width from 0.5 to 10 um on the
+grid, a maximum segment length from the model's Lmin to 1000 um and a total
+drawn log-uniform from 1 kOhm to 10 MOhm, which the bank refuses when it needs
+more than 256 segments. Cap arrays take 1 to 16 rows and columns, either in
+parallel or as two groups that fit common centroid, with or without the dummy
+ring, on VSS or another bottom net, and a side from 1.145 um up to 72.975 um or
+the largest side that keeps the array's MIM within the kit's MIM.gR total of
+174800 um2. Every accepted draw is built, run
 through the kit's KLayout LVS deck against its CDL, through the own interleave
 (mirror arrays and interleaved device arrays), ring and well checks on its GDS
 and the dummies check on its ``signoff extract`` netlist, and through ``signoff
-run --only drc,lvs,pex``. With ``--only NAME,...`` the named draws of a seed
+run --only drc,lvs,pex``. signoff's drc judges MIM.gR on the MIM of all cells
+of one run together, so the cap arrays are spread over as many runs as keep
+each run's total within the bound, the largest first.
+With ``--only NAME,...`` the named draws of a seed
 and count are replayed alone. The draws are a score and gate nothing.
 A new seed is drawn at each review.
 
@@ -78,6 +83,14 @@ known failing sizes as forced draws and did not yet run the kit's LVS deck.
    |      | antenna diodes and   |       |        | above the bound of 256)                      |
    |      | internal nets drawn  |       |        |                                              |
    +------+----------------------+-------+--------+----------------------------------------------+
+   | 8    | whole accepted       | 56    | 46     | MIM.gR (8 cap arrays in one run), interleave |
+   |      | ranges, before the   |       |        | (1 device array); 1 device array refused     |
+   |      | repairs of section 5 |       |        | (internal net on gates alone)                |
+   +------+----------------------+-------+--------+----------------------------------------------+
+   | 8    | after the repairs of | 56    | 54     | none; 2 device arrays refused (internal net  |
+   |      | section 5            |       |        | on gates alone, two groups on one set of     |
+   |      |                      |       |        | nets)                                        |
+   +------+----------------------+-------+--------+----------------------------------------------+
 
 LVS and extraction passed in every run. The runs of seeds 1 and 2 after the
 repairs used the script's first form without the kit's LVS deck, and seeds 1
@@ -96,6 +109,9 @@ an underscore), and so did its 16 device arrays, 8 of which carried 1 to 4
 antenna diodes (14 in all). None of its device arrays drew an internal net,
 although 7 of them had a net that could be kept inside, so internal nets were
 tried by the replays of section 4. Its one refused bank needed 506 segments.
+The run of seed 8 (``--seed 8 --count 8 --jobs 2``), the first over the whole
+accepted ranges, took 903 s. Its replay of the nine failing draws after the
+repairs (``--only`` with the eight cap arrays and draw_s8_array_07) took 174 s.
 
 3  Failures and repairs
 =======================
@@ -180,3 +196,37 @@ tests/cases/random_draws/ as cases of tests/test_random_draws.py.
    seeds 1 to 5, 32 of the 200 device arrays are refused for this reason, as
    counted by the primitive's own checks alone. Cases: draw_s8_array_05 and
    draw_s8_array_16.
+
+5  Whole accepted ranges
+========================
+
+Seed 8 was the first run over the whole range that each constructor accepts,
+with 8 draws of each primitive. Every mirror array (up to 8 bits and 9 rows),
+guard ring, npn array (up to 63 devices in one group and 139 in all, Nx up to
+10) and resistor bank passed, among them seven banks at odd 5 nm widths from
+1.495 to 8.495 um and a 1.1 MOhm rppd bank of 697.55 um segments. So did the
+eight single grouped device arrays, of 12 to 61 fingers in 1 to 29 rows, five
+of which fill their rows by the even spread because full rows would leave the
+last one empty, and draw_s8_array_08, whose 8 pmos fingers in 7 rows take the
+spread as well. Two causes of failure were found, and both are repaired.
+
+1. Every cap array failed MIM.gR, with a total MIM area of 370824 um2, although
+   the largest of them held 117672 um2. signoff's drc applies the kit's chip
+   total to the sum of all cells of a run. The draws script now signs off the
+   cap arrays in as many runs as keep each total within 174800 um2, and the
+   cap array refuses an array whose own MIM exceeds it. In the replay the eight
+   arrays took two runs, and all passed.
+2. draw_s8_array_07 held two interleaved groups on the same gate, source and
+   drain (RST, A and B). Both LVS runs matched, because the two groups are one
+   device, but the interleave check gave all 14 fingers to the first group and
+   reported the second without a finger. No layout check can tell such groups
+   apart, so the device array now refuses two groups of one device kind whose
+   gate is the same and whose source and drain are the same pair, with the
+   reason. Case: draw_s8_array_07 in tests/cases/random_draws/.
+
+The device arrays that full rows would leave with an empty row, and the cap
+arrays above the MIM total, were found by an earlier run with seed 20261221 and
+were repaired before this run, so this run drew them inside the primitives'
+rules. Cells devices_spread (7 fingers in 5 rows), res_rppd_odd (1.005 um) and
+res_rhigh_odd (0.505 um) keep those cases in the sign-off configuration.
+

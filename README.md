@@ -240,7 +240,7 @@ Each cell's parameter module takes its part from params/bias_dac.py, so the cell
 
 ### 11.1 Figures
 
-The figures below come from the specification's benches on the extracted block, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of this tree (2 cores, 2026-12-20). A run of the same tree outside CI gave the same figures to the last printed digit. dac_linearity holds IOUT at 0.7 V and sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks six codes against separate operating points. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
+The figures below come from the specification's benches on the extracted block, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of this tree (2 cores, 2026-12-20). A run of the same tree outside CI gave the same figures to the last printed digit. dac_linearity holds IOUT at 0.7 V. At the three corners and in the first mismatch sample it sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks fifteen codes against separate operating points, the six spot codes 0, 1, 63, 64, 126 and 127 and both sides of every major carry. Every later mismatch sample runs only codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64 and 127, each as its own operating point, and judges monotonicity from the seven carry steps from 2^k - 1 to 2^k. The bits do not add exactly (code 127 exceeds the sum of its bit currents by about 0.3 LSB), but that excess only enlarges a step that has higher bits set, so the smallest step lies at a pure carry. A full sweep fails when its smallest step and its smallest carry step differ by more than 0.01 LSB. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
 
 | corner | DNL (LSB) | INL (LSB) | smallest step (LSB) | compliance (%) | MSB drain (mV) | reference diode (mV) | code 64 (nA) | code 0 (nA) |
 |--------|-----------|-----------|---------------------|----------------|----------------|----------------------|--------------|-------------|
