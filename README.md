@@ -31,6 +31,20 @@ Sign-off is `signoff run signoff/readout.toml`. Only its last line SIGNOFF PASS 
 
 The specification is signoff/readout.limits.toml, an unchanged copy of the locked limits. Its binding rows hold at 27 C after extraction at the tt, slow and fast corners.
 
+### 2.1 CI time
+
+CI must end within 60 minutes on a machine of 2 cores. The times below come from two runs of `.ci/run` on fresh clones, started together on 2026-12-21 on one machine, each on 2 cores of its own. The first ran the tree before the mismatch samples of dac_linearity were cut to the major carries (commit e066fb5), and the second the tree after it (commit 10fd2f9). signoff runs drc, lvs, pex and the benches partly at the same time, so its steps do not add up to the whole run, and the build, the kit's LVS and the own checks are not timed on their own.
+
+| step                                        | before (min) | after (min) |
+|---------------------------------------------|--------------|-------------|
+| pytest                                      | 4.2          | 4.5         |
+| signoff drc                                 | 2.2          | 2.1         |
+| signoff lvs                                 | 4.6          | 4.1         |
+| signoff pex                                 | 4.6          | 4.1         |
+| signoff spec, every bench                   | 20.2         | 8.5         |
+| signoff faults (4 entries)                  | 2.3          | 2.3         |
+| whole `.ci/run`                             | 27.1         | 15.8        |
+
 ## 3 Cells
 
 Each cell is made from one parameter set in params/, a frozen dataclass whose fields carry their unit. A set outside the kit's limits or a rule of its primitive raises ValueError naming the field and the limit. The schematic is written from the parameters alone, never from the drawn geometry.
@@ -63,6 +77,7 @@ The cells built now are listed below. The areas are those that `signoff run sign
 | devices_fe_inverter    | device array  | RST inverter, 1.5/0.13 um nmos and 3/0.13 um pmos, a diode on RST                                                                | 229        | match   |
 | devices_min            | device array  | one nmos and one pmos finger of 0.3/0.13 um (smallest)                                                                           | 174        | match   |
 | devices_max            | device array  | one nmos and one pmos finger of 10/10 um (largest)                                                                               | 1401       | match   |
+| devices_spread         | device array  | 7 grouped fingers of 1/0.5 um in 5 rows, spread 2, 2, 1, 1, 1 because full rows of 2 would leave the last empty                  | 363        | match   |
 | bias_dac               | block         | 7-bit cascoded current sink from the five DAC cells above, section 11                                                            | 28565      | match   |
 | npn_q0_qd              | npn array     | Q0 of 8 devices (V1, VIN) and Qd of 1 at the centre (diode on VB), Nx 1, emitters on VSS                                         | 842        | match   |
 | npn_nx10               | npn array     | QA of 2 devices and QB of 1 at the centre, Nx 10, own emitter net VE, Metal5 straps                                              | 1256       | match   |
@@ -70,6 +85,8 @@ The cells built now are listed below. The areas are those that `signoff run sign
 | res_rhigh_1meg         | resistor bank | R2: 1 MOhm rhigh from VOUT to R2L, 23 segments of 1 x 29.3 um                                                                    | 1300       | match   |
 | res_rhigh_100k         | resistor bank | Rs2: 100 kOhm rhigh from VDD to VS2, 5 segments of 1 x 13.42 um                                                                  | 247        | match   |
 | res_rhigh_r1           | resistor bank | R1: 220 kOhm rhigh from VDD to V1, 10 segments of 1 x 14.77 um                                                                   | 400        | match   |
+| res_rppd_odd           | resistor bank | 20 kOhm rppd on an odd 5 nm width, 8 segments of 1.005 x 9.51 um                                                                 | 255        | match   |
+| res_rhigh_odd          | resistor bank | 100 kOhm rhigh on an odd 5 nm width, 2 segments of 0.505 x 15.53 um                                                              | 151        | match   |
 | cap_10p                | cap array     | C2: 10 pF on VOUT, 2 x 2 units of 40.77 um in parallel                                                                           | 7702       | match   |
 | cap_3p                 | cap array     | C1: 3 pF on V1, one unit of 44.67 um                                                                                             | 2469       | match   |
 | cap_ratio              | cap array     | 8 units against 1 of 10 um in common centroid, ring of 16 dummies                                                                | 5544       | match   |
@@ -240,7 +257,7 @@ Each cell's parameter module takes its part from params/bias_dac.py, so the cell
 
 ### 11.1 Figures
 
-The figures below come from the specification's benches on the extracted block, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of this tree (2 cores, 2026-12-20). A run of the same tree outside CI gave the same figures to the last printed digit. dac_linearity holds IOUT at 0.7 V. At the three corners and in the first mismatch sample it sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks fifteen codes against separate operating points, the six spot codes 0, 1, 63, 64, 126 and 127 and both sides of every major carry. Every later mismatch sample runs only codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64 and 127, each as its own operating point, and judges monotonicity from the seven carry steps from 2^k - 1 to 2^k. The bits do not add exactly (code 127 exceeds the sum of its bit currents by about 0.3 LSB), but that excess only enlarges a step that has higher bits set, so the smallest step lies at a pure carry. A full sweep fails when its smallest step and its smallest carry step differ by more than 0.01 LSB. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
+The figures below come from the specification's benches on the extracted block, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of this tree (2 cores, 2026-12-21). The run of the tree before the mismatch samples were cut to the carries, on 2026-12-20, gave the same corner figures to the last printed digit. dac_linearity holds IOUT at 0.7 V. At the three corners and in the first mismatch sample it sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks fifteen codes against separate operating points, the six spot codes 0, 1, 63, 64, 126 and 127 and both sides of every major carry. Every later mismatch sample runs only codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64 and 127, each as its own operating point, and judges monotonicity from the seven carry steps from 2^k - 1 to 2^k. The bits do not add exactly (code 127 exceeds the sum of its bit currents by about 0.3 LSB), but that excess only enlarges a step that has higher bits set, so the smallest step lies at a pure carry. A full sweep fails when its smallest step and its smallest carry step differ by more than 0.01 LSB. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
 
 | corner | DNL (LSB) | INL (LSB) | smallest step (LSB) | compliance (%) | MSB drain (mV) | reference diode (mV) | code 64 (nA) | code 0 (nA) |
 |--------|-----------|-----------|---------------------|----------------|----------------|----------------------|--------------|-------------|
@@ -250,7 +267,7 @@ The figures below come from the specification's benches on the extracted block, 
 
 The limits are 0.5 LSB of DNL, 1 LSB of INL and 2 % of compliance, so every row holds with margin. The project's own row dac_drain_level holds the MSB mirror drain at or above 130 mV at every corner. The code 64 current lies 10 to 17 % above 320 nA, which is the common gain error described above. Code 0 is the leakage of the 127 off switches (0.73 LSB at fast). It grows with the number of switches that are off, in step with the code, so it moves the gain and the offset but not the DNL.
 
-The 40 mismatch samples at tt were all monotonic, with a smallest step of 0.51 LSB. The same samples reached a DNL of up to 0.56 LSB and an INL of up to 0.48 LSB. The specification judges DNL and INL at the three corners without mismatch and monotonicity in the samples, so no row is missed. Holding the DNL within 0.5 LSB in every sample, with the sizing's margin of z = 4, would need half the unit spread, which is about four times the unit area.
+The 40 mismatch samples at tt were all monotonic, with a smallest carry step of 0.513 LSB (sample 16, into code 32). Sample 1, the one full sweep among them, reached a DNL of 0.42 LSB and an INL of 0.33 LSB, and its smallest swept step of 0.5804 LSB lay at the carry into code 64, 0.00005 LSB from the same step measured at separate operating points. In the earlier form of the bench, which swept every sample, the 40 samples reached a DNL of up to 0.56 LSB and an INL of up to 0.48 LSB. The specification judges DNL and INL at the three corners without mismatch and monotonicity in the samples, so no row is missed. Holding the DNL within 0.5 LSB in every sample, with the sizing's margin of z = 4, would need half the unit spread, which is about four times the unit area.
 
 ### 11.2 Planted faults
 
