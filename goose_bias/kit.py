@@ -70,7 +70,8 @@ MOS_LENGTH_UM = (0.13, 10.0)
 TAP_SIDE_MIN_UM = 0.78
 
 # MIM.gR of the kit's DRC deck (Mim_gR in sg13g2_tech_default.json): the most
-# MIM area that a chip may carry. The deck runs it on every cell alone.
+# MIM area that a chip may carry. The deck sums the MIM of whatever layout it
+# is given, so a cell alone must keep it.
 MIM_TOTAL_MAX_UM2 = 174800.0
 
 # Below this width the MOS PCells draw a widened source and drain, which the

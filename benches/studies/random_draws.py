@@ -62,7 +62,7 @@ NPN_EMITTER_NETS  = ("VSS", "VE")
 
 BANK_MODELS       = ("rppd", "rhigh")
 BANK_WIDTH_UM     = (resistor_bank.MODELS["rppd"].min_width_um, resistor_bank.MAX_WIDTH_UM)
-BANK_LENGTH_UM    = (resistor_bank.MODELS["rhigh"].min_length_um, resistor_bank.MAX_LENGTH_UM)
+BANK_LONGEST_UM   = resistor_bank.MAX_LENGTH_UM
 BANK_TOTAL_OHM    = (1e3, 1e7)
 
 CAP_SIDE_UM       = (cap_array.SIDE_MIN_UM, cap_array.SIDE_MAX_UM)
@@ -190,7 +190,7 @@ def draw_bank(rng):
     """Width on the grid, the maximum length on the grid from the model's Lmin, the total log-uniform."""
     model = rng.choice(BANK_MODELS)
     total = math.exp(rng.uniform(*(math.log(limit) for limit in BANK_TOTAL_OHM)))
-    lengths = (resistor_bank.MODELS[model].min_length_um, BANK_LENGTH_UM[1])
+    lengths = (resistor_bank.MODELS[model].min_length_um, BANK_LONGEST_UM)
     return dict(model=model, total_ohm=float(round(total)), width_um=draw_on_grid(rng, BANK_WIDTH_UM),
                 max_length_um=draw_on_grid(rng, lengths))
 

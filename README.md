@@ -221,7 +221,7 @@ The value is set at 27 C. The temperature coefficients (rhigh tc1 is -2300 ppm/K
 
 ## 10 Cap array
 
-The cap array places equal square cap_cmim units in rows and columns, all in parallel or split into two named groups, each group with its own top-plate net and every unit sharing one bottom-plate net (VSS by default). The top plate is the MIM, reached through Vmim and TopMetal1, and is always the first terminal. The bottom plate is the PCell's Metal5. The unit side runs from 1.145 um, the smallest square that meets the 1.3 um2 of MIM.f, to 72.975 um, where a unit reaches the kit's 8 pF. The MIM of the whole array, dummies included, must stay within 174800 um2, the chip total of the kit's rule MIM.gR, which the kit's deck applies to each cell alone. A 16 x 16 array reaches that bound at a side of 26.13 um. The array pitch holds the PCell's 1.2 um margin beyond its MIM on each axis.
+The cap array places equal square cap_cmim units in rows and columns, all in parallel or split into two named groups, each group with its own top-plate net and every unit sharing one bottom-plate net (VSS by default). The top plate is the MIM, reached through Vmim and TopMetal1, and is always the first terminal. The bottom plate is the PCell's Metal5. The unit side runs from 1.145 um, the smallest square that meets the 1.3 um2 of MIM.f, to 72.975 um, where a unit reaches the kit's 8 pF. The MIM of the whole array, dummies included, must stay within 174800 um2, the chip total of the kit's rule MIM.gR. The kit's deck sums the MIM of the layout it is given, and signoff's drc judges the rule on all cells of one run together, so the cells of signoff/readout.toml hold about 20000 um2 of MIM between them. A 16 x 16 array reaches that bound at a side of 26.13 um. The array pitch holds the PCell's 1.2 um margin beyond its MIM on each axis.
 
 Units in parallel sit 1.2 um apart under one TopMetal1 sheet and one Metal5 sheet. The units of two groups sit in mirrored pairs about the array centre, and a group with an odd count takes the centre unit, so both groups keep their centroid on the centre. Their rows are 5.04 um apart, and each gap is a TopMetal1 channel that serves one group, alternating between the two. The channels join a spine at the left for the first group and at the right for the second, where the top ports are labelled. A ring of dummy units is drawn only around two groups, with each dummy's top plate taken through TopVia1 to the bottom plate, which must then be a supply. A ptap ring on VSS closes every array.
 
