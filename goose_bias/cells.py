@@ -5,7 +5,7 @@
 import importlib.util
 import os
 
-from goose_bias.blocks import bias_dac, frontend
+from goose_bias.blocks import bias_dac, frontend, readout_tile
 from goose_bias.primitives import cap_array, device_array, guard_ring, mirror_array, npn_array, resistor_bank
 
 GENERATORS = {
@@ -17,6 +17,7 @@ GENERATORS = {
     cap_array.CapArray: cap_array,
     bias_dac.BiasDac: bias_dac,
     frontend.Frontend: frontend,
+    readout_tile.ReadoutTile: readout_tile,
 }
 
 
