@@ -27,6 +27,21 @@ build/%.built: params/%.py $(SOURCES)
 	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r goose_bias/build.py -rd params=$< -rd out=build
 	@touch $@
 
+# The tile is the finished layout, so it takes the kit's own fill. The kit's
+# filler fills the hole of a seal ring, so the tile is framed for that run.
+FILLED := $(filter readout_tile,$(CELLS))
+FILLER := $(KLAYOUT_PATH)/tech/scripts/filler.py
+
+$(FILLED:%=build/%.built): build/%.built: params/%.py $(SOURCES)
+	@mkdir -p build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r goose_bias/build.py -rd params=$< -rd out=build
+	mv build/$*/$*.gds build/tmp/$*/unfilled.gds
+	$(PYTHON) -m goose_bias.fill frame build/tmp/$*/unfilled.gds build/tmp/$*/framed.gds
+	PDK=ihp-sg13g2 TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -n sg13g2 -zz -r $(FILLER) \
+		-rd output_file=$(abspath build/tmp/$*/filled.gds) build/tmp/$*/framed.gds
+	$(PYTHON) -m goose_bias.fill unframe build/tmp/$*/filled.gds build/$*/$*.gds build/tmp/$*/unfilled.gds
+	@touch $@
+
 # Committed LEF and pin lists, renewed from the build
 views: all
 	@mkdir -p lef pins

@@ -44,6 +44,11 @@ LAYERS = {
 
 PIN_PURPOSE = 2
 LABEL_PURPOSE = 25
+
+# The kit's filler draws its fill on these layers at one purpose
+FILL_PURPOSE = 22
+FILL_LAYERS = {"Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
+               "TopMetal1": 126, "TopMetal2": 134}
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 # ----------------------------------------------------------------------------

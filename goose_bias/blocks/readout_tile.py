@@ -76,3 +76,79 @@ def cdl(params):
 
 def dummy_rails(params):
     return netlists.dummy_rails(params, generator)
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+BLOCK_GAP  = 2.0
+TRACK_GAP  = 1.0
+RING_GAP   = 1.0
+VIA_PAD    = 0.4
+
+# A VSS ring on Metal1 closes the tile. Its width lifts the tile's Metal1 to
+# the kit's 35 % global density (M1.j), which the kit's fill alone left at 33 %.
+RING_UM    = 4.0
+
+# Nets with a pin on both blocks, each on its own Metal4 strap above them,
+# from the bottom track up. The DAC's pin of each supply rises on to the top.
+JOINED = ("VSS", "VDD", BIAS_NET)
+
+
+def floorplan(boxes):
+    """Lower left corners of the blocks inside the ring: the DAC at the left, the front end beside it."""
+    dac, _ = boxes
+    inset = RING_UM + RING_GAP
+    return [(inset, inset), (inset + dac.width() + BLOCK_GAP, inset)]
+
+
+def build(layout, params):
+    from goose_bias.draw import Canvas
+
+    canvas = Canvas(layout, params.name)
+
+    # blocks and their pins
+    pins = []
+    blocks = [(part, generator(part).build(layout, part)) for part in params.parts]
+    boxes = [block.cell.dbbox() for _, block in blocks]
+    corners = floorplan(boxes)
+    for (part, block), box, (x, y) in zip(blocks, boxes, corners):
+        routing.strip_labels(block)
+        dx, dy = x - box.left, y - box.bottom
+        canvas.place(block.cell, dx, dy)
+        for device in block.devices:
+            canvas.devices.append(dict(device, part=part.name, x_um=device["x_um"] + dx, y_um=device["y_um"] + dy))
+        nets = connections(part)
+        for port, record in block.ports.items():
+            pin = record["box"]
+            pins.append((nets[port], part.name, kit.snap(pin.center().x * kit.DBU_UM + dx),
+                         pin.bottom * kit.DBU_UM + dy))
+
+    # ring and straps of the joined nets
+    base = max(y + box.height() for box, (x, y) in zip(boxes, corners)) + TRACK_GAP
+    tracks = {net: kit.snap(base + index * routing.STRAP_PITCH) for index, net in enumerate(JOINED)}
+    top = kit.snap(base + len(JOINED) * routing.STRAP_PITCH + RING_GAP + RING_UM)
+    right = kit.snap(max(x + box.width() for box, (x, y) in zip(boxes, corners)) + RING_GAP + RING_UM)
+    for x0, y0, x1, y1 in ((0, 0, right, RING_UM), (0, top - RING_UM, right, top),
+                           (0, 0, RING_UM, top), (right - RING_UM, 0, right, top)):
+        canvas.rect("Metal1", x0, y0, x1, y1)
+    half = routing.WIRE_WIDTH / 2
+    for net, y in tracks.items():
+        xs = [x for name, _, x, _ in pins if name == net]
+        ends = xs + ([RING_UM / 2, right - RING_UM / 2] if net == "VSS" else [])
+        canvas.rect("Metal4", min(ends) - routing.VIA_REACH, y - half, max(ends) + routing.VIA_REACH, y + half)
+        for x in xs:
+            canvas.via("Via4", x, y)
+        for x in ends[len(xs):]:
+            canvas.via_stack(x, y, 1, 4, VIA_PAD)
+
+    # risers, and the ports at the top edge over the ring
+    for net, block, x, bottom in pins:
+        port = net in params.ports and not (net in JOINED and block != params.dac.name)
+        high = top if port else tracks[net] + routing.VIA_REACH
+        canvas.rect("Metal5", x - half, bottom, x + half, high)
+        if port:
+            pin = canvas.rect("Metal5", x - half, top - routing.PORT_LENGTH, x + half, top)
+            canvas.port(net, "Metal5", pin, DIRECTIONS.get(net, "input"))
+    return canvas

@@ -12,7 +12,7 @@ from goose_bias.checks.classes import UNTRACED
 
 # Layers the tracer connects or reads devices from, and layers it reads past
 # because they carry no net of their own in these cells (implant and salicide
-# blocks, the PCells' markers and the buried layer).
+# blocks, the PCells' markers, the buried layer and the kit's floating fill).
 TRACED = {"Activ", "GatPoly", "Cont", "pSD", "nSD", "nSDBlock", "NWell", "TRANS", "EmWind", "PolyRes", "MIM",
           "Vmim", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "Via1", "Via2", "Via3", "Via4",
           "TopVia1"}
@@ -68,7 +68,7 @@ def known_layer(layer, datatype):
         number, drawing = kit.LAYERS[name]
         if layer == number and datatype in (drawing, kit.PIN_PURPOSE, kit.LABEL_PURPOSE):
             return True
-    return (layer, datatype) in MARKERS
+    return (layer, datatype) in MARKERS or (datatype == kit.FILL_PURPOSE and layer in kit.FILL_LAYERS.values())
 
 
 def read(path):
