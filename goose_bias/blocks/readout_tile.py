@@ -144,11 +144,14 @@ def build(layout, params):
             canvas.via_stack(x, y, 1, 4, VIA_PAD)
 
     # risers, and the ports at the top edge over the ring
+    ports = {}
     for net, block, x, bottom in pins:
-        port = net in params.ports and not (net in JOINED and block != params.dac.name)
-        high = top if port else tracks[net] + routing.VIA_REACH
-        canvas.rect("Metal5", x - half, bottom, x + half, high)
-        if port:
-            pin = canvas.rect("Metal5", x - half, top - routing.PORT_LENGTH, x + half, top)
-            canvas.port(net, "Metal5", pin, DIRECTIONS.get(net, "input"))
+        rises = net in params.ports and not (net in JOINED and block != params.dac.name)
+        if rises:
+            ports[net] = x
+        canvas.rect("Metal5", x - half, bottom, x + half, top if rises else tracks[net] + routing.VIA_REACH)
+    for net in params.ports:
+        x = ports[net]
+        pin = canvas.rect("Metal5", x - half, top - routing.PORT_LENGTH, x + half, top)
+        canvas.port(net, "Metal5", pin, DIRECTIONS.get(net, "input"))
     return canvas
