@@ -101,6 +101,7 @@ def test_every_module_is_signed_off():
     import tomllib
 
     with open(os.path.join(ROOT, "signoff", "readout.toml"), "rb") as stream:
-        listed = tomllib.load(stream)["library"]["cells"]
+        config = tomllib.load(stream)
+    listed = config["library"]["cells"] + [cell["name"] for cell in config.get("cell", [])]
     modules = [os.path.splitext(os.path.basename(path))[0] for path in glob.glob(os.path.join(ROOT, "params", "*.py"))]
     assert sorted(listed) == sorted(modules)

@@ -11,7 +11,7 @@ import pytest
 from goose_bias import cells, kit
 from goose_bias.checks import rings
 from goose_bias.checks.layout import trace
-from goose_bias.blocks import bias_dac, frontend
+from goose_bias.blocks import bias_dac, frontend, readout_tile
 from goose_bias.primitives import npn_array
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -42,7 +42,7 @@ def ring_count(cell):
 def rings_of(params):
     if isinstance(params, npn_array.NpnArray):
         return len(npn_array.sequence(params))
-    if isinstance(params, (bias_dac.BiasDac, frontend.Frontend)):
+    if isinstance(params, (bias_dac.BiasDac, frontend.Frontend, readout_tile.ReadoutTile)):
         return sum(rings_of(part) for part in params.parts)
     return 1
 

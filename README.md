@@ -91,6 +91,7 @@ The cells built now are listed below. The areas are those that `signoff run sign
 | cap_3p                 | cap array     | C1: 3 pF on V1, one unit of 44.67 um                                                                                             | 2469       | match   |
 | cap_ratio              | cap array     | 8 units against 1 of 10 um in common centroid, ring of 16 dummies                                                                | 5544       | match   |
 | frontend               | block         | integrating voltage-amplifier front end from the twelve front end cells above, section 12                                       | 28190      | match   |
+| readout_tile           | tile          | bias_dac and frontend side by side in a Metal1 VSS ring, IOUT joined to IBIAS, with the kit's fill, section 13                   | 65330      | match   |
 
 The primitives hold two rules of their own beyond the kit's device limits. A unit, guarded device or device array finger is at least 0.3 um wide, because narrower PCells widen their source and drain around the gate pad. A mirror unit is at least 0.5 um long, so that its gate pad holds a contact.
 
@@ -102,7 +103,7 @@ The check that holds each invariant of the primitives is listed below. `make tes
 
 | invariant                               | held by                                                                                    |
 |-----------------------------------------|--------------------------------------------------------------------------------------------|
-| clean on the kit's KLayout DRC deck     | `signoff run`, drc                                                                         |
+| clean on the kit's KLayout DRC deck     | `signoff run`, drc, with the density rules on readout_tile                                 |
 | clean on the kit's antenna rules        | `make antenna`: the kit's run_drc.py --antenna_only on bias_dac, frontend and readout_tile |
 | LVS-exact on the kit's KLayout LVS deck | `make kit-lvs`: the kit's run_lvs.py on every cell against CELL.cdl                        |
 | LVS-exact for sign-off                  | `signoff run`, lvs (Magic and Netgen) against CELL.spice                                   |
@@ -344,12 +345,47 @@ The input pole of the sensor model, 1 / (2 pi (133 kOhm || 1 MOhm) 2 pF), is 677
 
 ring_gap is a patch in tests/faults/ that stops the left side bar of every Q0 device's guard ring 0.6 um short of its top bar, on Activ and on Metal1. The gap is wider than the spacing rules, and the ring's other three sides still join both ends of the bar, so signoff's DRC and LVS pass on the patched copy (`signoff run --only drc,lvs` on such a copy passed both). The ring check fails it, because each of Q0's devices then lies outside every ring's hole. signoff runs it as a [[fault]] whose command is the ring check on frontend.
 
-## 13 Repository
+## 13 Readout tile
+
+readout_tile is the finished layout of the two blocks. bias_dac sits at the left and frontend 2 um to its right, both inside a 4 um Metal1 ring on VSS that keeps 1 um from them. The DAC's IOUT joins the front end's IBIAS on a Metal4 strap in a channel above both blocks, and VDD and VSS are joined on straps of their own beside it. The VSS strap also reaches both sides of the ring through via stacks. Every other block port rises on Metal5 to the tile's top edge, where the ports are Metal5 pins, and each supply leaves the tile once, from the DAC's pin.
+
+The ports are listed below.
+
+| port   | direction | function                                                   |
+|--------|-----------|------------------------------------------------------------|
+| VDD    | supply    | both blocks                                                |
+| VSS    | supply    | both blocks and the tile's ring                            |
+| IREF   | input     | the DAC's reference current (40 nA in the testbenches)     |
+| D0..D6 | input     | the DAC's code, D0 the LSB                                 |
+| VIN    | inout     | sensor node                                                |
+| RST    | input     | reset, active high                                         |
+| VRST   | input     | reset level of VOUT                                        |
+| VOUT   | output    | integrator output                                          |
+
+The floorplan is drawn from the blocks' own sizes, as listed below. The tile's area is readout_tile.area_um2 from signoff's LVS.
+
+| part                                  | size (um)       | area (um2) | share of the tile |
+|---------------------------------------|-----------------|------------|-------------------|
+| bias_dac                              | 178.62 x 159.92 | 28565      | 43.7 %            |
+| frontend                              | 164.88 x 170.97 | 28190      | 43.1 %            |
+| ring, strap channel and gaps          |                 | 8575       | 13.1 %            |
+| readout_tile                          | 355.50 x 183.77 | 65330      | 100 %             |
+
+The tile is the finished layout, so signoff holds it to the kit's density rules as well (density = true), and it takes its fill from the kit's own filler script, libs.tech/klayout/tech/scripts/filler.py, which `make` calls as the kit ships it. That script fills only the hole of a seal ring on EdgeSeal, which a tile does not have, so `goose_bias/fill.py` draws a frame on EdgeSeal around the tile for the filler's run and takes it away after. The build fails when the filler leaves a fill layer empty or places fill outside the tile. The fill alone left Metal1 at 33 % of the tile against the 35 % of rule M1.j, and the ring lifts it to 37.0 %. A count of the filled GDS with klayout.db gave the global densities below, in percent, against the kit's minimum.
+
+| layer     | Activ | GatPoly | Metal1 | Metal2 | Metal3 | Metal4 | Metal5 | TopMetal1 | TopMetal2 |
+|-----------|-------|---------|--------|--------|--------|--------|--------|-----------|-----------|
+| density   | 35.7  | 23.2    | 37.0   | 37.8   | 39.9   | 37.2   | 45.2   | 48.6      | 45.3      |
+| minimum   | 35    | 15      | 35     | 35     | 35     | 35     | 35     | 25        | 25        |
+
+The fill is floating, so the own checks read past the filler's layers (purpose 22). Magic assigns the area of some Activ fill to the source of a rail-tied dummy in the extracted netlist (an sg13_lv_nmos dummy on VSS with 8743 um2 of source area), which adds no current or charge, because all four terminals of that dummy sit on one rail.
+
+## 14 Repository
 
 | path                 | contents                                                                                   |
 |----------------------|--------------------------------------------------------------------------------------------|
-| goose_bias/          | kit layer, drawing, primitives, views and the build step                                   |
-| goose_bias/blocks/   | bias_dac and frontend, built from the primitives, and their shared netlists and routing    |
+| goose_bias/          | kit layer, drawing, primitives, views, the build step and the tile's fill frame            |
+| goose_bias/blocks/   | bias_dac, frontend and readout_tile, and the blocks' shared netlists and routing           |
 | goose_bias/checks/   | the project's own checks: kit LVS, antenna, interleave, rings, wells, dummies              |
 | goose_bias/analysis/ | figures computed from simulator output                                                     |
 | goose_bias/sizing/   | SciPy sizing over batch ngspice runs                                                       |
