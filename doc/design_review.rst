@@ -96,24 +96,22 @@ The faults of the first review are listed in table 1.
    |      |          | 12.32 to 12.36 dB.                             |                                        | printed by the SNR bench is not    |
    |      |          |                                                |                                        | built yet.                         |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R8   | high     | One row of 137 units of 2.5/10 um is 1.49 mm   | The mirror sequence is folded in       | Partly. The folded mirror array (N |
-   |      |          | long, and 30 pF of MIM with a dummy ring takes | serpentine order into an odd number of | = 7 in 3 rows and in 5 rows) is    |
-   |      |          | 35,000 to 41,000 um2. Together they need       | rows, integrating capacitors get no    | built and passes ``signoff run``   |
-   |      |          | 88,000 to 94,000 um2 against 80,000 um2 before | dummy ring, the integration moves to   | for drc, lvs and pex, and the      |
+   | R8   | high     | One row of 137 units of 2.5/10 um is 1.49 mm   | The mirror sequence is folded in       | Met. The folded mirror array (N =  |
+   |      |          | long, and 30 pF of MIM with a dummy ring takes | serpentine order into an odd number of | 7 in 3 rows and in 5 rows) is      |
+   |      |          | 35,000 to 41,000 um2. Together they need       | rows, integrating capacitors get no    | built and passes signoff run for   |
+   |      |          | 88,000 to 94,000 um2 against 80,000 um2 before | dummy ring, the integration moves to   | drc, lvs and pex, and the          |
    |      |          | any bounding-box loss.                         | R2 (about 10 pF instead of 48 pF at    | interleave check finds every bit's |
    |      |          |                                                | R1), and the area budget is a          | slots and centroid in the GDS of   |
-   |      |          |                                                | floorplan.                             | each mirror array in ``make        |
-   |      |          |                                                |                                        | checks``                           |
-   |      |          |                                                |                                        | (``tests/test_interleave.py``      |
-   |      |          |                                                |                                        | fails exchanged slots, an emptied  |
-   |      |          |                                                |                                        | slot and the LSB one grid step off |
-   |      |          |                                                |                                        | the centre). The front end's C1    |
-   |      |          |                                                |                                        | and C2 carry no dummy ring, C2 is  |
-   |      |          |                                                |                                        | 10 pF at R2, and the extracted     |
-   |      |          |                                                |                                        | frontend takes 28190 um2 beside    |
-   |      |          |                                                |                                        | the 28565 um2 of bias_dac. The     |
-   |      |          |                                                |                                        | ``tile_area`` row is not built     |
-   |      |          |                                                |                                        | yet.                               |
+   |      |          |                                                | floorplan.                             | each mirror array in make checks   |
+   |      |          |                                                |                                        | (tests/test_interleave.py fails    |
+   |      |          |                                                |                                        | exchanged slots, an emptied slot   |
+   |      |          |                                                |                                        | and the LSB one grid step off the  |
+   |      |          |                                                |                                        | centre). The front end's C1 and C2 |
+   |      |          |                                                |                                        | carry no dummy ring and C2 is 10   |
+   |      |          |                                                |                                        | pF at R2. The tile_area row holds  |
+   |      |          |                                                |                                        | readout_tile at 65330 um2 against  |
+   |      |          |                                                |                                        | 80000 um2, with bias_dac at 28565  |
+   |      |          |                                                |                                        | um2 and frontend at 28190 um2.     |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R9   | medium   | An npn array with common collector and base    | Named device groups have their own     | ``tests/test_npn_array.py`` builds |
    |      |          | straps, holding Q0 and Qd, shorts the first    | collector and base straps and share    | npn_q0_qd and reads its ``signoff  |
@@ -284,8 +282,6 @@ The faults of this review are listed in table 3.
    |      |          |                                                | NMOS unit on the mirror's gate.        | in its own NWell and ring, and     |
    |      |          |                                                |                                        | ``dac_compliance`` at three        |
    |      |          |                                                |                                        | corners.                           |
-   |      |          |                                                |                                        |                                    |
-   |      |          |                                                |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
 
 4  Review of the noise and calibration change
