@@ -351,13 +351,16 @@ class FrontendDevices:
         return first
 
 
-def find_devices(text, cell="frontend"):
+def find_devices(text, cell="frontend", prefix=""):
+    """Q0, Qd, P0 and C2 under CELL; prefix names the front end's inner nets
+    (V1 and VB) where it sits inside a larger cell, as in "XFRONTEND." or "XFRONTEND_"."""
     devices = walk(text, cell)
+    v1, vb = f"{prefix}V1".upper(), f"{prefix}VB".upper()
     q0 = tuple(device for device in devices if device.model == "npn13g2"
-               and device.terminals["c"] == "V1" and device.terminals["b"] == "VIN")
+               and device.terminals["c"] == v1 and device.terminals["b"] == "VIN")
     qd = tuple(device for device in devices if device.model == "npn13g2"
-               and device.terminals["c"] == "VB" and device.terminals["b"] == "VB")
-    p0 = tuple(device for device in devices if device.model == "sg13_lv_pmos" and device.terminals["g"] == "V1")
+               and device.terminals["c"] == vb and device.terminals["b"] == vb)
+    p0 = tuple(device for device in devices if device.model == "sg13_lv_pmos" and device.terminals["g"] == v1)
     c2 = tuple(device for device in devices if device.model == "cap_cmim"
                and {device.terminals["plus"], device.terminals["minus"]} == {"VOUT", "VSS"})
     for found, what in [(q0, "Q0 (npn13g2 with collector V1 and base VIN)"),
