@@ -9,7 +9,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from goose_bias.analysis import tile  # noqa: E402
+from goose_bias.analysis import bench, tile  # noqa: E402
 from goose_bias.blocks.bias_dac import BITS  # noqa: E402
 from params.readout_tile import PARAMS  # noqa: E402
 
@@ -56,11 +56,12 @@ def deck_text(settings, ports, calibration, reference_na, symbol_s):
 # Figures
 # ----------------------------------------------------------------------------
 
-def figures(means, hand, reference_a, vdd):
+def figures(means, hand, reference_a, vdd, op_vdd_a):
     """The mean power of each source and their total, against the budget's hand sum at the op point.
 
     The reference current comes from VDD through the bench's current source, so
-    VDD's own share leaves it out and IREF's is that current at VDD.
+    VDD's own share leaves it out and IREF's is that current at VDD. op_power_uw
+    is VDD's power at the op point, reference included, for the hand sum's sake.
     """
     shares = {"vdd": means["vdd"] - vdd * reference_a, "iref": vdd * reference_a,
               "vrst": means["vrst"], "rst": means["rst"], "d": means["d"]}
@@ -69,7 +70,8 @@ def figures(means, hand, reference_a, vdd):
     result += [(f"{name}_uw", value * 1e6) for name, value in powers.items()]
     result += [(f"{name}_pct", max(value, 0.0) / total * 100.0) for name, value in powers.items()]
     result += [("power_hand_uw", hand.power_w * 1e6),
-               ("power_ratio", tile.ratio(total, hand.power_w, "power over its hand sum"))]
+               ("power_ratio", tile.ratio(total, hand.power_w, "power over its hand sum")),
+               ("op_power_uw", vdd * op_vdd_a * 1e6)]
     result += [(f"hand_{name}_ua", current * 1e6) for name, current in hand.branches.items()]
     return result
 
@@ -77,12 +79,13 @@ def figures(means, hand, reference_a, vdd):
 def measure(settings, ports, devices):
     symbol_s = 1.0 / tile.symbol_rate()
     calibration = tile.calibrate(settings, ports, devices, PARAMS.q0_target_ua, PARAMS.dac.reference_na, NAME)
-    output = tile.bench.run(deck_text(settings, ports, calibration, PARAMS.dac.reference_na, symbol_s),
-                            settings.folder, NAME)
-    means = tile.read_printed(output, [f"{name}_w" for name in SOURCES])
+    output = bench.run(deck_text(settings, ports, calibration, PARAMS.dac.reference_na, symbol_s),
+                       settings.folder, NAME)
+    means = bench.read_printed(output, [f"{name}_w" for name in SOURCES])
     reference_a = PARAMS.dac.reference_na * 1e-9
     hand = tile.power_hand(calibration.point, reference_a)
-    return figures({name: means[f"{name}_w"] for name in SOURCES}, hand, reference_a, settings.vdd)
+    return figures({name: means[f"{name}_w"] for name in SOURCES}, hand, reference_a, settings.vdd,
+                   calibration.point.i_vdd)
 
 
 def main():

@@ -10,7 +10,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from goose_bias.analysis import tile  # noqa: E402
+from goose_bias.analysis import bench, tile  # noqa: E402
 from params.readout_tile import PARAMS  # noqa: E402
 
 NAME         = "psrr"
@@ -53,9 +53,8 @@ def deck_text(settings, ports, calibration, reference_na):
 # ----------------------------------------------------------------------------
 
 def figures(gain_vin, gain_vdd):
-    gain_vin = tile.frontend._positive(gain_vin, "gain from VIN")
-    gain_vdd = tile.frontend._positive(gain_vdd, "gain from VDD")
-    return [("psrr_db", 20.0 * math.log10(gain_vin / gain_vdd)),
+    psrr = tile.rejection_db(gain_vin, gain_vdd)
+    return [("psrr_db", psrr),
             ("gain_vin", gain_vin),
             ("gain_vdd", gain_vdd),
             ("gain_vin_db", 20.0 * math.log10(gain_vin)),
@@ -64,8 +63,8 @@ def figures(gain_vin, gain_vdd):
 
 def measure(settings, ports, devices):
     calibration = tile.calibrate(settings, ports, devices, PARAMS.q0_target_ua, PARAMS.dac.reference_na, NAME)
-    output = tile.bench.run(deck_text(settings, ports, calibration, PARAMS.dac.reference_na), settings.folder, NAME)
-    gains = tile.read_printed(output, ["gain_vin", "gain_vdd"])
+    output = bench.run(deck_text(settings, ports, calibration, PARAMS.dac.reference_na), settings.folder, NAME)
+    gains = bench.read_printed(output, ["gain_vin", "gain_vdd"])
     return figures(gains["gain_vin"], gains["gain_vdd"]) + [("code", calibration.code)]
 
 

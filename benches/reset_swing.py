@@ -9,7 +9,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from goose_bias.analysis import tile  # noqa: E402
+from goose_bias.analysis import bench, tile  # noqa: E402
 from params.readout_tile import PARAMS  # noqa: E402
 
 NAME     = "reset_swing"
@@ -19,6 +19,10 @@ STATE    = 0
 # The first two symbols settle the integrator and the sensor node from the
 # op point, which has reset asserted
 MEASURED = (2, 3)
+
+# The swing on the schematic tile (0.1 to 0.4 uV) lies under the transient's
+# vntol of 1 uV. The tt deck rerun at reltol 1e-5 and vntol 1e-10 gave the same
+# swing within 0.3 %, so the shared options are kept.
 
 
 # ----------------------------------------------------------------------------
@@ -47,23 +51,18 @@ def deck_text(settings, ports, calibration, reference_na, symbol_s):
 # ----------------------------------------------------------------------------
 
 def figures(swings):
-    """The larger peak-to-peak swing of the measured symbols, and how far the two differ."""
-    values = [tile.frontend._finite(value, f"swing {index}") for index, value in enumerate(swings)]
-    if len(values) != len(MEASURED):
-        raise tile.TileError(f"{len(values)} symbol swings, expected {len(MEASURED)}")
-    if any(value < 0 for value in values):
-        raise tile.TileError(f"a peak-to-peak swing of {min(values):.6g} V is below zero")
-    return [("swing_mv", max(values) * 1e3),
-            ("swing_change_uv", abs(values[-1] - values[0]) * 1e6)]
+    largest, change = tile.largest_swing(swings, len(MEASURED))
+    return [("swing_mv", largest * 1e3),
+            ("swing_change_uv", change * 1e6)]
 
 
 def measure(settings, ports, devices):
     symbol_s = 1.0 / tile.symbol_rate()
     calibration = tile.calibrate(settings, ports, devices, PARAMS.q0_target_ua, PARAMS.dac.reference_na, NAME)
-    output = tile.bench.run(deck_text(settings, ports, calibration, PARAMS.dac.reference_na, symbol_s),
-                            settings.folder, NAME)
+    output = bench.run(deck_text(settings, ports, calibration, PARAMS.dac.reference_na, symbol_s),
+                       settings.folder, NAME)
     names = [f"swing_{index}" for index in MEASURED]
-    printed = tile.read_printed(output, names)
+    printed = bench.read_printed(output, names)
     return figures([printed[name] for name in names]) + [("code", calibration.code)]
 
 

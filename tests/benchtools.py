@@ -57,3 +57,12 @@ def whole_run_at_seed(module, folder, monkeypatch, capsys, netlist_text, seed):
         monkeypatch.setenv(key, value)
     code = module.main()
     return code, capsys.readouterr()
+
+
+def whole_run_with(module, folder, monkeypatch, capsys, netlist_text, extra):
+    """A bench command as signoff runs it for a spec row whose at = {...} sets the extra SIGNOFF_ variables."""
+    header, netlist = corner_files(folder, netlist_text)
+    for key, value in dict(environment(folder, header, netlist), **extra).items():
+        monkeypatch.setenv(key, value)
+    code = module.main()
+    return code, capsys.readouterr()

@@ -287,8 +287,9 @@ def search(measure, target_a, corner, steps=STEPS):
         if high - low <= 1:
             break
         middle = (low + high) // 2
-        nearest = min(points, key=lambda code: (abs(code - middle), code))
-        points[middle] = measure(middle, points[nearest].nodes)
+        if middle not in points:
+            nearest = min(points, key=lambda code: (abs(code - middle), code))
+            points[middle] = measure(middle, points[nearest].nodes)
         if _current(points[middle], middle) < target_a:
             low = middle
         else:
@@ -336,8 +337,8 @@ def symbol_rate(environment=None):
         raise TileError(f"SIGNOFF_SYMBOL_RATE = {word!r} is no number") from None
     if not math.isfinite(rate) or rate <= 0:
         raise TileError(f"SIGNOFF_SYMBOL_RATE = {word} is no rate")
-    if 1.0 / rate < 2 * RESET_S + 4 * EDGE_S:
-        raise TileError(f"a symbol of {1e6 / rate:.4g} us leaves no time to integrate after reset")
+    if 1.0 / rate < 2 * (RESET_S + 2 * EDGE_S):
+        raise TileError(f"a symbol of {1e6 / rate:.4g} us leaves less time to integrate than reset takes")
     return rate
 
 
@@ -413,6 +414,23 @@ def source_powers(means):
     if total <= 0:
         raise TileError("no source delivers power on average, so the run drew nothing")
     return values, total
+
+
+def largest_swing(swings, count):
+    """The largest of count peak-to-peak swings, and how far the last lies from the first."""
+    values = [frontend._finite(value, f"swing {index}") for index, value in enumerate(swings)]
+    if len(values) != count:
+        raise TileError(f"{len(values)} symbol swings, expected {count}")
+    if min(values) < 0:
+        raise TileError(f"a peak-to-peak swing of {min(values):.6g} V is below zero")
+    return max(values), abs(values[-1] - values[0])
+
+
+def rejection_db(gain_vin, gain_vdd):
+    """The gain from VIN over the gain from VDD, in dB."""
+    gain_vin = frontend._positive(gain_vin, "gain from VIN")
+    gain_vdd = frontend._positive(gain_vdd, "gain from VDD")
+    return 20.0 * math.log10(gain_vin / gain_vdd)
 
 
 def ratio(value, reference, what):
