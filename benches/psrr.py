@@ -29,7 +29,7 @@ def deck_text(settings, ports, calibration, reference_na):
     """
     title = f"{NAME}: {PARAMS.name} at code {calibration.code}, reset open, at {FREQUENCY_HZ / 1e3:g} kHz"
     lines = tile.deck_head(title, settings, ports, calibration.code, reference_na,
-                           hold_v=calibration.point.vin)
+                           hold_v=calibration.point.vin, nodes=calibration.point.nodes)
     lines[lines.index(f"VDD vdd 0 DC {settings.vdd:g}")] = f"VDD vdd 0 DC {settings.vdd:g} AC 0"
     analysis = f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}"
     lines += ["* signal into the sensor node",

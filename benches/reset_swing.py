@@ -35,7 +35,7 @@ def deck_text(settings, ports, calibration, reference_na, symbol_s):
     lines = tile.deck_head(title, settings, ports, calibration.code, reference_na,
                            reset=tile.reset_source(settings.vdd, symbol_s),
                            state=f"VSTATE state 0 DC {STATE}",
-                           hold_v=calibration.point.vin)
+                           hold_v=calibration.point.vin, nodes=calibration.point.nodes)
     lines += [".control", "set num_threads=1", "set numdgt=10", f"option {tile.TRAN_OPTIONS}",
               tile.tran_line(symbol_s, SYMBOLS)]
     for index in MEASURED:

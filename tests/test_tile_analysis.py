@@ -67,13 +67,19 @@ def test_search_lands_on_the_nearest_code(code, share):
     assert len({call[0] for call in runs.calls}) == len(runs.calls)
 
 
-def test_search_runs_the_ends_first_and_starts_127_from_126():
+def test_search_runs_the_ends_first_and_starts_each_code_near():
     runs = Runs()
     tile.search(runs, table(40.3), "tt")
     codes = [code for code, _ in runs.calls]
-    assert codes[:4] == [CODE_LOW, CODE_HIGH - 1, CODE_HIGH, 64]
+    assert codes[:3] == [CODE_LOW, CODE_HIGH - 1, CODE_HIGH]
+    assert runs.calls[0][1] is None and runs.calls[1][1] is None
     assert runs.calls[2][1] == {"code": CODE_HIGH - 1}
-    assert all(nodes is None for code, nodes in runs.calls if code != CODE_HIGH)
+
+    # every later code starts from the nearest code run before it
+    for index, (code, nodes) in enumerate(runs.calls[3:], start=3):
+        before = [earlier for earlier, _ in runs.calls[:index]]
+        assert nodes == {"code": min(before, key=lambda other: (abs(other - code), other))}
+    assert codes[3] == 64
 
 
 def test_search_that_runs_out_of_steps_fails():

@@ -109,11 +109,11 @@ def deck_head(title, settings, ports, code, reference_na, reset=None, state=None
 
     Reset is held open and the sensor in state 0 unless other sources are given.
     With hold_v the sensor's far end is held there, otherwise it is left to the
-    op control, which opens it. nodes replaces VIN's nodeset with one of every
-    node. The benches after calibration start from VIN's alone, because the
-    calibrated nodes slowed them (the PSRR deck took 12 s with them and 4 s
-    without on the extracted tile at tt, for the same gains).
+    op control, which opens it. nodes replaces VIN's nodeset with one of every node.
     """
+    # Decks after calibration must start from its nodes. From VIN's nodeset
+    # alone, the PSRR op on the extracted tile at tt failed gmin and source
+    # stepping and had not finished its transient op after 600 s.
     start = nodeset_lines(nodes) if nodes else [frontend.NODESET]
     lines = [f"* {title} at {settings.corner}",
              f".include {settings.header}",
@@ -270,11 +270,8 @@ def search(measure, target_a, corner, steps=STEPS):
     """The code whose Q0 current is nearest target_a, by bisection between CODE_LOW and CODE_HIGH.
 
     measure(code, nodes) gives an op point with q0_ic and nodes, started from
-    the node voltages given (None for none). Only CODE_HIGH starts from the
-    code below it. A nodeset of every node made the op slower, not surer: on
-    the extracted tile at tt, codes 32 to 64 took 1.5 to 7 times as long with
-    the nodes of a code run before as with VIN's nodeset alone, and reached the
-    same current within 1e-6.
+    the node voltages given (None for none). CODE_HIGH starts from the code
+    below it, and every bisection code from the nearest code already run.
     """
     target_a = frontend._positive(target_a, f"Q0's target current at {corner}")
     points = {CODE_LOW: measure(CODE_LOW, None)}
@@ -294,7 +291,8 @@ def search(measure, target_a, corner, steps=STEPS):
             break
         middle = (low + high) // 2
         if middle not in points:
-            points[middle] = measure(middle, None)
+            nearest = min(points, key=lambda code: (abs(code - middle), code))
+            points[middle] = measure(middle, points[nearest].nodes)
         if _current(points[middle], middle) < target_a:
             low = middle
         else:
