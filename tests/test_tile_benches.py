@@ -70,6 +70,7 @@ def test_power_deck(tmp_path):
     assert lines[0] == "* power: readout_tile at code 58 over 10 symbols of 10 us at tt"
     assert tile.reset_source(1.2, 10e-6) in lines
     assert "VHOLD hold 0 DC 0.6306412345" in lines and "VRESET rst 0 DC 0" not in lines
+    assert ".nodeset v(xdut.ibias)=0.8232" in lines and frontend.NODESET not in lines
     assert lines[[line.startswith("VSTATE") for line in lines].index(True)].startswith("VSTATE state 0 PWL(")
     assert "tran 2e-08 0.0001 0 2e-08" in lines
     assert "meas tran mean_vdd avg power_vdd from=2e-05 to=0.0001" in lines
@@ -88,6 +89,7 @@ def test_psrr_deck(tmp_path):
     lines = rejecting.deck_text(settings(tmp_path), PORTS, calibration(), 320.0).splitlines()
     assert "VDD vdd 0 DC 1.2 AC 0" in lines and "IDRIVE 0 vin DC 0 AC 1" in lines
     assert "VRESET rst 0 DC 0" in lines and "VHOLD hold 0 DC 0.6306412345" in lines
+    assert ".nodeset v(xdut.ibias)=0.8232" in lines
     order = [lines.index(line) for line in ["let gain_vin = mag(v(vout) / v(vin))", "alter @idrive[acmag] = 0",
                                             "alter @vdd[acmag] = 1", "let gain_vdd = mag(v(vout) / v(vdd))"]]
     assert order == sorted(order)
