@@ -19,10 +19,11 @@ changed for each of them, and no requirement was eased.
 
 The primitives, the own checks for interleave, rings, wells and dummies,
 bias_dac with its linearity and compliance benches, its unit sizing and its two
-faults, and the front end with its operating point, signal step and ring fault
-are built so far. They cover R1, R2, R9, R12, S3, S4, D1, D4, D5 and E3, and
-R3, R4, R7 and R8 in part. The tile and the SNR stack do not exist yet, and every
-other row names the testbench, row or test that will cover it.
+faults, the front end with its operating point, signal step and ring fault,
+and the tile with its calibration, power, reset swing and PSRR benches are
+built so far. They cover R1, R2, R3, R8, R9, R12, S3, S4, D1, D4, D5 and E3,
+and R4, R7 and R11 in part. The SNR stack does not exist yet, and every other
+row names the testbench, row or test that will cover it.
 
 The faults of the first review are listed in table 1.
 
@@ -47,18 +48,28 @@ The faults of the first review are listed in table 1.
    |      |          |                                                |                                        | ``msb_fingers_cut_dnl`` fault.     |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R3   | high     | With the sensor's far end on a fixed source,   | The sensor is a 1 nA current plus the  | The sensor model                   |
-   |      |          | VIN is a divider between it and V_B, and the   | step beside a noiseless 133 kOhm G     | (``benches/sensor.sp``) carries    |
-   |      |          | code range moves the Q0 current by -20 % to    | element to VIN's operating point, and  | the 1 nA current, the 300 pA step  |
-   |      |          | +8 % around mid code. At slow the planned      | a code bisection that cannot bracket   | and a noiseless 133 kOhm G element |
-   |      |          | current lies 24 % above code 127 and the       | its target stops the bench with an     | whose far end the front end's      |
-   |      |          | sensor carries -35 to +17 nA instead of 1 nA.  | error.                                 | testbenches hold at VIN's own      |
-   |      |          |                                                |                                        | operating point, where it carries  |
-   |      |          |                                                |                                        | under 0.002 pA at every corner on  |
-   |      |          |                                                |                                        | the extracted front end            |
-   |      |          |                                                |                                        | (``frontend_op``). The calibration |
-   |      |          |                                                |                                        | step of the SNR bench, with a test |
-   |      |          |                                                |                                        | case whose target lies outside the |
-   |      |          |                                                |                                        | code range, is not built yet.      |
+   |      |          | VIN is a divider between it and V_B, and the   | step beside a noiseless 133 kOhm G     | (benches/sensor.sp) carries the 1  |
+   |      |          | code range moves the Q0 current by -20 % to    | element to VIN's operating point, and  | nA current, the 300 pA step and a  |
+   |      |          | +8 % around mid code. At slow the planned      | a code bisection that cannot bracket   | noiseless 133 kOhm G element whose |
+   |      |          | current lies 24 % above code 127 and the       | its target stops the bench with an     | far end the testbenches hold at    |
+   |      |          | sensor carries -35 to +17 nA instead of 1 nA.  | error.                                 | VIN's own operating point, where   |
+   |      |          |                                                |                                        | it carries under 0.002 pA at every |
+   |      |          |                                                |                                        | corner on the extracted front end  |
+   |      |          |                                                |                                        | (frontend_op). The tile's          |
+   |      |          |                                                |                                        | calibration bisects the DAC code   |
+   |      |          |                                                |                                        | from 1 to 127 on the extracted     |
+   |      |          |                                                |                                        | tile at each corner with the       |
+   |      |          |                                                |                                        | sensor's DC current in place       |
+   |      |          |                                                |                                        | (tile_calibration, with the rows   |
+   |      |          |                                                |                                        | tile_calibration_error and         |
+   |      |          |                                                |                                        | tile_ibias_level). Tests in        |
+   |      |          |                                                |                                        | tests/test_tile_analysis.py and    |
+   |      |          |                                                |                                        | tests/test_tile_benches.py stop it |
+   |      |          |                                                |                                        | with a target 24 % above code      |
+   |      |          |                                                |                                        | 127's current, naming the corner   |
+   |      |          |                                                |                                        | and the currents at codes 1 and    |
+   |      |          |                                                |                                        | 127, and with a target below code  |
+   |      |          |                                                |                                        | 1.                                 |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R4   | high     | With C1 integrating at the first node and C2   | Noise sources are grouped where they   | The front end integrates on C2 (10 |
    |      |          | at 100 fF, the second stage adds 0.58 mV rms   | enter (VIN and the second stage input) | pF) at R2 (1 MOhm), R2 C2 = 10.0   |
@@ -135,12 +146,15 @@ The faults of the first review are listed in table 1.
    |      |          | matched-filter SNR would fail in about 16 % of | against 2000 in the long form.         |                                    |
    |      |          | seeds at each corner on a correct design.      |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R11  | medium   | A 100-symbol transient took 121 s with the 152 | The SNR bench is timed on the          | CI time measured on the extracted  |
-   |      |          | DAC devices in the netlist and 5 s with the    | extracted tile before its symbol count | tile, entered in section 9.4 (CI   |
-   |      |          | front end alone. At 400 symbols and three      | is fixed, the trrandom step is the     | time) of the architecture of the   |
-   |      |          | corners the SNR runs alone take 24 CPU         | coarsest that passes the static test   | readout tile and stated in each    |
-   |      |          | minutes.                                       | (bounded further by S1), and the       | closing note. Not measured yet.    |
-   |      |          |                                                | corners run in parallel.               |                                    |
+   | R11  | medium   | A 100-symbol transient took 121 s with the 152 | The SNR bench is timed on the          | The tile's four testbenches are    |
+   |      |          | DAC devices in the netlist and 5 s with the    | extracted tile before its symbol count | timed on the extracted tile and    |
+   |      |          | front end alone. At 400 symbols and three      | is fixed, the trrandom step is the     | the whole CI run with the tile     |
+   |      |          | corners the SNR runs alone take 24 CPU         | coarsest that passes the static test   | (27.3 minutes on 2 cores) is given |
+   |      |          | minutes.                                       | (bounded further by S1), and the       | in the README's CI time table and  |
+   |      |          |                                                | corners run in parallel.               | the closing note. The SNR bench is |
+   |      |          |                                                |                                        | not built yet, so its symbol count |
+   |      |          |                                                |                                        | and trrandom step are not fixed    |
+   |      |          |                                                |                                        | and its time is not measured.      |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R12  | medium   | At 5 nA the kit's sg13_lv_nmos needs almost no | Unit L stays between 5 and 10 um (the  | The sizing study keeps the unit at |
    |      |          | V_GS. A 12.5/2 um unit has -0.005 V of V_GS at | PCell maximum).                        | 3.07/10 um, and ``dac_linearity``  |

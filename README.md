@@ -45,6 +45,15 @@ CI must end within 60 minutes on a machine of 2 cores. The times below come from
 | signoff faults (4 entries)                  | 2.3          | 2.3         |
 | whole `.ci/run`                             | 27.1         | 15.8        |
 
+The tile and its four testbenches came after. The `.ci/run` of the tree with the tile (2 cores, 2026-12-21) took 27.3 minutes, with 19.1 minutes in signoff's spec step, 6.0 minutes in drc, 6.7 in lvs and pex, 2.5 in faults and 5.5 in pytest. Each tile testbench calibrates the code on its own, which takes about 70 to 95 s of each run. The time of each at tt on the extracted tile, on one core of its own with the other three running beside it, is listed below. At slow and fast they took 40 to 147 s.
+
+| testbench        | corners        | time at tt (s) |
+|------------------|----------------|----------------|
+| tile_calibration | tt, slow, fast | 97             |
+| power            | tt             | 198            |
+| reset_swing      | tt, slow, fast | 140            |
+| psrr             | tt, slow, fast | 105            |
+
 ## 3 Cells
 
 Each cell is made from one parameter set in params/, a frozen dataclass whose fields carry their unit. A set outside the kit's limits or a rule of its primitive raises ValueError naming the field and the limit. The schematic is written from the parameters alone, never from the drawn geometry.
@@ -379,6 +388,40 @@ The tile is the finished layout, so signoff holds it to the kit's density rules 
 | minimum   | 35    | 15      | 35     | 35     | 35     | 35     | 35     | 25        | 25        |
 
 The fill is floating, so the own checks read past the filler's layers (purpose 22). Magic assigns the area of some Activ fill to the source of a rail-tied dummy in the extracted netlist (an sg13_lv_nmos dummy on VSS with 8743 um2 of source area), which adds no current or charge, because all four terminals of that dummy sit on one rail.
+
+### 13.1 Figures
+
+The figures below come from the project's four tile testbenches on the extracted tile, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of this tree (2 cores, 2026-12-21). Every testbench first calibrates the DAC code at its corner: with reset open, the code sources of D0 to D6 at 0 V or VDD, IREF at 320 nA from VDD and the sensor's 1 nA DC current in place with its far end open, it bisects the code from 1 to 127 until Q0's collector current is nearest the corner's target in params/readout_tile.py. Each code is its own operating point, started from the node voltages of the nearest code already run, and code 127 from those of code 126. Codes 1, 126 and 127 are run first, and a target outside the currents at codes 1 and 127 stops the bench with an error that names the corner and both currents. Seven bisection steps then close the bracket. The targets are Q0's currents with the front end's own 320 nA bias. The calibration is listed below.
+
+| corner | code | Q0 (uA) | target (uA) | error (%) | one code (%) | IBIAS pin (mV) | DAC current (nA) | Q0 at code 1 (uA) | Q0 at code 127 (uA) |
+|--------|------|---------|-------------|-----------|--------------|----------------|------------------|-------------------|---------------------|
+| tt     | 58   | 2.154   | 2.15        | +0.19     | 1.54         | 823            | 321.1            | 0.039             | 4.199               |
+| slow   | 58   | 1.919   | 1.92        | -0.06     | 1.40         | 655            | 319.6            | 0.034             | 3.410               |
+| fast   | 55   | 2.338   | 2.32        | +0.75     | 1.68         | 993            | 323.1            | 0.081             | 4.980               |
+
+The project's row tile_calibration_error holds the error within 1 %, against 1.4 to 1.7 % for one code, and tile_ibias_level holds the IBIAS pin at or above 300 mV, the floor of the DAC's compliance span. At fast the pin sits at 993 mV, near the top of that span (1.0 V).
+
+power runs ten 10 us symbols at the calibrated code, with RST high for the first 200 ns of each symbol and the sensor stepping between its states, and averages the power of every source over the last eight. IREF counts as its current at VDD. A source that takes in power on average counts as zero, so that the total is never read low: VRST sinks P0's current during reset. The hand sum is VDD times the budget's branch currents (Q0, Qd, the mirror's input, P0 and IREF) at the calibrated operating point, and the project's row tile_power_hand holds the ratio within 0.8 to 1.25, which a factor of 2 would leave. reset_swing holds the sensor in one state for four symbols and prints the larger peak-to-peak swing at VIN over the third and the fourth, after two symbols that settle from the operating point, and psrr prints the ratio of the gains from VIN and from VDD to VOUT at 10 kHz from AC runs with reset open. The power at tt is listed below.
+
+| figure               | tt    |
+|----------------------|-------|
+| power (uW)           | 4.560 |
+| VDD (uW)             | 4.175 |
+| IREF (uW)            | 0.384 |
+| VRST (uW)            | -0.055, counted as 0 |
+| RST and D0 to D6 (uW)| 0.001 |
+| hand sum (uW)        | 4.436 |
+| power over hand sum  | 1.028 |
+
+The power testbench runs at tt alone, where the specification's power row applies. The reset swing and the PSRR are listed below for every corner.
+
+| corner | reset swing (mV) | gain from VIN (V/V) | gain from VDD (V/V) | PSRR (dB) |
+|--------|------------------|---------------------|---------------------|-----------|
+| tt     | 0.0305           | 69.55               | 0.190               | 51.3      |
+| slow   | 0.0279           | 72.86               | 0.240               | 49.6      |
+| fast   | 0.0192           | 51.10               | 0.119               | 52.7      |
+
+The specification's power row (at most 10 uW at tt) and its stretch rows reset_swing (at most 1 mV) and psrr (at least 40 dB) are met at every corner where they apply.
 
 ## 14 Repository
 
