@@ -49,6 +49,12 @@ class Canvas:
     # Contacts and vias
     # ------------------------------------------------------------------------
 
+    def adopt(self, child, x, y, part):
+        """Place a part's canvas at x, y and take its devices into this record."""
+        self.place(child.cell, x, y)
+        for device in child.devices:
+            self.devices.append(dict(device, part=part, x_um=device["x_um"] + x, y_um=device["y_um"] + y))
+
     def cut_column(self, layer, x, y0, y1, size, space):
         """Cuts of one size centred on x, spread evenly between y0 and y1; returns their span."""
         starts = cut_starts(y0, y1, size, space)

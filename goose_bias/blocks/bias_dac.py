@@ -186,9 +186,7 @@ def build(layout, params):
     buses = []
     for (part, part_canvas), box, (x, y) in zip(parts, boxes, corners):
         dx, dy = x - box.left, y - box.bottom
-        canvas.place(part_canvas.cell, dx, dy)
-        for device in part_canvas.devices:
-            canvas.devices.append(dict(device, part=part.name, x_um=device["x_um"] + dx, y_um=device["y_um"] + dy))
+        canvas.adopt(part_canvas, dx, dy, part.name)
         nets = connections(part)
         for port, record in part_canvas.ports.items():
             bus = record["box"]

@@ -335,10 +335,7 @@ def build(layout, params):
             part, part_canvas = parts[name]
             box, (x, y) = boxes[name], corners[name]
             dx, dy = x - box.left, y - box.bottom
-            canvas.place(part_canvas.cell, dx, dy)
-            for device in part_canvas.devices:
-                canvas.devices.append(dict(device, part=part.name, x_um=device["x_um"] + dx,
-                                           y_um=device["y_um"] + dy))
+            canvas.adopt(part_canvas, dx, dy, part.name)
             found = _access(canvas, part, part_canvas, dx, dy, channels[index], BUS_LENGTHS[index])
             buses += found[0]
             tracks += found[1]

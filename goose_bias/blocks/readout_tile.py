@@ -116,9 +116,7 @@ def build(layout, params):
     for (part, block), box, (x, y) in zip(blocks, boxes, corners):
         routing.strip_labels(block)
         dx, dy = x - box.left, y - box.bottom
-        canvas.place(block.cell, dx, dy)
-        for device in block.devices:
-            canvas.devices.append(dict(device, part=part.name, x_um=device["x_um"] + dx, y_um=device["y_um"] + dy))
+        canvas.adopt(block, dx, dy, part.name)
         nets = connections(part)
         for port, record in block.ports.items():
             pin = record["box"]
