@@ -176,16 +176,7 @@ def connections(part):
 # Netlists
 # ----------------------------------------------------------------------------
 
-def schematic(params):
-    return netlists.schematic(params, generator, connections)
-
-
-def cdl(params):
-    return netlists.cdl(params, generator, connections)
-
-
-def dummy_rails(params):
-    return netlists.dummy_rails(params, generator)
+schematic, cdl, dummy_rails = netlists.views(generator, connections)
 
 
 # ----------------------------------------------------------------------------

@@ -46,3 +46,10 @@ def dummy_rails(params, generator):
         for rail, count in counts.items():
             rails[rail] = rails.get(rail, 0) + count
     return rails
+
+
+def views(generator, connections):
+    """A block's schematic, CDL and dummy count, from the generator and the nets of its parts."""
+    return (lambda params: schematic(params, generator, connections),
+            lambda params: cdl(params, generator, connections),
+            lambda params: dummy_rails(params, generator))
