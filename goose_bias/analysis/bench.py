@@ -28,7 +28,8 @@ class BenchError(Exception):
 def read_table(path, names, rows):
     """Columns of a wrdata file with wr_singlescale and wr_vecnames, by name.
 
-    The first line names the columns. Lines starting with # are comments,
+    The first line names the columns. rows=None takes any count from two,
+    as a transient's time points come. Lines starting with # are comments,
     which ngspice never writes, so that case files can name their generator.
     """
     if not os.path.isfile(path):
@@ -40,7 +41,10 @@ def read_table(path, names, rows):
     header, body = lines[0], lines[1:]
     if header != list(names):
         raise BenchError(f"{path}: columns {' '.join(header)}, expected {' '.join(names)}")
-    if len(body) != rows:
+    if rows is None:
+        if len(body) < 2:
+            raise BenchError(f"{path}: {len(body)} rows, expected two or more")
+    elif len(body) != rows:
         raise BenchError(f"{path}: {len(body)} rows, expected {rows}")
 
     columns = {name: [] for name in names}

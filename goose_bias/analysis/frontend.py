@@ -293,8 +293,8 @@ def parse_netlist(text):
     return subckts
 
 
-def walk(text, cell):
-    """Every kit-model call under CELL, with its terminals on CELL's nets (upper case)
+def walk(text, cell, terminals=TERMINALS):
+    """Every call of a model in terminals under CELL, with its terminals on CELL's nets (upper case)
     or on path-qualified inner nets."""
     subckts = parse_netlist(text)
     if cell.lower() not in subckts:
@@ -316,12 +316,12 @@ def walk(text, cell):
                                         f"which has {len(inner.ports)} ports")
                 descend(inner, {port.upper(): net for port, net in zip(inner.ports, mapped)},
                         path + (call.name.lower(),), multiple)
-            elif model in TERMINALS:
-                if len(call.nets) != len(TERMINALS[model]):
+            elif model in terminals:
+                if len(call.nets) != len(terminals[model]):
                     raise FrontendError(f"netlist: {where} joins {len(call.nets)} nets to {model}, "
-                                        f"which has {len(TERMINALS[model])} terminals")
+                                        f"which has {len(terminals[model])} terminals")
                 params = {key: value for key, value in call.params.items() if key != "m"}
-                devices.append(Device(path + (call.name.lower(),), model, dict(zip(TERMINALS[model], mapped)),
+                devices.append(Device(path + (call.name.lower(),), model, dict(zip(terminals[model], mapped)),
                                       multiple, params))
 
     top = subckts[cell.lower()]
