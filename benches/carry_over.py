@@ -13,7 +13,6 @@ from goose_bias.analysis import bench, carry, tile  # noqa: E402
 from params.readout_tile import PARAMS  # noqa: E402
 
 NAME           = "carry_over"
-SAMPLE_AHEAD_S = 10e-9
 
 # ngspice rounds a meas result to seven significant digits, so each sample
 # carries about 0.1 uV of rounding. That floors residual_uv and carry2_pct,
@@ -35,11 +34,6 @@ DROPPED        = len(LEAD)
 # Deck
 # ----------------------------------------------------------------------------
 
-def sample_times(symbol_s):
-    """Just before each reset's rising edge, once a symbol."""
-    return [(index + 1) * symbol_s - tile.EDGE_S - SAMPLE_AHEAD_S for index in range(len(STATES))]
-
-
 def deck_text(settings, ports, calibration, reference_na, symbol_s):
     title = (f"{NAME}: {PARAMS.name} at code {calibration.code} over {len(STATES)} symbols "
              f"of {symbol_s * 1e6:g} us")
@@ -49,7 +43,8 @@ def deck_text(settings, ports, calibration, reference_na, symbol_s):
                            hold_v=calibration.point.vin, nodes=calibration.point.nodes)
     lines += [".control", "set num_threads=1", "set numdgt=10", f"option {tile.TRAN_OPTIONS}",
               tile.tran_line(symbol_s, len(STATES))]
-    for index, time in enumerate(sample_times(symbol_s)):
+    for index in range(len(STATES)):
+        time = tile.sample_time(index, symbol_s)
         lines += [f"meas tran at_{index} find v(vout) at={time:.10g}", f"let sample_{index} = at_{index}",
                   f"print sample_{index}"]
     lines += [".endc", ".end", ""]

@@ -8,7 +8,7 @@ import os
 import sys
 from dataclasses import dataclass
 
-import numpy
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -42,7 +42,6 @@ PROBED          = 10
 # saturation margin and far above the transient's tolerances
 PROBE_A         = 5e-9
 PROBE_RISE_S    = 1e-9
-SAMPLE_AHEAD_S  = 10e-9
 STEP_S          = 20e-9
 
 # VOUT's capacitance is read where its admittance is mostly C
@@ -57,18 +56,8 @@ DENSITY_UNIT    = 1e-26
 # Timing
 # ----------------------------------------------------------------------------
 
-def reset_end(index, symbol_s):
-    """Mid-point of reset's falling edge in symbol index, where integration starts."""
-    return index * symbol_s + tile.RESET_S + tile.EDGE_S / 2
-
-
-def sample_time(index, symbol_s):
-    """Just before the next reset's rising edge."""
-    return (index + 1) * symbol_s - tile.EDGE_S - SAMPLE_AHEAD_S
-
-
 def window_length(symbol_s):
-    return sample_time(0, symbol_s) - reset_end(0, symbol_s)
+    return tile.sample_time(0, symbol_s) - tile.reset_end(0, symbol_s)
 
 
 def lower_edge(symbol_s):
@@ -105,7 +94,7 @@ def noise_deck(settings, ports, calibration, reference_na):
 
 
 def probe_source(symbol_s):
-    start = reset_end(PROBED, symbol_s)
+    start = tile.reset_end(PROBED, symbol_s)
     return f"IPROBE 0 vout PWL(0 0 {start:.10g} 0 {start + PROBE_RISE_S:.10g} {PROBE_A:g})"
 
 
@@ -131,28 +120,28 @@ def step_deck(settings, ports, calibration, reference_na, symbol_s):
 
 def read_transient(path):
     columns = bench.read_table(path, ["time", "v(vout)"], None)
-    times = numpy.array(columns["time"])
-    if not numpy.all(numpy.diff(times) > 0):
+    times = np.array(columns["time"])
+    if not np.all(np.diff(times) > 0):
         raise noise.NoiseError(f"{path}: the times do not rise")
-    return times, numpy.array(columns["v(vout)"])
+    return times, np.array(columns["v(vout)"])
 
 
 def at(times, values, when):
     if not times[0] <= when <= times[-1]:
         raise noise.NoiseError(f"no VOUT at {when * 1e6:.4g} us, the run covers {times[0] * 1e6:.4g} "
                                f"to {times[-1] * 1e6:.4g} us")
-    return float(numpy.interp(when, times, values))
+    return float(np.interp(when, times, values))
 
 
 def transient_figures(times, values, symbol_s):
     """The half-step from the kept symbols and VOUT's step response per ampere after reset."""
-    samples = [at(times, values, sample_time(index, symbol_s)) for index in KEPT]
+    samples = [at(times, values, tile.sample_time(index, symbol_s)) for index in KEPT]
     mu0, mu1, spread = frontend.state_means(samples, [STATES[index] for index in KEPT])
 
     length = window_length(symbol_s)
-    offsets = numpy.append(numpy.arange(0.0, length, STEP_S), length)
-    probed = numpy.array([at(times, values, reset_end(PROBED, symbol_s) + offset) for offset in offsets])
-    base = numpy.array([at(times, values, reset_end(BASE, symbol_s) + offset) for offset in offsets])
+    offsets = np.append(np.arange(0.0, length, STEP_S), length)
+    probed = np.array([at(times, values, tile.reset_end(PROBED, symbol_s) + offset) for offset in offsets])
+    base = np.array([at(times, values, tile.reset_end(BASE, symbol_s) + offset) for offset in offsets])
     return mu1 - mu0, noise.window(offsets, (probed - base) / PROBE_A)
 
 
@@ -163,15 +152,15 @@ def transient_figures(times, values, symbol_s):
 def read_impedance(path, frequency):
     """VOUT's impedance at the noise run's frequencies."""
     columns = bench.read_table(path, ["frequency", "zout_re", "zout_im"], len(frequency))
-    found = numpy.array(columns["frequency"])
-    if numpy.max(numpy.abs(found / frequency - 1)) > 1e-9:
+    found = np.array(columns["frequency"])
+    if np.max(np.abs(found / frequency - 1)) > 1e-9:
         raise noise.NoiseError(f"{path}: the AC frequencies differ from the noise run's")
-    return numpy.array(columns["zout_re"]) + 1j * numpy.array(columns["zout_im"])
+    return np.array(columns["zout_re"]) + 1j * np.array(columns["zout_im"])
 
 
 def output_capacitance(frequency, impedance, at_hz):
     """C from the imaginary part of VOUT's admittance at the grid point nearest at_hz."""
-    index = int(numpy.argmin(numpy.abs(numpy.log(frequency / at_hz))))
+    index = int(np.argmin(np.abs(np.log(frequency / at_hz))))
     capacitance = (1 / impedance[index]).imag / (2 * math.pi * frequency[index])
     return frontend._positive(capacitance, "VOUT's capacitance")
 
@@ -188,12 +177,12 @@ class Spectra:
 
 def spectra(terms, parts, impedance):
     sums, flicker = noise.part_densities(terms, parts)
-    transimpedance = terms.total / terms.input_total
-    magnitude = numpy.abs(impedance) ** 2
+    gain_squared = terms.total / terms.input_total
+    magnitude = np.abs(impedance) ** 2
     return Spectra(frequency=terms.frequency,
                    current={name: value / magnitude for name, value in sums.items()},
                    flicker={name: value / magnitude for name, value in flicker.items()},
-                   at_vin={name: value / transimpedance for name, value in sums.items()},
+                   at_vin={name: value / gain_squared for name, value in sums.items()},
                    input_density=terms.input_total)
 
 

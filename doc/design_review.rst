@@ -20,10 +20,11 @@ changed for each of them, and no requirement was eased.
 The primitives, the own checks for interleave, rings, wells and dummies,
 bias_dac with its linearity and compliance benches, its unit sizing and its two
 faults, the front end with its operating point, signal step and ring fault,
-and the tile with its calibration, power, reset swing and PSRR benches are
-built so far. They cover R1, R2, R3, R8, R9, R12, S3, S4, D1, D4, D5 and E3,
-and R4, R7 and R11 in part. The SNR stack does not exist yet, and every other
-row names the testbench, row or test that will cover it.
+the tile with its calibration, power, reset swing and PSRR benches, and the
+front end's noise and carry-over benches on the tile are built so far. They
+cover R1, R2, R3, R8, R9, R12, S3, S4, D1, D4, D5 and E3, and R4, R7, R10,
+R11, D3, E2 and E4 in part. The transient SNR stack does not exist yet, and
+every other row names the testbench, row or test that will cover it.
 
 The faults of the first review are listed in table 1.
 
@@ -79,10 +80,18 @@ The faults of the first review are listed in table 1.
    |      |          | which rises as f^2 above the first node's      |                                        | at every corner (row               |
    |      |          | pole, and the bench would print about 11.7 dB. |                                        | ``fe_step_sense``, and             |
    |      |          |                                                |                                        | ``fe_step_ratio`` against a hand   |
-   |      |          |                                                |                                        | figure at tt). The noise grouping, |
-   |      |          |                                                |                                        | the static noise test, the SNR     |
-   |      |          |                                                |                                        | bench and the matched-filter       |
-   |      |          |                                                |                                        | comparison are not built yet.      |
+   |      |          |                                                |                                        | figure at tt). ``snr_noise``       |
+   |      |          |                                                |                                        | groups every .noise element of the |
+   |      |          |                                                |                                        | extracted tile where it enters and |
+   |      |          |                                                |                                        | takes each into VOUT as a current  |
+   |      |          |                                                |                                        | weighted by VOUT's own step        |
+   |      |          |                                                |                                        | response, which the rows           |
+   |      |          |                                                |                                        | ``snr_window_100k`` and            |
+   |      |          |                                                |                                        | ``fe_bias_share`` judge at three   |
+   |      |          |                                                |                                        | corners (study "Front end noise"). |
+   |      |          |                                                |                                        | The trrandom sources, the static   |
+   |      |          |                                                |                                        | noise test and the SNR bench are   |
+   |      |          |                                                |                                        | not built yet.                     |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R5   | high     | ngspice's trnoise draws a new sequence on      | Gaussian trrandom sources, which       | A test that runs the SNR bench     |
    |      |          | every run, even with a seed (three runs of one | repeat, are sized from .noise, and the | twice and expects the same figure. |
@@ -139,12 +148,17 @@ The faults of the first review are listed in table 1.
    |      |          |                                                |                                        | with Q0 on V1 and VIN and Qd on    |
    |      |          |                                                |                                        | VB.                                |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R10  | medium   | With 200 symbols of each state the SNR         | The bench prints the standard error,   | Standard error printed by the SNR  |
-   |      |          | estimate spreads by 0.33 dB, and a filter with | the comparison allows three standard   | bench, and the matched-filter      |
-   |      |          | tau = T is 0.34 dB below the matched filter. A | errors, and CI runs about 500 symbols  | comparison test. Not built yet.    |
-   |      |          | rule that the histogram SNR never exceeds the  | of each state (0.25 dB or less)        |                                    |
-   |      |          | matched-filter SNR would fail in about 16 % of | against 2000 in the long form.         |                                    |
-   |      |          | seeds at each corner on a correct design.      |                                        |                                    |
+   | R10  | medium   | With 200 symbols of each state the SNR         | The bench prints the standard error,   | ``snr_noise`` prints the matched-  |
+   |      |          | estimate spreads by 0.33 dB, and a filter with | the comparison allows three standard   | filter bound ``snr_mf_db`` beside  |
+   |      |          | tau = T is 0.34 dB below the matched filter. A | errors, and CI runs about 500 symbols  | the windowed figure and fails when |
+   |      |          | rule that the histogram SNR never exceeds the  | of each state (0.25 dB or less)        | the windowed figure exceeds it by  |
+   |      |          | matched-filter SNR would fail in about 16 % of | against 2000 in the long form.         | more than 0.01 dB, and a test with |
+   |      |          | seeds at each corner on a correct design.      |                                        | the step fed into R || C reads     |
+   |      |          |                                                |                                        | 0.34 dB under the bound at tau =   |
+   |      |          |                                                |                                        | T. The histogram's standard error  |
+   |      |          |                                                |                                        | and its comparison within three    |
+   |      |          |                                                |                                        | standard errors wait for the SNR   |
+   |      |          |                                                |                                        | bench. Not built yet in full.      |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R11  | medium   | A 100-symbol transient took 121 s with the 152 | The SNR bench is timed on the          | The tile's four testbenches are    |
    |      |          | DAC devices in the netlist and 5 s with the    | extracted tile before its symbol count | timed on the extracted tile and    |
@@ -272,11 +286,15 @@ The faults of this review are listed in table 3.
    |      |          | minutes against 60.                            | instance with m. The mismatch runs     | stack exists.                      |
    |      |          |                                                | never merge.                           |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | D3   | medium   | The bias path is 6.4 % of the noise at VIN at  | The static test runs one group's       | Static noise test, one comparison  |
-   |      |          | tt and fast, so a static test of the summed    | source at a time against the .noise of | a group, and a planted factor-2    |
-   |      |          | variance within 10 % passes with the bias      | that group's own devices, each within  | amplitude in one group's source.   |
-   |      |          | group's source left out or its power wrong by  | 10 %.                                  | Not built yet.                     |
-   |      |          | a factor of 2.                                 |                                        |                                    |
+   | D3   | medium   | The bias path is 6.4 % of the noise at VIN at  | The static test runs one group's       | ``snr_noise`` prints each group's  |
+   |      |          | tt and fast, so a static test of the summed    | source at a time against the .noise of | share of the windowed variance at  |
+   |      |          | variance within 10 % passes with the bias      | that group's own devices, each within  | three corners (the bias group      |
+   |      |          | group's source left out or its power wrong by  | 10 %.                                  | 11.3, 10.0 and 12.0 %), the figure |
+   |      |          | a factor of 2.                                 |                                        | that each group's static           |
+   |      |          |                                                |                                        | comparison will be held to. The    |
+   |      |          |                                                |                                        | static test and the planted        |
+   |      |          |                                                |                                        | factor-2 amplitude are not built   |
+   |      |          |                                                |                                        | yet.                               |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | D4   | medium   | The class rule as first written made every     | A device with every terminal on one    | ``make checks`` on                 |
    |      |          | row-end dummy of a switch array analog (its    | rail is neutral. A net is digital when | ``devices_dac_switches`` (127      |
@@ -330,11 +348,13 @@ The faults of this review are listed in table 4.
    |      |          | slow.                                          |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | E2   | medium   | Degeneration alone cannot bring the bias group | The bias group is judged by its share  | The ``fe_bias_share`` row at three |
-   |      |          | to its line. At fast the DAC and Qd still gave | of the windowed sampled variance (at   | corners. Not built yet.            |
-   |      |          | 0.183e-26 A^2/Hz at 100 kHz against 0.18e-26,  | most 8 %). The sizing also takes the   |                                    |
-   |      |          | and the DAC's density at 10 kHz is about 50 %  | Q0 targets, the device ratio, IREF and |                                    |
-   |      |          | above its 100 kHz value.                       | an RC filter between the mirror's      |                                    |
-   |      |          |                                                | gates.                                 |                                    |
+   |      |          | to its line. At fast the DAC and Qd still gave | of the windowed sampled variance (at   | corners, from the windowed shares  |
+   |      |          | 0.183e-26 A^2/Hz at 100 kHz against 0.18e-26,  | most 8 %). The sizing also takes the   | of ``snr_noise``: 11.3, 10.0 and   |
+   |      |          | and the DAC's density at 10 kHz is about 50 %  | Q0 targets, the device ratio, IREF and | 12.0 % at tt, slow and fast,       |
+   |      |          | above its 100 kHz value.                       | an RC filter between the mirror's      | missed and pending until the       |
+   |      |          |                                                | gates.                                 | sizing. The bias group's density   |
+   |      |          |                                                |                                        | at VIN is 1.3 times its 100 kHz    |
+   |      |          |                                                |                                        | value at 10 kHz.                   |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | E3   | high     | The DAC's bits do not add: the current at code | The mismatch samples after the first   | ``dac_linearity`` in the 40        |
    |      |          | 127 exceeds the sum of its bit currents by     | run the seven pure carry steps, each   | samples of ``dac_monotonic``, and  |
@@ -347,13 +367,13 @@ The faults of this review are listed in table 4.
    |      |          |                                                |                                        | monotonic, and a missing or        |
    |      |          |                                                |                                        | garbled code fails.                |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | E4   | medium   | P0's flicker is 86 % of the second stage's     | Flicker is injected above a 1 % share, | The static test of the flicker     |
-   |      |          | variance from 100 Hz at tt. A 100 Hz source    | and a smaller share is printed and     | sources and the SNR bench's        |
-   |      |          | held by an RC spreads by 12.8 % over 18 ms, so | taken off snr_db. The flicker sources  | printed flicker share. Not built   |
-   |      |          | a correct source fails a 10 % static bound in  | are tested in a run of their own of at | yet.                               |
-   |      |          | about 44 % of seeds. Flicker under a 5 %       | least 80 ms (6.1 % spread).            |                                    |
-   |      |          | share, left out, reads snr_db up to 0.22 dB    |                                        |                                    |
-   |      |          | high.                                          |                                        |                                    |
+   | E4   | medium   | P0's flicker is 86 % of the second stage's     | Flicker is injected above a 1 % share, | ``snr_noise`` prints the flicker   |
+   |      |          | variance from 100 Hz at tt. A 100 Hz source    | and a smaller share is printed and     | share of the windowed variance,    |
+   |      |          | held by an RC spreads by 12.8 % over 18 ms, so | taken off snr_db. The flicker sources  | 23.8, 23.7 and 25.9 % over 100 Hz  |
+   |      |          | a correct source fails a 10 % static bound in  | are tested in a run of their own of at | to 100 MHz (35 to 38 % from 1 Hz), |
+   |      |          | about 44 % of seeds. Flicker under a 5 %       | least 80 ms (6.1 % spread).            | so flicker must be injected. The   |
+   |      |          | share, left out, reads snr_db up to 0.22 dB    |                                        | static test of the flicker sources |
+   |      |          | high.                                          |                                        | is not built yet.                  |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
 
 5  Readings of the requirements

@@ -5,7 +5,7 @@
 import math
 import struct
 
-import numpy
+import numpy as np
 import pytest
 
 from goose_bias.analysis import frontend, noise
@@ -16,7 +16,7 @@ WHITE = 1.66e-26
 
 
 def flat(value, low=1e-3, high=1e10):
-    return numpy.array([low, high]), numpy.array([value, value])
+    return np.array([low, high]), np.array([value, value])
 
 
 # ----------------------------------------------------------------------------
@@ -59,7 +59,7 @@ def test_transform_of_rc_response():
     shape = noise.rc_window(resistance, capacitance, length, points=4001)
     for hertz in (10.0, 1e5, 3e6):
         pole = 1 / tau + 2j * math.pi * hertz
-        exact = (1 - numpy.exp(-pole * length)) / (capacitance * pole)
+        exact = (1 - np.exp(-pole * length)) / (capacitance * pole)
         assert abs(shape.transform([hertz])[0]) == pytest.approx(abs(exact), rel=0.005)
 
 
@@ -128,10 +128,10 @@ def test_shares():
 
 
 def test_interpolation_is_straight_on_log_axes():
-    frequency = numpy.array([1.0, 1e4, 1e8])
+    frequency = np.array([1.0, 1e4, 1e8])
     density = 1e-24 / frequency + 1e-26
     found = noise.interpolate(frequency, density, [1.0, 1e4, 1e8])
-    assert numpy.allclose(found, density)
+    assert np.allclose(found, density)
     halfway = noise.interpolate(frequency, density, [100.0])[0]
     assert halfway == pytest.approx(math.sqrt(density[0] * density[1]))
 

@@ -6,7 +6,7 @@ import math
 import os
 from types import SimpleNamespace
 
-import numpy
+import numpy as np
 import pytest
 
 from benchtools import bench, corner_files, environment, printed, whole_run, whole_run_with
@@ -53,7 +53,7 @@ def test_noise_deck(tmp_path):
 def test_step_deck_probes_the_last_symbol_after_reset(tmp_path):
     lines = sampling.step_deck(settings(tmp_path), PORTS, calibration(), 320.0, SYMBOL).splitlines()
     probe = next(line for line in lines if line.startswith("IPROBE"))
-    start = sampling.reset_end(sampling.PROBED, SYMBOL)
+    start = tile.reset_end(sampling.PROBED, SYMBOL)
     assert probe == f"IPROBE 0 vout PWL(0 0 {start:.10g} 0 {start + 1e-9:.10g} 5e-09)"
     assert f"tran 2e-08 {len(sampling.STATES) * SYMBOL:.10g} 0 2e-08" in lines
     reset = next(line for line in lines if line.startswith("VRESET"))
@@ -61,8 +61,8 @@ def test_step_deck_probes_the_last_symbol_after_reset(tmp_path):
 
 
 def test_timing_of_a_symbol():
-    assert sampling.reset_end(3, SYMBOL) == pytest.approx(30.225e-6)
-    assert sampling.sample_time(3, SYMBOL) == pytest.approx(39.94e-6)
+    assert tile.reset_end(3, SYMBOL) == pytest.approx(30.225e-6)
+    assert tile.sample_time(3, SYMBOL) == pytest.approx(39.94e-6)
     assert sampling.window_length(SYMBOL) == pytest.approx(9.715e-6)
     assert sampling.window_length(1e-6) == pytest.approx(0.715e-6)
     assert sampling.lower_edge(SYMBOL) == pytest.approx(100.0)
@@ -84,13 +84,13 @@ def test_kept_symbols_see_each_previous_state_alike():
 def integrator(symbol, currents, resistance=1e6, capacitance=10e-12, probe=True):
     """VOUT of a reset R || C integrator, each symbol fed its state's current and the last the probe too."""
     tau = resistance * capacitance
-    times = numpy.arange(0.0, len(sampling.STATES) * symbol, 5e-9)
-    values = numpy.full(times.size, 0.3)
+    times = np.arange(0.0, len(sampling.STATES) * symbol, 5e-9)
+    values = np.full(times.size, 0.3)
     for index, state in enumerate(sampling.STATES):
-        start = sampling.reset_end(index, symbol)
+        start = tile.reset_end(index, symbol)
         inside = (times >= start) & (times < (index + 1) * symbol - tile.EDGE_S)
         current = currents[state] + (sampling.PROBE_A if probe and index == sampling.PROBED else 0.0)
-        values[inside] += current * resistance * (1 - numpy.exp(-(times[inside] - start) / tau))
+        values[inside] += current * resistance * (1 - np.exp(-(times[inside] - start) / tau))
     return times, values
 
 
@@ -149,23 +149,23 @@ def impedance_table(path, frequency, resistance=1e6, capacitance=10e-12):
 
 
 def test_capacitance_from_the_admittance(tmp_path):
-    frequency = numpy.logspace(0, 8, 161)
+    frequency = np.logspace(0, 8, 161)
     impedance = sampling.read_impedance(impedance_table(tmp_path / "zout.txt", frequency), frequency)
     assert sampling.output_capacitance(frequency, impedance, 1e6) == pytest.approx(10e-12, rel=1e-6)
 
 
 def test_capacitance_takes_the_nearest_point_from_either_side():
-    frequency = numpy.array([1e5, 1e6, 1e7])
-    impedance = 1 / (2j * math.pi * frequency * numpy.array([1e-12, 2e-12, 3e-12]))
+    frequency = np.array([1e5, 1e6, 1e7])
+    impedance = 1 / (2j * math.pi * frequency * np.array([1e-12, 2e-12, 3e-12]))
     assert sampling.output_capacitance(frequency, impedance, 1.2e6) == pytest.approx(2e-12)
     assert sampling.output_capacitance(frequency, impedance, 0.8e6) == pytest.approx(2e-12)
     assert sampling.output_capacitance(frequency, impedance, 5e6) == pytest.approx(3e-12)
     with pytest.raises(BenchError, match="must be above zero"):
-        sampling.output_capacitance(frequency, numpy.conj(impedance), 1e6)
+        sampling.output_capacitance(frequency, np.conj(impedance), 1e6)
 
 
 def test_impedance_on_other_frequencies_fails(tmp_path):
-    frequency = numpy.logspace(0, 8, 161)
+    frequency = np.logspace(0, 8, 161)
     path = impedance_table(tmp_path / "zout.txt", frequency * 1.001)
     with pytest.raises(BenchError, match="differ"):
         sampling.read_impedance(path, frequency)
@@ -179,8 +179,8 @@ def test_impedance_on_other_frequencies_fails(tmp_path):
 
 def flat_spectra(densities, flicker=0.0):
     """Parts as white currents into VOUT and the same at VIN, with no gain between."""
-    frequency = numpy.array([1e-1, 1e9])
-    ones = numpy.ones(2)
+    frequency = np.array([1e-1, 1e9])
+    ones = np.ones(2)
     parts = [part for group in noise.GROUPS for part in noise.PARTS[group]]
     current = {part: densities.get(part, 0.0) * ones for part in parts}
     return sampling.Spectra(frequency=frequency, current=current,

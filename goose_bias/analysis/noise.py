@@ -6,7 +6,7 @@ import math
 import os
 from dataclasses import dataclass
 
-import numpy
+import numpy as np
 
 from goose_bias.analysis import frontend
 from goose_bias.analysis.bench import BenchError
@@ -105,8 +105,8 @@ def read_raw(path):
     body = data[marker + len(b"Binary:\n"):]
     if len(body) != count * points * 8:
         raise NoiseError(f"{path}: {len(body)} bytes of values, expected {count * points * 8}")
-    values = numpy.frombuffer(body, dtype="<f8").reshape(points, count)
-    if not numpy.all(numpy.isfinite(values)):
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
         raise NoiseError(f"{path}: a value is not finite")
     return Plot(tuple(names), values)
 
@@ -138,7 +138,7 @@ def terms(plot):
     frequency = plot.vector("frequency")
     total = plot.vector("onoise_spectrum") ** 2
     input_total = plot.vector("inoise_spectrum") ** 2
-    if numpy.any(total <= 0) or numpy.any(input_total <= 0):
+    if np.any(total <= 0) or np.any(input_total <= 0):
         raise NoiseError("the noise plot's total density is zero at some frequency")
     names = [name[len("onoise_"):] if name.startswith("onoise_") and name != "onoise_spectrum" else None
              for name in plot.names]
@@ -164,7 +164,7 @@ def terms(plot):
 
 def falls(frequency, density):
     """Whether a density falls by FLICKER_FALL or more over the first decade of the sweep, as 1/f noise does."""
-    decade = int(numpy.searchsorted(frequency, frequency[0] * 10))
+    decade = int(np.searchsorted(frequency, frequency[0] * 10))
     if decade >= frequency.size:
         raise NoiseError("the noise sweep spans less than a decade, so no 1/f term can be told by its slope")
     return bool(density[0] > 0 and density[0] >= FLICKER_FALL * density[decade])
@@ -189,8 +189,8 @@ def part_densities(found, parts):
     with, or to 'other'. The parts must add up to ngspice's own total.
     """
     names = list(parts) + ["other"]
-    sums = {name: numpy.zeros_like(found.total) for name in names}
-    flicker = {name: numpy.zeros_like(found.total) for name in names}
+    sums = {name: np.zeros_like(found.total) for name in names}
+    flicker = {name: np.zeros_like(found.total) for name in names}
     for element, density in found.devices.items():
         path = element_path(element) + "."
         owner = next((name for name, prefixes in parts.items()
@@ -202,7 +202,7 @@ def part_densities(found, parts):
         if not prefixes:
             raise NoiseError(f"part {name} names no device")
     summed = sum(sums.values())
-    worst = float(numpy.max(numpy.abs(summed - found.total) / found.total))
+    worst = float(np.max(np.abs(summed - found.total) / found.total))
     if worst > 1e-6:
         raise NoiseError(f"the elements' terms add up to ngspice's total only within {worst:.3g}")
     return sums, flicker
@@ -337,8 +337,8 @@ def tile_groups(text, cell, found):
 # ----------------------------------------------------------------------------
 
 def _checked_grid(frequency):
-    frequency = numpy.asarray(frequency, dtype=float)
-    if frequency.ndim != 1 or frequency.size < 2 or not numpy.all(numpy.diff(frequency) > 0):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or not np.all(np.diff(frequency) > 0):
         raise NoiseError("the frequencies do not rise")
     if frequency[0] <= 0:
         raise NoiseError("the frequencies must lie above zero")
@@ -348,20 +348,20 @@ def _checked_grid(frequency):
 def interpolate(frequency, density, grid):
     """density at grid, straight between points on log-log axes; zero where it is zero at both ends."""
     frequency = _checked_grid(frequency)
-    density = numpy.asarray(density, dtype=float)
+    density = np.asarray(density, dtype=float)
     if density.shape != frequency.shape:
         raise NoiseError(f"{density.size} densities for {frequency.size} frequencies")
-    if numpy.any(density < 0) or not numpy.all(numpy.isfinite(density)):
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
         raise NoiseError("a density is negative or not finite")
-    grid = numpy.asarray(grid, dtype=float)
+    grid = np.asarray(grid, dtype=float)
     if grid.min() < frequency[0] * (1 - 1e-9) or grid.max() > frequency[-1] * (1 + 1e-9):
         raise NoiseError(f"the band {grid.min():.4g} to {grid.max():.4g} Hz leaves the simulated "
                          f"{frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
-    floor = numpy.where(density > 0, density, numpy.nan)
-    logs = numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(numpy.nan_to_num(floor, nan=1.0)))
-    linear = numpy.interp(grid, frequency, density)
-    use_log = numpy.interp(numpy.log(grid), numpy.log(frequency), (density > 0).astype(float)) >= 1.0
-    return numpy.where(use_log, numpy.exp(logs), linear)
+    floor = np.where(density > 0, density, np.nan)
+    logs = np.interp(np.log(grid), np.log(frequency), np.log(np.nan_to_num(floor, nan=1.0)))
+    linear = np.interp(grid, frequency, density)
+    use_log = np.interp(np.log(grid), np.log(frequency), (density > 0).astype(float)) >= 1.0
+    return np.where(use_log, np.exp(logs), linear)
 
 
 def ripple_limit(period_s):
@@ -377,13 +377,13 @@ def band_grid(low_hz, high_hz, period_s):
 
     def logs(start, stop):
         if stop <= start:
-            return numpy.array([])
-        return numpy.logspace(math.log10(start), math.log10(stop), max(2, int(LOG_POINTS * math.log10(stop / start)) + 1))
+            return np.array([])
+        return np.logspace(math.log10(start), math.log10(stop), max(2, int(LOG_POINTS * math.log10(stop / start)) + 1))
 
     split = min(max(0.1 / period_s, low_hz), high_hz)
     top = max(min(ripple_limit(period_s), high_hz), split)
-    linear = numpy.arange(split, top, 1.0 / (RIPPLE_POINTS * period_s))
-    return numpy.unique(numpy.concatenate([logs(low_hz, split), linear, [top], logs(top, high_hz), [high_hz]]))
+    linear = np.arange(split, top, 1.0 / (RIPPLE_POINTS * period_s))
+    return np.unique(np.concatenate([logs(low_hz, split), linear, [top], logs(top, high_hz), [high_hz]]))
 
 
 # ----------------------------------------------------------------------------
@@ -412,24 +412,28 @@ class Window:
         return float(rise / step)
 
     def transform(self, frequency):
-        """The Fourier transform of the response's derivative over the window, with the response linear between points."""
-        frequency = numpy.asarray(frequency, dtype=float)
-        slopes = numpy.diff(self.response) / numpy.diff(self.times)
+        """The Fourier transform of the response's derivative over the window.
+
+        The response is taken as straight between its points, so each
+        segment's slope is transformed exactly.
+        """
+        frequency = np.asarray(frequency, dtype=float)
+        slopes = np.diff(self.response) / np.diff(self.times)
         middles = (self.times[1:] + self.times[:-1]) / 2
-        widths = numpy.diff(self.times)
-        found = numpy.empty(frequency.size, dtype=complex)
+        widths = np.diff(self.times)
+        found = np.empty(frequency.size, dtype=complex)
         for start in range(0, frequency.size, CHUNK):
             omega = 2 * math.pi * frequency[start:start + CHUNK, None]
-            pieces = widths * numpy.sinc(omega * widths / (2 * math.pi)) * numpy.exp(-1j * omega * middles)
+            pieces = widths * np.sinc(omega * widths / (2 * math.pi)) * np.exp(-1j * omega * middles)
             found[start:start + CHUNK] = pieces @ slopes
         return found
 
     def weight(self, frequency):
         """|transform|^2, with its ripple averaged above the ripple limit: the two ends' slopes over (2 pi f)^2."""
-        frequency = numpy.asarray(frequency, dtype=float)
+        frequency = np.asarray(frequency, dtype=float)
         above = frequency > ripple_limit(self.length_s) * (1 + 1e-9)
-        found = numpy.empty(frequency.size)
-        found[~above] = numpy.abs(self.transform(frequency[~above])) ** 2
+        found = np.empty(frequency.size)
+        found[~above] = np.abs(self.transform(frequency[~above])) ** 2
         ends = self.slope("start") ** 2 + self.slope("end") ** 2
         found[above] = ends / (2 * math.pi * frequency[above]) ** 2
         return found
@@ -437,13 +441,13 @@ class Window:
 
 def window(times, response):
     """A step response that starts at zero at time zero and has at least three points."""
-    times = numpy.asarray(times, dtype=float)
-    response = numpy.asarray(response, dtype=float)
+    times = np.asarray(times, dtype=float)
+    response = np.asarray(response, dtype=float)
     if times.ndim != 1 or times.shape != response.shape or times.size < 3:
         raise NoiseError("a step response needs at least three times and as many values")
-    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(response))):
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(response))):
         raise NoiseError("the step response holds a value that is not finite")
-    if times[0] != 0 or not numpy.all(numpy.diff(times) > 0):
+    if times[0] != 0 or not np.all(np.diff(times) > 0):
         raise NoiseError("the step response's times must start at zero and rise")
     if response[-1] <= 0:
         raise NoiseError(f"the step response ends at {response[-1]:.4g} V/A, so a current into VOUT does not raise it")
@@ -453,8 +457,8 @@ def window(times, response):
 def rc_window(resistance, capacitance, length_s, points=2001):
     """The step response of R || C, the integrator's ideal shape."""
     tau = resistance * capacitance
-    times = numpy.linspace(0.0, length_s, points)
-    return window(times, resistance * (1 - numpy.exp(-times / tau)))
+    times = np.linspace(0.0, length_s, points)
+    return window(times, resistance * (1 - np.exp(-times / tau)))
 
 
 # ----------------------------------------------------------------------------
@@ -466,7 +470,7 @@ def running(frequency, densities, weight, grid):
     found = {}
     for name, density in densities.items():
         values = interpolate(frequency, density, grid) * weight
-        found[name] = numpy.concatenate([[0.0], numpy.cumsum((values[1:] + values[:-1]) / 2 * numpy.diff(grid))])
+        found[name] = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(grid))])
     return found
 
 
@@ -474,7 +478,7 @@ def between(grid, integral, low_hz, high_hz):
     """A running integral's part from low_hz to high_hz."""
     if not grid[0] * (1 - 1e-9) <= low_hz < high_hz <= grid[-1] * (1 + 1e-9):
         raise NoiseError(f"band {low_hz:g} to {high_hz:g} Hz is not inside {grid[0]:g} to {grid[-1]:g} Hz")
-    return float(numpy.interp(high_hz, grid, integral) - numpy.interp(low_hz, grid, integral))
+    return float(np.interp(high_hz, grid, integral) - np.interp(low_hz, grid, integral))
 
 
 def window_weight(shape, grid):
@@ -500,8 +504,8 @@ def symbol_weight(step_a, symbol_s, grid):
     """The squared transform of a current step lasting one symbol."""
     if step_a == 0 or symbol_s <= 0:
         raise NoiseError("the matched filter needs a step and a symbol time")
-    grid = numpy.asarray(grid, dtype=float)
-    ripple = numpy.sin(math.pi * grid * symbol_s) ** 2
+    grid = np.asarray(grid, dtype=float)
+    ripple = np.sin(math.pi * grid * symbol_s) ** 2
     ripple[grid > ripple_limit(symbol_s) * (1 + 1e-9)] = 0.5
     return step_a ** 2 * ripple / (math.pi * grid) ** 2
 
@@ -509,10 +513,10 @@ def symbol_weight(step_a, symbol_s, grid):
 def matched_filter_running(frequency, input_density, step_a, symbol_s, grid):
     """The running matched-filter SNR, (mu1 - mu0)^2 / 4 over the variance, of the best linear filter."""
     density = interpolate(frequency, input_density, grid)
-    if numpy.any(density <= 0):
+    if np.any(density <= 0):
         raise NoiseError("the input density is zero in the band, so the matched filter has no bound")
     values = symbol_weight(step_a, symbol_s, grid) / density
-    return numpy.concatenate([[0.0], numpy.cumsum((values[1:] + values[:-1]) / 2 * numpy.diff(grid))])
+    return np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(grid))])
 
 
 def matched_filter_snr(frequency, input_density, step_a, symbol_s, low_hz, high_hz):

@@ -24,6 +24,7 @@ STEPS           = math.ceil(math.log2(CODE_HIGH - CODE_LOW))
 # every corner on both netlists where 20 ns edges stalled the time step
 RESET_S         = 200e-9
 EDGE_S          = 50e-9
+SAMPLE_AHEAD_S  = 10e-9
 POINTS          = 500
 TRAN_OPTIONS    = "reltol=1e-3 abstol=1e-12 vntol=1e-6"
 
@@ -350,6 +351,16 @@ def reset_source(vdd, symbol_s):
     low = symbol_s - RESET_S - 2 * EDGE_S
     return (f"VRESET rst 0 PULSE({vdd:g} 0 {RESET_S:.10g} {EDGE_S:.10g} {EDGE_S:.10g} {low:.10g} "
             f"{symbol_s:.10g})")
+
+
+def reset_end(index, symbol_s):
+    """Mid-point of reset's falling edge in symbol index, where integration starts."""
+    return index * symbol_s + RESET_S + EDGE_S / 2
+
+
+def sample_time(index, symbol_s):
+    """Just before the next reset's rising edge, where VOUT is sampled."""
+    return (index + 1) * symbol_s - EDGE_S - SAMPLE_AHEAD_S
 
 
 def state_source(states, symbol_s):

@@ -54,6 +54,13 @@ The tile and its four testbenches came after. The `.ci/run` of the tree with the
 | reset_swing      | tt, slow, fast | 140            |
 | psrr             | tt, slow, fast | 105            |
 
+The front end's noise and carry-over testbenches came after, and were timed on one core of their own with two or three other runs beside them, as listed below.
+
+| testbench        | corners        | tt (s) | slow (s) | fast (s) |
+|------------------|----------------|--------|----------|----------|
+| snr_noise        | tt, slow, fast | 289    | 203      | 238      |
+| carry_over       | tt, slow, fast | 318    | 233      | 263      |
+
 ## 3 Cells
 
 Each cell is made from one parameter set in params/, a frozen dataclass whose fields carry their unit. A set outside the kit's limits or a rule of its primitive raises ValueError naming the field and the limit. The schematic is written from the parameters alone, never from the drawn geometry.
@@ -422,6 +429,18 @@ The power testbench runs at tt alone, where the specification's power row applie
 | fast   | 0.0192           | 51.10               | 0.119               | 52.7      |
 
 The specification's power row (at most 10 uW at tt) and its stretch rows reset_swing (at most 1 mV) and psrr (at least 40 dB) are met at every corner where they apply.
+
+### 13.2 Noise and carry-over
+
+snr_noise measures the front end's noise on the extracted tile at the calibrated code, with reset open. Every element of a `.noise` run at VOUT is given to one group by where its noise enters: the VIN group (Rb, Q0 and the sensor's shot noise), the bias group (the DAC, the front end's PMOS mirror and Qd) and the second stage (R1, P0, Rs2 and R2). Each group enters VOUT as a stationary current and is weighted by VOUT's own response to a current step from the end of reset to the sample, taken from a transient, and kT/C of the reset is added. The half-step comes from the noise-free transient of the same run, and snr_window_db is the squared half-step over that variance, with the band from 100 Hz (1/(N T) for 1000 symbols) to 100 MHz. carry_over fits each sample of an 18-symbol sequence to the present and the previous state. The method, every figure and the hand checks are in the study "Front end noise". The project's three rows, from `signoff sim` runs of this tree at each corner, are listed below.
+
+| corner | snr_window_db | from 1 Hz (dB) | matched filter (dB) | bias share (%) | flicker share (%) | carry_pct (%) |
+|--------|---------------|----------------|---------------------|----------------|-------------------|---------------|
+| tt     | 10.36         | 9.64           | 11.14               | 11.3           | 23.8              | 5.46          |
+| slow   | 10.34         | 9.62           | 11.16               | 10.0           | 23.7              | 8.76          |
+| fast   | 9.81          | 9.03           | 10.80               | 12.0           | 25.9              | 2.86          |
+
+The rows snr_window_100k (at least 10 dB), fe_bias_share (at most 8 %) and fe_carry_over (within 2 %) are missed at fast, at every corner and at every corner, and stay in signoff/pending until the sizing. At 1 MHz the windowed figure is -8.6, -14.9 and -5.0 dB and the matched filter under 1 dB, against about 5 dB that Rb alone allows, so the stretch row snr_1m is out of reach with a 1 MOhm Rb at 27 C.
 
 ## 14 Repository
 
