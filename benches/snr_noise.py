@@ -258,10 +258,11 @@ def figures(found, primary, stretch, capacitance, code):
                for low in EDGES_HZ if low != LOW_HZ]
 
     # groups at VIN and in the sampled variance
+    at_vin = noise.grouped(found.at_vin)
     for group in noise.GROUPS:
         members = noise.PARTS[group]
         for hertz, label in ((10e3, "10k"), (100e3, "100k")):
-            density = sum(density_at(found, part, hertz) for part in members)
+            density = float(noise.interpolate(found.frequency, at_vin[group], [hertz])[0])
             result.append((f"{group}_density_{label}", density / DENSITY_UNIT))
         share = sum(primary.variance(part, edge) for part in members)
         result.append((f"{group}_share_pct", noise.share_pct(share, variance)))

@@ -8,8 +8,10 @@ import struct
 import numpy as np
 import pytest
 
-from goose_bias.analysis import frontend, noise
+from goose_bias.analysis import frontend, noise, tile
 from goose_bias.analysis.bench import BenchError
+from goose_bias.blocks.readout_tile import schematic
+from params.readout_tile import PARAMS
 
 KELVIN = 300.15
 WHITE = 1.66e-26
@@ -324,3 +326,23 @@ def test_two_chains_on_one_pair_fail():
     devices = [resistor("xa", "VIN", "VB"), resistor("xb", "VIN", "m1"), resistor("xc", "m1", "VB")]
     with pytest.raises(BenchError, match="two resistor chains"):
         noise.resistor_chains(devices, ports=("VIN", "VB"))
+
+
+# ----------------------------------------------------------------------------
+# Groups of the tile
+# ----------------------------------------------------------------------------
+
+def test_groups_of_the_schematic_tile():
+    text = schematic(PARAMS)
+    groups = noise.tile_groups(text, tile.CELL, tile.find_tile_devices(text))
+    counts = {name: sum(device.count for device in getattr(groups, name)) for name in groups.__dataclass_fields__}
+    assert counts == {"rb": 49, "q0": 8, "qd": 1, "mirror": 8, "dac": 460, "r1": 10, "p0": 1, "rs2": 5, "r2": 23}
+    prefixes = groups.prefixes()
+    assert prefixes["sensor"] == ("xsensor.",)
+    assert prefixes["p0"] == ("xdut.xfrontend.xdevices_fe_p0.xp0.",)
+
+
+def test_a_missing_chain_fails():
+    text = schematic(PARAMS).replace("Xres_rhigh_1meg VOUT VSS VSS", "Xres_rhigh_1meg VOUT R2X VSS")
+    with pytest.raises(BenchError, match="no resistor chain from VOUT to VSS"):
+        noise.tile_groups(text, tile.CELL, tile.find_tile_devices(text))
