@@ -56,6 +56,7 @@ class Frontend:
     inverter_p_width_um: float
     inverter_length_um: float
     bias_na: float
+    mirror_gain: int = 1
     kit: str = kit.KIT
 
     def __post_init__(self):
@@ -111,12 +112,15 @@ class Frontend:
 
     @property
     def mirror(self):
-        size = dict(fingers=self.mirror_fingers, width_um=self.mirror_width_um, length_um=self.mirror_length_um,
-                    device="pmos")
+        if isinstance(self.mirror_gain, bool) or not isinstance(self.mirror_gain, int) or self.mirror_gain < 1:
+            raise ValueError(f"mirror_gain: {self.mirror_gain!r} must be a whole number from 1, the output's "
+                             f"fingers for each input finger")
+        size = dict(width_um=self.mirror_width_um, length_um=self.mirror_length_um, device="pmos")
         return DeviceArray(
             name="devices_fe_mirror", placement="interleaved", kit=self.kit,
-            groups=(Group("MIN", gate="IBIAS", source="VDD", drain="IBIAS", **size),
-                    Group("MOUT", gate="IBIAS", source="VDD", drain="VB", **size)))
+            groups=(Group("MIN", gate="IBIAS", source="VDD", drain="IBIAS", fingers=self.mirror_fingers, **size),
+                    Group("MOUT", gate="IBIAS", source="VDD", drain="VB",
+                          fingers=self.mirror_fingers * self.mirror_gain, **size)))
 
     @property
     def p0(self):
