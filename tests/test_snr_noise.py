@@ -11,7 +11,7 @@ import pytest
 
 from benchtools import bench, corner_files, environment, printed, whole_run, whole_run_with
 from goose_bias.analysis import bench as benches
-from goose_bias.analysis import frontend, noise, tile
+from goose_bias.analysis import frontend, noise, snr, tile
 from goose_bias.analysis.bench import BenchError
 from goose_bias.analysis.frontend import Settings
 from goose_bias.blocks.readout_tile import PORTS, schematic
@@ -24,6 +24,7 @@ CHARGE = frontend.ELECTRON_C
 THERMAL = 1.380649e-23 * KELVIN
 
 sampling = bench("snr_noise")
+NAME = "snr_noise"
 
 
 def settings(folder):
@@ -41,7 +42,7 @@ def calibration():
 # ----------------------------------------------------------------------------
 
 def test_noise_deck(tmp_path):
-    lines = sampling.noise_deck(settings(tmp_path), PORTS, calibration(), 320.0).splitlines()
+    lines = snr.noise_deck(NAME, settings(tmp_path), PORTS, calibration(), 320.0).splitlines()
     assert {"VRESET rst 0 DC 0", "VHOLD hold 0 DC 0.6306412345", "IDRIVE 0 vin DC 0 AC 0",
             "IPROBE 0 vout DC 0 AC 1", ".nodeset v(xdut.ibias)=0.8232"} <= set(lines)
     order = ["ac dec 20 1 1e+08", "wrdata zout.txt zout_re zout_im", "alter @iprobe[acmag] = 0",
@@ -51,11 +52,11 @@ def test_noise_deck(tmp_path):
 
 
 def test_step_deck_probes_the_last_symbol_after_reset(tmp_path):
-    lines = sampling.step_deck(settings(tmp_path), PORTS, calibration(), 320.0, SYMBOL).splitlines()
+    lines = snr.step_deck(NAME, settings(tmp_path), PORTS, calibration(), 320.0, SYMBOL).splitlines()
     probe = next(line for line in lines if line.startswith("IPROBE"))
-    start = tile.reset_end(sampling.PROBED, SYMBOL)
+    start = tile.reset_end(snr.PROBED, SYMBOL)
     assert probe == f"IPROBE 0 vout PWL(0 0 {start:.10g} 0 {start + 1e-9:.10g} 5e-09)"
-    assert f"tran 2e-08 {len(sampling.STATES) * SYMBOL:.10g} 0 2e-08" in lines
+    assert f"tran 2e-08 {len(snr.STATES) * SYMBOL:.10g} 0 2e-08" in lines
     reset = next(line for line in lines if line.startswith("VRESET"))
     assert reset == tile.reset_source(1.2, SYMBOL)
 
@@ -63,18 +64,18 @@ def test_step_deck_probes_the_last_symbol_after_reset(tmp_path):
 def test_timing_of_a_symbol():
     assert tile.reset_end(3, SYMBOL) == pytest.approx(30.225e-6)
     assert tile.sample_time(3, SYMBOL) == pytest.approx(39.94e-6)
-    assert sampling.window_length(SYMBOL) == pytest.approx(9.715e-6)
-    assert sampling.window_length(1e-6) == pytest.approx(0.715e-6)
-    assert sampling.lower_edge(SYMBOL) == pytest.approx(100.0)
+    assert snr.window_length(SYMBOL) == pytest.approx(9.715e-6)
+    assert snr.window_length(1e-6) == pytest.approx(0.715e-6)
+    assert snr.lower_edge(SYMBOL) == pytest.approx(100.0)
 
 
 def test_kept_symbols_see_each_previous_state_alike():
-    states = sampling.STATES
-    previous = {state: sorted(states[index - 1] for index in sampling.KEPT if states[index] == state)
+    states = snr.STATES
+    previous = {state: sorted(states[index - 1] for index in snr.KEPT if states[index] == state)
                 for state in (0, 1)}
     assert previous[0] == previous[1] and len(previous[0]) == 3
-    assert states[sampling.BASE] == states[sampling.PROBED] == 0
-    assert states[sampling.BASE - 2:sampling.BASE] == states[sampling.PROBED - 2:sampling.PROBED]
+    assert states[snr.BASE] == states[snr.PROBED] == 0
+    assert states[snr.BASE - 2:snr.BASE] == states[snr.PROBED - 2:snr.PROBED]
 
 
 # ----------------------------------------------------------------------------
@@ -84,12 +85,12 @@ def test_kept_symbols_see_each_previous_state_alike():
 def integrator(symbol, currents, resistance=1e6, capacitance=10e-12, probe=True):
     """VOUT of a reset R || C integrator, each symbol fed its state's current and the last the probe too."""
     tau = resistance * capacitance
-    times = np.arange(0.0, len(sampling.STATES) * symbol, 5e-9)
+    times = np.arange(0.0, len(snr.STATES) * symbol, 5e-9)
     values = np.full(times.size, 0.3)
-    for index, state in enumerate(sampling.STATES):
+    for index, state in enumerate(snr.STATES):
         start = tile.reset_end(index, symbol)
         inside = (times >= start) & (times < (index + 1) * symbol - tile.EDGE_S)
-        current = currents[state] + (sampling.PROBE_A if probe and index == sampling.PROBED else 0.0)
+        current = currents[state] + (snr.PROBE_A if probe and index == snr.PROBED else 0.0)
         values[inside] += current * resistance * (1 - np.exp(-(times[inside] - start) / tau))
     return times, values
 
@@ -97,8 +98,8 @@ def integrator(symbol, currents, resistance=1e6, capacitance=10e-12, probe=True)
 def test_transient_gives_the_step_and_the_response():
     resistance, capacitance = 1e6, 10e-12
     times, values = integrator(SYMBOL, {0: 500e-9, 1: 499.7e-9})
-    step, shape = sampling.transient_figures(times, values, SYMBOL)
-    length = sampling.window_length(SYMBOL)
+    step, shape = snr.transient_figures(times, values, SYMBOL)
+    length = snr.window_length(SYMBOL)
     rise = resistance * (1 - math.exp(-length / (resistance * capacitance)))
     assert step == pytest.approx(-300e-12 * rise, rel=1e-3)
     assert shape.length_s == pytest.approx(length)
@@ -109,14 +110,14 @@ def test_transient_gives_the_step_and_the_response():
 def test_transient_without_the_probe_fails():
     times, values = integrator(SYMBOL, {0: 500e-9, 1: 499.7e-9}, probe=False)
     with pytest.raises(BenchError, match="does not raise it"):
-        sampling.transient_figures(times, values, SYMBOL)
+        snr.transient_figures(times, values, SYMBOL)
 
 
 def test_transient_cut_short_fails():
     times, values = integrator(SYMBOL, {0: 500e-9, 1: 499.7e-9})
     keep = times < 100e-6
     with pytest.raises(BenchError, match="no VOUT at"):
-        sampling.transient_figures(times[keep], values[keep], SYMBOL)
+        snr.transient_figures(times[keep], values[keep], SYMBOL)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -129,12 +130,12 @@ def test_transient_cut_short_fails():
 def test_bad_transient_tables_fail(tmp_path, text, message):
     (tmp_path / "tran.txt").write_text(text)
     with pytest.raises(BenchError, match=message):
-        sampling.read_transient(str(tmp_path / "tran.txt"))
+        snr.read_transient(str(tmp_path / "tran.txt"))
 
 
 def test_missing_transient_table_fails(tmp_path):
     with pytest.raises(BenchError, match="wrote no table"):
-        sampling.read_transient(str(tmp_path / "tran.txt"))
+        snr.read_transient(str(tmp_path / "tran.txt"))
 
 
 # ----------------------------------------------------------------------------
@@ -150,27 +151,27 @@ def impedance_table(path, frequency, resistance=1e6, capacitance=10e-12):
 
 def test_capacitance_from_the_admittance(tmp_path):
     frequency = np.logspace(0, 8, 161)
-    impedance = sampling.read_impedance(impedance_table(tmp_path / "zout.txt", frequency), frequency)
-    assert sampling.output_capacitance(frequency, impedance, 1e6) == pytest.approx(10e-12, rel=1e-6)
+    impedance = snr.read_impedance(impedance_table(tmp_path / "zout.txt", frequency), frequency)
+    assert snr.output_capacitance(frequency, impedance, 1e6) == pytest.approx(10e-12, rel=1e-6)
 
 
 def test_capacitance_takes_the_nearest_point_from_either_side():
     frequency = np.array([1e5, 1e6, 1e7])
     impedance = 1 / (2j * math.pi * frequency * np.array([1e-12, 2e-12, 3e-12]))
-    assert sampling.output_capacitance(frequency, impedance, 1.2e6) == pytest.approx(2e-12)
-    assert sampling.output_capacitance(frequency, impedance, 0.8e6) == pytest.approx(2e-12)
-    assert sampling.output_capacitance(frequency, impedance, 5e6) == pytest.approx(3e-12)
+    assert snr.output_capacitance(frequency, impedance, 1.2e6) == pytest.approx(2e-12)
+    assert snr.output_capacitance(frequency, impedance, 0.8e6) == pytest.approx(2e-12)
+    assert snr.output_capacitance(frequency, impedance, 5e6) == pytest.approx(3e-12)
     with pytest.raises(BenchError, match="must be above zero"):
-        sampling.output_capacitance(frequency, np.conj(impedance), 1e6)
+        snr.output_capacitance(frequency, np.conj(impedance), 1e6)
 
 
 def test_impedance_on_other_frequencies_fails(tmp_path):
     frequency = np.logspace(0, 8, 161)
     path = impedance_table(tmp_path / "zout.txt", frequency * 1.001)
     with pytest.raises(BenchError, match="differ"):
-        sampling.read_impedance(path, frequency)
+        snr.read_impedance(path, frequency)
     with pytest.raises(BenchError, match="rows"):
-        sampling.read_impedance(impedance_table(tmp_path / "zout.txt", frequency[:-1]), frequency)
+        snr.read_impedance(impedance_table(tmp_path / "zout.txt", frequency[:-1]), frequency)
 
 
 # ----------------------------------------------------------------------------
@@ -183,15 +184,15 @@ def flat_spectra(densities, flicker=0.0):
     ones = np.ones(2)
     parts = [part for group in noise.GROUPS for part in noise.PARTS[group]]
     current = {part: densities.get(part, 0.0) * ones for part in parts}
-    return sampling.Spectra(frequency=frequency, current=current,
+    return snr.Spectra(frequency=frequency, current=current,
                             flicker={part: (flicker if part == "p0" else 0.0) * ones for part in parts},
                             at_vin=current, input_density=sum(current.values()))
 
 
 def rc_rate(spectra, symbol, gain=1.0):
     """The sensor's step as a current into the RC itself, so that the window meets the bound's shape."""
-    shape = noise.rc_window(1e6, 10e-12, sampling.window_length(symbol))
-    return sampling.rate(spectra, -gain * frontend.SENSOR_STEP_A * shape.final, shape, symbol, KELVIN, 10e-12)
+    shape = noise.rc_window(1e6, 10e-12, snr.window_length(symbol))
+    return snr.rate(spectra, -gain * frontend.SENSOR_STEP_A * shape.final, shape, symbol, KELVIN, 10e-12)
 
 
 @pytest.mark.parametrize("bias, met", [(0.0799, True), (0.0801, False)])
@@ -199,20 +200,20 @@ def test_bias_share_just_either_side_of_its_row(bias, met):
     # Densities far above kT/C's, so that the bias part's share is its density's
     found = flat_spectra({"rb": 0.92e-22, "dac": bias * 1e-22})
     primary, stretch = rc_rate(found, SYMBOL), rc_rate(found, 1e-6)
-    figures = dict(sampling.figures(found, primary, stretch, 10e-12, 58))
+    figures = dict(snr.figures(found, primary, stretch, 10e-12, 58))
     ktc = figures["ktc_share_pct"]
     assert figures["bias_share_pct"] == pytest.approx(bias / (0.92 + bias) * (100 - ktc), rel=1e-3)
     assert (figures["bias_share_pct"] <= 8.0) == met
     groups = sum(figures[f"{group}_share_pct"] for group in noise.GROUPS)
     assert groups + ktc == pytest.approx(100.0)
-    assert sum(figures[f"decade_{sampling.edge_name(low)}_pct"] for low in sampling.DECADES_HZ) == pytest.approx(
+    assert sum(figures[f"decade_{snr.edge_name(low)}_pct"] for low in snr.DECADES_HZ) == pytest.approx(
         100.0, abs=0.5)
 
 
 def test_figures_hold_the_window_under_the_matched_filter():
     found = flat_spectra({"rb": 1e-26, "p0": 0.3e-26})
     primary, stretch = rc_rate(found, SYMBOL), rc_rate(found, 1e-6)
-    figures = dict(sampling.figures(found, primary, stretch, 10e-12, 58))
+    figures = dict(snr.figures(found, primary, stretch, 10e-12, 58))
     assert figures["snr_mf_db"] == pytest.approx(10 * math.log10(300e-12 ** 2 * SYMBOL / 2.6e-26), abs=0.05)
     assert figures["ideal_db"] == pytest.approx(figures["snr_mf_db"], abs=0.05)
     assert figures["rb_limit_db"] == pytest.approx(10 * math.log10(300e-12 ** 2 * SYMBOL / 2e-26))
@@ -221,21 +222,21 @@ def test_figures_hold_the_window_under_the_matched_filter():
     # a step larger than the RC can give from this current reads above the bound, which is an error
     loud = rc_rate(found, SYMBOL, gain=1.5)
     with pytest.raises(BenchError, match="exceeds the matched-filter bound"):
-        sampling.figures(found, loud, stretch, 10e-12, 58)
+        snr.figures(found, loud, stretch, 10e-12, 58)
 
 
 def test_flicker_share_is_the_flicker_part_of_the_window():
     found = flat_spectra({"rb": 1e-26, "p0": 0.5e-26}, flicker=0.25e-26)
     primary, stretch = rc_rate(found, SYMBOL), rc_rate(found, 1e-6)
-    figures = dict(sampling.figures(found, primary, stretch, 10e-12, 58))
+    figures = dict(snr.figures(found, primary, stretch, 10e-12, 58))
     assert figures["flicker_share_pct"] == pytest.approx(0.25 / 1.5 * (100 - figures["ktc_share_pct"]), rel=1e-3)
     assert figures["p0_share_pct"] == pytest.approx(0.5 / 1.5 * (100 - figures["ktc_share_pct"]), rel=1e-3)
 
 
 def test_edge_names():
-    assert [sampling.edge_name(hertz) for hertz in (1.0, 100.0, 1e3, 1e7)] == ["1hz", "100hz", "1khz", "10mhz"]
+    assert [snr.edge_name(hertz) for hertz in (1.0, 100.0, 1e3, 1e7)] == ["1hz", "100hz", "1khz", "10mhz"]
     with pytest.raises(BenchError):
-        sampling.edge_name(0.5)
+        snr.edge_name(0.5)
 
 
 # ----------------------------------------------------------------------------
@@ -251,7 +252,7 @@ def noise_run(tmp_path_factory):
     ports = benches.subckt_ports(found.netlist, tile.CELL)
     devices = tile.read_tile_devices(found.netlist)
     calibration = tile.calibrate(found, ports, devices, PARAMS.q0_target_ua, PARAMS.dac.reference_na, "hand")
-    benches.run(sampling.noise_deck(found, ports, calibration, PARAMS.dac.reference_na), str(folder), "noise",
+    benches.run(snr.noise_deck(NAME, found, ports, calibration, PARAMS.dac.reference_na), str(folder), "noise",
                 outputs=("zout.txt", "noise.raw"))
     plot = noise.read_raw(os.path.join(folder, "noise.raw"))
     groups = noise.tile_groups(schematic(PARAMS), tile.CELL, devices)
