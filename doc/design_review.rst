@@ -160,12 +160,17 @@ The faults of the first review are listed in table 1.
    |      |          |                                                |                                        | standard errors wait for the SNR   |
    |      |          |                                                |                                        | bench. Not built yet in full.      |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R11  | medium   | A 100-symbol transient took 121 s with the 152 | The SNR bench is timed on the          | The tile's four testbenches are    |
-   |      |          | DAC devices in the netlist and 5 s with the    | extracted tile before its symbol count | timed on the extracted tile and    |
-   |      |          | front end alone. At 400 symbols and three      | is fixed, the trrandom step is the     | the whole CI run with the tile     |
-   |      |          | corners the SNR runs alone take 24 CPU         | coarsest that passes the static test   | (27.3 minutes on 2 cores) is given |
-   |      |          | minutes.                                       | (bounded further by S1), and the       | in the README's CI time table and  |
-   |      |          |                                                | corners run in parallel.               | the closing note. The SNR bench is |
+   | R11  | medium   | A 100-symbol transient took 121 s with the 152 | The SNR bench is timed on the          | The tile's six testbenches are     |
+   |      |          | DAC devices in the netlist and 5 s with the    | extracted tile before its symbol count | timed on the extracted tile, and   |
+   |      |          | front end alone. At 400 symbols and three      | is fixed, the trrandom step is the     | the whole CI run with the noise    |
+   |      |          | corners the SNR runs alone take 24 CPU         | coarsest that passes the static test   | and carry-over testbenches (44.2   |
+   |      |          | minutes.                                       | (bounded further by S1), and the       | minutes on 2 cores) is given in    |
+   |      |          |                                                | corners run in parallel.               | the README's CI time table and the |
+   |      |          |                                                |                                        | closing note. The two transients   |
+   |      |          |                                                |                                        | of snr_noise and carry_over (11    |
+   |      |          |                                                |                                        | and 18 symbols, fingers not        |
+   |      |          |                                                |                                        | merged) take most of their 229 to  |
+   |      |          |                                                |                                        | 349 s a corner. The SNR bench is   |
    |      |          |                                                |                                        | not built yet, so its symbol count |
    |      |          |                                                |                                        | and trrandom step are not fixed    |
    |      |          |                                                |                                        | and its time is not measured.      |

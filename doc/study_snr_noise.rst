@@ -91,6 +91,14 @@ density falls by 5 or more over the sweep's first decade counts as flicker.
 2  Operating point and step
 ===========================
 
+The figures of sections 2 to 7 come from ``signoff sim`` runs of snr_noise and
+carry_over on the extracted tile, one corner on each core, on 2026-12-21,
+made while the testbenches were written and before later changes that left
+their decks and arithmetic as they were. The ``.ci/run`` of commit 5ed0cab
+printed the same figures for all three rows to the last printed digit. The hand checks of
+section 8 were run on the schematic tile at tt with the steps of
+``tests/test_snr_noise.py``.
+
 The calibrated codes and the steps are listed below. The fitted step of
 carry_over, from a different sequence of states in a different transient,
 agrees with the step of snr_noise to the fourth digit at every corner, which

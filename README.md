@@ -54,12 +54,12 @@ The tile and its four testbenches came after. The `.ci/run` of the tree with the
 | reset_swing      | tt, slow, fast | 140            |
 | psrr             | tt, slow, fast | 105            |
 
-The front end's noise and carry-over testbenches came after, and were timed on one core of their own with two or three other runs beside them, as listed below.
+The front end's noise and carry-over testbenches came after. The `.ci/run` of the tree with them (commit 5ed0cab, 2 cores, 2026-12-21) took 44.2 minutes, with 35.8 minutes in signoff's spec step and 9.2 in pytest, while other runs used the machine's other cores. The time of each run of the two testbenches in that CI run, two runs at a time on its 2 cores, is listed below.
 
 | testbench        | corners        | tt (s) | slow (s) | fast (s) |
 |------------------|----------------|--------|----------|----------|
-| snr_noise        | tt, slow, fast | 289    | 203      | 238      |
-| carry_over       | tt, slow, fast | 318    | 233      | 263      |
+| snr_noise        | tt, slow, fast | 328    | 229      | 260      |
+| carry_over       | tt, slow, fast | 349    | 257      | 297      |
 
 ## 3 Cells
 
@@ -432,7 +432,7 @@ The specification's power row (at most 10 uW at tt) and its stretch rows reset_s
 
 ### 13.2 Noise and carry-over
 
-snr_noise measures the front end's noise on the extracted tile at the calibrated code, with reset open. Every element of a `.noise` run at VOUT is given to one group by where its noise enters: the VIN group (Rb, Q0 and the sensor's shot noise), the bias group (the DAC, the front end's PMOS mirror and Qd) and the second stage (R1, P0, Rs2 and R2). Each group enters VOUT as a stationary current and is weighted by VOUT's own response to a current step from the end of reset to the sample, taken from a transient, and kT/C of the reset is added. The half-step comes from the noise-free transient of the same run, and snr_window_db is the squared half-step over that variance, with the band from 100 Hz (1/(N T) for 1000 symbols) to 100 MHz. carry_over fits each sample of an 18-symbol sequence to the present and the previous state. The method, every figure and the hand checks are in the study "Front end noise". The project's three rows, from `signoff sim` runs of this tree at each corner, are listed below.
+snr_noise measures the front end's noise on the extracted tile at the calibrated code, with reset open. Every element of a `.noise` run at VOUT is given to one group by where its noise enters: the VIN group (Rb, Q0 and the sensor's shot noise), the bias group (the DAC, the front end's PMOS mirror and Qd) and the second stage (R1, P0, Rs2 and R2). Each group enters VOUT as a stationary current and is weighted by VOUT's own response to a current step from the end of reset to the sample, taken from a transient, and kT/C of the reset is added. The half-step comes from the noise-free transient of the same run, and snr_window_db is the squared half-step over that variance, with the band from 100 Hz (1/(N T) for 1000 symbols) to 100 MHz. carry_over fits each sample of an 18-symbol sequence to the present and the previous state. The method, every figure and the hand checks are in the study "Front end noise". The project's three rows, from `signoff sim` runs of this tree at each corner, are listed below. The `.ci/run` of the same tree gave the same figures to the last printed digit.
 
 | corner | snr_window_db | from 1 Hz (dB) | matched filter (dB) | bias share (%) | flicker share (%) | carry_pct (%) |
 |--------|---------------|----------------|---------------------|----------------|-------------------|---------------|
