@@ -36,10 +36,8 @@ def window(symbol_s):
 def deck_text(settings, ports, calibration, reference_na, symbol_s):
     title = (f"{NAME}: {PARAMS.name} at code {calibration.code} over {len(STATES)} symbols "
              f"of {symbol_s * 1e6:g} us")
-    lines = tile.deck_head(title, settings, ports, calibration.code, reference_na,
-                           reset=tile.reset_source(settings.vdd, symbol_s),
-                           state=tile.state_source(STATES, symbol_s),
-                           hold_v=calibration.point.vin, nodes=calibration.point.nodes)
+    lines = tile.symbols_head(title, settings, ports, calibration, reference_na, symbol_s,
+                              tile.state_source(STATES, symbol_s))
     start, stop = window(symbol_s)
     lines += [".control", "set num_threads=1", "set numdgt=10", f"option {tile.TRAN_OPTIONS}",
               tile.tran_line(symbol_s, len(STATES))]

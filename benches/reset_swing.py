@@ -32,10 +32,8 @@ MEASURED = (2, 3)
 def deck_text(settings, ports, calibration, reference_na, symbol_s):
     title = (f"{NAME}: {PARAMS.name} at code {calibration.code}, sensor in state {STATE}, "
              f"{SYMBOLS} symbols of {symbol_s * 1e6:g} us")
-    lines = tile.deck_head(title, settings, ports, calibration.code, reference_na,
-                           reset=tile.reset_source(settings.vdd, symbol_s),
-                           state=f"VSTATE state 0 DC {STATE}",
-                           hold_v=calibration.point.vin, nodes=calibration.point.nodes)
+    lines = tile.symbols_head(title, settings, ports, calibration, reference_na, symbol_s,
+                              f"VSTATE state 0 DC {STATE}")
     lines += [".control", "set num_threads=1", "set numdgt=10", f"option {tile.TRAN_OPTIONS}",
               tile.tran_line(symbol_s, SYMBOLS)]
     for index in MEASURED:

@@ -101,10 +101,8 @@ def probe_source(symbol_s):
 def step_deck(settings, ports, calibration, reference_na, symbol_s):
     title = (f"{NAME}: {PARAMS.name} at code {calibration.code} over {len(STATES)} symbols "
              f"of {symbol_s * 1e6:g} us")
-    lines = tile.deck_head(title, settings, ports, calibration.code, reference_na,
-                           reset=tile.reset_source(settings.vdd, symbol_s),
-                           state=tile.state_source(STATES, symbol_s),
-                           hold_v=calibration.point.vin, nodes=calibration.point.nodes)
+    lines = tile.symbols_head(title, settings, ports, calibration, reference_na, symbol_s,
+                              tile.state_source(STATES, symbol_s))
     lines += ["* current step into VOUT in the last symbol", probe_source(symbol_s), ""]
     lines += bench.CONTROL
     lines += [f"option {tile.TRAN_OPTIONS}",

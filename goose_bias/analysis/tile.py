@@ -171,6 +171,12 @@ def op_control(devices):
     return lines
 
 
+def symbols_head(title, settings, ports, calibration, reference_na, symbol_s, state):
+    """deck_head at the calibrated code, started from its nodes, with reset asserted at each symbol's start."""
+    return deck_head(title, settings, ports, calibration.code, reference_na, reset=reset_source(settings.vdd, symbol_s),
+                     state=state, hold_v=calibration.point.vin, nodes=calibration.point.nodes)
+
+
 def op_deck(title, settings, ports, devices, code, reference_na, nodes=None):
     lines = deck_head(title, settings, ports, code, reference_na, nodes=nodes)
     lines += op_control(devices)
