@@ -14,6 +14,12 @@ import tempfile
 import numpy as np
 from scipy.optimize import brentq
 
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+
+from goose_bias.analysis import noise  # noqa: E402
+from goose_bias.analysis.bench import BenchError  # noqa: E402
+
 # ----------------------------------------------------------------------
 # Study values
 # ----------------------------------------------------------------------
@@ -175,49 +181,21 @@ def write_deck(step_s, stop_s, seed=SEED, reset=False, offset_s=0.0):
 # ----------------------------------------------------------------------
 
 def read_raw(path):
-    if not os.path.isfile(path):
-        raise RuntimeError(f"ngspice wrote no raw file at {path}")
-    with open(path, "rb") as handle:
-        blob = handle.read()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise RuntimeError(f"{path} has no binary section")
-    header = blob[:marker].decode("ascii", errors="replace").splitlines()
-    fields = {}
-    names = []
-    in_variables = False
-    for line in header:
-        if in_variables:
-            parts = line.split()
-            if len(parts) >= 2 and parts[0].isdigit():
-                names.append(parts[1])
-                continue
-            in_variables = False
-        if line.startswith("Variables:"):
-            in_variables = True
-        elif ":" in line:
-            key, _, value = line.partition(":")
-            fields[key.strip()] = value.strip()
+    """Time and v(out) of a binary transient raw file, as RuntimeError on any fault."""
     try:
-        variables = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError) as error:
-        raise RuntimeError(f"{path} has a garbled header") from error
-    if fields.get("Flags") != "real":
-        raise RuntimeError(f"{path} is not real transient data (flags {fields.get('Flags')})")
-    if len(names) != variables or names[0] != "time" or "v(out)" not in names:
-        raise RuntimeError(f"{path} lists {names}, expected time and v(out)")
-    data = blob[marker + len(b"Binary:\n"):]
-    if len(data) != 8 * variables * points or points < 2:
-        raise RuntimeError(
-            f"{path} holds {len(data)} bytes, expected {8 * variables * points}")
-    table = np.frombuffer(data, dtype="<f8").reshape(points, variables)
-    time = table[:, 0]
-    value = table[:, names.index("v(out)")]
+        plot = noise.read_raw(path)
+    except BenchError as error:
+        raise RuntimeError(str(error)) from None
+    if plot.names[0] != "time" or "out" not in plot.names or len(plot.values) < 2:
+        raise RuntimeError(f"{path} lists {list(plot.names)} over {len(plot.values)} points, "
+                           f"expected time and v(out) over two or more")
+    time = plot.vector("time")
+    value = plot.vector("out")
+
     # ngspice writes a time point twice where a hold edge meets a reset
     # edge late in a long record, so equal times are accepted.
-    if not np.all(np.isfinite(table)) or np.any(np.diff(time) < 0.0):
-        raise RuntimeError(f"{path} holds non-finite values or a time axis out of order")
+    if np.any(np.diff(time) < 0.0):
+        raise RuntimeError(f"{path} holds a time axis out of order")
     return time, value
 
 
