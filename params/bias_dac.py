@@ -4,10 +4,11 @@
 
 from goose_bias.blocks.bias_dac import BiasDac
 from params.sizing import dac as SIZING
+from params.sizing import frontend as FRONTEND_SIZING
 
 PARAMS = BiasDac(
     name                     = "bias_dac",
-    lsb_na                   = 5.0,
+    lsb_na                   = FRONTEND_SIZING.LSB_NA,
     unit_width_um            = SIZING.UNIT_WIDTH_UM,
     unit_length_um           = SIZING.UNIT_LENGTH_UM,
     reference_units          = SIZING.REFERENCE_UNITS,

@@ -92,6 +92,12 @@ class Point:
     mirror_length_um: float
 
 
+# The front end as first built: IREF of 64 units of 5 nA, code 58 at tt, R1
+# of 220 kOhm at 2.15 uA, P0 of 2/1 um, C1 of 3 pF, one Qd and a 2/5 um mirror
+STARTING = Point(lsb_na=5.0, code=58, r1_drop_v=0.47, p0_width_um=2.0, c1_side_um=44.7, qd_devices=1,
+                 mirror_length_um=5.0)
+
+
 def point_of(vector):
     """The buildable point nearest a vector of the search space, each field on its step."""
     values = {}
@@ -372,11 +378,9 @@ def module_text(command, result, seed, evaluations):
     return "\n".join(lines) + "\n"
 
 
-def starting_point(base=None):
-    base = base or base_params()
-    front = base.frontend
-    return point_of([base.dac.lsb_na, 58, front.r1_ohm * 2.15e-6, front.p0_width_um, front.c1_side_um,
-                     front.qd_devices, front.mirror_length_um])
+def starting_point():
+    """The front end as first built, so that no run starts from the module that the last one wrote."""
+    return STARTING
 
 
 def main(argv=None):
