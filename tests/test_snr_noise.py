@@ -42,13 +42,31 @@ def calibration():
 # ----------------------------------------------------------------------------
 
 def test_noise_deck(tmp_path):
-    lines = snr.noise_deck(NAME, settings(tmp_path), PORTS, calibration(), 320.0).splitlines()
+    lines = snr.noise_deck(NAME, settings(tmp_path), PORTS, calibration(), 320.0, 0.45).splitlines()
     assert {"VRESET rst 0 DC 0", "VHOLD hold 0 DC 0.6306412345", "IDRIVE 0 vin DC 0 AC 0",
-            "IPROBE 0 vout DC 0 AC 1", ".nodeset v(xdut.ibias)=0.8232"} <= set(lines)
-    order = ["ac dec 20 1 1e+08", "wrdata zout.txt zout_re zout_im", "alter @iprobe[acmag] = 0",
-             "alter @idrive[acmag] = 1", "noise v(vout) idrive dec 20 1 1e+08 1", "setplot noise1",
-             "write noise.raw"]
+            "IPROBE 0 vout DC 0 AC 1", "IHOLD vout 0 DC 0", ".nodeset v(xdut.ibias)=0.8232"} <= set(lines)
+    order = ["op", "ac lin 1 1 1", "let hold = (op1.vout_leak - 0.45) / real(v(vout))", "alter ihold dc = hold",
+             "let vout_held = v(vout)", "ac dec 20 1 1e+08", "wrdata zout.txt zout_re zout_im",
+             "alter @iprobe[acmag] = 0", "alter @idrive[acmag] = 1", "noise v(vout) idrive dec 20 1 1e+08 1",
+             "setplot previous", "write noise.raw"]
     assert [lines.index(line) for line in order] == sorted(lines.index(line) for line in order)
+    assert lines.count("op") == 2
+
+
+@pytest.mark.parametrize("held, holds", [(0.4699, True), (0.4301, True), (0.4701, False), (0.4299, False)])
+def test_held_level_just_either_side_of_its_tolerance(held, holds):
+    output = f"vout_leak = 0.81\nvout_held = {held}\n"
+    if holds:
+        assert snr.held_level(output, 0.45) == (0.81, held)
+    else:
+        with pytest.raises(BenchError, match="not within 20 mV"):
+            snr.held_level(output, 0.45)
+
+
+@pytest.mark.parametrize("output", ["vout_leak = 0.81\n", "vout_leak = 0.81\nvout_held = word\n"])
+def test_held_level_missing_or_garbled_fails(output):
+    with pytest.raises(BenchError):
+        snr.held_level(output, 0.45)
 
 
 def test_step_deck_probes_the_last_symbol_after_reset(tmp_path):
@@ -98,10 +116,12 @@ def integrator(symbol, currents, resistance=1e6, capacitance=10e-12, probe=True)
 def test_transient_gives_the_step_and_the_response():
     resistance, capacitance = 1e6, 10e-12
     times, values = integrator(SYMBOL, {0: 500e-9, 1: 499.7e-9})
-    step, shape = snr.transient_figures(times, values, SYMBOL)
+    found = snr.transient_figures(times, values, SYMBOL)
+    step, shape = found.step, found.shape
     length = snr.window_length(SYMBOL)
     rise = resistance * (1 - math.exp(-length / (resistance * capacitance)))
     assert step == pytest.approx(-300e-12 * rise, rel=1e-3)
+    assert found.level == pytest.approx(0.3 + 499.85e-9 * rise, rel=1e-4)
     assert shape.length_s == pytest.approx(length)
     assert shape.final == pytest.approx(rise, rel=1e-3)
     assert shape.slope("start") == pytest.approx(1 / capacitance, rel=0.01)
@@ -252,8 +272,8 @@ def noise_run(tmp_path_factory):
     ports = benches.subckt_ports(found.netlist, tile.CELL)
     devices = tile.read_tile_devices(found.netlist)
     calibration = tile.calibrate(found, ports, devices, PARAMS.q0_target_ua, PARAMS.dac.reference_na, "hand")
-    benches.run(snr.noise_deck(NAME, found, ports, calibration, PARAMS.dac.reference_na), str(folder), "noise",
-                outputs=("zout.txt", "noise.raw"))
+    deck = snr.noise_deck(NAME, found, ports, calibration, PARAMS.dac.reference_na, 0.45)
+    benches.run(deck, str(folder), "noise", outputs=("zout.txt", "noise.raw"))
     plot = noise.read_raw(os.path.join(folder, "noise.raw"))
     groups = noise.tile_groups(schematic(PARAMS), tile.CELL, devices)
     return SimpleNamespace(point=calibration.point, plot=plot, terms=noise.terms(plot), groups=groups)

@@ -37,6 +37,9 @@ PROBE_A         = 5e-9
 PROBE_RISE_S    = 1e-9
 STEP_S          = 20e-9
 
+# The noise run's VOUT must lie this near the level that the samples have
+HOLD_TOLERANCE_V = 0.02
+
 # VOUT's capacitance is read where its admittance is mostly C
 CAPACITANCE_HZ  = 1e6
 
@@ -61,29 +64,57 @@ def lower_edge(symbol_s):
 # Decks
 # ----------------------------------------------------------------------------
 
-def noise_deck(name, settings, ports, calibration, reference_na):
-    """VOUT's impedance, then .noise at VOUT for a current into VIN, at the calibrated code with reset open."""
-    title = f"{name}: {tile.CELL} at code {calibration.code}, reset open, noise at VOUT"
+def noise_deck(name, settings, ports, calibration, reference_na, level_v):
+    """VOUT's impedance, then .noise at VOUT for a current into VIN, at the calibrated code with reset open.
+
+    With reset open VOUT leaks up to I_P0 R2, above where a symbol is
+    sampled, and P0 can leave saturation there. A noiseless DC current out
+    of VOUT, sized from VOUT's resistance at the lowest frequency, holds the
+    op at level_v, where the samples lie.
+    """
+    title = f"{name}: {tile.CELL} at code {calibration.code}, reset open, VOUT held, noise at VOUT"
     lines = tile.deck_head(title, settings, ports, calibration.code, reference_na,
                            hold_v=calibration.point.vin, nodes=calibration.point.nodes)
     sweep = f"dec {PER_DECADE} {LOW_HZ:g} {HIGH_HZ:g}"
-    lines += ["* input for .noise and a probe of VOUT's impedance",
+    lines += ["* input for .noise, a probe of VOUT's impedance and VOUT's hold",
               "IDRIVE 0 vin DC 0 AC 0",
               "IPROBE 0 vout DC 0 AC 1",
+              "IHOLD vout 0 DC 0",
               ""]
     lines += bench.CONTROL
-    lines += [f"ac {sweep}",
+    # each analysis opens a plot of its own, so the first op's VOUT is named by its plot
+    lines += ["op",
+              "let vout_leak = v(vout)",
+              f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
+              f"let hold = (op1.vout_leak - {level_v:.10g}) / real(v(vout))",
+              "alter ihold dc = hold",
+              "op",
+              "let vout_held = v(vout)",
+              "let vout_leak = op1.vout_leak",
+              "print vout_leak",
+              "print vout_held",
+              f"ac {sweep}",
               "let zout_re = real(v(vout))",
               "let zout_im = imag(v(vout))",
               "wrdata zout.txt zout_re zout_im",
               "alter @iprobe[acmag] = 0",
               "alter @idrive[acmag] = 1",
               f"noise v(vout) idrive {sweep} 1",
-              "setplot noise1",
+              "* noise leaves its integrated plot current, so the spectrum is one plot back",
+              "setplot previous",
               "set filetype=binary",
               "write noise.raw",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def held_level(output, level_v):
+    """VOUT with and without its hold, which must meet level_v within HOLD_TOLERANCE_V."""
+    found = bench.read_printed(output, ["vout_leak", "vout_held"])
+    if abs(found["vout_held"] - level_v) > HOLD_TOLERANCE_V:
+        raise noise.NoiseError(f"VOUT held at {found['vout_held'] * 1e3:.1f} mV, not within "
+                               f"{HOLD_TOLERANCE_V * 1e3:g} mV of the samples' {level_v * 1e3:.1f} mV")
+    return found["vout_leak"], found["vout_held"]
 
 
 def probe_source(symbol_s):
@@ -124,8 +155,15 @@ def at(times, values, when):
     return float(np.interp(when, times, values))
 
 
+@dataclass(frozen=True)
+class Transient:
+    step: float
+    level: float
+    shape: object
+
+
 def transient_figures(times, values, symbol_s):
-    """The half-step from the kept symbols and VOUT's step response per ampere after reset."""
+    """The step and mean level of the kept samples, and VOUT's step response per ampere after reset."""
     samples = [at(times, values, tile.sample_time(index, symbol_s)) for index in KEPT]
     mu0, mu1, spread = frontend.state_means(samples, [STATES[index] for index in KEPT])
 
@@ -133,7 +171,7 @@ def transient_figures(times, values, symbol_s):
     offsets = np.append(np.arange(0.0, length, STEP_S), length)
     probed = np.array([at(times, values, tile.reset_end(PROBED, symbol_s) + offset) for offset in offsets])
     base = np.array([at(times, values, tile.reset_end(BASE, symbol_s) + offset) for offset in offsets])
-    return mu1 - mu0, noise.window(offsets, (probed - base) / PROBE_A)
+    return Transient(mu1 - mu0, (mu0 + mu1) / 2, noise.window(offsets, (probed - base) / PROBE_A))
 
 
 # ----------------------------------------------------------------------------
@@ -312,25 +350,29 @@ def measure(name, settings, ports, devices, params):
     symbol_s = 1.0 / tile.symbol_rate()
     reference_na = params.dac.reference_na
     calibration = tile.calibrate(settings, ports, devices, params.q0_target_ua, reference_na, name)
-    found, capacitance, rates = spectra_and_rates(name, settings, ports, devices, calibration, reference_na, symbol_s)
-    return figures(found, *rates, capacitance, calibration.code)
+    found, capacitance, rates, levels = spectra_and_rates(name, settings, ports, devices, calibration, reference_na,
+                                                         symbol_s)
+    return figures(found, *rates, capacitance, calibration.code) + [("vout_leak_mv", levels[0] * 1e3),
+                                                                    ("vout_held_mv", levels[1] * 1e3)]
 
 
 def spectra_and_rates(name, settings, ports, devices, calibration, reference_na, symbol_s):
-    """The noise run and both rates' transients at a calibrated code."""
+    """Both rates' transients, then the noise run with VOUT held where the primary rate samples it."""
     with open(settings.netlist, errors="replace") as stream:
         groups = noise.tile_groups(stream.read(), tile.CELL, devices)
 
+    transients = [(symbol, step_run(name, settings, ports, calibration, reference_na, symbol, run))
+                  for symbol, run in ((symbol_s, "step"), (1.0 / STRETCH_RATE_HZ, "step_1m"))]
+    level = transients[0][1].level
+
     folder = os.path.join(settings.folder, "noise")
-    bench.run(noise_deck(name, settings, ports, calibration, reference_na), folder, "noise",
-              outputs=("zout.txt", "noise.raw"))
+    output = bench.run(noise_deck(name, settings, ports, calibration, reference_na, level), folder, "noise",
+                       outputs=("zout.txt", "noise.raw"))
+    leak, held = held_level(output, level)
     terms = noise.terms(noise.read_raw(os.path.join(folder, "noise.raw")))
     impedance = read_impedance(os.path.join(folder, "zout.txt"), terms.frequency)
     found = spectra(terms, groups.prefixes(), impedance)
     capacitance = output_capacitance(terms.frequency, impedance, CAPACITANCE_HZ)
-
-    rates = []
-    for symbol, run in ((symbol_s, "step"), (1.0 / STRETCH_RATE_HZ, "step_1m")):
-        step, shape = step_run(name, settings, ports, calibration, reference_na, symbol, run)
-        rates.append(rate(found, step, shape, symbol, settings.kelvin, capacitance))
-    return found, capacitance, rates
+    rates = [rate(found, transient.step, transient.shape, symbol, settings.kelvin, capacitance)
+             for symbol, transient in transients]
+    return found, capacitance, rates, (leak, held)

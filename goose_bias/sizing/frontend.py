@@ -198,8 +198,8 @@ def corner_figures(folder, corner, params, code):
     reference_na = params.dac.reference_na
     ports, devices, point = tile_op(settings, code, reference_na)
     calibration = tile.Calibration(code=code, target_a=point.q0_ic, point=point, points={code: point})
-    found, capacitance, rates = snr.spectra_and_rates(NAME, settings, ports, devices, calibration, reference_na,
-                                                      SYMBOL_S)
+    found, capacitance, rates, _ = snr.spectra_and_rates(NAME, settings, ports, devices, calibration, reference_na,
+                                                         SYMBOL_S)
     figures = dict(snr.figures(found, *rates, capacitance, code))
     q0_margin, p0_margin = margins(folder, corner, params)
     return {"snr_window_db": figures["snr_window_db"], "bias_share_pct": figures["bias_share_pct"],
