@@ -45,12 +45,13 @@ def test_noise_deck(tmp_path):
     lines = snr.noise_deck(NAME, settings(tmp_path), PORTS, calibration(), 320.0, 0.45).splitlines()
     assert {"VRESET rst 0 DC 0", "VHOLD hold 0 DC 0.6306412345", "IDRIVE 0 vin DC 0 AC 0",
             "IPROBE 0 vout DC 0 AC 1", "IHOLD vout 0 DC 0", ".nodeset v(xdut.ibias)=0.8232"} <= set(lines)
-    order = ["op", "ac lin 1 1 1", "let hold = (op1.vout_leak - 0.45) / real(v(vout))", "alter ihold dc = hold",
+    order = ["op", "ac lin 1 1 1", "let hold_1 = (op1.vout_1 - 0.45) / real(v(vout))", "alter ihold dc = hold_1",
+             "let hold_3 = ac2.hold_2 + (op3.vout_3 - 0.45) / real(v(vout))", "alter ihold dc = hold_3",
              "let vout_held = v(vout)", "ac dec 20 1 1e+08", "wrdata zout.txt zout_re zout_im",
              "alter @iprobe[acmag] = 0", "alter @idrive[acmag] = 1", "noise v(vout) idrive dec 20 1 1e+08 1",
              "setplot previous", "write noise.raw"]
     assert [lines.index(line) for line in order] == sorted(lines.index(line) for line in order)
-    assert lines.count("op") == 2
+    assert lines.count("op") == 4 and lines.count("ac lin 1 1 1") == 3
 
 
 @pytest.mark.parametrize("held, holds", [(0.4699, True), (0.4301, True), (0.4701, False), (0.4299, False)])

@@ -37,8 +37,10 @@ PROBE_A         = 5e-9
 PROBE_RISE_S    = 1e-9
 STEP_S          = 20e-9
 
-# The noise run's VOUT must lie this near the level that the samples have
+# The noise run's VOUT must lie this near the level that the samples have,
+# after a fixed count of steps on its hold current
 HOLD_TOLERANCE_V = 0.02
+HOLD_STEPS       = 3
 
 # VOUT's capacitance is read where its admittance is mostly C
 CAPACITANCE_HZ  = 1e6
@@ -69,8 +71,7 @@ def noise_deck(name, settings, ports, calibration, reference_na, level_v):
 
     With reset open VOUT leaks up to I_P0 R2, above where a symbol is
     sampled, and P0 can leave saturation there. A noiseless DC current out
-    of VOUT, sized from VOUT's resistance at the lowest frequency, holds the
-    op at level_v, where the samples lie.
+    of VOUT holds the op at level_v, where the samples lie.
     """
     title = f"{name}: {tile.CELL} at code {calibration.code}, reset open, VOUT held, noise at VOUT"
     lines = tile.deck_head(title, settings, ports, calibration.code, reference_na,
@@ -82,16 +83,8 @@ def noise_deck(name, settings, ports, calibration, reference_na, level_v):
               "IHOLD vout 0 DC 0",
               ""]
     lines += bench.CONTROL
-    # each analysis opens a plot of its own, so the first op's VOUT is named by its plot
-    lines += ["op",
-              "let vout_leak = v(vout)",
-              f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
-              f"let hold = (op1.vout_leak - {level_v:.10g}) / real(v(vout))",
-              "alter ihold dc = hold",
-              "op",
-              "let vout_held = v(vout)",
-              "let vout_leak = op1.vout_leak",
-              "print vout_leak",
+    lines += hold_steps(level_v)
+    lines += ["print vout_leak",
               "print vout_held",
               f"ac {sweep}",
               "let zout_re = real(v(vout))",
@@ -106,6 +99,25 @@ def noise_deck(name, settings, ports, calibration, reference_na, level_v):
               "write noise.raw",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def hold_steps(level_v, steps=HOLD_STEPS):
+    """Newton steps on IHOLD from VOUT's resistance at the lowest frequency at each op.
+
+    Each analysis opens a plot of its own (op1, ac1, op2, ...), so the
+    values of an earlier step are named by their plot.
+    """
+    lines = []
+    for step in range(1, steps + 1):
+        earlier = f"ac{step - 1}.hold_{step - 1} + " if step > 1 else ""
+        lines += ["op",
+                  f"let vout_{step} = v(vout)",
+                  f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
+                  f"let hold_{step} = {earlier}(op{step}.vout_{step} - {level_v:.10g}) / real(v(vout))",
+                  f"alter ihold dc = hold_{step}"]
+    return lines + ["op",
+                    "let vout_held = v(vout)",
+                    "let vout_leak = op1.vout_1"]
 
 
 def held_level(output, level_v):
