@@ -47,6 +47,20 @@ def test_bias_at_its_bound_is_taken():
     assert dataclasses.replace(PARAMS, bias_na=1000.0).bias_na == 1000.0
 
 
+@pytest.mark.parametrize("gain", [0, 1.5, True])
+def test_bad_mirror_gain_is_refused(gain):
+    with pytest.raises(ValueError, match="mirror_gain"):
+        dataclasses.replace(PARAMS, mirror_gain=gain)
+
+
+@pytest.mark.parametrize("gain", [1, 3])
+def test_mirror_output_has_gain_times_the_fingers(gain):
+    params = dataclasses.replace(PARAMS, mirror_gain=gain)
+    text = frontend.schematic(params)
+    fingers = {name: int(count) for name, count in re.findall(r"^X(MIN|MOUT) .* m=(\d+)$", text, re.MULTILINE)}
+    assert fingers == {"MIN": params.mirror_fingers, "MOUT": params.mirror_fingers * gain}
+
+
 @pytest.mark.parametrize("name, attribute", PARTS.items())
 def test_each_part_is_the_cell_signed_off_alone(name, attribute):
     assert cells.load(os.path.join(ROOT, "params", f"{name}.py")) == getattr(PARAMS, attribute)
@@ -133,6 +147,35 @@ def test_floorplan_keeps_parts_apart_and_rows_above_their_channels():
     for row, top in enumerate(channels[:-1]):
         above = min(corners[name][1] for item in frontend.ROWS[row + 1] for name in frontend._names(item))
         assert above - top == pytest.approx(frontend.channel_height(row))
+
+
+def test_candidate_floorplan_keeps_parts_apart():
+    found = layout()
+    boxes = {found.cell(instance.cell_index).name: found.cell(instance.cell_index).dbbox()
+             for instance in found.top_cell().each_inst()}
+    corners, _ = frontend.floorplan(boxes)
+    placed = {name: db.DBox(x, y, x + boxes[name].width(), y + boxes[name].height())
+              for name, (x, y) in corners.items()}
+    names = sorted(placed)
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            margin = frontend.PART_GAP / 2 - 1e-6
+            assert not placed[first].enlarged(margin).overlaps(placed[second].enlarged(margin)), (first, second)
+    for instance in found.top_cell().each_inst():
+        box = instance.dbbox()
+        name = found.cell(instance.cell_index).name
+        assert (box.left, box.bottom) == pytest.approx(corners[name])
+
+
+@pytest.mark.parametrize("width", [5.0, 89.0, 90.0])
+def test_top_row_reaches_the_minimum_width(width):
+    boxes = {part.name: db.DBox(0, 0, width, 5) for part in PARAMS.parts}
+    corners, _ = frontend.floorplan(boxes)
+    top_row = frontend.ROWS[-1]
+    natural = len(top_row) * (width + frontend.PART_GAP) - frontend.PART_GAP
+    edges = [corners[name][0] + width for item in top_row for name in frontend._names(item)]
+    assert max(edges) == pytest.approx(max(natural, frontend.MIN_WIDTH))
+    assert corners[frontend._names(top_row[0])[0]][0] == 0.0
 
 
 def test_cap_channel_holds_both_anchors():

@@ -207,11 +207,19 @@ ANCHOR_RISE  = 1.5
 # from the bottom, and the length of the buses that rise into the channel above each row.
 # The small switch and bias arrays stack beside the resistors, whose buses all sit in the
 # channel above them, so that every array's straps keep a band of their own.
-ROWS = (("cap_10p", "cap_3p"),
-        ("res_rppd_1meg", "res_rhigh_1meg", "res_rhigh_r1", "res_rhigh_100k",
-         ("devices_fe_p0", "devices_fe_reset_n", "devices_fe_reset_p")),
-        ("npn_q0_qd", "devices_fe_mirror", "devices_fe_inverter"))
+# Rb shares the caps' row, below C2's top, and its ends still rise into the channel above.
+# No device array may go in that row, because its straps would draw trunks down past the
+# cap tops.
+ROWS = (("cap_10p", "cap_3p", "res_rppd_1meg"),
+        ("res_rhigh_1meg", "res_rhigh_r1", "res_rhigh_100k",
+         ("devices_fe_p0", "devices_fe_reset_n", "devices_fe_reset_p"), "devices_fe_inverter"),
+        ("npn_q0_qd", "devices_fe_mirror"))
 BUS_LENGTHS = (4.0, 8.0, 0.0)
+
+# The top row's last part is set against this edge when the row is narrower, so that the
+# tile keeps room for Activ fill. The resistor banks take almost none, and a tile built with
+# every front end size at the low end of its range had 34.8 % Activ against the 35 % of AFil.g.
+MIN_WIDTH = 180.0
 
 
 def _names(item):
@@ -222,7 +230,7 @@ def floorplan(boxes):
     """Lower left corner of every part by name, and the height above each row where its channel starts."""
     corners, channels = {}, []
     y = 0.0
-    for row in ROWS:
+    for index, row in enumerate(ROWS):
         x, top = 0.0, y
         for item in row:
             stack_y = y
@@ -231,6 +239,9 @@ def floorplan(boxes):
                 stack_y += boxes[name].height() + PART_GAP
             x += max(boxes[name].width() for name in _names(item)) + PART_GAP
             top = max(top, stack_y - PART_GAP)
+        if index == len(ROWS) - 1 and x - PART_GAP < MIN_WIDTH:
+            for name in _names(row[-1]):
+                corners[name] = (corners[name][0] + MIN_WIDTH - (x - PART_GAP), corners[name][1])
         channels.append(top)
         y = top + channel_height(len(channels) - 1)
     return corners, channels
