@@ -19,7 +19,7 @@ BUILD = os.path.join(ROOT, "build", "frontend")
 
 # block attribute of every part
 PARTS = {"npn_q0_qd": "npn", "res_rppd_1meg": "rb", "res_rhigh_r1": "r1", "res_rhigh_100k": "rs2",
-         "res_rhigh_1meg": "r2", "cap_3p": "c1", "cap_10p": "c2", "devices_fe_mirror": "mirror",
+         "res_rhigh_1meg": "r2", "cap_c1": "c1", "cap_10p": "c2", "devices_fe_mirror": "mirror",
          "devices_fe_p0": "p0", "devices_fe_reset_n": "reset_n", "devices_fe_reset_p": "reset_p",
          "devices_fe_inverter": "inverter"}
 

@@ -101,7 +101,7 @@ class Frontend:
 
     @property
     def c1(self):
-        return CapArray(name="cap_3p", side_um=self.c1_side_um, rows=self.c1_rows, columns=self.c1_columns,
+        return CapArray(name="cap_c1", side_um=self.c1_side_um, rows=self.c1_rows, columns=self.c1_columns,
                         groups=(caps.Group("C1", units=self.c1_rows * self.c1_columns, top="V1"),), kit=self.kit)
 
     @property
@@ -210,7 +210,7 @@ ANCHOR_RISE  = 1.5
 # Rb shares the caps' row, below C2's top, and its ends still rise into the channel above.
 # No device array may go in that row, because its straps would draw trunks down past the
 # cap tops.
-ROWS = (("cap_10p", "cap_3p", "res_rppd_1meg"),
+ROWS = (("cap_10p", "cap_c1", "res_rppd_1meg"),
         ("res_rhigh_1meg", "res_rhigh_r1", "res_rhigh_100k",
          ("devices_fe_p0", "devices_fe_reset_n", "devices_fe_reset_p"), "devices_fe_inverter"),
         ("npn_q0_qd", "devices_fe_mirror"))

@@ -69,8 +69,8 @@ UNSET_TARGETS   = {corner: 1.0 for corner in CORNERS}
 
 # differential evolution, bounded by counts
 POPULATION      = 2
-GENERATIONS     = 3
-WORKERS         = 4
+GENERATIONS     = 6
+WORKERS         = 6
 
 
 class SizingError(Exception):

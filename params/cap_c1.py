@@ -1,5 +1,5 @@
 # ============================================================================
-# cap_3p.py: first stage capacitor C1, 3 pF as one unit
+# cap_c1.py: first stage capacitor C1, one unit
 # ============================================================================
 
 # The block's parameter set holds every size, so that this cell is the part it places
