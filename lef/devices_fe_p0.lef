@@ -8,13 +8,13 @@ MACRO devices_fe_p0
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN devices_fe_p0 0 0 ;
-  SIZE 24.160 BY 17.480 ;
+  SIZE 21.460 BY 15.680 ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 19.350 0.270 19.650 14.570 ;
+        RECT 16.650 0.270 16.950 12.770 ;
     END
   END VSS
   PIN VDD
@@ -22,7 +22,7 @@ MACRO devices_fe_p0
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 20.050 2.410 20.350 14.570 ;
+        RECT 17.350 2.410 17.650 12.770 ;
     END
   END VDD
   PIN V1
@@ -30,7 +30,7 @@ MACRO devices_fe_p0
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 20.750 2.410 21.050 14.570 ;
+        RECT 18.050 2.410 18.350 12.770 ;
     END
   END V1
   PIN VS2
@@ -38,7 +38,7 @@ MACRO devices_fe_p0
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 21.450 2.410 21.750 14.570 ;
+        RECT 18.750 2.410 19.050 12.770 ;
     END
   END VS2
   PIN VOUT
@@ -46,38 +46,38 @@ MACRO devices_fe_p0
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 22.150 2.410 22.450 14.570 ;
+        RECT 19.450 2.410 19.750 12.770 ;
     END
   END VOUT
   OBS
     LAYER Metal1 ;
-      RECT 0.030 0.030 24.130 0.910 ;
-      RECT 0.030 0.910 0.910 16.570 ;
-      RECT 23.250 0.910 24.130 16.570 ;
-      RECT 2.550 2.550 20.350 3.150 ;
+      RECT 0.030 0.030 21.430 0.910 ;
+      RECT 0.030 0.910 0.910 14.770 ;
+      RECT 20.550 0.910 21.430 14.770 ;
+      RECT 2.550 2.550 17.650 3.150 ;
       RECT 2.710 3.150 3.010 5.290 ;
-      RECT 7.090 3.150 7.390 5.290 ;
-      RECT 12.870 3.150 13.170 5.290 ;
-      RECT 17.250 3.150 17.550 5.290 ;
-      RECT 7.790 3.790 8.090 5.290 ;
-      RECT 12.170 4.390 12.470 5.290 ;
-      RECT 2.780 5.290 2.940 13.190 ;
-      RECT 7.160 5.290 7.320 13.190 ;
-      RECT 7.860 5.290 8.020 13.290 ;
-      RECT 12.240 5.290 12.400 13.290 ;
-      RECT 12.940 5.290 13.100 13.190 ;
-      RECT 17.320 5.290 17.480 13.190 ;
-      RECT 2.780 13.190 7.320 13.750 ;
-      RECT 12.940 13.190 17.480 13.750 ;
-      RECT 8.300 13.490 11.960 13.750 ;
-      RECT 9.980 13.750 10.280 14.570 ;
-      RECT 0.030 16.570 24.130 17.450 ;
+      RECT 6.190 3.150 6.490 5.290 ;
+      RECT 11.070 3.150 11.370 5.290 ;
+      RECT 14.550 3.150 14.850 5.290 ;
+      RECT 6.890 3.790 7.190 5.290 ;
+      RECT 10.370 4.390 10.670 5.290 ;
+      RECT 2.780 5.290 2.940 11.390 ;
+      RECT 6.260 5.290 6.420 11.390 ;
+      RECT 6.960 5.290 7.120 11.490 ;
+      RECT 10.440 5.290 10.600 11.490 ;
+      RECT 11.140 5.290 11.300 11.390 ;
+      RECT 14.620 5.290 14.780 11.390 ;
+      RECT 2.780 11.390 6.420 11.950 ;
+      RECT 11.140 11.390 14.780 11.950 ;
+      RECT 7.290 11.690 10.270 11.950 ;
+      RECT 8.630 11.950 8.930 12.770 ;
+      RECT 0.030 14.770 21.430 15.650 ;
     LAYER Metal2 ;
-      RECT 19.300 0.270 19.700 0.670 ;
-      RECT 20.000 2.650 20.400 3.050 ;
-      RECT 2.710 3.790 21.750 4.090 ;
-      RECT 2.710 4.390 22.450 4.690 ;
-      RECT 2.710 14.270 21.050 14.570 ;
+      RECT 16.600 0.270 17.000 0.670 ;
+      RECT 17.300 2.650 17.700 3.050 ;
+      RECT 2.710 3.790 19.050 4.090 ;
+      RECT 2.710 4.390 19.750 4.690 ;
+      RECT 2.710 12.470 18.350 12.770 ;
   END
 END devices_fe_p0
 

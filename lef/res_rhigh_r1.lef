@@ -8,7 +8,7 @@ MACRO res_rhigh_r1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN res_rhigh_r1 0 0 ;
-  SIZE 17.460 BY 18.460 ;
+  SIZE 18.820 BY 18.610 ;
   PIN VDD
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -22,7 +22,7 @@ MACRO res_rhigh_r1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.010 1.710 13.970 2.370 ;
+        RECT 14.370 16.240 15.330 16.900 ;
     END
   END V1
   PIN VSS
@@ -30,29 +30,30 @@ MACRO res_rhigh_r1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.030 0.030 17.430 0.910 ;
+        RECT 0.030 0.030 18.790 0.910 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.030 0.910 0.910 2.110 ;
-      RECT 16.550 0.910 17.430 2.110 ;
+      RECT 17.910 0.910 18.790 2.110 ;
       RECT 0.030 2.110 3.090 2.370 ;
       RECT 4.850 2.110 7.170 2.370 ;
       RECT 7.570 2.110 9.890 2.370 ;
       RECT 10.290 2.110 12.610 2.370 ;
-      RECT 14.370 2.110 17.430 2.370 ;
-      RECT 0.030 2.370 0.910 16.090 ;
-      RECT 16.550 2.370 17.430 16.090 ;
-      RECT 0.030 16.090 3.090 16.350 ;
-      RECT 3.490 16.090 5.810 16.350 ;
-      RECT 6.210 16.090 8.530 16.350 ;
-      RECT 8.930 16.090 11.250 16.350 ;
-      RECT 11.650 16.090 13.970 16.350 ;
-      RECT 14.370 16.090 17.430 16.350 ;
-      RECT 0.030 16.350 0.910 17.550 ;
-      RECT 16.550 16.350 17.430 17.550 ;
-      RECT 0.030 17.550 17.430 18.430 ;
+      RECT 13.010 2.110 15.330 2.370 ;
+      RECT 15.730 2.110 18.790 2.370 ;
+      RECT 0.030 2.370 0.910 16.240 ;
+      RECT 17.910 2.370 18.790 16.240 ;
+      RECT 0.030 16.240 3.090 16.500 ;
+      RECT 3.490 16.240 5.810 16.500 ;
+      RECT 6.210 16.240 8.530 16.500 ;
+      RECT 8.930 16.240 11.250 16.500 ;
+      RECT 11.650 16.240 13.970 16.500 ;
+      RECT 15.730 16.240 18.790 16.500 ;
+      RECT 0.030 16.500 0.910 17.700 ;
+      RECT 17.910 16.500 18.790 17.700 ;
+      RECT 0.030 17.700 18.790 18.580 ;
   END
 END res_rhigh_r1
 
