@@ -21,9 +21,9 @@ The primitives, the own checks for interleave, rings, wells and dummies,
 bias_dac with its linearity and compliance benches, its unit sizing and its two
 faults, the front end with its operating point, signal step and ring fault,
 the tile with its calibration, power, reset swing and PSRR benches, and the
-front end's noise and carry-over benches on the tile are built so far. They
-cover R1, R2, R3, R8, R9, R12, S3, S4, D1, D4, D5 and E3, and R4, R7, R10,
-R11, D3, E2 and E4 in part. The transient SNR stack does not exist yet, and
+front end's noise and carry-over benches on the tile and the front end's
+sizing are built so far. They cover R1, R2, R3, R7, R8, R9, R12, S3, S4, D1,
+D4, D5, E1, E2 and E3, and R4, R6, R10, R11, D3 and E4 in part. The transient SNR stack does not exist yet, and
 every other row names the testbench, row or test that will cover it.
 
 The faults of the first review are listed in table 1.
@@ -99,22 +99,31 @@ The faults of the first review are listed in table 1.
    |      |          | one time point). Every landing would then draw | but not injected.                      |                                    |
    |      |          | a new SNR.                                     |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R6   | high     | The noise budget took beta = 80 from a probe   | The budget is redone for each corner   | ``snr_100k`` row at tt, slow and   |
-   |      |          | that summed two base currents, where the kit   | with the kit's beta, Rb is an rppd     | fast, and the sizing study. Not    |
-   |      |          | gives 630 to 700 (typ), 360 to 400 (wcs) and   | bank (10 % spread instead of 25 %),    | built yet.                         |
-   |      |          | 1140 to 1300 (bcs). An rhigh Rb falls to       | and the sizing works to the fast       |                                    |
-   |      |          | 0.75 MOhm at fast, its noise rises to 2.21e-26 | corner.                                |                                    |
-   |      |          | A^2/Hz, and the fast corner is left at about   |                                        |                                    |
-   |      |          | 9.9 dB after losses.                           |                                        |                                    |
+   | R6   | high     | The noise budget took beta = 80 from a probe   | The budget is redone for each corner   | The sizing (study "Front end       |
+   |      |          | that summed two base currents, where the kit   | with the kit's beta, Rb is an rppd     | sizing") runs every point at tt,   |
+   |      |          | gives 630 to 700 (typ), 360 to 400 (wcs) and   | bank (10 % spread instead of 25 %),    | slow and fast with each corner's   |
+   |      |          | 1140 to 1300 (bcs). An rhigh Rb falls to       | and the sizing works to the fast       | own beta and works to the worst    |
+   |      |          | 0.75 MOhm at fast, its noise rises to 2.21e-26 | corner.                                | corner, which is fast: 11.67,      |
+   |      |          | A^2/Hz, and the fast corner is left at about   |                                        | 11.69 and 11.16 dB windowed at tt, |
+   |      |          | 9.9 dB after losses.                           |                                        | slow and fast on the schematic     |
+   |      |          |                                                |                                        | tile, and snr_window_100k holds    |
+   |      |          |                                                |                                        | the extracted tile at every        |
+   |      |          |                                                |                                        | corner. Rb is an rppd bank. The    |
+   |      |          |                                                |                                        | snr_100k row waits for the         |
+   |      |          |                                                |                                        | transient SNR bench.               |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | R7   | high     | A DAC mirror gain of 8 multiplies the          | V_B gets no capacitor, and the sizing  | The sizing study ("Bias DAC        |
-   |      |          | reference noise power by 64, and .noise then   | lowers the mirror gain (1:1 cut the    | sizing", section 3) chose 64       |
-   |      |          | gives an ideal SNR of 10.52 dB at fast instead | fast-corner penalty from 1.14 to       | reference units (1:1), whose bias  |
-   |      |          | of 11.66 dB with a noiseless bias. The planned | 0.27 dB) or filters the mirror gate    | path at VIN is 0.163e-26 A^2/Hz at |
-   |      |          | V_B capacitor sits on about 90 kOhm (1/gm of   | (10 pF gave 12.56 dB).                 | tt against 0.17e-26, without a     |
-   |      |          | Qd), and 30 pF there moves the SNR only from   |                                        | gate filter. The bias-path share   |
-   |      |          | 12.32 to 12.36 dB.                             |                                        | printed by the SNR bench is not    |
-   |      |          |                                                |                                        | built yet.                         |
+   | R7   | high     | A DAC mirror gain of 8 multiplies the          | V_B gets no capacitor, and the sizing  | V_B has no capacitor. The DAC's    |
+   |      |          | reference noise power by 64, and .noise then   | lowers the mirror gain (1:1 cut the    | sizing ("Bias DAC sizing", section |
+   |      |          | gives an ideal SNR of 10.52 dB at fast instead | fast-corner penalty from 1.14 to       | 3) chose 64 reference units (1:1), |
+   |      |          | of 11.66 dB with a noiseless bias. The planned | 0.27 dB) or filters the mirror gate    | and the front end's sizing doubled |
+   |      |          | V_B capacitor sits on about 90 kOhm (1/gm of   | (10 pF gave 12.56 dB).                 | IREF to 640 nA and Qd's current    |
+   |      |          | Qd), and 30 pF there moves the SNR only from   |                                        | (two Qd devices), which takes the  |
+   |      |          | 12.32 to 12.36 dB.                             |                                        | bias group's share of the windowed |
+   |      |          |                                                |                                        | variance (printed by snr_noise,    |
+   |      |          |                                                |                                        | row fe_bias_share) to 5.5, 4.6 and |
+   |      |          |                                                |                                        | 6.2 % at tt, slow and fast on the  |
+   |      |          |                                                |                                        | schematic tile, without a gate     |
+   |      |          |                                                |                                        | filter.                            |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R8   | high     | One row of 137 units of 2.5/10 um is 1.49 mm   | The mirror sequence is folded in       | Met. The folded mirror array (N =  |
    |      |          | long, and 30 pF of MIM with a dummy ring takes | serpentine order into an odd number of | 7 in 3 rows and in 5 rows) is      |
@@ -343,23 +352,30 @@ The faults of this review are listed in table 4.
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | id   | severity | failing case                                   | fix                                    | covered by                         |
    +======+==========+================================================+========================================+====================================+
-   | E1   | high     | At slow, code 127 gives about 700 nA at IBIAS, | The sizing writes a Q0 target for each | The tile's calibration test whose  |
-   |      |          | and the base current's drop across Rb pulls    | corner below the current at code 120   | target lies above the slow         |
-   |      |          | Q0 to Qd from 8 to 5.2, so Q0 reaches only     | there, with the IBIAS pin at or above  | corner's reach, and the sizing's   |
-   |      |          | 3.41 uA. With 470 kOhm of degeneration at the  | 0.3 V, and may change the Q0 to Qd     | constraints. Not built yet.        |
-   |      |          | mirror's input, the IBIAS pin falls under the  | ratio and IREF. Only the mirror's      |                                    |
-   |      |          | DAC's 0.3 V floor above code 107. One Q0       | output device is degenerated.          |                                    |
-   |      |          | target for every corner cannot be bracketed at |                                        |                                    |
-   |      |          | slow.                                          |                                        |                                    |
+   | E1   | high     | At slow, code 127 gives about 700 nA at IBIAS, | The sizing writes a Q0 target for each | The sizing runs each point at one  |
+   |      |          | and the base current's drop across Rb pulls    | corner below the current at code 120   | code (77 chosen) and takes each    |
+   |      |          | Q0 to Qd from 8 to 5.2, so Q0 reaches only     | there, with the IBIAS pin at or above  | corner's Q0 current there as its   |
+   |      |          | 3.41 uA. With 470 kOhm of degeneration at the  | 0.3 V, and may change the Q0 to Qd     | target, within codes 16 to 120 and |
+   |      |          | mirror's input, the IBIAS pin falls under the  | ratio and IREF. Only the mirror's      | with the IBIAS pin at or above 0.3 |
+   |      |          | DAC's 0.3 V floor above code 107. One Q0       | output device is degenerated.          | V at every corner (558 mV at       |
+   |      |          | target for every corner cannot be bracketed at |                                        | slow).                             |
+   |      |          | slow.                                          |                                        | tests/test_sizing_frontend.py      |
+   |      |          |                                                |                                        | holds a calibration at slow whose  |
+   |      |          |                                                |                                        | target lies above the corner's     |
+   |      |          |                                                |                                        | reach to the bracket error.        |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | E2   | medium   | Degeneration alone cannot bring the bias group | The bias group is judged by its share  | The ``fe_bias_share`` row at three |
+   | E2   | medium   | Degeneration alone cannot bring the bias group | The bias group is judged by its share  | The fe_bias_share row at three     |
    |      |          | to its line. At fast the DAC and Qd still gave | of the windowed sampled variance (at   | corners, from the windowed shares  |
-   |      |          | 0.183e-26 A^2/Hz at 100 kHz against 0.18e-26,  | most 8 %). The sizing also takes the   | of ``snr_noise``: 11.3, 10.0 and   |
-   |      |          | and the DAC's density at 10 kHz is about 50 %  | Q0 targets, the device ratio, IREF and | 12.0 % at tt, slow and fast,       |
-   |      |          | above its 100 kHz value.                       | an RC filter between the mirror's      | missed and pending until the       |
-   |      |          |                                                | gates.                                 | sizing. The bias group's density   |
-   |      |          |                                                |                                        | at VIN is 1.3 times its 100 kHz    |
-   |      |          |                                                |                                        | value at 10 kHz.                   |
+   |      |          | 0.183e-26 A^2/Hz at 100 kHz against 0.18e-26,  | most 8 %). The sizing also takes the   | of snr_noise. The front end as     |
+   |      |          | and the DAC's density at 10 kHz is about 50 %  | Q0 targets, the device ratio, IREF and | first built gave 11.3, 10.0 and    |
+   |      |          | above its 100 kHz value.                       | an RC filter between the mirror's      | 12.0 %, and the sizing, which took |
+   |      |          |                                                | gates.                                 | the Q0 targets, the Q0 to Qd ratio |
+   |      |          |                                                |                                        | and IREF, brought it to 5.5, 4.6   |
+   |      |          |                                                |                                        | and 6.2 % on the schematic tile.   |
+   |      |          |                                                |                                        | The gate filter and the mirror's   |
+   |      |          |                                                |                                        | degeneration were weighed and left |
+   |      |          |                                                |                                        | out (study "Front end sizing",     |
+   |      |          |                                                |                                        | section 4).                        |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | E3   | high     | The DAC's bits do not add: the current at code | The mismatch samples after the first   | ``dac_linearity`` in the 40        |
    |      |          | 127 exceeds the sum of its bit currents by     | run the seven pure carry steps, each   | samples of ``dac_monotonic``, and  |

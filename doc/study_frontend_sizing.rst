@@ -68,8 +68,112 @@ P0 margin                   at least 400 mV at every corner (fe_p0_saturated)
 ==========================  ======================================================
 
 Differential evolution runs with seed 1, a population of 2 per field (14),
-Sobol starting points with the front end as first built among them, three
+Sobol starting points with the front end as first built among them, six
 generations, no tolerance stop and no polish, so the run evaluates a fixed
-count of points (64 distinct ones). Four points run at a time. The tile's
-area is checked on the chosen point's layout, because every point of the
-range builds under 80000 um2 (section 5).
+count of points (112 distinct ones). Six points run at a time, and the run
+took 1103 s. A first run of three generations (64 points) chose a point of
+10.86 dB at its worst corner, so the count was doubled. The tile's area is not
+a constraint of the search, because every point of the range builds under
+80000 um2 (section 5).
+
+The noise run of snr_noise holds VOUT where the samples lie (study "Front end
+noise", section 1, as changed here). With reset open VOUT leaks to I_P0 R2,
+where P0 leaves saturation at some points of the range. There the noise came
+from the wrong operating point, and the windowed figure exceeded its own
+matched-filter bound. The bench now sinks a noiseless DC current from VOUT,
+set in three Newton steps from VOUT's resistance at 1 Hz, so that the op sits
+within 20 mV of the mean sampled level. Eight points of the run, all with an
+R1 drop of 0.53 V or more, still exceeded the bound, because Q0 or P0 leaves
+its region during the symbol, and were rejected as failed.
+
+2  Chosen point
+===============
+
+The chosen point and the front end as first built are listed below.
+
+====================  =====================  =====================
+field                 first built            chosen
+====================  =====================  =====================
+LSB (IREF)            5 nA (320 nA)          10 nA (640 nA)
+code at tt            58                     77
+Q0 to Qd              8 : 1                  8 : 2
+Q0 target (uA)        2.15, 1.92, 2.32       2.752, 2.435, 3.043
+R1                    220 kOhm               182 kOhm
+C1                    3.0 pF                 0.155 pF (10.1 um side)
+P0 (W/L)              2/1 um                 6.2/3.1 um
+mirror (W/L)          2/5 um                 2/8.5 um
+front end bias        320 nA                 845 nA
+====================  =====================  =====================
+
+The sizing run's figures of the chosen point, on the schematic tile, are
+listed below. The power is the operating point's, with IREF counted at VDD.
+
+========  ===========  ==========  ==========  =========  =========
+corner    window SNR   bias share  carry-over  Q0         IBIAS pin
+========  ===========  ==========  ==========  =========  =========
+tt        11.67 dB     5.48 %      1.06 %      2.752 uA   728 mV
+slow      11.69 dB     4.55 %      1.56 %      2.435 uA   558 mV
+fast      11.16 dB     6.16 %      0.76 %      3.043 uA   898 mV
+========  ===========  ==========  ==========  =========  =========
+
+The power at tt is 7.01 uW. Each change has its own reason. Two Qd devices
+double Qd's current for the same Q0 current, which halves the mirror's and
+Qd's parts of the noise at VIN, because their referred density goes as
+1/I_Qd. The DAC's part goes as 1/IREF, because the reference units' noise is
+multiplied by the code's gain squared, so the doubled IREF halves it and
+keeps the code near mid range. A 6.2/3.1 um P0 has 9.6 times the gate area of
+the 2/1 um one, which takes its flicker noise from about a fifth of the
+sampled variance to a few percent. A C1 of 0.155 pF lets V1 settle within the
+reset, which takes the carry-over under 2 %. R1 drops 0.50 V at Q0's current at tt,
+against 0.47 V in the front end as first built, and the longer mirror lowers
+the mirror's flicker.
+
+3  Q0's current against power
+=============================
+
+The best worst-corner SNR among the run's points that met every printed
+constraint, for each power, is listed below. The power goes up with the Q0
+current and with the DAC and mirror currents that feed Qd.
+
+==========  ===========  ======  =====  =====  =========
+power (uW)  worst SNR    LSB     code   Qd     bias share
+==========  ===========  ======  =====  =====  =========
+4.50        10.13 dB     7.5     83     3      5.8 %
+5.26        10.67 dB     7.0     72     2      7.9 %
+5.63        10.92 dB     8.0     75     2      7.0 %
+6.43        11.01 dB     9.0     77     2      6.5 %
+6.96        11.13 dB     10.0    78     2      6.2 %
+7.01        11.16 dB     10.0    77     2      6.2 %
+==========  ===========  ======  =====  =====  =========
+
+Each step of 0.5 to 1 uW buys 0.1 to 0.5 dB, and the last uW below the 8 uW
+constraint would buy under 0.2 dB more. One Qd device gives the best SNR of
+the run (11.52 dB at fast), because the 8:1 ratio sets twice the Q0 current
+from the same DAC current, but it costs 9.5 uW.
+
+4  Rejected sizes
+=================
+
+The points that broke a constraint are listed below, by the constraint. A
+point can break more than one.
+
+=================================  ========  ==============================================
+constraint                         points    sizes
+=================================  ========  ==============================================
+carry-over over 2 %                67        every C1 side of 20 um or more (0.6 pF), and
+                                             15 of 37 from 12 to 20 um
+bias share over 8 %                29        LSB of 5 to 7 nA, and one Qd at most codes
+power over 8 uW                    4         one Qd at codes over 100
+failed (bound or bias)             10        R1 drop of 0.53 V or more (8), and a front end
+                                             bias above 1000 nA (2)
+=================================  ========  ==============================================
+
+The plan's RC filter between the mirror's gates and the degeneration of the
+mirror's output device were left out of the search. With two Qd devices and
+IREF at 640 nA the bias group is 4.6 to 6.2 % without them. The mirror's gate
+sits on 1/gm of its input device, about 50 kOhm at 850 nA, so a filter whose
+corner lies under the 10 kHz decade (half the sampled variance) needs
+megaohms of rhigh and picofarads of MIM. Degeneration of the output device
+alone in weak inversion needs that device e^(I R / n V_T) times wider than the
+input for the same ratio, and the ratio then moves with the rhigh corner.
+

@@ -330,11 +330,13 @@ def test_op_currents_follow_the_printed_voltages():
     # (1200 - 727.709) mV / 219.939 kOhm = 2.1474 uA, (1200 - 1141.91) mV /
     # 99.991 kOhm = 0.58095 uA, (634.958 - 630.545) mV / 999.935 kOhm = 4.413 nA,
     # so beta = 2147.4 / 3.413 = 629.2.
+    # The case was printed by the front end as first built, so its banks are
+    # those of that block, not of today's parameter set.
     op = printed("op_tt_extracted.txt")
-    params = cells.load(os.path.join(ROOT, "params", "frontend.py"))
-    q0 = (1200.0 - op["q0_vce_mv"]) / params.r1.value_ohm * 1e3
-    p0 = (1200.0 - op["vs2_mv"]) / params.rs2.value_ohm * 1e3
-    base = (op["vb_mv"] - op["vin_mv"]) / params.rb.value_ohm * 1e6 - frontend.SENSOR_BIAS_A * 1e9
+    r1_ohm, rs2_ohm, rb_ohm = 219.939e3, 99.991e3, 999.935e3
+    q0 = (1200.0 - op["q0_vce_mv"]) / r1_ohm * 1e3
+    p0 = (1200.0 - op["vs2_mv"]) / rs2_ohm * 1e3
+    base = (op["vb_mv"] - op["vin_mv"]) / rb_ohm * 1e6 - frontend.SENSOR_BIAS_A * 1e9
     assert op["q0_ua"] == pytest.approx(q0, rel=0.002)
     assert op["p0_ua"] == pytest.approx(p0, rel=0.002)
     assert op["q0_beta"] == pytest.approx(op["q0_ua"] * 1e3 / base, rel=0.01)

@@ -336,7 +336,11 @@ def test_groups_of_the_schematic_tile():
     text = schematic(PARAMS)
     groups = noise.tile_groups(text, tile.CELL, tile.find_tile_devices(text))
     counts = {name: sum(device.count for device in getattr(groups, name)) for name in groups.__dataclass_fields__}
-    assert counts == {"rb": 49, "q0": 8, "qd": 1, "mirror": 8, "dac": 460, "r1": 10, "p0": 1, "rs2": 5, "r2": 23}
+    front = PARAMS.frontend
+    assert counts == {"rb": front.rb.segments, "q0": front.q0_devices, "qd": front.qd_devices,
+                      "mirror": front.mirror_fingers * (1 + front.mirror_gain), "dac": 460, "r1": front.r1.segments,
+                      "p0": front.p0_fingers, "rs2": front.rs2.segments, "r2": front.r2.segments}
+    assert counts["rb"] == 49 and counts["r2"] == 23
     prefixes = groups.prefixes()
     assert prefixes["sensor"] == ("xsensor.",)
     assert prefixes["p0"] == ("xdut.xfrontend.xdevices_fe_p0.xp0.",)

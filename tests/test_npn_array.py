@@ -162,7 +162,7 @@ def test_schematic_of_q0_and_qd():
     assert npn_array.schematic(params) == (
         ".subckt npn_q0_qd V1 VIN VB VSS\n"
         "XQ0 V1 VIN VSS VSS npn13G2 Nx=1 m=8\n"
-        "XQd VB VB VSS VSS npn13G2 Nx=1 m=1\n"
+        "XQd VB VB VSS VSS npn13G2 Nx=1 m=2\n"
         ".ends npn_q0_qd\n")
 
 

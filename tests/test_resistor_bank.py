@@ -221,7 +221,7 @@ MODULES = {
     "res_rppd_1meg":      (49, 39.91),
     "res_rhigh_1meg":     (23, 29.30),
     "res_rhigh_100k":     (5, 13.42),
-    "res_rhigh_r1":       (10, 14.77),
+    "res_rhigh_r1":       (9, 13.57),
     "res_rppd_odd":       (8, 9.51),
     "res_rhigh_odd":      (2, 15.53),
     "res_case_even":      (4, 9.57),

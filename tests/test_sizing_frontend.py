@@ -140,6 +140,7 @@ def test_one_point_against_a_direct_run_of_the_bench(tmp_path, monkeypatch, caps
     figures = sizing.corner_figures(str(tmp_path / "tt"), "tt", params, point.code)
 
     targets = dict(sizing.UNSET_TARGETS, tt=figures["q0_ua"])
+    (tmp_path / "bench").mkdir()
     noising = bench("snr_noise")
     monkeypatch.setattr(noising, "PARAMS", dataclasses.replace(params, q0_target_ua=targets))
     code, output = whole_run_with(noising, tmp_path / "bench", monkeypatch, capsys,
