@@ -177,3 +177,65 @@ megaohms of rhigh and picofarads of MIM. Degeneration of the output device
 alone in weak inversion needs that device e^(I R / n V_T) times wider than the
 input for the same ratio, and the ratio then moves with the rhigh corner.
 
+
+5  Rebuilt front end and tile
+=============================
+
+The front end was rebuilt at the chosen sizes and the tile around it. Rb moved
+into the caps' row and the inverter into the resistors' row, so that the
+longer mirror does not widen the block, and the top row keeps a width of at
+least 180 um, because a tile built with every size at the low end of the range
+fell to 34.8 % Activ against the 35 % of rule AFil.g. Builds at the chosen
+point, at the top and at the bottom of every range, and at a mixed point
+passed signoff's drc (with the density rules) and lvs. Their areas are listed
+below, from signoff's LVS.
+
+=====================  ==================  ==================  ==========
+build                  front end (um)      tile (um)           tile (um2)
+=====================  ==================  ==================  ==========
+chosen point           194.39 x 158.20     385.01 x 172.72     66499
+every size at the top  216.75 x 162.00     407.37 x 174.80     71208
+every size at bottom   180.00 x 154.00     370.62 x 172.72     64013
+=====================  ==================  ==================  ==========
+
+The figures of the extracted tile at the chosen point, in a ``signoff run
+signoff/readout.toml`` of this tree outside CI (6 cores, 2026-12-21), are
+listed below. The windowed SNR lies within 0.13 dB of the sizing run's
+schematic figure at every corner.
+
+========  ==========  ===========  ==========  ==========  ==========  ==========
+corner    window SNR  from 1 Hz    matched     bias share  carry-over  flicker
+========  ==========  ===========  ==========  ==========  ==========  ==========
+tt        11.66 dB    11.48 dB     12.05 dB    5.50 %      1.24 %      5.5 %
+slow      11.71 dB    11.48 dB     12.00 dB    4.56 %      1.69 %      7.1 %
+fast      11.29 dB    11.13 dB     11.86 dB    6.17 %      0.81 %      4.9 %
+========  ==========  ===========  ==========  ==========  ==========  ==========
+
+The same run gave a power of 7.10 uW at tt (the row allows 10 uW), a tile of
+66499 um2 (80000 um2), Q0 margins of 557.9, 388.2 and 768.0 mV and P0 margins
+of 693.2, 567.5 and 844.4 mV at tt, slow and fast, and the calibrated code 77
+at every corner. The DAC's rows hold at the LSB of 10 nA: DNL of 0.005 LSB
+or less, INL of 0.157 LSB or less, compliance of 1.48 % or less, and all 40
+mismatch samples monotonic. Rb is now 55 % of the sampled variance at tt and
+Q0 29 %, so the front end sits near the limit that the sensor model's 1 MOhm
+sets, and the 1 MHz figures stay under 0.4 dB (Rb alone allows 4.2 to
+5.0 dB).
+
+6  Checks and misses
+====================
+
+``tests/test_sizing_frontend.py`` holds one point of the sizing against a
+direct run of the snr_noise testbench on the same schematic (the windowed
+SNR within 0.02 dB and the bias share within 1 %), a constraint just past and
+on each bound, the worst corner in either order, a failed point, a rerun of
+the search with the same seed on a synthetic evaluation that writes the same
+module, and a calibration at slow whose target lies above that corner's
+reach. A second run of the three-generation search with seed 1, before the
+hold of VOUT was added, wrote the same module byte for byte.
+
+Two misses are listed in the tests. The DAC's own sizing ran at 5 nA and has
+not been run at the 10 nA that this sizing chose, although the DAC's rows are
+judged at 10 nA in CI (``tests/test_sizing.py``). On the schematic tile the
+sized front end keeps 0.18 % of the step from two symbols back, where the
+first-built one kept under 0.01 % (``tests/test_carry_over.py``). On the
+extracted tile that share is under 0.001 %.

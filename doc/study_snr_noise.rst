@@ -91,6 +91,12 @@ density falls by 5 or more over the sweep's first decade counts as flicker.
 2  Operating point and step
 ===========================
 
+These figures are of the front end as first built. Its sizing since then
+changed the testbench in one way: the noise run now holds VOUT at the level of
+the samples with a noiseless DC current, because with reset open VOUT leaks
+to I_P0 R2, where P0 left saturation at some sizes (study "Front end sizing",
+section 1). The sized front end's figures are in that study.
+
 The figures of sections 2 to 7 come from ``signoff sim`` runs of snr_noise and
 carry_over on the extracted tile, one corner on each core, on 2026-12-21,
 made while the testbenches were written and before later changes that left

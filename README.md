@@ -135,7 +135,7 @@ signoff does not run the kit's antenna rules, so `make antenna` runs them with t
 
 At each review, random parameter sets of every primitive are drawn on the 5 nm grid with a new seed, built, and run through the kit's LVS deck, the own checks, and signoff's drc, lvs and pex by `python3 benches/studies/random_draws.py --seed N`. The draws are a score outside CI. The runs so far and the faults they found are reported in "Random parameter draws of the primitives".
 
-The bias DAC's unit, reference ratio, cascode and replica bottom are sized outside CI by `python3 -m goose_bias.sizing.dac --seed 1`, which writes params/sizing/dac.py and is reported in "Bias DAC sizing".
+The bias DAC's unit, reference ratio, cascode and replica bottom are sized outside CI by `python3 -m goose_bias.sizing.dac --seed 1`, which writes params/sizing/dac.py and is reported in "Bias DAC sizing". The front end, the DAC's LSB and the tile's Q0 targets are sized outside CI by `python3 -m goose_bias.sizing.frontend --seed 1` (about 18 minutes on 6 cores), which writes params/sizing/frontend.py and is reported in "Front end sizing".
 
 ### 4.1 Own checks
 
@@ -246,7 +246,7 @@ The kit's LVS deck removes a MIM whose plates sit on one net before it compares,
 
 ## 11 Bias DAC
 
-bias_dac is a 7-bit binary NMOS current sink with an LSB of 5 nA. The reference current IREF enters a diode-connected group of 64 units, so the mirror gain is 1:1 and mid code is 320 nA. Bit k has 2^k mirror units, 2^k cascode fingers and 2^k switch units, so every cascode finger carries one unit's current and holds its mirror drain at the same voltage in every bit. The switches, driven by D0 to D6, join the cascode drains to IOUT.
+bias_dac is a 7-bit binary NMOS current sink with an LSB of 10 nA, which the front end's sizing chose (see "Front end sizing"). The reference current IREF enters a diode-connected group of 64 units, so the mirror gain is 1:1 and mid code is 640 nA. Bit k has 2^k mirror units, 2^k cascode fingers and 2^k switch units, so every cascode finger carries one unit's current and holds its mirror drain at the same voltage in every bit. The switches, driven by D0 to D6, join the cascode drains to IOUT.
 
 The cascode gate VCAS comes from a replica stack, a cascode finger on a bottom device made of two 0.3/10 um transistors in series. The bottom device is much weaker than a unit, so the mirror drains sit well above the reference diode's own voltage, where a unit's current hardly moves with its drain. One more unit on the mirror's gate sinks the input of a PMOS turnaround from VDD, whose output feeds the replica one unit's current. The offset between the drains and the reference diode, and the mismatch of the turnaround, change every bit together, which is a gain error that the front end's calibration absorbs.
 
@@ -254,7 +254,7 @@ The ports are listed below.
 
 | port     | direction | function                                            |
 |----------|-----------|-----------------------------------------------------|
-| IREF     | input     | reference current, 320 nA sunk into the block       |
+| IREF     | input     | reference current, 640 nA sunk into the block       |
 | D0 to D6 | input     | code, 0 V or VDD                                    |
 | IOUT     | output    | output current, sunk, for 0.3 V to 1.0 V at the pin |
 | VDD      | supply    | the turnaround and its NWell                        |
@@ -274,17 +274,17 @@ Each cell's parameter module takes its part from params/bias_dac.py, so the cell
 
 ### 11.1 Figures
 
-The figures below come from the specification's benches on the extracted block, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of this tree (2 cores, 2026-12-21). The run of the tree before the mismatch samples were cut to the carries, on 2026-12-20, gave the same corner figures to the last printed digit. dac_linearity holds IOUT at 0.7 V. At the three corners and in the first mismatch sample it sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks fifteen codes against separate operating points, the six spot codes 0, 1, 63, 64, 126 and 127 and both sides of every major carry. Every later mismatch sample runs only codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64 and 127, each as its own operating point, and judges monotonicity from the seven carry steps from 2^k - 1 to 2^k. The bits do not add exactly (code 127 exceeds the sum of its bit currents by about 0.3 LSB), but that excess only enlarges a step that has higher bits set, so the smallest step lies at a pure carry. A full sweep fails when its smallest step and its smallest carry step differ by more than 0.01 LSB. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
+The figures below come from the specification's benches on the extracted block, in a `signoff run signoff/readout.toml` of this tree outside CI (6 cores, 2026-12-21), with the LSB at 10 nA. The units were sized at 5 nA ("Bias DAC sizing"), and that sizing has not been run again at 10 nA, a listed miss of tests/test_sizing.py. dac_linearity holds IOUT at 0.7 V. At the three corners and in the first mismatch sample it sweeps all 128 codes in one DC sweep whose code bits come from bench sources, and checks fifteen codes against separate operating points, the six spot codes 0, 1, 63, 64, 126 and 127 and both sides of every major carry. Every later mismatch sample runs only codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64 and 127, each as its own operating point, and judges monotonicity from the seven carry steps from 2^k - 1 to 2^k. The bits do not add exactly (code 127 exceeds the sum of its bit currents by about 0.3 LSB), but that excess only enlarges a step that has higher bits set, so the smallest step lies at a pure carry. A full sweep fails when its smallest step and its smallest carry step differ by more than 0.01 LSB. dac_compliance holds code 64 and sweeps IOUT from 0.3 V to 1.0 V in 15 points. The LSB is the endpoint LSB, (I127 - I0) / 127.
 
 | corner | DNL (LSB) | INL (LSB) | smallest step (LSB) | compliance (%) | MSB drain (mV) | reference diode (mV) | code 64 (nA) | code 0 (nA) |
 |--------|-----------|-----------|---------------------|----------------|----------------|----------------------|--------------|-------------|
-| tt     | 0.0036    | 0.114     | 0.996               | 0.606          | 222.3          | 91.9                 | 354.1        | 0.49        |
-| slow   | 0.0025    | 0.074     | 0.998               | 0.765          | 266.3          | 122.6                | 352.8        | 0.02        |
-| fast   | 0.0046    | 0.141     | 0.996               | 0.988          | 178.9          | 63.8                 | 374.1        | 4.23        |
+| tt     | 0.0035    | 0.112     | 0.997               | 0.768          | 253.4          | 113.4                | 702.4        | 0.49        |
+| slow   | 0.0021    | 0.067     | 0.998               | 1.478          | 296.9          | 144.5                | 707.4        | 0.02        |
+| fast   | 0.0050    | 0.157     | 0.995               | 0.815          | 208.6          | 84.1                 | 712.6        | 4.24        |
 
-The limits are 0.5 LSB of DNL, 1 LSB of INL and 2 % of compliance, so every row holds with margin. The project's own row dac_drain_level holds the MSB mirror drain at or above 130 mV at every corner. The code 64 current lies 10 to 17 % above 320 nA, which is the common gain error described above. Code 0 is the leakage of the 127 off switches (0.73 LSB at fast). It grows with the number of switches that are off, in step with the code, so it moves the gain and the offset but not the DNL.
+The limits are 0.5 LSB of DNL, 1 LSB of INL and 2 % of compliance, so every row holds with margin. The project's own row dac_drain_level holds the MSB mirror drain at or above 130 mV at every corner. The code 64 current lies 10 to 11 % above 640 nA, which is the common gain error described above. Code 0 is the leakage of the 127 off switches (0.38 LSB at fast). It grows with the number of switches that are off, in step with the code, so it moves the gain and the offset but not the DNL.
 
-The 40 mismatch samples at tt were all monotonic, with a smallest carry step of 0.513 LSB (sample 16, into code 32). Sample 1, the one full sweep among them, reached a DNL of 0.42 LSB and an INL of 0.33 LSB, and its smallest swept step of 0.5804 LSB lay at the carry into code 64, 0.00005 LSB from the same step measured at separate operating points. In the earlier form of the bench, which swept every sample, the 40 samples reached a DNL of up to 0.56 LSB and an INL of up to 0.48 LSB. The specification judges DNL and INL at the three corners without mismatch and monotonicity in the samples, so no row is missed. Holding the DNL within 0.5 LSB in every sample, with the sizing's margin of z = 4, would need half the unit spread, which is about four times the unit area.
+The 40 mismatch samples at tt were all monotonic, with a smallest carry step of 0.522 LSB (sample 20, into code 64). Sample 1, the one full sweep among them, reached a DNL of 0.41 LSB and an INL of 0.32 LSB, and its smallest swept step of 0.5922 LSB lay at the carry into code 64, 0.00003 LSB from the same step measured at separate operating points. At 5 nA, in the earlier form of the bench, which swept every sample, the 40 samples reached a DNL of up to 0.56 LSB and an INL of up to 0.48 LSB. The specification judges DNL and INL at the three corners without mismatch and monotonicity in the samples, so no row is missed. Holding the DNL within 0.5 LSB in every sample, with the sizing's margin of z = 4, would need half the unit spread, which is about four times the unit area.
 
 ### 11.2 Planted faults
 
@@ -300,30 +300,30 @@ In the same CI run all three were caught. The LVS of the cut mirror found the MS
 
 ## 12 Front end
 
-frontend is the integrating voltage amplifier that turns the sensor's 300 pA step into a step at VOUT for a later comparator. Q0, a group of 8 npn13G2 devices with its emitters on VSS, senses VIN. Its bias diode Qd, one device at the centre of the same array, sets V_B, and Rb (1 MOhm of rppd) joins V_B to VIN, so Q0 carries about eight times Qd's current less the drop of its base current across Rb. A PMOS mirror turns the current that the DAC sinks out of IBIAS into Qd's current. R1 (220 kOhm of rhigh) loads Q0 and sets a first-stage gain of about 18, and C1 (3 pF) limits that node's noise bandwidth. The second stage P0 (2/1 um) with its source degeneration Rs2 (100 kOhm) drives its current into R2 (1 MOhm) and C2 (10 pF), so R2 C2 is 10 us, one symbol. A transmission gate resets VOUT to VRST while RST is high, and an inverter inside the block makes the gate's complement RSTB. VIN is not reset, because its time constant (about 0.23 us) is far shorter than a symbol.
+frontend is the integrating voltage amplifier that turns the sensor's 300 pA step into a step at VOUT for a later comparator. Q0, a group of 8 npn13G2 devices with its emitters on VSS, senses VIN. Its bias diode Qd, two devices at the centre of the same array, sets V_B, and Rb (1 MOhm of rppd) joins V_B to VIN, so Q0 carries about four times Qd's current less the drop of its base current across Rb. A PMOS mirror (2/8.5 um) turns the current that the DAC sinks out of IBIAS into Qd's current. R1 (182 kOhm of rhigh) loads Q0 and sets a first-stage gain of about 19, and C1 (0.155 pF) lets V1 settle within the reset. The second stage P0 (6.2/3.1 um) with its source degeneration Rs2 (100 kOhm) drives its current into R2 (1 MOhm) and C2 (10 pF), so R2 C2 is 10 us, one symbol. These sizes come from the front end's sizing ("Front end sizing"). A transmission gate resets VOUT to VRST while RST is high, and an inverter inside the block makes the gate's complement RSTB. VIN is not reset, because its time constant (about 0.23 us) is far shorter than a symbol.
 
 The ports are listed below.
 
 | port  | direction | function                                                         |
 |-------|-----------|------------------------------------------------------------------|
 | VIN   | inout     | sensor node                                                      |
-| IBIAS | input     | bias current, 320 nA at the planned point, sunk by bias_dac      |
+| IBIAS | input     | bias current, 845 nA at the sized point at tt, sunk by bias_dac  |
 | RST   | input     | reset, active high, 0 V or VDD                                   |
 | VRST  | input     | reset level of VOUT (0.3 V in the testbenches)                   |
 | VOUT  | output    | integrator output, sampled at the end of each symbol             |
 | VDD   | supply    | R1, Rs2, the mirror, the reset gate's PMOS half and the inverter |
 | VSS   | supply    | emitters, R2, C1, C2, rings and substrate                        |
 
-The block places twelve library cells and nothing else but wiring. They are listed below. Each cell's parameter module takes its part from params/frontend.py, so the cell that is signed off alone is the one the block places. R1 is 220 kOhm instead of the starting value of 100 kOhm, because R1 must drop P0's V_SG and its degeneration at Q0's current, and C2 is 10 pF instead of 100 fF, so that R2 C2 is one symbol. The reset gate and the inverter are 1.5 um wide because the kit's antenna rule Ant.e counts the MIM bottom plates on VSS against the gate area of the VSS-tied dummies, and at 0.5 um those 0.13 um dummies reached a ratio of 36200 against 20000.
+The block places twelve library cells and nothing else but wiring. They are listed below. Each cell's parameter module takes its part from params/frontend.py, so the cell that is signed off alone is the one the block places. R1 is 182 kOhm instead of the starting value of 100 kOhm, because R1 must drop P0's V_SG and its degeneration at Q0's current (0.50 V at tt), and C2 is 10 pF instead of 100 fF, so that R2 C2 is one symbol. The reset gate and the inverter are 1.5 um wide because the kit's antenna rule Ant.e counts the MIM bottom plates on VSS against the gate area of the VSS-tied dummies, and at 0.5 um those 0.13 um dummies reached a ratio of 36200 against 20000.
 
 | cell                | contents                                                              |
 |---------------------|-----------------------------------------------------------------------|
-| npn_q0_qd           | Q0 (8 devices, collector V1, base VIN) and Qd (1, on VB) at the centre |
+| npn_q0_qd           | Q0 (8 devices, collector V1, base VIN) and Qd (2, on VB) at the centre |
 | res_rppd_1meg       | Rb, VB to VIN                                                         |
 | res_rhigh_r1        | R1, VDD to V1                                                         |
 | res_rhigh_100k      | Rs2, VDD to VS2                                                       |
 | res_rhigh_1meg      | R2, VOUT to VSS                                                       |
-| cap_3p              | C1, V1 to VSS, no dummy ring                                          |
+| cap_c1              | C1, V1 to VSS, no dummy ring                                          |
 | cap_10p             | C2, VOUT to VSS, no dummy ring                                        |
 | devices_fe_mirror   | PMOS mirror, MIN on IBIAS and MOUT to VB, ABBA, in its own NWell      |
 | devices_fe_p0       | P0, in its own NWell                                                  |
@@ -331,31 +331,31 @@ The block places twelve library cells and nothing else but wiring. They are list
 | devices_fe_reset_p  | the reset gate's PMOS half, in a switch ring and NWell                |
 | devices_fe_inverter | the RST inverter, in a switch ring and NWell                          |
 
-The caps sit in the bottom row, the resistor banks above them with the three small arrays of P0 and the reset gate stacked at their side, and the npn array, the mirror and the inverter in the top row. Each part keeps its own ring. A resistor bank's ends and every ring are carried up on Metal2 into the channel above their row, where they become short Metal3 buses. From there, and from the device arrays' Metal3 buses and the npn array's Metal3 tracks, each net runs on Metal4 straps to one Metal5 trunk, and the ports are Metal5 pins at the top edge. No trunk crosses a cap, because the caps' bottom plates are Metal5. The top plates leave the caps on TopMetal1 and drop onto their trunks through TopVia1 in the channel above the caps. This routing is shared with bias_dac. RST carries an antenna diode in both arrays it reaches, because the tile will wire it across its width, and RSTB, an inverter drain, needs none.
+The caps and Rb sit in the bottom row, the other banks above them with the stack of P0 and the reset gate and the inverter at their side, and the npn array and the mirror in the top row. The top row is at least 180 um wide, because a tile built with every front end size at the low end of its range fell to 34.8 % Activ against the 35 % of rule AFil.g. Each part keeps its own ring. A resistor bank's ends and every ring are carried up on Metal2 into the channel above their row, where they become short Metal3 buses. From there, and from the device arrays' Metal3 buses and the npn array's Metal3 tracks, each net runs on Metal4 straps to one Metal5 trunk, and the ports are Metal5 pins at the top edge. No trunk crosses a cap, because the caps' bottom plates are Metal5. The top plates leave the caps on TopMetal1 and drop onto their trunks through TopVia1 in the channel above the caps. This routing is shared with bias_dac. RST carries an antenna diode in both arrays it reaches, because the tile will wire it across its width, and RSTB, an inverter drain, needs none.
 
 ### 12.1 Figures
 
-The figures below come from the project's two front end testbenches on the extracted block, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of this tree (2 cores, 2026-12-21). A run with frontend alone outside CI gave the same figures to the last printed digit. The testbenches sink IBIAS with a 320 nA current source and put the sensor model of `benches/sensor.sp` on VIN, whose 133 kOhm far end is held at VIN's own operating point. frontend_op holds RST at VDD and VRST at 0.3 V. Q0's V_CE,sat is the V_CE at which a lone npn13G2 of Q0's size at Q0's own V_BE carries 1 % less than at 1.0 V, and P0's V_DS,sat is the PSP model's own vdss. The operating point is listed below, in mV unless marked.
+The figures below come from the project's two front end testbenches on the extracted block, in a `signoff run signoff/readout.toml` of this tree outside CI (6 cores, 2026-12-21). The testbenches sink IBIAS with an 845 nA current source, the DAC's current at the sized code at tt, and put the sensor model of `benches/sensor.sp` on VIN, whose 133 kOhm far end is held at VIN's own operating point. frontend_op holds RST at VDD and VRST at 0.3 V. Q0's V_CE,sat is the V_CE at which a lone npn13G2 of Q0's size at Q0's own V_BE carries 1 % less than at 1.0 V, and P0's V_DS,sat is the PSP model's own vdss. The operating point is listed below, in mV unless marked.
 
 | corner | Q0 (uA) | Qd (uA) | VIN   | Q0 V_CE | Q0 V_CE,sat | Q0 margin | P0 (uA) | P0 V_SD | P0 V_DS,sat | P0 margin | VOUT at reset | IBIAS pin | beta | r_pi (MOhm) |
 |--------|---------|---------|-------|---------|-------------|-----------|---------|---------|-------------|-----------|---------------|-----------|------|-------------|
-| tt     | 2.147   | 0.317   | 630.5 | 727.7   | 141.6       | 586.1     | 0.581   | 841.7   | 128.0       | 713.6     | 300.3         | 823.4     | 629  | 7.75        |
-| slow   | 1.921   | 0.313   | 635.6 | 552.7   | 141.9       | 410.9     | 0.539   | 712.2   | 126.9       | 585.3     | 300.5         | 655.2     | 358  | 4.93        |
-| fast   | 2.316   | 0.320   | 626.4 | 937.0   | 141.4       | 795.6     | 0.468   | 984.8   | 123.5       | 861.3     | 300.0         | 993.9     | 1159 | 13.24       |
+| tt     | 2.750   | 0.840   | 637.1 | 699.5   | 141.7       | 557.9     | 0.728   | 826.8   | 133.6       | 693.2     | 300.4         | 728.0     | 639  | 6.15        |
+| slow   | 2.421   | 0.833   | 641.7 | 530.1   | 141.9       | 388.2     | 0.644   | 698.9   | 131.4       | 567.5     | 300.7         | 558.9     | 362  | 3.96        |
+| fast   | 2.999   | 0.845   | 633.3 | 909.5   | 141.5       | 768.0     | 0.620   | 973.2   | 128.8       | 844.4     | 300.1         | 899.6     | 1175 | 10.37       |
 
-The project's own rows hold Q0's margin at or above 0 mV (fe_q0_active) and P0's at or above 400 mV (fe_p0_saturated) at every corner. P0's bound covers the rise of VOUT over a symbol, because the margin is taken with VOUT at the reset level and VOUT climbs toward I_P0 R2 during integration, by up to about 0.37 V at slow. The least margins are both at slow, 410.9 mV for Q0 and 185 mV above its bound for P0. The IBIAS pin sits at 994 mV at fast, at the top of the 0.3 V to 1.0 V over which bias_dac's compliance is held.
+The project's own rows hold Q0's margin at or above 0 mV (fe_q0_active) and P0's at or above 400 mV (fe_p0_saturated) at every corner. P0's bound covers the rise of VOUT over a symbol, because the margin is taken with VOUT at the reset level and VOUT climbs toward I_P0 R2 during integration, by up to about 0.50 V at slow. The least margins are both at slow, 388.2 mV for Q0 and 168 mV above its bound for P0. The IBIAS pin sits at 900 mV at fast, inside the 0.3 V to 1.0 V over which bias_dac's compliance is held.
 
 frontend_step runs eight 10 us symbols at 100 kHz with the sensor stepping between its two states in the fixed order 0, 1, 1, 0, 0, 1, 1, 0. RST is high for the first 200 ns of each symbol, with 50 ns edges, and VOUT is sampled 10 ns before each reset. The first two symbols are dropped, and mu0 and mu1 are the means of the kept samples of each state. The hand figure is -300 pA x R_in x gm_Q0 R1 x Gm2 x R2 x (1 - exp(-t_s / R2 C2)) from the testbench's own operating point, with R_in = 133 kOhm || Rb || r_pi, Gm2 = gm_P0 / (1 + gm_P0 Rs2) and t_s = 9.715 us from the end of reset. The step of each corner is listed below.
 
 | corner | mu0 (mV) | mu1 (mV) | mu1 - mu0 (mV) | hand (mV) | ratio | first stage gain | R2 C2 (us) |
 |--------|----------|----------|----------------|-----------|-------|------------------|------------|
-| tt     | 472.653  | 470.955  | -1.698         | -1.976    | 0.859 | 17.8             | 10.0       |
-| slow   | 487.075  | 485.466  | -1.608         | -1.944    | 0.827 | 19.9             | 13.7       |
-| fast   | 338.744  | 337.345  | -1.399         | -1.553    | 0.901 | 14.5             | 6.8        |
+| tt     | 563.508  | 561.538  | -1.970         | -2.218    | 0.888 | 18.9             | 10.0       |
+| slow   | 553.491  | 551.637  | -1.854         | -2.106    | 0.880 | 20.8             | 13.7       |
+| fast   | 425.175  | 423.511  | -1.664         | -1.833    | 0.908 | 15.5             | 6.8        |
 
-The step is negative, because more current out of VIN lowers Q0's current, raises V1 and cuts P0's current. The row fe_step_sense holds that sense at every corner, and fe_step_ratio holds the ratio at tt between 0.8 and 1.25, which a factor of 2 in the gain chain or an exchanged sense would leave. The hand figure leaves out the settling of V1 (R1 C1 is 0.66 us) and of VIN after each state change, and P0's output resistance in parallel with R2, so the simulated step falls 10 to 17 % short of it. A sample keeps about 5 % of the previous symbol's step, because V1 settles during the first part of each integration, and the order of the states cancels that share out of mu1 - mu0.
+The step is negative, because more current out of VIN lowers Q0's current, raises V1 and cuts P0's current. The row fe_step_sense holds that sense at every corner, and fe_step_ratio holds the ratio at tt between 0.8 and 1.25, which a factor of 2 in the gain chain or an exchanged sense would leave. The hand figure leaves out the settling of VIN after each state change and P0's output resistance in parallel with R2, so the simulated step falls 9 to 12 % short of it. A sample keeps 0.8 to 1.7 % of the previous symbol's step (carry_over, section 13.2), and the order of the states cancels that share out of mu1 - mu0.
 
-The input pole of the sensor model, 1 / (2 pi (133 kOhm || 1 MOhm) 2 pF), is 677.9 kHz, beside the figure of about 600 kHz of "A SiGe BiCMOS amplifier for spin-qubits low-frequency readout" (section 3.3.3), which is a comparison only. With Q0's r_pi in parallel it is 688.2, 694.1 and 683.9 kHz at tt, slow and fast (see "Input pole").
+The input pole of the sensor model, 1 / (2 pi (133 kOhm || 1 MOhm) 2 pF), is 677.9 kHz, beside the figure of about 600 kHz of "A SiGe BiCMOS amplifier for spin-qubits low-frequency readout" (section 3.3.3), which is a comparison only. With Q0's r_pi in parallel it is 690.9, 698.0 and 685.6 kHz at tt, slow and fast on the sized front end (the study "Input pole" holds the figures of the front end as first built).
 
 ### 12.2 Planted fault
 
@@ -371,7 +371,7 @@ The ports are listed below.
 |--------|-----------|------------------------------------------------------------|
 | VDD    | supply    | both blocks                                                |
 | VSS    | supply    | both blocks and the tile's ring                            |
-| IREF   | input     | the DAC's reference current (40 nA in the testbenches)     |
+| IREF   | input     | the DAC's reference current (640 nA in the testbenches)    |
 | D0..D6 | input     | the DAC's code, D0 the LSB                                 |
 | VIN    | inout     | sensor node                                                |
 | RST    | input     | reset, active high                                         |
@@ -382,65 +382,65 @@ The floorplan is drawn from the blocks' own sizes, as listed below. The tile's a
 
 | part                                  | size (um)       | area (um2) | share of the tile |
 |---------------------------------------|-----------------|------------|-------------------|
-| bias_dac                              | 178.62 x 159.92 | 28565      | 43.7 %            |
-| frontend                              | 164.88 x 170.97 | 28190      | 43.1 %            |
-| ring, strap channel and gaps          |                 | 8575       | 13.1 %            |
-| readout_tile                          | 355.50 x 183.77 | 65330      | 100 %             |
+| bias_dac                              | 178.62 x 159.92 | 28565      | 43.0 %            |
+| frontend                              | 194.39 x 158.20 | 30752      | 46.2 %            |
+| ring, strap channel and gaps          |                 | 7182       | 10.8 %            |
+| readout_tile                          | 385.01 x 172.72 | 66499      | 100 %             |
 
-The tile is the finished layout, so signoff holds it to the kit's density rules as well (density = true), and it takes its fill from the kit's own filler script, libs.tech/klayout/tech/scripts/filler.py, which `make` calls as the kit ships it. That script fills only the hole of a seal ring on EdgeSeal, which a tile does not have, so `goose_bias/fill.py` draws a frame on EdgeSeal around the tile for the filler's run and takes it away after. The build fails when the filler leaves a fill layer empty or places fill outside the tile. The fill alone left Metal1 at 33 % of the tile against the 35 % of rule M1.j, and the ring lifts it to 37.0 %. A count of the filled GDS with klayout.db gave the global densities below, in percent, against the kit's minimum.
+The tile is the finished layout, so signoff holds it to the kit's density rules as well (density = true), and it takes its fill from the kit's own filler script, libs.tech/klayout/tech/scripts/filler.py, which `make` calls as the kit ships it. That script fills only the hole of a seal ring on EdgeSeal, which a tile does not have, so `goose_bias/fill.py` draws a frame on EdgeSeal around the tile for the filler's run and takes it away after. The build fails when the filler leaves a fill layer empty or places fill outside the tile. The fill alone left Metal1 at 33 % of the tile as first built against the 35 % of rule M1.j, and the ring lifts it to 37.3 % in the sized tile. A count of the sized tile's filled GDS with klayout.db (drawn and fill shapes merged, over the bounding box, on 2026-12-21) gave the global densities below, in percent, against the kit's minimum.
 
 | layer     | Activ | GatPoly | Metal1 | Metal2 | Metal3 | Metal4 | Metal5 | TopMetal1 | TopMetal2 |
 |-----------|-------|---------|--------|--------|--------|--------|--------|-----------|-----------|
-| density   | 35.7  | 23.2    | 37.0   | 37.8   | 39.9   | 37.2   | 45.2   | 48.6      | 45.3      |
+| density   | 35.8  | 23.3    | 37.3   | 37.6   | 40.2   | 37.9   | 43.6   | 46.2      | 44.0      |
 | minimum   | 35    | 15      | 35     | 35     | 35     | 35     | 35     | 25        | 25        |
 
 The fill is floating, so the own checks read past the filler's layers (purpose 22). Magic assigns the area of some Activ fill to the source of a rail-tied dummy in the extracted netlist (an sg13_lv_nmos dummy on VSS with 8743 um2 of source area), which adds no current or charge, because all four terminals of that dummy sit on one rail.
 
 ### 13.1 Figures
 
-The figures below come from the project's four tile testbenches on the extracted tile, in the `signoff run signoff/readout.toml` of a `.ci/run` on a fresh clone of this tree (2 cores, 2026-12-21). Every testbench first calibrates the DAC code at its corner: with reset open, the code sources of D0 to D6 at 0 V or VDD, IREF at 320 nA from VDD and the sensor's 1 nA DC current in place with its far end open, it bisects the code from 1 to 127 until Q0's collector current is nearest the corner's target in params/readout_tile.py. Each code is its own operating point, started from the node voltages of the nearest code already run, and code 127 from those of code 126. Codes 1, 126 and 127 are run first, and a target outside the currents at codes 1 and 127 stops the bench with an error that names the corner and both currents. Seven bisection steps then close the bracket. The targets are Q0's currents with the front end's own 320 nA bias. The calibration is listed below.
+The figures below come from the project's tile testbenches on the extracted tile, in a `signoff run signoff/readout.toml` of this tree outside CI (6 cores, 2026-12-21). Every testbench first calibrates the DAC code at its corner: with reset open, the code sources of D0 to D6 at 0 V or VDD, IREF at 640 nA from VDD and the sensor's 1 nA DC current in place with its far end open, it bisects the code from 1 to 127 until Q0's collector current is nearest the corner's target in params/readout_tile.py. Each code is its own operating point, started from the node voltages of the nearest code already run, and code 127 from those of code 126. Codes 1, 126 and 127 are run first, and a target outside the currents at codes 1 and 127 stops the bench with an error that names the corner and both currents. Seven bisection steps then close the bracket. The targets are the Q0 currents that the front end's sizing found at code 77 on the schematic tile. The calibration is listed below.
 
 | corner | code | Q0 (uA) | target (uA) | error (%) | one code (%) | IBIAS pin (mV) | DAC current (nA) | Q0 at code 1 (uA) | Q0 at code 127 (uA) |
 |--------|------|---------|-------------|-----------|--------------|----------------|------------------|-------------------|---------------------|
-| tt     | 58   | 2.154   | 2.15        | +0.19     | 1.54         | 823            | 321.1            | 0.039             | 4.199               |
-| slow   | 58   | 1.919   | 1.92        | -0.06     | 1.40         | 655            | 319.6            | 0.034             | 3.410               |
-| fast   | 55   | 2.338   | 2.32        | +0.75     | 1.68         | 993            | 323.1            | 0.081             | 4.980               |
+| tt     | 77   | 2.751   | 2.752       | -0.02     | 1.20         | 728            | 845.4            | 0.040             | 4.188               |
+| slow   | 77   | 2.434   | 2.435       | -0.03     | 1.14         | 558            | 850.8            | 0.038             | 3.548               |
+| fast   | 77   | 3.043   | 3.043       | -0.01     | 1.23         | 898            | 858.2            | 0.061             | 4.775               |
 
-The project's row tile_calibration_error holds the error within 1 %, against 1.4 to 1.7 % for one code, and tile_ibias_level holds the IBIAS pin at or above 300 mV, the floor of the DAC's compliance span. At fast the pin sits at 993 mV, near the top of that span (1.0 V).
+The project's row tile_calibration_error holds the error within 1 %, against 1.1 to 1.2 % for one code, and tile_ibias_level holds the IBIAS pin at or above 300 mV, the floor of the DAC's compliance span. At fast the pin sits at 898 mV, inside that span (1.0 V at the top).
 
 power runs ten 10 us symbols at the calibrated code, with RST high for the first 200 ns of each symbol and the sensor stepping between its states, and averages the power of every source over the last eight. IREF counts as its current at VDD. A source that takes in power on average counts as zero, so that the total is never read low: VRST sinks P0's current during reset. The hand sum is VDD times the budget's branch currents (Q0, Qd, the mirror's input, P0 and IREF) at the calibrated operating point, and the project's row tile_power_hand holds the ratio within 0.8 to 1.25, which a factor of 2 would leave. reset_swing holds the sensor in one state for four symbols and prints the larger peak-to-peak swing at VIN over the third and the fourth, after two symbols that settle from the operating point, and psrr prints the ratio of the gains from VIN and from VDD to VOUT at 10 kHz from AC runs with reset open. The power at tt is listed below.
 
 | figure               | tt    |
 |----------------------|-------|
-| power (uW)           | 4.560 |
-| VDD (uW)             | 4.175 |
-| IREF (uW)            | 0.384 |
-| VRST (uW)            | -0.055, counted as 0 |
+| power (uW)           | 7.104 |
+| VDD (uW)             | 6.335 |
+| IREF (uW)            | 0.768 |
+| VRST (uW)            | -0.082, counted as 0 |
 | RST and D0 to D6 (uW)| 0.001 |
-| hand sum (uW)        | 4.436 |
-| power over hand sum  | 1.028 |
+| hand sum (uW)        | 6.962 |
+| power over hand sum  | 1.020 |
 
 The power testbench runs at tt alone, where the specification's power row applies. The reset swing and the PSRR are listed below for every corner.
 
 | corner | reset swing (mV) | gain from VIN (V/V) | gain from VDD (V/V) | PSRR (dB) |
 |--------|------------------|---------------------|---------------------|-----------|
-| tt     | 0.0305           | 69.55               | 0.190               | 51.3      |
-| slow   | 0.0279           | 72.86               | 0.240               | 49.6      |
-| fast   | 0.0192           | 51.10               | 0.119               | 52.7      |
+| tt     | 0.742            | 77.84               | 0.0462              | 64.5      |
+| slow   | 0.680            | 79.22               | 0.0703              | 61.0      |
+| fast   | 0.823            | 60.65               | 0.0321              | 65.5      |
 
-The specification's power row (at most 10 uW at tt) and its stretch rows reset_swing (at most 1 mV) and psrr (at least 40 dB) are met at every corner where they apply.
+The specification's power row (at most 10 uW at tt) and its stretch rows reset_swing (at most 1 mV) and psrr (at least 40 dB) are met at every corner where they apply. The reset swing rose from 0.02 to 0.03 mV in the tile as first built to 0.68 to 0.82 mV with the sizing, which made C1 20 times smaller and P0 9.6 times larger.
 
 ### 13.2 Noise and carry-over
 
-snr_noise measures the front end's noise on the extracted tile at the calibrated code, with reset open. Every element of a `.noise` run at VOUT is given to one group by where its noise enters: the VIN group (Rb, Q0 and the sensor's shot noise), the bias group (the DAC, the front end's PMOS mirror and Qd) and the second stage (R1, P0, Rs2 and R2). Each group enters VOUT as a stationary current and is weighted by VOUT's own response to a current step from the end of reset to the sample, taken from a transient, and kT/C of the reset is added. The half-step comes from the noise-free transient of the same run, and snr_window_db is the squared half-step over that variance, with the band from 100 Hz (1/(N T) for 1000 symbols) to 100 MHz. carry_over fits each sample of an 18-symbol sequence to the present and the previous state. The method, every figure and the hand checks are in the study "Front end noise". The project's three rows, from `signoff sim` runs of this tree at each corner, are listed below. The `.ci/run` of the same tree gave the same figures to the last printed digit.
+snr_noise measures the front end's noise on the extracted tile at the calibrated code, with reset open. Every element of a `.noise` run at VOUT is given to one group by where its noise enters: the VIN group (Rb, Q0 and the sensor's shot noise), the bias group (the DAC, the front end's PMOS mirror and Qd) and the second stage (R1, P0, Rs2 and R2). Each group enters VOUT as a stationary current and is weighted by VOUT's own response to a current step from the end of reset to the sample, taken from a transient, and kT/C of the reset is added. The half-step comes from the noise-free transient of the same run, and snr_window_db is the squared half-step over that variance, with the band from 100 Hz (1/(N T) for 1000 symbols) to 100 MHz. carry_over fits each sample of an 18-symbol sequence to the present and the previous state. The method, the figures of the front end as first built and the hand checks are in the study "Front end noise", and the sizing that followed in "Front end sizing". The noise run holds VOUT at the samples' mean level with a noiseless DC current out of VOUT, because with reset open VOUT leaks to I_P0 R2, where P0 can leave saturation. The project's three rows on the sized tile, from the same `signoff run` as above, are listed below.
 
 | corner | snr_window_db | from 1 Hz (dB) | matched filter (dB) | bias share (%) | flicker share (%) | carry_pct (%) |
 |--------|---------------|----------------|---------------------|----------------|-------------------|---------------|
-| tt     | 10.36         | 9.64           | 11.14               | 11.3           | 23.8              | 5.46          |
-| slow   | 10.34         | 9.62           | 11.16               | 10.0           | 23.7              | 8.76          |
-| fast   | 9.81          | 9.03           | 10.80               | 12.0           | 25.9              | 2.86          |
+| tt     | 11.66         | 11.48          | 12.05               | 5.50           | 5.5               | 1.24          |
+| slow   | 11.71         | 11.48          | 12.00               | 4.56           | 7.1               | 1.69          |
+| fast   | 11.29         | 11.13          | 11.86               | 6.17           | 4.9               | 0.81          |
 
-The rows snr_window_100k (at least 10 dB), fe_bias_share (at most 8 %) and fe_carry_over (within 2 %) are missed at fast, at every corner and at every corner, and stay in signoff/pending until the sizing. At 1 MHz the windowed figure is -8.6, -14.9 and -5.0 dB and the matched filter under 1 dB, against about 5 dB that Rb alone allows, so the stretch row snr_1m is out of reach with a 1 MOhm Rb at 27 C.
+The rows snr_window_100k (at least 10 dB), fe_bias_share (at most 8 %) and fe_carry_over (within 2 %) are met at every corner, and the windowed figure reaches the aim of 11 dB at every corner. At 1 MHz the windowed figure is -0.04, -0.10 and 0.39 dB and the matched filter 1.6 dB or less, against 4.2 to 5.0 dB that Rb alone allows, so the stretch row snr_1m is out of reach with a 1 MOhm Rb at 27 C.
 
 ## 14 Repository
 
