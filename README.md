@@ -65,7 +65,7 @@ The front end's noise and carry-over testbenches came after. The `.ci/run` of th
 
 Each cell is made from one parameter set in params/, a frozen dataclass whose fields carry their unit. A set outside the kit's limits or a rule of its primitive raises ValueError naming the field and the limit. The schematic is written from the parameters alone, never from the drawn geometry.
 
-The cells built now are listed below. The areas are those that `signoff run signoff/readout.toml` reported from LVS in a `make test` run of this tree on 2026-12-21, and the kit LVS column is the outcome of `make kit-lvs` in the same run.
+The cells built now are listed below. The areas are those that `signoff run signoff/readout.toml` reported from LVS in a run of this tree outside CI on 2026-12-21, and the kit LVS column is the outcome of `make kit-lvs` on the same build.
 
 | cell                   | primitive     | configuration                                                                                                                    | area (um2) | kit LVS |
 |------------------------|---------------|----------------------------------------------------------------------------------------------------------------------------------|------------|---------|
@@ -86,8 +86,8 @@ The cells built now are listed below. The areas are those that `signoff run sign
 | devices_dac_replica    | device array  | bias_dac's replica: 0.3/3.81 um cascode diode on two 0.3/10 um in series, and the 3.07/10 um unit that feeds the turnaround      | 847        | match   |
 | devices_dac_turnaround | device array  | bias_dac's PMOS turnaround, 2 + 2 fingers of 1/10 um, ABBA                                                                       | 783        | match   |
 | mirror_dac             | mirror array  | bias_dac's mirror: 7 bits, 5 rows, 3.07/10 um units, 64 reference units (1:1), drains M0 to M6                                   | 16830      | match   |
-| devices_fe_mirror      | device array  | front end PMOS bias mirror, MIN on IBIAS and MOUT to VB, 4 + 4 fingers of 2/5 um, interleaved                                    | 792        | match   |
-| devices_fe_p0          | device array  | P0, one finger of 2/1 um sg13_lv_pmos, gate V1, source VS2, drain VOUT                                                           | 174        | match   |
+| devices_fe_mirror      | device array  | front end PMOS bias mirror, MIN on IBIAS and MOUT to VB, 4 + 4 fingers of 2/8.5 um, interleaved                                  | 1194       | match   |
+| devices_fe_p0          | device array  | P0, one finger of 6.2/3.1 um sg13_lv_pmos, gate V1, source VS2, drain VOUT                                                       | 336        | match   |
 | devices_fe_reset_n     | device array  | reset gate NMOS half, 1.5/0.13 um, gate RST, a diode on RST                                                                      | 121        | match   |
 | devices_fe_reset_p     | device array  | reset gate PMOS half, 1.5/0.13 um, gate RSTB                                                                                     | 138        | match   |
 | devices_fe_inverter    | device array  | RST inverter, 1.5/0.13 um nmos and 3/0.13 um pmos, a diode on RST                                                                | 229        | match   |
@@ -95,19 +95,19 @@ The cells built now are listed below. The areas are those that `signoff run sign
 | devices_max            | device array  | one nmos and one pmos finger of 10/10 um (largest)                                                                               | 1401       | match   |
 | devices_spread         | device array  | 7 grouped fingers of 1/0.5 um in 5 rows, spread 2, 2, 1, 1, 1 because full rows of 2 would leave the last empty                  | 363        | match   |
 | bias_dac               | block         | 7-bit cascoded current sink from the five DAC cells above, section 11                                                            | 28565      | match   |
-| npn_q0_qd              | npn array     | Q0 of 8 devices (V1, VIN) and Qd of 1 at the centre (diode on VB), Nx 1, emitters on VSS                                         | 842        | match   |
+| npn_q0_qd              | npn array     | Q0 of 8 devices (V1, VIN) and Qd of 2 at the centre (diode on VB), Nx 1, emitters on VSS                                         | 918        | match   |
 | npn_nx10               | npn array     | QA of 2 devices and QB of 1 at the centre, Nx 10, own emitter net VE, Metal5 straps                                              | 1256       | match   |
 | res_rppd_1meg          | resistor bank | Rb: 1 MOhm rppd from VB to VIN, 49 segments of 0.5 x 39.91 um                                                                    | 2145       | match   |
 | res_rhigh_1meg         | resistor bank | R2: 1 MOhm rhigh from VOUT to R2L, 23 segments of 1 x 29.3 um                                                                    | 1300       | match   |
 | res_rhigh_100k         | resistor bank | Rs2: 100 kOhm rhigh from VDD to VS2, 5 segments of 1 x 13.42 um                                                                  | 247        | match   |
-| res_rhigh_r1           | resistor bank | R1: 220 kOhm rhigh from VDD to V1, 10 segments of 1 x 14.77 um                                                                   | 400        | match   |
+| res_rhigh_r1           | resistor bank | R1: 182 kOhm rhigh from VDD to V1, 9 segments of 1 x 13.57 um                                                                    | 350        | match   |
 | res_rppd_odd           | resistor bank | 20 kOhm rppd on an odd 5 nm width, 8 segments of 1.005 x 9.51 um                                                                 | 255        | match   |
 | res_rhigh_odd          | resistor bank | 100 kOhm rhigh on an odd 5 nm width, 2 segments of 0.505 x 15.53 um                                                              | 151        | match   |
 | cap_10p                | cap array     | C2: 10 pF on VOUT, 2 x 2 units of 40.77 um in parallel                                                                           | 7702       | match   |
-| cap_3p                 | cap array     | C1: 3 pF on V1, one unit of 44.67 um                                                                                             | 2469       | match   |
+| cap_c1                 | cap array     | C1: 0.155 pF on V1, one unit of 10.1 um                                                                                          | 229        | match   |
 | cap_ratio              | cap array     | 8 units against 1 of 10 um in common centroid, ring of 16 dummies                                                                | 5544       | match   |
-| frontend               | block         | integrating voltage-amplifier front end from the twelve front end cells above, section 12                                       | 28190      | match   |
-| readout_tile           | tile          | bias_dac and frontend side by side in a Metal1 VSS ring, IOUT joined to IBIAS, with the kit's fill, section 13                   | 65330      | match   |
+| frontend               | block         | integrating voltage-amplifier front end from the twelve front end cells above, section 12                                       | 30752      | match   |
+| readout_tile           | tile          | bias_dac and frontend side by side in a Metal1 VSS ring, IOUT joined to IBIAS, with the kit's fill, section 13                   | 66499      | match   |
 
 The primitives hold two rules of their own beyond the kit's device limits. A unit, guarded device or device array finger is at least 0.3 um wide, because narrower PCells widen their source and drain around the gate pad. A mirror unit is at least 0.5 um long, so that its gate pad holds a contact.
 
@@ -183,9 +183,9 @@ The figures of the same `make test` run are listed below. The extraction carries
 | res_rppd_1meg  | VB     | 999.935 kOhm | 999.933 kOhm | +0.00 %   |
 | res_rhigh_1meg | VOUT   | 999.882 kOhm | 999.880 kOhm | +0.00 %   |
 | res_rhigh_100k | VDD    | 99.992 kOhm  | 99.991 kOhm  | +0.00 %   |
-| res_rhigh_r1   | VDD    | 219.939 kOhm | 219.939 kOhm | -0.00 %   |
+| res_rhigh_r1   | VDD    | 181.980 kOhm | 181.980 kOhm | +0.00 %   |
 | cap_10p        | VOUT   | 10.029 pF    | 9.999 pF     | +0.29 %   |
-| cap_3p         | V1     | 3.012 pF     | 3.000 pF     | +0.38 %   |
+| cap_c1         | V1     | 0.157 pF     | 0.155 pF     | +1.67 %   |
 | cap_ratio      | TOPM   | 1.254 pF     | 1.213 pF     | +3.38 %   |
 | cap_ratio      | TOPU   | 0.163 pF     | 0.152 pF     | +7.46 %   |
 
