@@ -225,8 +225,10 @@ def q0_and_qd(text, q0_emitters=8, qd_emitters=1):
 
 
 def test_extracted_q0_and_qd_keep_own_straps():
+    params = cells.load(os.path.join(ROOT, "params", "npn_q0_qd.py"))
+    devices = {group.name: group.devices for group in params.groups}
     with open(os.path.join(BUILD, "extracted", "npn_q0_qd.spice")) as stream:
-        q0, qd = q0_and_qd(stream.read())
+        q0, qd = q0_and_qd(stream.read(), devices["Q0"], devices["Qd"])
     assert q0 == ("V1", "VIN")
     assert qd == ("VB", "VB")
 
