@@ -9,6 +9,9 @@ KLAYOUT  ?= klayout
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# numpy's BLAS would otherwise spread over every core beside the simulations
+export OPENBLAS_NUM_THREADS := 1
+
 CELLS   := $(basename $(notdir $(wildcard params/*.py)))
 PASSIVE := $(filter res_% cap_%,$(CELLS))
 SOURCES := $(wildcard goose_bias/*.py goose_bias/*/*.py)

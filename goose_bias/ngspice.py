@@ -36,7 +36,7 @@ def prepare(folder):
     return folder
 
 
-def run(folder, name, deck, outputs=()):
+def run(folder, name, deck, outputs=(), limit_s=RUN_LIMIT_S):
     """One deck in batch, one thread, in its folder; returns what ngspice printed.
 
     The files named in outputs are removed first, so that a table left by an
@@ -52,11 +52,11 @@ def run(folder, name, deck, outputs=()):
     environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=RUN_LIMIT_S)
+                                capture_output=True, text=True, timeout=limit_s)
     except FileNotFoundError:
         raise NgspiceError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise NgspiceError(f"ngspice on {name}.cir did not finish in {RUN_LIMIT_S} s") from None
+        raise NgspiceError(f"ngspice on {name}.cir did not finish in {limit_s} s") from None
 
     output = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as stream:

@@ -5,6 +5,9 @@
 import os
 import sys
 
+# one thread for numpy's BLAS too, when pytest runs outside make
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 

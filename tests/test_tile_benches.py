@@ -23,6 +23,12 @@ swinging = bench("reset_swing")
 rejecting = bench("psrr")
 
 
+@pytest.fixture(autouse=True)
+def calibration_folder(tmp_path, monkeypatch):
+    """A cache of each test's own, so that the runs and decks it checks are its own."""
+    monkeypatch.setattr("goose_bias.analysis.calibration.FOLDER", str(tmp_path / "calibration"))
+
+
 def settings(folder):
     return Settings(folder=str(folder), header="/h/header.spice", netlist="/h/cells.spice", corner="tt", vdd=1.2,
                     seed="", kelvin=300.15)
@@ -212,4 +218,5 @@ def test_bench_with_a_broken_netlist_fails(tmp_path, monkeypatch, capsys):
     netlist = schematic(PARAMS).replace(".ends frontend", "XBROKEN VOUT VSS nosuch_device\n.ends frontend")
     code, output = whole_run(calibrating, tmp_path, monkeypatch, capsys, netlist)
     assert code == 1 and output.out == ""
-    assert "ngspice on tile_calibration_code_001.cir" in output.err
+    # the merge reads every line before ngspice runs
+    assert "line 189: XBROKEN calls nosuch_device" in output.err

@@ -175,10 +175,10 @@ def settings(environment=None):
                     kelvin=kelvin)
 
 
-def run(deck, folder, name, outputs=()):
+def run(deck, folder, name, outputs=(), limit_s=ngspice.RUN_LIMIT_S):
     """Batch ngspice on one deck in its folder; returns what it printed."""
     try:
-        return ngspice.run(folder, name, deck, outputs)
+        return ngspice.run(folder, name, deck, outputs, limit_s)
     except ngspice.NgspiceError as error:
         raise BenchError(str(error)) from None
 

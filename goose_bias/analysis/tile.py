@@ -2,12 +2,13 @@
 # tile.py: readout tile testbench, code calibration and power sums
 # ============================================================================
 
+import dataclasses
 import math
 import os
 import re
 from dataclasses import dataclass, field
 
-from goose_bias.analysis import bench, frontend
+from goose_bias.analysis import bench, frontend, merge, noise
 from goose_bias.analysis.bench import BenchError, read_printed
 from goose_bias.analysis.frontend import OpPoint
 from goose_bias.blocks.bias_dac import BITS
@@ -26,7 +27,10 @@ RESET_S         = 200e-9
 EDGE_S          = 50e-9
 SAMPLE_AHEAD_S  = 10e-9
 POINTS          = 500
-TRAN_OPTIONS    = "reltol=1e-3 abstol=1e-12 vntol=1e-6"
+
+# KLU solves the extracted tile's matrix about three times faster than the
+# default sparse solver in a transient; an op run is slower with it
+TRAN_OPTIONS    = "klu reltol=1e-3 abstol=1e-12 vntol=1e-6"
 
 NODES_BEGIN     = "tile_nodes_begin"
 NODES_END       = "tile_nodes_end"
@@ -50,6 +54,7 @@ class TileDevices:
     prefix: str
     ibias_net: str
     mirror_input: tuple
+    resistor_nets: frozenset = frozenset()
 
 
 def frontend_prefix(devices):
@@ -81,7 +86,21 @@ def find_tile_devices(text, cell=CELL):
                          and device.terminals["g"] == gates[0] and device.terminals["d"] == gates[0])
     if not mirror_input:
         raise TileError(f"netlist: no diode-connected PMOS on {gates[0]}, so the DAC's current cannot be read")
-    return TileDevices(found, prefix, gates[0], mirror_input)
+    return TileDevices(found, prefix, gates[0], mirror_input, resistor_nets(text, cell))
+
+
+def resistor_nets(text, cell=CELL):
+    """Nets that resistor segments alone touch among the kit devices, the mid points of the banks.
+
+    Such a net takes no nodeset, because KLU holds no matrix element for it
+    in the schematic, where no parasitic capacitor touches it, and a nodeset
+    there voids the run. Its segments settle it in the first iteration.
+    """
+    touched = {}
+    for device in frontend.walk(text, cell, noise.TERMINALS):
+        for net in set(device.terminals.values()):
+            touched.setdefault(net, set()).add(device.model in noise.RESISTORS)
+    return frozenset(net for net, kinds in touched.items() if kinds == {True})
 
 
 def read_tile_devices(path, cell=CELL):
@@ -171,10 +190,11 @@ def op_control(devices):
     return lines
 
 
-def symbols_head(title, settings, ports, calibration, reference_na, symbol_s, state):
+def symbols_head(title, settings, ports, calibration, reference_na, symbol_s, state, offset_s=0.0):
     """deck_head at the calibrated code, started from its nodes, with reset asserted at each symbol's start."""
-    return deck_head(title, settings, ports, calibration.code, reference_na, reset=reset_source(settings.vdd, symbol_s),
-                     state=state, hold_v=calibration.point.vin, nodes=calibration.point.nodes)
+    return deck_head(title, settings, ports, calibration.code, reference_na,
+                     reset=reset_source(settings.vdd, symbol_s, offset_s), state=state, hold_v=calibration.point.vin,
+                     nodes=calibration.point.nodes)
 
 
 def op_deck(title, settings, ports, devices, code, reference_na, nodes=None):
@@ -235,6 +255,8 @@ class TilePoint(OpPoint):
 
 def tile_point(output, devices, vdd, code):
     nodes, rest = split_nodes(output)
+    nodes = {name: value for name, value in nodes.items()
+             if not (name.startswith("xdut.") and name[len("xdut."):].upper() in devices.resistor_nets)}
     values = read_printed(rest, list(probes(devices)))
     return TilePoint(vdd=vdd, values=values, devices=devices.frontend, code=code, nodes=nodes,
                      mirror_count=len(devices.mirror_input))
@@ -318,8 +340,12 @@ def nearest_code(low, low_a, high, high_a, target_a):
     return low
 
 
-def calibrate(settings, ports, devices, target_ua, reference_na, name):
-    """The calibrated code at this corner, each code its own ngspice run named after the bench."""
+def calibrate(settings, ports, devices, target_ua, reference_na, name, cache_folder=None):
+    """The calibrated code at this corner, searched once for each set of inputs and shared through
+    the calibration cache. The bench that searches runs each code in its own folder, named after it."""
+    # imported here, because calibration imports this module
+    from goose_bias.analysis import calibration
+
     def measure(code, nodes):
         title = f"{name}: {CELL} at code {code}, reset open, sensor's far end open"
         deck = op_deck(title, settings, ports, devices, code, reference_na, nodes)
@@ -328,7 +354,9 @@ def calibrate(settings, ports, devices, target_ua, reference_na, name):
 
     if settings.corner not in target_ua:
         raise TileError(f"no Q0 target current for corner {settings.corner}")
-    return search(measure, target_ua[settings.corner] * 1e-6, settings.corner)
+    target_a = target_ua[settings.corner] * 1e-6
+    return calibration.cached(settings, ports, devices, target_a, reference_na,
+                              lambda: search(measure, target_a, settings.corner, STEPS), cache_folder)
 
 
 # ----------------------------------------------------------------------------
@@ -352,28 +380,30 @@ def symbol_rate(environment=None):
     return rate
 
 
-def reset_source(vdd, symbol_s):
-    """Reset asserted for RESET_S from the start of each symbol."""
+def reset_source(vdd, symbol_s, offset_s=0.0):
+    """Reset asserted for RESET_S from the start of each symbol; the symbols start at offset_s."""
     low = symbol_s - RESET_S - 2 * EDGE_S
-    return (f"VRESET rst 0 PULSE({vdd:g} 0 {RESET_S:.10g} {EDGE_S:.10g} {EDGE_S:.10g} {low:.10g} "
+    return (f"VRESET rst 0 PULSE({vdd:g} 0 {offset_s + RESET_S:.10g} {EDGE_S:.10g} {EDGE_S:.10g} {low:.10g} "
             f"{symbol_s:.10g})")
 
 
-def reset_end(index, symbol_s):
+def reset_end(index, symbol_s, offset_s=0.0):
     """Mid-point of reset's falling edge in symbol index, where integration starts."""
-    return index * symbol_s + RESET_S + EDGE_S / 2
+    return offset_s + index * symbol_s + RESET_S + EDGE_S / 2
 
 
-def sample_time(index, symbol_s):
+def sample_time(index, symbol_s, offset_s=0.0):
     """Just before the next reset's rising edge, where VOUT is sampled."""
-    return (index + 1) * symbol_s - EDGE_S - SAMPLE_AHEAD_S
+    return offset_s + (index + 1) * symbol_s - EDGE_S - SAMPLE_AHEAD_S
 
 
-def state_source(states, symbol_s):
-    """The sensor steps at the start of each symbol, while reset is asserted."""
+def state_source(states, symbol_s, offset_s=0.0, lag_s=0.0):
+    """The sensor steps lag_s after the start of each symbol, while reset is asserted."""
+    if not 0.0 <= lag_s <= RESET_S - EDGE_S:
+        raise TileError(f"a state step {lag_s * 1e9:g} ns into the symbol does not end inside reset")
     points = [(0.0, states[0])]
     for index in range(1, len(states)):
-        start = index * symbol_s
+        start = offset_s + index * symbol_s + lag_s
         points += [(start, states[index - 1]), (start + EDGE_S, states[index])]
     return "VSTATE state 0 PWL(" + " ".join(f"{time:.10g} {level:g}" for time, level in points) + ")"
 
@@ -465,10 +495,25 @@ def ratio(value, reference, what):
 # Runs
 # ----------------------------------------------------------------------------
 
+def mismatch_run(header):
+    """Whether a corner header loads the kit's mismatch sections, as a sample of a mismatch row does."""
+    if not os.path.isfile(header):
+        raise TileError(f"{header}: no corner header")
+    with open(header, errors="replace") as stream:
+        return any(line.split()[:1] and line.split()[0].lower() == ".lib"
+                   and line.split()[-1].lower().endswith("_mismatch") for line in stream)
+
+
 def run_bench(name, measure):
-    """One signoff bench on the tile: measure(settings, ports, devices) gives (name, value) pairs."""
+    """One signoff bench on the tile: measure(settings, ports, devices) gives (name, value) pairs.
+
+    The netlist is merged, except in a mismatch sample, where every finger
+    carries its own mismatch.
+    """
     def work():
         found = frontend.settings()
+        if not mismatch_run(found.header):
+            found = dataclasses.replace(found, netlist=merge.merged_netlist(found.netlist, found.folder))
         ports = bench.subckt_ports(found.netlist, CELL)
         return measure(found, ports, read_tile_devices(found.netlist))
 
