@@ -207,13 +207,14 @@ def test_terms_split_totals_from_components(tmp_path):
     assert found.input_total == pytest.approx(found.total / 4)
 
 
-def test_parts_add_up_and_the_rest_is_other(tmp_path):
+def test_parts_add_up_and_the_rest_is_unassigned(tmp_path):
     found = noise.terms(noise.read_raw(raw_file(tmp_path / "noise.raw", NAMES, rows())))
     sums, flicker = noise.part_densities(found, {"rb": ("xdut.x1.",), "sensor": ("xsensor.",)})
     assert sums["rb"] == pytest.approx([9.0] * 3)
     assert sums["sensor"] == pytest.approx([1.0] * 3)
-    assert sums["other"] == pytest.approx([16.0] * 3)
-    assert flicker["other"] == pytest.approx([4.0] * 3)
+    assert sums[noise.UNASSIGNED] == pytest.approx([16.0] * 3)
+    assert flicker[noise.UNASSIGNED] == pytest.approx([4.0] * 3)
+    assert "other" not in sums
 
 
 def test_a_prefix_claims_no_longer_name(tmp_path):
@@ -339,11 +340,39 @@ def test_groups_of_the_schematic_tile():
     front = PARAMS.frontend
     assert counts == {"rb": front.rb.segments, "q0": front.q0_devices, "qd": front.qd_devices,
                       "mirror": front.mirror_fingers * (1 + front.mirror_gain), "dac": 460, "r1": front.r1.segments,
-                      "p0": front.p0_fingers, "rs2": front.rs2.segments, "r2": front.r2.segments}
+                      "p0": front.p0_fingers, "rs2": front.rs2.segments, "r2": front.r2.segments, "reset": 6}
     assert counts["rb"] == 49 and counts["r2"] == 23
+    assert sorted(device.path[-1] for device in groups.reset) == ["xant_rst", "xant_rst", "xinvn", "xinvp", "xrn",
+                                                                   "xrp"]
     prefixes = groups.prefixes()
     assert prefixes["sensor"] == ("xsensor.",)
     assert prefixes["p0"] == ("xdut.xfrontend.xdevices_fe_p0.xp0.",)
+    assert "xdut.xfrontend.xdevices_fe_reset_p.xrp." in prefixes["reset"]
+
+
+def with_device(line):
+    return schematic(PARAMS).replace(".ends devices_fe_p0", f"{line}\n.ends devices_fe_p0")
+
+
+@pytest.mark.parametrize("line, holds", [
+    ("XLEAK VOUT VSS VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1", False),
+    ("XTIED VSS VSS VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1", True),
+    ("XEXTRA VOUT VSS cap_cmim w=5u l=5u m=1", True),
+])
+def test_a_device_that_no_part_reaches_fails(line, holds):
+    text = with_device(line)
+    if holds:
+        noise.tile_groups(text, tile.CELL, tile.find_tile_devices(text))
+    else:
+        with pytest.raises(BenchError, match=r"1 devices are in no noise group \(xfrontend.xdevices_fe_p0.xleak\)"):
+            noise.tile_groups(text, tile.CELL, tile.find_tile_devices(text))
+
+
+def test_a_group_that_no_part_reaches_fails():
+    # the inverter off RST leaves it and the PMOS switch that it drives in no group
+    text = schematic(PARAMS).replace("Xdevices_fe_inverter RST RSTB", "Xdevices_fe_inverter RSTX RSTB")
+    with pytest.raises(BenchError, match="4 devices are in no noise group"):
+        noise.tile_groups(text, tile.CELL, tile.find_tile_devices(text))
 
 
 def test_a_missing_chain_fails():

@@ -2,13 +2,16 @@
 # test_sizing_frontend.py: front end sizing, its constraints and one point
 # ============================================================================
 
+import contextlib
 import dataclasses
+import io
 import math
+from types import SimpleNamespace
 
 import pytest
 
-from benchtools import bench, printed, whole_run_with
-from goose_bias.analysis import tile
+from benchtools import corner_files, environment, printed
+from goose_bias.analysis import calibration, injection, noise, snr, tile
 from goose_bias.analysis.tile import TileError
 from goose_bias.blocks import readout_tile
 from goose_bias.sizing import frontend as sizing
@@ -132,25 +135,61 @@ def test_module_names_its_command():
 # Runs
 # ----------------------------------------------------------------------------
 
-def test_one_point_against_a_direct_run_of_the_bench(tmp_path, monkeypatch, capsys):
-    # The sizing's figures at tt, then the snr_noise bench calibrating to the Q0 current the sizing read
-    point = dataclasses.replace(sizing.starting_point(), code=60)
-    r1_ohm, bias_na = sizing.r1_for(point, str(tmp_path / "first"))
-    params = sizing.tile_params(point, r1_ohm, bias_na, sizing.UNSET_TARGETS)
-    figures = sizing.corner_figures(str(tmp_path / "tt"), "tt", params, point.code)
+@pytest.fixture(scope="module")
+def one_point(tmp_path_factory):
+    """The sizing's figures at tt, then the snr bench's windowed figures at the Q0 current the sizing read."""
+    folder = tmp_path_factory.mktemp("one_point")
+    output, errors = io.StringIO(), io.StringIO()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(calibration, "FOLDER", str(folder / "calibration"))
+        point = dataclasses.replace(sizing.starting_point(), code=60)
+        r1_ohm, bias_na = sizing.r1_for(point, str(folder / "first"))
+        params = sizing.tile_params(point, r1_ohm, bias_na, sizing.UNSET_TARGETS)
+        figures = sizing.corner_figures(str(folder / "tt"), "tt", params, point.code)
 
-    targets = dict(sizing.UNSET_TARGETS, tt=figures["q0_ua"])
-    (tmp_path / "bench").mkdir()
-    noising = bench("snr_noise")
-    monkeypatch.setattr(noising, "PARAMS", dataclasses.replace(params, q0_target_ua=targets))
-    code, output = whole_run_with(noising, tmp_path / "bench", monkeypatch, capsys,
-                                  readout_tile.schematic(params), RATE)
-    assert code == 0, output.err
-    direct = printed(output.out)
-    assert direct["code"] == point.code
-    assert direct["snr_window_db"] == pytest.approx(figures["snr_window_db"], abs=0.02)
+        targets = dict(sizing.UNSET_TARGETS, tt=figures["q0_ua"])
+        (folder / "bench").mkdir()
+        header, netlist = corner_files(folder / "bench", readout_tile.schematic(params))
+        for key, value in dict(environment(folder / "bench", header, netlist), **RATE).items():
+            patch.setenv(key, value)
+        measure = windowed_measure(dataclasses.replace(params, q0_target_ua=targets))
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+            code = tile.run_bench("snr", measure)
+    return SimpleNamespace(point=point, figures=figures, code=code, error=errors.getvalue(),
+                           direct=printed(output.getvalue()) if code == 0 else {})
+
+
+def windowed_measure(params):
+    """The snr bench up to its windowed figures, made as injection.measure makes them ahead of the transient."""
+    def measure(settings, ports, devices):
+        symbol_s = 1.0 / tile.symbol_rate()
+        reference_na = params.dac.reference_na
+        calibrated = tile.calibrate(settings, ports, devices, params.q0_target_ua, reference_na, "snr")
+        with open(settings.netlist, errors="replace") as stream:
+            groups = noise.tile_groups(stream.read(), tile.CELL, devices)
+        timing = snr.Timing(symbol_s, lag_s=injection.STATE_LAG_S)
+        step = snr.step_run("snr", settings, ports, calibrated, reference_na, timing, "step")
+        found, capacitance, _ = snr.noise_run("snr", settings, ports, groups, calibrated, reference_na, step.level)
+        rate = snr.rate(found, step.step, step.shape, symbol_s, settings.kelvin, capacitance)
+        return snr.window_figures(found, rate, capacitance, calibrated.code, snr.lower_edge(symbol_s))
+
+    return measure
+
+
+def test_one_point_against_a_direct_run_of_the_bench(one_point):
+    assert one_point.code == 0, one_point.error
+    direct, figures = one_point.direct, one_point.figures
+    assert direct["code"] == one_point.point.code
+    assert direct["edge_hz"] == pytest.approx(100.0)
     assert direct["bias_share_pct"] == pytest.approx(figures["bias_share_pct"], rel=0.01)
+    assert direct["flicker_share_pct"] == pytest.approx(figures["flicker_share_pct"], rel=0.01)
+    assert direct["snr_mf_db"] == pytest.approx(figures["snr_mf_db"], abs=0.02)
     assert math.isfinite(figures["carry_pct"]) and figures["power_uw"] > 0
+
+
+def test_one_point_window_snr_against_the_bench(one_point):
+    assert one_point.code == 0, one_point.error
+    assert one_point.direct["snr_window_db"] == pytest.approx(one_point.figures["snr_window_db"], abs=0.02)
 
 
 def test_a_target_above_the_slow_corners_reach_stops_the_calibration(tmp_path):

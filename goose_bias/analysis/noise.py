@@ -19,10 +19,16 @@ FLICKER         = ("flicker", "1overf", "1overfbe", "1overfbep")
 # a shared component name counts as 1/f noise where it falls this much over a decade
 FLICKER_FALL    = 5.0
 
-# the groups by where their noise enters, each of its parts, in print order
+# The groups by where their noise enters, each of its parts, in print order.
+# The reset gate and its inverter are a group of their own, which the
+# transient does not inject, and the rest of the elements are unassigned.
 PARTS           = {"vin": ("rb", "q0", "sensor"), "bias": ("dac", "mirror", "qd"),
-                   "second": ("r1", "p0", "rs2", "r2"), "other": ("other",)}
+                   "second": ("r1", "p0", "rs2", "r2"), "reset": ("reset",)}
 GROUPS          = tuple(PARTS)
+UNASSIGNED      = "unassigned"
+
+# devices that make no noise, which no group needs to claim
+NOISELESS       = ("cap_cmim",)
 
 # kit devices that the group walk needs, with their terminals
 TERMINALS       = dict(frontend.TERMINALS, sg13_lv_nmos=("d", "g", "s", "b"), rppd=("1", "2", "bn"),
@@ -186,15 +192,15 @@ def part_densities(found, parts):
     """Output power density and flicker part of each named part; parts map a name to instance prefixes.
 
     Every element belongs to the first part whose prefix its path starts
-    with, or to 'other'. The parts must add up to ngspice's own total.
+    with, or to UNASSIGNED. The parts must add up to ngspice's own total.
     """
-    names = list(parts) + ["other"]
+    names = list(parts) + [UNASSIGNED]
     sums = {name: np.zeros_like(found.total) for name in names}
     flicker = {name: np.zeros_like(found.total) for name in names}
     for element, density in found.devices.items():
         path = element_path(element) + "."
         owner = next((name for name, prefixes in parts.items()
-                      if any(path.startswith(prefix) for prefix in prefixes)), "other")
+                      if any(path.startswith(prefix) for prefix in prefixes)), UNASSIGNED)
         sums[owner] = sums[owner] + density
         if element in found.flicker:
             flicker[owner] = flicker[owner] + found.flicker[element]
@@ -209,7 +215,7 @@ def part_densities(found, parts):
 
 
 def grouped(parts_sums):
-    """The groups' sums from their parts' sums, with 'other' kept as it is."""
+    """The groups' sums from their parts' sums."""
     return {group: sum(parts_sums[part] for part in PARTS[group]) for group in GROUPS}
 
 
@@ -292,6 +298,7 @@ class TileGroups:
     p0: tuple
     rs2: tuple
     r2: tuple
+    reset: tuple
 
     def prefixes(self, top="xdut", sensor="xsensor"):
         """Each part's instance prefixes in ngspice's names, as the bench's XDUT and XSENSOR."""
@@ -320,15 +327,22 @@ def tile_groups(text, cell, found):
     dac = connected(devices, "IREF", set(SUPPLIES) | {found.ibias_net})
     if not dac:
         raise NoiseError("netlist: no device on IREF, so the DAC cannot be found")
+    reset = connected(devices, "RST", set(SUPPLIES) | {"VOUT", "VRST"})
     groups = TileGroups(rb=chain("VIN", vb, "Rb"), q0=front.q0, qd=front.qd, mirror=mirror, dac=dac,
                         r1=chain("VDD", v1, "R1"), p0=front.p0, rs2=chain("VDD", vs2, "Rs2"),
-                        r2=chain("VOUT", "VSS", "R2"))
+                        r2=chain("VOUT", "VSS", "R2"), reset=reset)
     claimed = {}
     for name in TileGroups.__dataclass_fields__:
         for device in getattr(groups, name):
             if device.path in claimed:
                 raise NoiseError(f"netlist: {'.'.join(device.path)} is in both {claimed[device.path]} and {name}")
             claimed[device.path] = name
+
+    # every device that can make noise must be in a part, or its noise drops out unseen
+    missed = sorted(".".join(device.path) for device in devices if device.path not in claimed
+                    and device.model not in NOISELESS and len(set(device.terminals.values())) > 1)
+    if missed:
+        raise NoiseError(f"netlist: {len(missed)} devices are in no noise group ({', '.join(missed[:6])})")
     return groups
 
 

@@ -20,7 +20,7 @@ PER_DECADE      = 20
 # The histogram of the SNR stack holds this many symbols, whose record sets
 # the band's lower edge at 1/(N T)
 RECORD_SYMBOLS  = 1000
-EDGES_HZ        = (1.0, 10.0, 1e3)
+EDGES_HZ        = (1.0, 10.0, 100.0, 1e3)
 
 # The sensor steps as in the front end's step bench, whose balanced order
 # keeps the last symbol's share out of mu1 - mu0. Three symbols of state 0
@@ -42,6 +42,10 @@ STEP_S          = 20e-9
 HOLD_TOLERANCE_V = 0.02
 HOLD_STEPS       = 3
 
+# The sensor steps one edge after the symbol starts, so that no corner of the
+# state source meets the end of reset's rising edge
+STATE_LAG_S     = tile.EDGE_S
+
 # VOUT's capacitance is read where its admittance is mostly C
 CAPACITANCE_HZ  = 1e6
 
@@ -54,12 +58,32 @@ DENSITY_UNIT    = 1e-26
 # Timing
 # ----------------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class Timing:
+    """The symbols of a transient, which start offset_s into the run, and the sensor's step lag_s into each."""
+    symbol_s: float
+    offset_s: float = 0.0
+    lag_s: float = 0.0
+
+    def reset(self, vdd):
+        return tile.reset_source(vdd, self.symbol_s, self.offset_s)
+
+    def state(self, states):
+        return tile.state_source(states, self.symbol_s, self.offset_s, self.lag_s)
+
+    def reset_end(self, index):
+        return tile.reset_end(index, self.symbol_s, self.offset_s)
+
+    def sample_time(self, index):
+        return tile.sample_time(index, self.symbol_s, self.offset_s)
+
+
 def window_length(symbol_s):
     return tile.sample_time(0, symbol_s) - tile.reset_end(0, symbol_s)
 
 
-def lower_edge(symbol_s):
-    return 1.0 / (RECORD_SYMBOLS * symbol_s)
+def lower_edge(symbol_s, symbols=RECORD_SYMBOLS):
+    return 1.0 / (symbols * symbol_s)
 
 
 # ----------------------------------------------------------------------------
@@ -129,20 +153,21 @@ def held_level(output, level_v):
     return found["vout_leak"], found["vout_held"]
 
 
-def probe_source(symbol_s):
-    start = tile.reset_end(PROBED, symbol_s)
+def probe_source(timing):
+    start = timing.reset_end(PROBED)
     return f"IPROBE 0 vout PWL(0 0 {start:.10g} 0 {start + PROBE_RISE_S:.10g} {PROBE_A:g})"
 
 
-def step_deck(name, settings, ports, calibration, reference_na, symbol_s):
+def step_deck(name, settings, ports, calibration, reference_na, timing):
+    symbol_s = timing.symbol_s
     title = (f"{name}: {tile.CELL} at code {calibration.code} over {len(STATES)} symbols "
              f"of {symbol_s * 1e6:g} us")
-    lines = tile.symbols_head(title, settings, ports, calibration, reference_na, symbol_s,
-                              tile.state_source(STATES, symbol_s))
-    lines += ["* current step into VOUT in the last symbol", probe_source(symbol_s), ""]
+    lines = tile.symbols_head(title, settings, ports, calibration, reference_na, symbol_s, timing.state(STATES),
+                              timing.offset_s)
+    lines += ["* current step into VOUT in the last symbol", probe_source(timing), ""]
     lines += bench.CONTROL
     lines += [f"option {tile.TRAN_OPTIONS}",
-              f"tran {STEP_S:.10g} {len(STATES) * symbol_s:.10g} 0 {STEP_S:.10g}",
+              f"tran {STEP_S:.10g} {timing.offset_s + len(STATES) * symbol_s:.10g} 0 {STEP_S:.10g}",
               "wrdata tran.txt v(vout)",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -153,11 +178,20 @@ def step_deck(name, settings, ports, calibration, reference_na, symbol_s):
 # ----------------------------------------------------------------------------
 
 def read_transient(path):
+    """Time and VOUT of a wrdata table. ngspice may write a time point twice
+    where a source's step meets the run's end, and the second copy is dropped."""
     columns = bench.read_table(path, ["time", "v(vout)"], None)
     times = np.array(columns["time"])
-    if not np.all(np.diff(times) > 0):
+    values = np.array(columns["v(vout)"])
+    steps = np.diff(times)
+    if np.any(steps < 0):
         raise noise.NoiseError(f"{path}: the times do not rise")
-    return times, np.array(columns["v(vout)"])
+    fresh = np.concatenate([[True], steps > 0])
+    if np.any(np.abs(values[1:][~fresh[1:]] - values[:-1][~fresh[1:]]) > 1e-6):
+        raise noise.NoiseError(f"{path}: a time point written twice holds two values of VOUT")
+    if np.count_nonzero(fresh) < 2:
+        raise noise.NoiseError(f"{path}: the run holds a single time point")
+    return times[fresh], values[fresh]
 
 
 def at(times, values, when):
@@ -174,15 +208,15 @@ class Transient:
     shape: object
 
 
-def transient_figures(times, values, symbol_s):
+def transient_figures(times, values, timing):
     """The step and mean level of the kept samples, and VOUT's step response per ampere after reset."""
-    samples = [at(times, values, tile.sample_time(index, symbol_s)) for index in KEPT]
+    samples = [at(times, values, timing.sample_time(index)) for index in KEPT]
     mu0, mu1, spread = frontend.state_means(samples, [STATES[index] for index in KEPT])
 
-    length = window_length(symbol_s)
+    length = window_length(timing.symbol_s)
     offsets = np.append(np.arange(0.0, length, STEP_S), length)
-    probed = np.array([at(times, values, tile.reset_end(PROBED, symbol_s) + offset) for offset in offsets])
-    base = np.array([at(times, values, tile.reset_end(BASE, symbol_s) + offset) for offset in offsets])
+    probed = np.array([at(times, values, timing.reset_end(PROBED) + offset) for offset in offsets])
+    base = np.array([at(times, values, timing.reset_end(BASE) + offset) for offset in offsets])
     return Transient(mu1 - mu0, (mu0 + mu1) / 2, noise.window(offsets, (probed - base) / PROBE_A))
 
 
@@ -208,12 +242,18 @@ def output_capacitance(frequency, impedance, at_hz):
 
 @dataclass(frozen=True)
 class Spectra:
-    """Densities on the noise run's grid: each part at VOUT as a current, its flicker part, and the input's."""
+    """Densities on the noise run's grid, each part's at VOUT and at VIN as currents, with their flicker parts.
+
+    vin_to_vout is the squared gain from a current into VIN to a current
+    into VOUT that gives the same VOUT, |H|^2 / |Z_out|^2.
+    """
     frequency: object
     current: dict
     flicker: dict
     at_vin: dict
+    flicker_at_vin: dict
     input_density: object
+    vin_to_vout: object
 
 
 def spectra(terms, parts, impedance):
@@ -224,7 +264,9 @@ def spectra(terms, parts, impedance):
                    current={name: value / magnitude for name, value in sums.items()},
                    flicker={name: value / magnitude for name, value in flicker.items()},
                    at_vin={name: value / gain_squared for name, value in sums.items()},
-                   input_density=terms.input_total)
+                   flicker_at_vin={name: value / gain_squared for name, value in flicker.items()},
+                   input_density=terms.input_total,
+                   vin_to_vout=gain_squared / magnitude)
 
 
 # ----------------------------------------------------------------------------
@@ -238,6 +280,7 @@ class Rate:
     step: float
     shape: object
     grid: object
+    weight: object
     running: dict
     mf_grid: object
     mf_running: object
@@ -253,13 +296,30 @@ class Rate:
     def matched_filter(self, low_hz):
         return noise.between(self.mf_grid, self.mf_running, low_hz, HIGH_HZ)
 
+    def total(self, low_hz):
+        """The sampled variance of every element and of kT/C over the band from low_hz."""
+        return sum(self.variance(part, low_hz) for part in PARTS) + self.ktc
+
+    def windowed(self, density, low_hz):
+        """The sampled variance of a current density into VOUT given on this rate's grid."""
+        values = np.asarray(density, dtype=float) * self.weight
+        running = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(self.grid))])
+        return noise.between(self.grid, running, low_hz, HIGH_HZ)
+
+
+# every part of every group and the elements that no part claims
+PARTS = tuple(part for group in noise.GROUPS for part in noise.PARTS[group]) + (noise.UNASSIGNED,)
+
 
 def rate(found, step, shape, symbol_s, kelvin, capacitance):
     grid = noise.band_grid(LOW_HZ, HIGH_HZ, shape.length_s)
+    weight = noise.window_weight(shape, grid)
     densities = dict(found.current, flicker=sum(found.flicker.values()))
+    for group in noise.GROUPS:
+        densities[f"flicker_{group}"] = sum(found.flicker[part] for part in noise.PARTS[group])
     mf_grid = noise.band_grid(LOW_HZ, HIGH_HZ, symbol_s)
-    return Rate(symbol_s=symbol_s, step=step, shape=shape, grid=grid,
-                running=noise.running(found.frequency, densities, noise.window_weight(shape, grid), grid),
+    return Rate(symbol_s=symbol_s, step=step, shape=shape, grid=grid, weight=weight,
+                running=noise.running(found.frequency, densities, weight, grid),
                 mf_grid=mf_grid,
                 mf_running=noise.matched_filter_running(found.frequency, found.input_density,
                                                         frontend.SENSOR_STEP_A, symbol_s, mf_grid),
@@ -270,65 +330,63 @@ def density_at(found, name, hertz):
     return float(noise.interpolate(found.frequency, found.at_vin[name], [hertz])[0])
 
 
-def figures(found, primary, stretch, capacitance, code):
-    """The windowed and matched-filter figures at the primary rate, and the stretch rate's beside them."""
-    parts = [part for group in noise.GROUPS for part in noise.PARTS[group]]
-    edge = lower_edge(primary.symbol_s)
-
-    def total(low_hz, at_rate=primary):
-        return sum(at_rate.variance(part, low_hz) for part in parts) + at_rate.ktc
-
-    variance = total(edge)
+def window_figures(found, primary, capacitance, code, edge):
+    """The windowed and matched-filter figures of one rate, with the band from edge."""
+    variance = primary.total(edge)
     result = [("code", code),
               ("step_mv", primary.step * 1e3),
               ("half_step_uv", primary.half_step * 1e6),
               ("window_us", primary.shape.length_s * 1e6),
               ("c_out_pf", capacitance * 1e12),
               ("edge_hz", edge),
-              ("sigma_uv", math.sqrt(variance) * 1e6),
-              ("sigma_1hz_uv", math.sqrt(total(LOW_HZ)) * 1e6)]
+              ("window_sigma_uv", math.sqrt(variance) * 1e6),
+              ("window_sigma_1hz_uv", math.sqrt(primary.total(LOW_HZ)) * 1e6)]
 
     window_db = noise.snr_db(primary.half_step, variance)
     bound_db = 10 * math.log10(primary.matched_filter(edge))
     result += [("snr_window_db", window_db),
-               ("snr_window_1hz_db", noise.snr_db(primary.half_step, total(LOW_HZ))),
                ("snr_mf_db", bound_db),
                ("snr_mf_1hz_db", 10 * math.log10(primary.matched_filter(LOW_HZ))),
                ("mf_margin_db", noise.check_bound(window_db, bound_db))]
-    result += [(f"snr_window_{edge_name(low)}_db", noise.snr_db(primary.half_step, total(low)))
-               for low in EDGES_HZ if low != LOW_HZ]
+    result += [(f"snr_window_{edge_name(low)}_db", noise.snr_db(primary.half_step, primary.total(low)))
+               for low in EDGES_HZ]
 
     # groups at VIN and in the sampled variance
     at_vin = noise.grouped(found.at_vin)
     for group in noise.GROUPS:
-        members = noise.PARTS[group]
         for hertz, label in ((10e3, "10k"), (100e3, "100k")):
             density = float(noise.interpolate(found.frequency, at_vin[group], [hertz])[0])
             result.append((f"{group}_density_{label}", density / DENSITY_UNIT))
-        share = sum(primary.variance(part, edge) for part in members)
+        share = sum(primary.variance(part, edge) for part in noise.PARTS[group])
         result.append((f"{group}_share_pct", noise.share_pct(share, variance)))
     result.append(("ktc_share_pct", noise.share_pct(primary.ktc, variance)))
-    result += [(f"{part}_share_pct", noise.share_pct(primary.variance(part, edge), variance))
-               for part in parts if part != "other"]
+    result += [(f"{part}_share_pct", noise.share_pct(primary.variance(part, edge), variance)) for part in PARTS]
 
     # band
     result += [("flicker_share_pct", noise.share_pct(primary.variance("flicker", edge), variance)),
-               ("flicker_1hz_share_pct", noise.share_pct(primary.variance("flicker", LOW_HZ), total(LOW_HZ))),
-               ("below_edge_pct", noise.share_pct(total(LOW_HZ) - variance, total(LOW_HZ)))]
+               ("flicker_1hz_share_pct", noise.share_pct(primary.variance("flicker", LOW_HZ),
+                                                         primary.total(LOW_HZ))),
+               ("below_edge_pct", noise.share_pct(primary.total(LOW_HZ) - variance, primary.total(LOW_HZ)))]
     for low in DECADES_HZ:
         part = sum(noise.between(primary.grid, primary.running[name], low, min(10 * low, HIGH_HZ))
-                   for name in parts)
-        result.append((f"decade_{edge_name(low)}_pct", noise.share_pct(part, total(LOW_HZ) - primary.ktc)))
+                   for name in PARTS)
+        result.append((f"decade_{edge_name(low)}_pct",
+                       noise.share_pct(part, primary.total(LOW_HZ) - primary.ktc)))
 
-    # white limits at 100 kHz
+    # white limits at the sizing frequency's decade
     white = density_at(found, "rb", 100e3)
     whole = float(noise.interpolate(found.frequency, found.input_density, [100e3])[0])
     result += [("ideal_db", 10 * math.log10(noise.ideal_snr(frontend.SENSOR_STEP_A, primary.symbol_s, whole))),
                ("rb_limit_db", 10 * math.log10(noise.ideal_snr(frontend.SENSOR_STEP_A, primary.symbol_s, white)))]
+    return result
 
-    # stretch rate
+
+def figures(found, primary, stretch, capacitance, code):
+    """The windowed figures at the primary rate, and the stretch rate's beside them, for the sizing."""
+    result = window_figures(found, primary, capacitance, code, lower_edge(primary.symbol_s))
     stretch_edge = lower_edge(stretch.symbol_s)
-    stretch_variance = total(stretch_edge, stretch)
+    stretch_variance = stretch.total(stretch_edge)
+    white = density_at(found, "rb", 100e3)
     result += [("step_1m_mv", stretch.step * 1e3),
                ("snr_window_1m_db", noise.snr_db(stretch.half_step, stretch_variance)),
                ("snr_mf_1m_db", 10 * math.log10(stretch.matched_filter(stretch_edge))),
@@ -349,23 +407,24 @@ def edge_name(hertz):
 # Runs
 # ----------------------------------------------------------------------------
 
-def step_run(name, settings, ports, calibration, reference_na, symbol_s, run):
+def step_run(name, settings, ports, calibration, reference_na, timing, run):
     folder = os.path.join(settings.folder, run)
-    bench.run(step_deck(name, settings, ports, calibration, reference_na, symbol_s), folder, run,
+    bench.run(step_deck(name, settings, ports, calibration, reference_na, timing), folder, run,
               outputs=("tran.txt",))
     times, values = read_transient(os.path.join(folder, "tran.txt"))
-    return transient_figures(times, values, symbol_s)
+    return transient_figures(times, values, timing)
 
 
-def measure(name, settings, ports, devices, params):
-    """Every figure of the bench at one corner; params is the tile's parameter set, for its targets and IREF."""
-    symbol_s = 1.0 / tile.symbol_rate()
-    reference_na = params.dac.reference_na
-    calibration = tile.calibrate(settings, ports, devices, params.q0_target_ua, reference_na, name)
-    found, capacitance, rates, levels = spectra_and_rates(name, settings, ports, devices, calibration, reference_na,
-                                                         symbol_s)
-    return figures(found, *rates, capacitance, calibration.code) + [("vout_leak_mv", levels[0] * 1e3),
-                                                                    ("vout_held_mv", levels[1] * 1e3)]
+def noise_run(name, settings, ports, groups, calibration, reference_na, level):
+    """The noise run with VOUT held at level, its spectra by part, and VOUT's capacitance."""
+    folder = os.path.join(settings.folder, "noise")
+    output = bench.run(noise_deck(name, settings, ports, calibration, reference_na, level), folder, "noise",
+                       outputs=("zout.txt", "noise.raw"))
+    levels = held_level(output, level)
+    terms = noise.terms(noise.read_raw(os.path.join(folder, "noise.raw")))
+    impedance = read_impedance(os.path.join(folder, "zout.txt"), terms.frequency)
+    found = spectra(terms, groups.prefixes(), impedance)
+    return found, output_capacitance(terms.frequency, impedance, CAPACITANCE_HZ), levels
 
 
 def spectra_and_rates(name, settings, ports, devices, calibration, reference_na, symbol_s):
@@ -373,18 +432,11 @@ def spectra_and_rates(name, settings, ports, devices, calibration, reference_na,
     with open(settings.netlist, errors="replace") as stream:
         groups = noise.tile_groups(stream.read(), tile.CELL, devices)
 
-    transients = [(symbol, step_run(name, settings, ports, calibration, reference_na, symbol, run))
+    transients = [(symbol, step_run(name, settings, ports, calibration, reference_na,
+                                    Timing(symbol, lag_s=STATE_LAG_S), run))
                   for symbol, run in ((symbol_s, "step"), (1.0 / STRETCH_RATE_HZ, "step_1m"))]
-    level = transients[0][1].level
-
-    folder = os.path.join(settings.folder, "noise")
-    output = bench.run(noise_deck(name, settings, ports, calibration, reference_na, level), folder, "noise",
-                       outputs=("zout.txt", "noise.raw"))
-    leak, held = held_level(output, level)
-    terms = noise.terms(noise.read_raw(os.path.join(folder, "noise.raw")))
-    impedance = read_impedance(os.path.join(folder, "zout.txt"), terms.frequency)
-    found = spectra(terms, groups.prefixes(), impedance)
-    capacitance = output_capacitance(terms.frequency, impedance, CAPACITANCE_HZ)
+    found, capacitance, levels = noise_run(name, settings, ports, groups, calibration, reference_na,
+                                           transients[0][1].level)
     rates = [rate(found, transient.step, transient.shape, symbol, settings.kelvin, capacitance)
              for symbol, transient in transients]
-    return found, capacitance, rates, (leak, held)
+    return found, capacitance, rates, levels

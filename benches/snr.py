@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# snr_noise.py: sampled front end noise and windowed SNR
+# snr.py: histogram and windowed SNR of the readout tile
 # ============================================================================
 
 import os
@@ -9,14 +9,15 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from goose_bias.analysis import snr, tile  # noqa: E402
+from goose_bias.analysis import injection, tile  # noqa: E402
 from params.readout_tile import PARAMS  # noqa: E402
 
-NAME = "snr_noise"
+NAME = "snr"
 
 
 def main():
-    return tile.run_bench(NAME, lambda settings, ports, devices: snr.measure(NAME, settings, ports, devices, PARAMS))
+    return tile.run_bench(NAME, lambda settings, ports, devices: injection.measure(NAME, settings, ports, devices,
+                                                                                  PARAMS))
 
 
 if __name__ == "__main__":
