@@ -27,7 +27,7 @@ Each point is run at one DAC code at every corner, and the Q0 current found
 there becomes that corner's target, so that the tile's calibration lands on
 that code. At each corner the point's figures are those of the testbenches in
 CI, from the same code: snr_window_db, the bias share and the step come from
-the functions of the snr_noise testbench, the carry-over from a fit of the
+the functions of the snr_noise testbench (now those of the snr testbench), the carry-over from a fit of the
 same transient's eight samples after its two dropped symbols (which hold every
 pair of states), the power and the IBIAS pin from the tile's operating point,
 and Q0's and P0's margins from the frontend_op testbench on the front end
@@ -224,14 +224,21 @@ sets, and the 1 MHz figures stay under 0.4 dB (Rb alone allows 4.2 to
 6  Checks and misses
 ====================
 
-``tests/test_sizing_frontend.py`` holds one point of the sizing against a
-direct run of the snr_noise testbench on the same schematic (the windowed
+``tests/test_sizing_frontend.py`` holds one point of the sizing against the
+windowed figures of the snr testbench on the same schematic (the windowed
 SNR within 0.02 dB and the bias share within 1 %), a constraint just past and
 on each bound, the worst corner in either order, a failed point, a rerun of
 the search with the same seed on a synthetic evaluation that writes the same
 module, and a calibration at slow whose target lies above that corner's
 reach. A second run of the three-generation search with seed 1, before the
 hold of VOUT was added, wrote the same module byte for byte.
+
+Since the sizing ran, the sensor steps 50 ns into each symbol, after reset's
+rising edge, in the sizing's transient as in the snr testbench, so that no
+corner of the state source meets one of reset's. The step is then 0.2 to
+0.3 % smaller and the windowed SNR about 0.02 to 0.03 dB lower. The sized
+values came from the run before that change, and the search was not run
+again.
 
 Two misses are listed in the tests. The DAC's own sizing ran at 5 nA and has
 not been run at the 10 nA that this sizing chose, although the DAC's rows are

@@ -13,17 +13,22 @@ Front end noise
 The front end's noise is measured on the extracted readout tile at the DAC
 code that the tile's calibration finds at each corner, with reset open and the
 sensor model of ``benches/sensor.sp`` on VIN, its far end held at VIN's own
-operating point. Two testbenches do it. ``benches/snr_noise.py`` gives the
-noise groups, the sampled variance and the windowed SNR, and
-``benches/carry_over.py`` gives the share of the previous symbol in each
-sample. Both run in CI at tt, slow and fast, and either can be run alone:
+operating point. Two testbenches did it when this study was made.
+``benches/snr_noise.py`` gave the noise groups, the sampled variance and the
+windowed SNR, and ``benches/carry_over.py`` gives the share of the previous
+symbol in each sample. The windowed figures of snr_noise are now printed by
+the snr testbench (``benches/snr.py``), which runs the same noise run and the
+same step transient beside its histogram of sampled outputs, and which the
+README's section on the readout tile describes. The snr_noise testbench
+itself is gone, and the figures below are of its runs as they were. Either
+present testbench can be run alone:
 
 .. code-block:: sh
 
-   signoff sim signoff/readout.toml snr_noise --corner tt --at symbol_rate=100e3
+   signoff sim signoff/readout.toml snr --corner tt --at symbol_rate=100e3
    signoff sim signoff/readout.toml carry_over --corner tt --at symbol_rate=100e3
 
-snr_noise runs four things at each corner after the calibration.
+snr_noise ran four things at each corner after the calibration.
 
 1. An AC run with a current into VOUT gives VOUT's impedance Z_out, and a
    ``.noise`` run at VOUT with the input at VIN gives every noise element's
@@ -103,7 +108,7 @@ made while the testbenches were written and before later changes that left
 their decks and arithmetic as they were. The ``.ci/run`` of commit 5ed0cab
 printed the same figures for all three rows to the last printed digit. The hand checks of
 section 8 were run on the schematic tile at tt with the steps of
-``tests/test_snr_noise.py``.
+``tests/test_snr.py``.
 
 The calibrated codes and the steps are listed below. The fitted step of
 carry_over, from a different sequence of states in a different transient,
@@ -251,7 +256,7 @@ fe_carry_over (within 2 % either way) is missed at every corner.
 =========
 
 The figures that signoff's rows do not re-simulate are held against hand
-values in ``tests/test_noise_analysis.py`` and ``tests/test_snr_noise.py``:
+values in ``tests/test_noise_analysis.py`` and ``tests/test_snr.py``:
 
 1. Rb's segments at VIN on the schematic tile at tt, against 4kT/Rb
    (Rb / (Rb + 1/gm of Qd))^2 with Rb and Qd's current from the operating

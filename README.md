@@ -398,7 +398,11 @@ The fill is floating, so the own checks read past the filler's layers (purpose 2
 
 ### 13.1 Figures
 
-The figures below come from the project's tile testbenches on the extracted tile, in a `signoff run signoff/readout.toml` of this tree outside CI (6 cores, 2026-12-21). Every testbench first calibrates the DAC code at its corner: with reset open, the code sources of D0 to D6 at 0 V or VDD, IREF at 640 nA from VDD and the sensor's 1 nA DC current in place with its far end open, it bisects the code from 1 to 127 until Q0's collector current is nearest the corner's target in params/readout_tile.py. Each code is its own operating point, started from the node voltages of the nearest code already run, and code 127 from those of code 126. Codes 1, 126 and 127 are run first, and a target outside the currents at codes 1 and 127 stops the bench with an error that names the corner and both currents. Seven bisection steps then close the bracket. The targets are the Q0 currents that the front end's sizing found at code 77 on the schematic tile. The calibration is listed below.
+The figures below come from the project's tile testbenches on the extracted tile, in a `signoff run signoff/readout.toml` of this tree outside CI (4 cores, 2026-12-21, with a test run beside it). Every tile testbench runs on the extracted netlist with its parallel devices merged (goose_bias/analysis/merge.py). MOS fingers of one model whose four nets, W, L and shared-source choice (as = 0) agree become one instance with m equal to their count, with their junction areas and perimeters averaged, and a device whose terminals all sit on one net is dropped. The extracted tile's 524 transistors become 45 instances, and 48 rail-tied transistors are dropped. The npn13G2 fingers and the antenna diodes stay apart, because ngspice adds its gmin once to an instance whatever its m: Q0's eight fingers merged into one moved Q0's current by 0.027 %. A mismatch sample never merges, because each finger carries its own mismatch. `tests/test_merge.py` holds the op currents of Q0, Qd, P0, the PMOS mirror and VDD merged and unmerged within 0.01 % at tt (they differ by at most 1.6e-4 %) and the noise density at VOUT at 10 kHz within 0.5 % (5.3e-6 %). Every transient of the tile runs with ngspice's KLU solver, about three times faster than the default one on the extracted tile, and a net that only resistor segments touch takes no nodeset, because KLU holds no matrix element for such a net in the schematic tile and a nodeset there voids the run.
+
+Every testbench needs the calibrated DAC code of its corner. With reset open, the code sources of D0 to D6 at 0 V or VDD, IREF at 640 nA from VDD and the sensor's 1 nA DC current in place with its far end open, a bisection over the code from 1 to 127 brings Q0's collector current nearest the corner's target in params/readout_tile.py. Each code is its own operating point, started from the node voltages of the nearest code already run, and code 127 from those of code 126. Codes 1, 126 and 127 are run first, and a target outside the currents at codes 1 and 127 stops the bench with an error that names the corner and both currents. Seven bisection steps then close the bracket. The targets are the Q0 currents that the front end's sizing found at code 77 on the schematic tile.
+
+The calibration runs once for each set of its inputs (goose_bias/analysis/calibration.py). The first testbench that needs it at a corner bisects under a lock and writes the code, the node voltages and the printed values of every code it ran to build/calibration/, in a file named by a SHA-256 of every input of the search: the netlist's and the header's cards (comments left out, and .param lines that nothing reads), every file they load, the Q0 target, IREF, the sensor's DC current and model, the bracket, the corner's supply and temperature, and the source of the calibration code. The result, or the holder's error (a target past the reach, say), is written under a temporary name and renamed, and every other testbench at that corner waits on the lock and reads it, or reports the holder's error as its own. A changed input gives another file, so a target just past the reach is never answered with the code of one inside it, and a truncated or garbled file fails with its name. A signoff run therefore makes three calibrations, one a corner, where it made 16. The calibration is listed below. It equals the one of the CI run of commit c12430c, where each testbench calibrated on its own on the unmerged tile, to the printed digit.
 
 | corner | code | Q0 (uA) | target (uA) | error (%) | one code (%) | IBIAS pin (mV) | DAC current (nA) | Q0 at code 1 (uA) | Q0 at code 127 (uA) |
 |--------|------|---------|-------------|-----------|--------------|----------------|------------------|-------------------|---------------------|
@@ -430,17 +434,61 @@ The power testbench runs at tt alone, where the specification's power row applie
 
 The specification's power row (at most 10 uW at tt) and its stretch rows reset_swing (at most 1 mV) and psrr (at least 40 dB) are met at every corner where they apply. The reset swing rose from 0.02 to 0.03 mV in the tile as first built to 0.68 to 0.82 mV with the sizing, which made C1 20 times smaller and P0 9.6 times larger.
 
-### 13.2 Noise and carry-over
+The merge, KLU and the shared calibration leave the other testbenches' figures as they were. The figures of the CI run of commit c12430c (each testbench on the unmerged tile, calibrating on its own) and of the signoff run above are listed below.
 
-snr_noise measures the front end's noise on the extracted tile at the calibrated code, with reset open. Every element of a `.noise` run at VOUT is given to one group by where its noise enters: the VIN group (Rb, Q0 and the sensor's shot noise), the bias group (the DAC, the front end's PMOS mirror and Qd) and the second stage (R1, P0, Rs2 and R2). Each group enters VOUT as a stationary current and is weighted by VOUT's own response to a current step from the end of reset to the sample, taken from a transient, and kT/C of the reset is added. The half-step comes from the noise-free transient of the same run, and snr_window_db is the squared half-step over that variance, with the band from 100 Hz (1/(N T) for 1000 symbols) to 100 MHz. carry_over fits each sample of an 18-symbol sequence to the present and the previous state. The method, the figures of the front end as first built and the hand checks are in the study "Front end noise", and the sizing that followed in "Front end sizing". The noise run holds VOUT at the samples' mean level with a noiseless DC current out of VOUT, because with reset open VOUT leaks to I_P0 R2, where P0 can leave saturation. The project's three rows on the sized tile, from the same `signoff run` as above, are listed below.
+| figure                      | corner | before   | after    |
+|-----------------------------|--------|----------|----------|
+| tile_calibration error (%)  | slow   | -0.02675 | -0.02669 |
+| power (uW)                  | tt     | 7.1037   | 7.1037   |
+| power over hand sum         | tt     | 1.02036  | 1.02036  |
+| reset swing (mV)            | fast   | 0.823061 | 0.82306  |
+| PSRR (dB)                   | slow   | 61.0379  | 61.0378  |
+| carry_pct (%)               | tt     | 1.23561  | 1.23369  |
+| carry_pct (%)               | slow   | 1.68707  | 1.68175  |
+| carry_pct (%)               | fast   | 0.81324  | 0.81324  |
 
-| corner | snr_window_db | from 1 Hz (dB) | matched filter (dB) | bias share (%) | flicker share (%) | carry_pct (%) |
-|--------|---------------|----------------|---------------------|----------------|-------------------|---------------|
-| tt     | 11.66         | 11.48          | 12.05               | 5.50           | 5.5               | 1.24          |
-| slow   | 11.71         | 11.48          | 12.00               | 4.56           | 7.1               | 1.69          |
-| fast   | 11.29         | 11.13          | 11.86               | 6.17           | 4.9               | 0.81          |
+### 13.2 Noise and SNR
 
-The rows snr_window_100k (at least 10 dB), fe_bias_share (at most 8 %) and fe_carry_over (within 2 %) are met at every corner, and the windowed figure reaches the aim of 11 dB at every corner. At 1 MHz the windowed figure is -0.04, -0.10 and 0.39 dB and the matched filter 1.6 dB or less, against 4.2 to 5.0 dB that Rb alone allows, so the stretch row snr_1m is out of reach with a 1 MOhm Rb at 27 C.
+The snr testbench (benches/snr.py, goose_bias/analysis/injection.py) gives the specification's figure snr.snr_db at 100 kHz (row snr_100k) and at 1 MHz (stretch row snr_1m), and the windowed .noise figures of the project's rows snr_window_100k and fe_bias_share. It runs at each corner and rate as follows.
+
+1. The shared calibration gives the code and the node voltages.
+2. A noise-free transient of 11 symbols (20 ns steps) gives the step and VOUT's own response to a current step from the end of reset to the sample (the window). The sensor steps 50 ns into each symbol, after reset's rising edge.
+3. An op, AC and `.noise` run at VOUT, with reset open and VOUT held where the samples lie by a noiseless DC current, gives every element's output density and VOUT's impedance. Every element goes to one group by where its noise enters: the VIN group (Rb, Q0 and the sensor's shot noise), the bias group (the DAC, the front end's PMOS mirror and Qd), the second stage (R1, P0, Rs2 and R2) and the reset group (the reset gate and its inverter). Each group enters VOUT as a stationary current weighted by the window, kT/C of the reset is added, and snr_window_db is the squared half-step over that variance, with the band from 1/(N T) of the histogram (100 Hz for 1000 symbols at 100 kHz) to 100 MHz. The method is that of the study "Front end noise".
+4. Each injected group becomes trrandom sources at its node, the VIN and bias groups as currents into VIN and the second stage as a current into VOUT. Every source is a Gaussian trrandom voltage (TD = 0) into a 1 nS G element, sized so that the group's density at its node equals its `.noise` density at a tenth of the symbol rate. The bias group's white part falls behind the mirror's gate filter, so it is a white floor and one source through an RC, fitted to its density. A group whose flicker noise makes 1 % or more of the sampled variance carries it as one RC source a decade from 1/(N T) up, fitted to its flicker density (the worst point of the fit is 5 to 6 % off), and a smaller share is left out and counted below. The reset group is not injected.
+5. The trrandom step is the longest that divides the symbol and stays at or below 0.046 of the shorter of R2 C2 (from the op's R2 and VOUT's capacitance) and the window, which keeps the sampled loss of the hold under 2 %. The symbols start at an offset against the steps that keeps every corner of the reset and state sources at least 5 % of a step away from them (15.5 % at both rates).
+6. The sensor steps through 1000 symbols of a fixed-seed pseudo-random sequence (509 of state 0 and 491 of state 1) after two symbols that settle the run, and VOUT is read 60 ns before each reset.
+7. mu0, mu1 and the pooled sigma come from the two histograms. snr_db is the squared half-step over the histogram's variance, scaled by the `.noise` variance that the sources stand for over the variance that their held sequences give (the hold loss and the fit's shape), with the variance that no source carries added (flicker under its share, the reset group, unassigned elements and kT/C). snr_se_db is 4.34 sqrt(4 (1/N0 + 1/N1) / d^2 + 2 / (N0 + N1 - 2)) for d = (mu1 - mu0) / sigma, and ber is Q(sqrt(SNR)).
+
+The testbench checks itself on the extracted tile, where no static test reaches, and fails when a device that can make noise is in no group or in two, when the elements in no group make over 1 % of the windowed variance, when a group's density from the deck's own source lines misses its `.noise` density by over 1 % at the sizing frequency, when the trrandom step breaks the rule of step 5, when a sample lies outside the run, when the histogram SNR lies more than three standard errors plus 0.3 dB from snr_window_db over its own band, or when it exceeds the matched-filter bound snr_mf_db over the same band by more than three standard errors.
+
+Two faults of ngspice 45 shape the sources. A trrandom current source steps only where a time point lands on its own grid, and once one of its steps met a corner of another source it held its value for the rest of the run: with a step that divides the symbol, a lone source into VOUT moved every sample by a constant 188.5 uV after the first symbol. Voltage sources step at the running sum of their steps instead, and current and voltage sources in one deck then stepped a few ulps apart and stalled the time step. Every source is therefore a voltage source, and the offset of step 5 keeps the other sources' corners off the steps.
+
+The figures of the signoff run of section 13.1 are listed below, at each corner and rate, with the windowed `.noise` figure over the histogram's own band (1/(N T): 100 Hz at 100 kHz, 1 kHz at 1 MHz), the matched filter over the same band, the hold loss taken off snr_db and the trrandom step.
+
+| corner | rate    | snr_db (dB) | SE (dB) | window (dB) | apart (dB) | matched filter (dB) | hold loss (dB) | step (ns) |
+|--------|---------|-------------|---------|-------------|------------|---------------------|----------------|-----------|
+| tt     | 100 kHz | 11.741      | 0.207   | 11.643      | +0.098     | 12.047              | 0.026          | 434.8     |
+| slow   | 100 kHz | 11.774      | 0.207   | 11.687      | +0.087     | 12.001              | 0.021          | 434.8     |
+| fast   | 100 kHz | 10.906      | 0.209   | 11.273      | -0.366     | 11.864              | 0.028          | 312.5     |
+| tt     | 1 MHz   | -0.833      | 0.344   | -0.610      | -0.223     | 1.646               | 0.010          | 32.3      |
+| slow   | 1 MHz   | -1.342      | 0.357   | -0.741      | -0.601     | 1.592               | 0.007          | 32.3      |
+| fast   | 1 MHz   | -0.713      | 0.340   | -0.106      | -0.606     | 1.488               | 0.046          | 32.3      |
+
+The specification's row snr_100k (at least 10 dB) is met at every corner, with 0.91 dB to spare at fast, and at every corner and rate the histogram lies within three standard errors plus 0.3 dB of the windowed `.noise` figure over the same band, which is the second method that each histogram figure is held against. The windowed figure over 100 Hz and from 1 Hz, the group densities at VIN, the group and part shares, the flicker share and the decades of the variance are printed beside. The project's rows at 100 kHz are listed below with the carry-over.
+
+| corner | snr_window_db | from 1 Hz (dB) | bias share (%) | flicker share (%) | carry_pct (%) |
+|--------|---------------|----------------|----------------|-------------------|---------------|
+| tt     | 11.64         | 11.46          | 5.50           | 5.5               | 1.23          |
+| slow   | 11.69         | 11.46          | 4.56           | 7.1               | 1.68          |
+| fast   | 11.27         | 11.11          | 6.17           | 4.9               | 0.81          |
+
+The rows snr_window_100k (at least 10 dB), fe_bias_share (at most 8 %) and fe_carry_over (within 2 %) are met at every corner. The windowed figures lie 0.02 dB under those of the snr_noise testbench that the snr testbench replaces (11.66, 11.71 and 11.29 dB), because the sensor now steps 50 ns later within reset, which makes the step 0.2 % smaller.
+
+At 1 MHz the histogram gives -0.83, -1.34 and -0.71 dB against a windowed figure of -0.61, -0.74 and -0.11 dB and a matched filter of 1.5 to 1.6 dB, while Rb alone allows 4.2 to 5.0 dB. The stretch row snr_1m (10 dB at 1 MHz) is therefore out of reach with a 1 MOhm Rb at 27 C, and it stands unmet in signoff/pending with these figures.
+
+The bench's hold loss is held against the closed form of the study "Second-review studies: trrandom hold loss and filtered reference noise" for one RC in `tests/test_hold_loss.py` (0.981 at a 434.8 ns step against R2 C2 of 10 us, within 5e-4), and one source's amplitude against sqrt(S / (2 dt)) worked by hand in `tests/test_sources.py`. The static tests of each group's sources against `.noise`, the flicker sources' own run and the long form of 4000 symbols are the next work, and stand in signoff/pending.
+
+carry_over fits each sample of an 18-symbol sequence to the present and the previous state, as the study "Front end noise" describes.
 
 ## 14 Repository
 
