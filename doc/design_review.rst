@@ -25,8 +25,9 @@ the front end's sizing are built so far. Every tile bench runs on the extracted
 tile with its parallel fingers merged and reads one calibration a corner,
 shared by all benches, and the snr bench injects trrandom sources into the tile
 and prints the histogram SNR beside the windowed .noise figure. The figures of
-the snr bench in these tables come from the signoff run of this tree outside CI
-(4 cores, 2026-12-21). The built parts cover R1, R2, R3, R6, R7, R8, R9, R12,
+the snr bench in these tables come from the CI run of commit 5d0d5d4 (2 cores,
+2026-12-21), which gave the figures of the signoff run of the same tree outside
+CI to the printed digit. The built parts cover R1, R2, R3, R6, R7, R8, R9, R12,
 S1, S3, S4, D1, D2, D4, D5, E1, E2, E3, F3, F4, F5, G1, G2, G3 and G5, and R4,
 R5, R10, R11, S2, D3, E4 and G4 in part. The static noise tests, the static
 test of the flicker sources and the long form of the SNR bench are not built
@@ -198,15 +199,16 @@ The faults of the first review are listed in table 1.
    | R11  | medium   | A 100-symbol transient took 121 s with the 152 | The SNR bench is timed on the          | The tile's benches are timed on    |
    |      |          | DAC devices in the netlist and 5 s with the    | extracted tile before its symbol count | the extracted tile with its        |
    |      |          | front end alone. At 400 symbols and three      | is fixed, the trrandom step is the     | fingers merged. Each ``snr`` run   |
-   |      |          | corners the SNR runs alone take 24 CPU         | coarsest that passes the static test   | of 1000 symbols took 356 to 454 s  |
-   |      |          | minutes.                                       | (bounded further by S1), and the       | at 100 kHz and 383 to 386 s at     |
-   |      |          |                                                | corners run in parallel.               | 1 MHz on one core, with another    |
-   |      |          |                                                |                                        | test run on the machine beside the |
-   |      |          |                                                |                                        | signoff run. The trrandom step is  |
-   |      |          |                                                |                                        | set by the hold rule of S1 alone,  |
-   |      |          |                                                |                                        | because the static test is not     |
-   |      |          |                                                |                                        | built yet. The CI time of the snr  |
-   |      |          |                                                |                                        | runs is taken up in G4.            |
+   |      |          | corners the SNR runs alone take 24 CPU         | coarsest that passes the static test   | of 1000 symbols took 423 to 517 s  |
+   |      |          | minutes.                                       | (bounded further by S1), and the       | at 100 kHz and 269 to 310 s at     |
+   |      |          |                                                | corners run in parallel.               | 1 MHz in the CI run of commit      |
+   |      |          |                                                |                                        | 5d0d5d4 (2 cores, another CI run   |
+   |      |          |                                                |                                        | on 2 other cores beside it). The   |
+   |      |          |                                                |                                        | trrandom step is set by the hold   |
+   |      |          |                                                |                                        | rule of S1 alone, because the      |
+   |      |          |                                                |                                        | static test is not built yet. The  |
+   |      |          |                                                |                                        | CI time of the snr runs is taken   |
+   |      |          |                                                |                                        | up in G4.                          |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | R12  | medium   | At 5 nA the kit's sg13_lv_nmos needs almost no | Unit L stays between 5 and 10 um (the  | The sizing study keeps the unit at |
    |      |          | V_GS. A 12.5/2 um unit has -0.005 V of V_GS at | PCell maximum).                        | 3.07/10 um, and ``dac_linearity``  |
@@ -572,14 +574,14 @@ not by a review. Each was fixed in the bench or in the tile's decks.
    |      |          | touch in the schematic tile, refuses a nodeset | op ran 0.67 s against 3.6 s with KLU.  |                                    |
    |      |          | there and ended the run "out of memory".       |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
-   | G4   | medium   | The plan budgets 32 minutes of CI (section     | KLU, the merged netlists and the       | The README's CI time table (before |
-   |      |          | 9.4), but each trrandom step is a breakpoint   | shared calibration cut the other tile  | and after, 2 cores) and the        |
-   |      |          | after which ngspice restarts its step at a     | benches from about 2200 to about       | closing note.                      |
-   |      |          | tenth of the gap. A symbol takes about 175     | 220 CPU seconds. The snr runs were not |                                    |
-   |      |          | time points (5 to 6 a step, and about 35 at    | shortened further.                     |                                    |
+   | G4   | medium   | The plan budgets 32 minutes of CI (section     | KLU, the merged netlists and the       | The README's CI time table: 2021 s |
+   |      |          | 9.4), but each trrandom step is a breakpoint   | shared calibration cut the other tile  | before and 1993 s after, each on 2 |
+   |      |          | after which ngspice restarts its step at a     | benches from 2253 to 63 CPU seconds in | cores with the other run on 2      |
+   |      |          | tenth of the gap. A symbol takes about 175     | CI. The snr runs were not shortened    | other cores beside it, against the |
+   |      |          | time points (5 to 6 a step, and about 35 at    | further.                               | plan's 32 minutes.                 |
    |      |          | the reset and state edges) at about 3.2 ms a   |                                        |                                    |
-   |      |          | point with KLU, and each of the six snr runs   |                                        |                                    |
-   |      |          | takes 6 to 8 minutes on one core.              |                                        |                                    |
+   |      |          | point with KLU, and the six snr runs took 269  |                                        |                                    |
+   |      |          | to 517 s each in CI on 2 cores.                |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
    | G5   | low      | Merging Q0's eight npn fingers into one        | npn13g2 and dantenna are never merged, | ``tests/test_merge.py``            |
    |      |          | instance with m = 8 moved Q0 by 0.027 % and P0 | so the extracted tile keeps 45         |                                    |

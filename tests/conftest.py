@@ -1,15 +1,22 @@
 # ============================================================================
-# conftest.py: repository root on the import path
+# conftest.py: import path, BLAS threads and calibration folder
 # ============================================================================
 
 import os
 import sys
+import tempfile
 
 # one thread for numpy's BLAS too, when pytest runs outside make
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+
+# Calibrations made by tests go to a folder of the session's own, never into
+# build/calibration beside the records of signoff runs
+from goose_bias.analysis import calibration  # noqa: E402
+
+calibration.FOLDER = tempfile.mkdtemp(prefix="goose_bias_calibration_")
 
 
 def draw_cases(script, folder):

@@ -33,33 +33,29 @@ The specification is signoff/readout.limits.toml, an unchanged copy of the locke
 
 ### 2.1 CI time
 
-CI must end within 60 minutes on a machine of 2 cores. The times below come from two runs of `.ci/run` on fresh clones, started together on 2026-12-21 on one machine, each on 2 cores of its own. The first ran the tree before the mismatch samples of dac_linearity were cut to the major carries (commit e066fb5), and the second the tree after it (commit 10fd2f9). signoff runs drc, lvs, pex and the benches partly at the same time, so its steps do not add up to the whole run, and the build, the kit's LVS and the own checks are not timed on their own.
+CI must end within 60 minutes on a machine of 2 cores. The times below come from two runs of `.ci/run` on fresh clones with an empty HOME, started together on 2026-12-21 on one machine of 8 cores, each pinned to 2 cores of its own, with nothing else running beside them: the tree before the SNR testbench (commit c12430c) and the tree with it (commit 5d0d5d4). signoff runs drc, lvs, pex and the testbenches partly at the same time and beside pytest, so its steps do not add up to the whole run, and the build, the kit's LVS and the own checks are not timed on their own.
 
 | step                                        | before (min) | after (min) |
 |---------------------------------------------|--------------|-------------|
-| pytest                                      | 4.2          | 4.5         |
-| signoff drc                                 | 2.2          | 2.1         |
-| signoff lvs                                 | 4.6          | 4.1         |
-| signoff pex                                 | 4.6          | 4.1         |
-| signoff spec, every bench                   | 20.2         | 8.5         |
-| signoff faults (4 entries)                  | 2.3          | 2.3         |
-| whole `.ci/run`                             | 27.1         | 15.8        |
+| pytest                                      | 7.8          | 9.3         |
+| signoff drc                                 | 3.6          | 9.4         |
+| signoff lvs and pex                         | 5.5          | 10.6        |
+| signoff spec, every testbench               | 27.4         | 26.8        |
+| signoff faults (4 entries)                  | 1.5          | 1.6         |
+| whole `.ci/run`                             | 33.7         | 33.2        |
 
-The tile and its four testbenches came after. The `.ci/run` of the tree with the tile (2 cores, 2026-12-21) took 27.3 minutes, with 19.1 minutes in signoff's spec step, 6.0 minutes in drc, 6.7 in lvs and pex, 2.5 in faults and 5.5 in pytest. Each tile testbench calibrates the code on its own, which takes about 70 to 95 s of each run. The time of each at tt on the extracted tile, on one core of its own with the other three running beside it, is listed below. At slow and fast they took 40 to 147 s.
+The tile's testbenches run on the merged netlist with one calibration a corner in the tree after, and the snr testbench takes 2344 of the spec step's 3004 CPU seconds. The time of each tile testbench run in the two CI runs, from the first to the last file of its folder, is listed below. In the tree after, the snr run at 100 kHz made each corner's calibration (6 to 8 s on the merged tile) and the other testbenches read it. The plan's budget for an idle machine is 32 minutes, and each run here had the other beside it on the machine's other cores.
 
-| testbench        | corners        | time at tt (s) |
-|------------------|----------------|----------------|
-| tile_calibration | tt, slow, fast | 97             |
-| power            | tt             | 198            |
-| reset_swing      | tt, slow, fast | 140            |
-| psrr             | tt, slow, fast | 105            |
-
-The front end's noise and carry-over testbenches came after. The `.ci/run` of the tree with them (commit 5ed0cab, 2 cores, 2026-12-21) took 44.2 minutes, with 35.8 minutes in signoff's spec step and 9.2 in pytest, while other runs used the machine's other cores. The time of each run of the two testbenches in that CI run, two runs at a time on its 2 cores, is listed below.
-
-| testbench        | corners        | tt (s) | slow (s) | fast (s) |
-|------------------|----------------|--------|----------|----------|
-| snr_noise        | tt, slow, fast | 328    | 229      | 260      |
-| carry_over       | tt, slow, fast | 349    | 257      | 297      |
+| testbench          | before tt (s) | before slow (s) | before fast (s) | after tt (s) | after slow (s) | after fast (s) |
+|--------------------|---------------|-----------------|-----------------|--------------|----------------|----------------|
+| tile_calibration   | 60            | 35              | 53              | 0            | 1              | 0              |
+| power              | 308           |                 |                 | 9            |                |                |
+| reset_swing        | 91            | 64              | 89              | 3            | 3              | 3              |
+| psrr               | 80            | 39              | 92              | 1            | 1              | 1              |
+| carry_over         | 209           | 183             | 211             | 13           | 13             | 15             |
+| snr_noise          | 274           | 198             | 267             |              |                |                |
+| snr at 100 kHz     |               |                 |                 | 516          | 517            | 423            |
+| snr at 1 MHz       |               |                 |                 | 309          | 310            | 269            |
 
 ## 3 Cells
 
@@ -398,7 +394,7 @@ The fill is floating, so the own checks read past the filler's layers (purpose 2
 
 ### 13.1 Figures
 
-The figures below come from the project's tile testbenches on the extracted tile, in a `signoff run signoff/readout.toml` of this tree outside CI (4 cores, 2026-12-21, with a test run beside it). Every tile testbench runs on the extracted netlist with its parallel devices merged (goose_bias/analysis/merge.py). MOS fingers of one model whose four nets, W, L and shared-source choice (as = 0) agree become one instance with m equal to their count, with their junction areas and perimeters averaged, and a device whose terminals all sit on one net is dropped. The extracted tile's 524 transistors become 45 instances, and 48 rail-tied transistors are dropped. The npn13G2 fingers and the antenna diodes stay apart, because ngspice adds its gmin once to an instance whatever its m: Q0's eight fingers merged into one moved Q0's current by 0.027 %. A mismatch sample never merges, because each finger carries its own mismatch. `tests/test_merge.py` holds the op currents of Q0, Qd, P0, the PMOS mirror and VDD merged and unmerged within 0.01 % at tt (they differ by at most 1.6e-4 %) and the noise density at VOUT at 10 kHz within 0.5 % (5.3e-6 %). Every transient of the tile runs with ngspice's KLU solver, about three times faster than the default one on the extracted tile, and a net that only resistor segments touch takes no nodeset, because KLU holds no matrix element for such a net in the schematic tile and a nodeset there voids the run.
+The figures below come from the project's tile testbenches on the extracted tile, in the CI run of commit 5d0d5d4 of section 2.1, which printed the same figures as a `signoff run signoff/readout.toml` of that tree outside CI to the last digit. Every tile testbench runs on the extracted netlist with its parallel devices merged (goose_bias/analysis/merge.py). MOS fingers of one model whose four nets, W, L and shared-source choice (as = 0) agree become one instance with m equal to their count, with their junction areas and perimeters averaged, and a device whose terminals all sit on one net is dropped. The extracted tile's 524 transistors become 45 instances, and 48 rail-tied transistors are dropped. The npn13G2 fingers and the antenna diodes stay apart, because ngspice adds its gmin once to an instance whatever its m: Q0's eight fingers merged into one moved Q0's current by 0.027 %. A mismatch sample never merges, because each finger carries its own mismatch. `tests/test_merge.py` holds the op currents of Q0, Qd, P0, the PMOS mirror and VDD merged and unmerged within 0.01 % at tt (they differ by at most 1.6e-4 %) and the noise density at VOUT at 10 kHz within 0.5 % (5.3e-6 %). Every transient of the tile runs with ngspice's KLU solver, about three times faster than the default one on the extracted tile, and a net that only resistor segments touch takes no nodeset, because KLU holds no matrix element for such a net in the schematic tile and a nodeset there voids the run.
 
 Every testbench needs the calibrated DAC code of its corner. With reset open, the code sources of D0 to D6 at 0 V or VDD, IREF at 640 nA from VDD and the sensor's 1 nA DC current in place with its far end open, a bisection over the code from 1 to 127 brings Q0's collector current nearest the corner's target in params/readout_tile.py. Each code is its own operating point, started from the node voltages of the nearest code already run, and code 127 from those of code 126. Codes 1, 126 and 127 are run first, and a target outside the currents at codes 1 and 127 stops the bench with an error that names the corner and both currents. Seven bisection steps then close the bracket. The targets are the Q0 currents that the front end's sizing found at code 77 on the schematic tile.
 
@@ -434,7 +430,7 @@ The power testbench runs at tt alone, where the specification's power row applie
 
 The specification's power row (at most 10 uW at tt) and its stretch rows reset_swing (at most 1 mV) and psrr (at least 40 dB) are met at every corner where they apply. The reset swing rose from 0.02 to 0.03 mV in the tile as first built to 0.68 to 0.82 mV with the sizing, which made C1 20 times smaller and P0 9.6 times larger.
 
-The merge, KLU and the shared calibration leave the other testbenches' figures as they were. The figures of the CI run of commit c12430c (each testbench on the unmerged tile, calibrating on its own) and of the signoff run above are listed below.
+The merge, KLU and the shared calibration leave the other testbenches' figures as they were. The figures of the CI runs of commits c12430c (each testbench on the unmerged tile, calibrating on its own) and 5d0d5d4 of section 2.1 are listed below.
 
 | figure                      | corner | before   | after    |
 |-----------------------------|--------|----------|----------|
@@ -463,7 +459,7 @@ The testbench checks itself on the extracted tile, where no static test reaches,
 
 Two faults of ngspice 45 shape the sources. A trrandom current source steps only where a time point lands on its own grid, and once one of its steps met a corner of another source it held its value for the rest of the run: with a step that divides the symbol, a lone source into VOUT moved every sample by a constant 188.5 uV after the first symbol. Voltage sources step at the running sum of their steps instead, and current and voltage sources in one deck then stepped a few ulps apart and stalled the time step. Every source is therefore a voltage source, and the offset of step 5 keeps the other sources' corners off the steps.
 
-The figures of the signoff run of section 13.1 are listed below, at each corner and rate, with the windowed `.noise` figure over the histogram's own band (1/(N T): 100 Hz at 100 kHz, 1 kHz at 1 MHz), the matched filter over the same band, the hold loss taken off snr_db and the trrandom step.
+The figures of the CI run of commit 5d0d5d4 are listed below, at each corner and rate, with the windowed `.noise` figure over the histogram's own band (1/(N T): 100 Hz at 100 kHz, 1 kHz at 1 MHz), the matched filter over the same band, the hold loss taken off snr_db and the trrandom step.
 
 | corner | rate    | snr_db (dB) | SE (dB) | window (dB) | apart (dB) | matched filter (dB) | hold loss (dB) | step (ns) |
 |--------|---------|-------------|---------|-------------|------------|---------------------|----------------|-----------|
