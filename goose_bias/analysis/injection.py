@@ -183,15 +183,11 @@ def accounting(rate, found, found_plans, edge):
 def transient_deck(name, settings, ports, calibration, reference_na, timing, states, step_s, lines):
     title = (f"{name}: {tile.CELL} at code {calibration.code} over {len(states)} symbols of "
              f"{timing.symbol_s * 1e6:g} us with noise sources")
-    deck = tile.deck_head(title, settings, ports, calibration.code, reference_na, reset=timing.reset(settings.vdd),
-                          state=timing.state(states), hold_v=calibration.point.vin, nodes=calibration.point.nodes)
+    deck = tile.symbols_head(title, settings, ports, calibration, reference_na, timing.symbol_s,
+                             timing.state(states), timing.offset_s)
     deck.insert(deck.index(f".include {settings.header}") + 1, f".option seed={NOISE_SEED}")
     deck += ["* noise sources, sized from .noise", *lines, ""]
-    deck += bench.CONTROL
-    deck += [f"option {tile.TRAN_OPTIONS}",
-             f"tran {step_s:.10g} {timing.offset_s + len(states) * timing.symbol_s:.10g} 0 {step_s:.10g}",
-             "wrdata noise_tran.txt v(vout)",
-             ".endc", ".end", ""]
+    deck += snr.tran_control(step_s, timing.stop(len(states)), "noise_tran.txt")
     return "\n".join(deck)
 
 

@@ -479,13 +479,16 @@ def rc_window(resistance, capacitance, length_s, points=2001):
 # Sampled variance and SNR
 # ----------------------------------------------------------------------------
 
+def cumulative(values, grid):
+    """The running trapezoid integral of values over grid, from zero at grid's start."""
+    values = np.asarray(values, dtype=float)
+    return np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(grid))])
+
+
 def running(frequency, densities, weight, grid):
     """The running integral over grid of each density times weight, from zero at grid's start."""
-    found = {}
-    for name, density in densities.items():
-        values = interpolate(frequency, density, grid) * weight
-        found[name] = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(grid))])
-    return found
+    return {name: cumulative(interpolate(frequency, density, grid) * weight, grid)
+            for name, density in densities.items()}
 
 
 def between(grid, integral, low_hz, high_hz):
@@ -529,8 +532,7 @@ def matched_filter_running(frequency, input_density, step_a, symbol_s, grid):
     density = interpolate(frequency, input_density, grid)
     if np.any(density <= 0):
         raise NoiseError("the input density is zero in the band, so the matched filter has no bound")
-    values = symbol_weight(step_a, symbol_s, grid) / density
-    return np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(grid))])
+    return cumulative(symbol_weight(step_a, symbol_s, grid) / density, grid)
 
 
 def matched_filter_snr(frequency, input_density, step_a, symbol_s, low_hz, high_hz):

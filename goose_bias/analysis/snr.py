@@ -77,6 +77,10 @@ class Timing:
     def sample_time(self, index):
         return tile.sample_time(index, self.symbol_s, self.offset_s)
 
+    def stop(self, count):
+        """The end of a run of count symbols."""
+        return self.offset_s + count * self.symbol_s
+
 
 def window_length(symbol_s):
     return tile.sample_time(0, symbol_s) - tile.reset_end(0, symbol_s)
@@ -165,12 +169,16 @@ def step_deck(name, settings, ports, calibration, reference_na, timing):
     lines = tile.symbols_head(title, settings, ports, calibration, reference_na, symbol_s, timing.state(STATES),
                               timing.offset_s)
     lines += ["* current step into VOUT in the last symbol", probe_source(timing), ""]
-    lines += bench.CONTROL
-    lines += [f"option {tile.TRAN_OPTIONS}",
-              f"tran {STEP_S:.10g} {timing.offset_s + len(STATES) * symbol_s:.10g} 0 {STEP_S:.10g}",
-              "wrdata tran.txt v(vout)",
-              ".endc", ".end", ""]
+    lines += tran_control(STEP_S, timing.stop(len(STATES)), "tran.txt")
     return "\n".join(lines)
+
+
+def tran_control(step_s, stop_s, table):
+    """A transient at most step_s a point that writes VOUT to table."""
+    return bench.CONTROL + [f"option {tile.TRAN_OPTIONS}",
+                            f"tran {step_s:.10g} {stop_s:.10g} 0 {step_s:.10g}",
+                            f"wrdata {table} v(vout)",
+                            ".endc", ".end", ""]
 
 
 # ----------------------------------------------------------------------------
@@ -302,9 +310,8 @@ class Rate:
 
     def windowed(self, density, low_hz):
         """The sampled variance of a current density into VOUT given on this rate's grid."""
-        values = np.asarray(density, dtype=float) * self.weight
-        running = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(self.grid))])
-        return noise.between(self.grid, running, low_hz, HIGH_HZ)
+        return noise.between(self.grid, noise.cumulative(np.asarray(density, dtype=float) * self.weight, self.grid),
+                              low_hz, HIGH_HZ)
 
 
 # every part of every group and the elements that no part claims
@@ -333,6 +340,7 @@ def density_at(found, name, hertz):
 def window_figures(found, primary, capacitance, code, edge):
     """The windowed and matched-filter figures of one rate, with the band from edge."""
     variance = primary.total(edge)
+    whole = primary.total(LOW_HZ)
     result = [("code", code),
               ("step_mv", primary.step * 1e3),
               ("half_step_uv", primary.half_step * 1e6),
@@ -340,7 +348,7 @@ def window_figures(found, primary, capacitance, code, edge):
               ("c_out_pf", capacitance * 1e12),
               ("edge_hz", edge),
               ("window_sigma_uv", math.sqrt(variance) * 1e6),
-              ("window_sigma_1hz_uv", math.sqrt(primary.total(LOW_HZ)) * 1e6)]
+              ("window_sigma_1hz_uv", math.sqrt(whole) * 1e6)]
 
     window_db = noise.snr_db(primary.half_step, variance)
     bound_db = 10 * math.log10(primary.matched_filter(edge))
@@ -364,19 +372,18 @@ def window_figures(found, primary, capacitance, code, edge):
 
     # band
     result += [("flicker_share_pct", noise.share_pct(primary.variance("flicker", edge), variance)),
-               ("flicker_1hz_share_pct", noise.share_pct(primary.variance("flicker", LOW_HZ),
-                                                         primary.total(LOW_HZ))),
-               ("below_edge_pct", noise.share_pct(primary.total(LOW_HZ) - variance, primary.total(LOW_HZ)))]
+               ("flicker_1hz_share_pct", noise.share_pct(primary.variance("flicker", LOW_HZ), whole)),
+               ("below_edge_pct", noise.share_pct(whole - variance, whole))]
     for low in DECADES_HZ:
         part = sum(noise.between(primary.grid, primary.running[name], low, min(10 * low, HIGH_HZ))
                    for name in PARTS)
-        result.append((f"decade_{edge_name(low)}_pct",
-                       noise.share_pct(part, primary.total(LOW_HZ) - primary.ktc)))
+        result.append((f"decade_{edge_name(low)}_pct", noise.share_pct(part, whole - primary.ktc)))
 
     # white limits at the sizing frequency's decade
     white = density_at(found, "rb", 100e3)
-    whole = float(noise.interpolate(found.frequency, found.input_density, [100e3])[0])
-    result += [("ideal_db", 10 * math.log10(noise.ideal_snr(frontend.SENSOR_STEP_A, primary.symbol_s, whole))),
+    input_density = float(noise.interpolate(found.frequency, found.input_density, [100e3])[0])
+    result += [("ideal_db", 10 * math.log10(noise.ideal_snr(frontend.SENSOR_STEP_A, primary.symbol_s,
+                                                            input_density))),
                ("rb_limit_db", 10 * math.log10(noise.ideal_snr(frontend.SENSOR_STEP_A, primary.symbol_s, white)))]
     return result
 

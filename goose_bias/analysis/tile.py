@@ -71,7 +71,7 @@ def frontend_prefix(devices):
 
 def find_tile_devices(text, cell=CELL):
     """The front end's devices, the IBIAS net and the mirror's input device, all under the tile."""
-    devices = frontend.walk(text, cell)
+    devices = frontend.walk(text, cell, noise.TERMINALS)
     prefix = frontend_prefix(devices)
     found = frontend.find_devices(text, cell, prefix)
 
@@ -86,10 +86,10 @@ def find_tile_devices(text, cell=CELL):
                          and device.terminals["g"] == gates[0] and device.terminals["d"] == gates[0])
     if not mirror_input:
         raise TileError(f"netlist: no diode-connected PMOS on {gates[0]}, so the DAC's current cannot be read")
-    return TileDevices(found, prefix, gates[0], mirror_input, resistor_nets(text, cell))
+    return TileDevices(found, prefix, gates[0], mirror_input, resistor_nets(devices))
 
 
-def resistor_nets(text, cell=CELL):
+def resistor_nets(devices):
     """Nets that resistor segments alone touch among the kit devices, the mid points of the banks.
 
     Such a net takes no nodeset, because KLU holds no matrix element for it
@@ -97,7 +97,7 @@ def resistor_nets(text, cell=CELL):
     there voids the run. Its segments settle it in the first iteration.
     """
     touched = {}
-    for device in frontend.walk(text, cell, noise.TERMINALS):
+    for device in devices:
         for net in set(device.terminals.values()):
             touched.setdefault(net, set()).add(device.model in noise.RESISTORS)
     return frozenset(net for net, kinds in touched.items() if kinds == {True})
@@ -500,8 +500,8 @@ def mismatch_run(header):
     if not os.path.isfile(header):
         raise TileError(f"{header}: no corner header")
     with open(header, errors="replace") as stream:
-        return any(line.split()[:1] and line.split()[0].lower() == ".lib"
-                   and line.split()[-1].lower().endswith("_mismatch") for line in stream)
+        cards = [line.lower().split() for line in stream]
+    return any(words and words[0] == ".lib" and words[-1].endswith("_mismatch") for words in cards)
 
 
 def run_bench(name, measure):
