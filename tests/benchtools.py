@@ -4,8 +4,10 @@
 
 import importlib.util
 import os
+from types import SimpleNamespace
 
 from goose_bias import kit
+from goose_bias.analysis.bench import Settings
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), kit.KIT, "libs.tech", "ngspice", "models")
@@ -66,3 +68,15 @@ def whole_run_with(module, folder, monkeypatch, capsys, netlist_text, extra):
         monkeypatch.setenv(key, value)
     code = module.main()
     return code, capsys.readouterr()
+
+
+def deck_settings(folder):
+    """Settings at tt for deck tests, whose header and netlist are never read."""
+    return Settings(folder=str(folder), header="/h/header.spice", netlist="/h/cells.spice", corner="tt", vdd=1.2,
+                    seed="", kelvin=300.15)
+
+
+def calibrated():
+    """A calibration at code 58 with VIN's and IBIAS's nodes, for deck tests."""
+    point = SimpleNamespace(vin=0.6306412345, nodes={"vin": 0.6306412345, "xdut.ibias": 0.8232})
+    return SimpleNamespace(code=58, point=point)

@@ -7,8 +7,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from benchtools import calibrated as calibration, deck_settings as settings
 from goose_bias.analysis import bench, frontend, histogram, injection, noise, snr, sources, tile
-from goose_bias.analysis.bench import BenchError, Settings
+from goose_bias.analysis.bench import BenchError
 from goose_bias.blocks.readout_tile import PORTS
 
 SYMBOL   = 10e-6
@@ -23,16 +24,6 @@ RECORD   = 12
 SEED     = injection.NOISE_SEED
 LOAD_OHM = 1e6
 LOAD_F   = 10e-12
-
-
-def settings(folder):
-    return Settings(folder=str(folder), header="/h/header.spice", netlist="/h/cells.spice", corner="tt", vdd=1.2,
-                    seed="", kelvin=KELVIN)
-
-
-def calibration():
-    point = SimpleNamespace(vin=0.6306412345, nodes={"vin": 0.6306412345, "xdut.ibias": 0.8232})
-    return SimpleNamespace(code=58, point=point)
 
 
 def least_distance(offset, corners, step):

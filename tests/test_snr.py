@@ -12,10 +12,10 @@ import numpy as np
 import pytest
 
 from benchtools import MODELS, bench, corner_files, environment, printed, whole_run, whole_run_with
+from benchtools import calibrated as calibration_stub, deck_settings as settings
 from goose_bias.analysis import bench as benches
 from goose_bias.analysis import calibration, frontend, histogram, injection, noise, snr, sources, tile
 from goose_bias.analysis.bench import BenchError
-from goose_bias.analysis.frontend import Settings
 from goose_bias.blocks.readout_tile import PORTS, schematic
 from params.readout_tile import PARAMS
 
@@ -38,16 +38,6 @@ NAME = "snr"
 def calibration_folder(tmp_path, monkeypatch):
     """A cache of each test's own, so that the runs and decks it checks are its own."""
     monkeypatch.setattr(calibration, "FOLDER", str(tmp_path / "calibration"))
-
-
-def settings(folder):
-    return Settings(folder=str(folder), header="/h/header.spice", netlist="/h/cells.spice", corner="tt", vdd=1.2,
-                    seed="", kelvin=KELVIN)
-
-
-def calibration_stub():
-    point = SimpleNamespace(vin=0.6306412345, nodes={"vin": 0.6306412345, "xdut.ibias": 0.8232})
-    return SimpleNamespace(code=58, point=point)
 
 
 # ----------------------------------------------------------------------------

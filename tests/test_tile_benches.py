@@ -9,8 +9,8 @@ from types import SimpleNamespace
 import pytest
 
 from benchtools import bench, printed, whole_run, whole_run_with
+from benchtools import calibrated as calibration, deck_settings as settings
 from goose_bias.analysis import frontend, tile
-from goose_bias.analysis.frontend import Settings
 from goose_bias.analysis.tile import TileError
 from goose_bias.blocks.readout_tile import PORTS, schematic
 from params.readout_tile import PARAMS
@@ -29,18 +29,8 @@ def calibration_folder(tmp_path, monkeypatch):
     monkeypatch.setattr("goose_bias.analysis.calibration.FOLDER", str(tmp_path / "calibration"))
 
 
-def settings(folder):
-    return Settings(folder=str(folder), header="/h/header.spice", netlist="/h/cells.spice", corner="tt", vdd=1.2,
-                    seed="", kelvin=300.15)
-
-
 def devices():
     return tile.find_tile_devices(schematic(PARAMS))
-
-
-def calibration():
-    point = SimpleNamespace(vin=0.6306412345, nodes={"vin": 0.6306412345, "xdut.ibias": 0.8232})
-    return SimpleNamespace(code=58, point=point)
 
 
 # ----------------------------------------------------------------------------
