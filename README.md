@@ -394,7 +394,7 @@ The fill is floating, so the own checks read past the filler's layers (purpose 2
 
 ### 13.1 Figures
 
-The figures below come from the project's tile testbenches on the extracted tile, in the CI run of commit 5d0d5d4 of section 2.1, which printed the same figures as a `signoff run signoff/readout.toml` of that tree outside CI to the last digit. Every tile testbench runs on the extracted netlist with its parallel devices merged (goose_bias/analysis/merge.py). MOS fingers of one model whose four nets, W, L and shared-source choice (as = 0) agree become one instance with m equal to their count, with their junction areas and perimeters averaged, and a device whose terminals all sit on one net is dropped. The extracted tile's 524 transistors become 45 instances, and 48 rail-tied transistors are dropped. The npn13G2 fingers and the antenna diodes stay apart, because ngspice adds its gmin once to an instance whatever its m: Q0's eight fingers merged into one moved Q0's current by 0.027 %. A mismatch sample never merges, because each finger carries its own mismatch. `tests/test_merge.py` holds the op currents of Q0, Qd, P0, the PMOS mirror and VDD merged and unmerged within 0.01 % at tt (they differ by at most 1.6e-4 %) and the noise density at VOUT at 10 kHz within 0.5 % (5.3e-6 %). Every transient of the tile runs with ngspice's KLU solver, about three times faster than the default one on the extracted tile, and a net that only resistor segments touch takes no nodeset, because KLU holds no matrix element for such a net in the schematic tile and a nodeset there voids the run.
+The figures below come from the project's tile testbenches on the extracted tile, in the CI run of commit 5d0d5d4 of section 2.1, which printed the same figures as a `signoff run signoff/readout.toml` of that tree outside CI to the last digit. Every tile testbench runs on the extracted netlist with its parallel devices merged (goose_bias/analysis/merge.py). MOS fingers of one model whose four nets, W, L and shared-source choice (as = 0) agree become one instance with m equal to their count, with their junction areas and perimeters averaged, and a device whose terminals all sit on one net is dropped. The extracted tile's 524 transistors become 45 instances, and 48 rail-tied transistors are dropped. The npn13G2 fingers and the antenna diodes stay apart, because ngspice adds its gmin once to an instance whatever its m: in a probe outside CI at tt and code 77 (a script that was not kept), Q0's eight fingers merged into one moved Q0's current by 0.027 %. A mismatch sample never merges, because each finger carries its own mismatch. `tests/test_merge.py` holds the op currents of Q0, Qd, P0, the PMOS mirror and VDD merged and unmerged within 0.01 % at tt (they differ by at most 1.6e-4 %) and the noise density at VOUT at 10 kHz within 0.5 % (5.3e-6 %). Every transient of the tile runs with ngspice's KLU solver, about three times faster than the default one on the extracted tile (5 symbols at tt in 1.07 s against 3.04 s, in a probe outside CI on one core, with other simulations running on the machine), and a net that only resistor segments touch takes no nodeset, because KLU holds no matrix element for such a net in the schematic tile and a nodeset there voids the run.
 
 Every testbench needs the calibrated DAC code of its corner. With reset open, the code sources of D0 to D6 at 0 V or VDD, IREF at 640 nA from VDD and the sensor's 1 nA DC current in place with its far end open, a bisection over the code from 1 to 127 brings Q0's collector current nearest the corner's target in params/readout_tile.py. Each code is its own operating point, started from the node voltages of the nearest code already run, and code 127 from those of code 126. Codes 1, 126 and 127 are run first, and a target outside the currents at codes 1 and 127 stops the bench with an error that names the corner and both currents. Seven bisection steps then close the bracket. The targets are the Q0 currents that the front end's sizing found at code 77 on the schematic tile.
 
