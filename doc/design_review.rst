@@ -592,7 +592,23 @@ not by a review. Each was fixed in the bench or in the tile's decks.
    |      |          | current at -0.5 V than two copies.             |                                        |                                    |
    +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
 
-7  Readings of the requirements
+7  Faults of the built tile
+===========================
+
+Table 7 lists the fault of the built tile that is still open.
+
+.. table:: Table 7. Faults of the built tile
+
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+   | id   | severity | failing case                                   | fix                                    | covered by                         |
+   +======+==========+================================================+========================================+====================================+
+   | H1   | high     | At 27 C with ss transistors at 1.08 V and bcs  | None yet. The row stays unmet.         | The pending row                    |
+   |      |          | resistors and capacitors, code 77 leaves P0    |                                        | unmet:crossing:ss_bcs_snr_100k.    |
+   |      |          | nearly cut off, and the extracted tile misses  |                                        |                                    |
+   |      |          | snr_100k.                                      |                                        |                                    |
+   +------+----------+------------------------------------------------+----------------------------------------+------------------------------------+
+
+8  Readings of the requirements
 ===============================
 
 Two readings of the requirements shape the plan. The 1 MOhm bias resistor of

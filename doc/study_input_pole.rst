@@ -69,7 +69,10 @@ schematic (``signoff sim ... --schematic``) gave the same poles within
    ====== ========== ====== ========= =========== ==========
 
 r_pi raises the pole by 0.9 to 2.4 %, so the pole stays near 690 kHz at every
-corner, and its time constant (0.23 us) is 2.3 % of the 10 us symbol.
+corner, and its time constant (0.23 us) is 2.3 % of the 10 us symbol. These
+poles leave out Q0's base capacitance and its collector-base capacitance,
+which the first stage's gain multiplies, and those put the pole of the tile
+lower.
 
 4  Operating point
 ==================

@@ -29,7 +29,7 @@ SciPy drives the sizing in place of Optuna, because it is smaller and its optimi
 
 Sign-off is `signoff run signoff/readout.toml`. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints. No release is cut while that list holds a row.
 
-The specification is signoff/readout.limits.toml, an unchanged copy of the locked limits. Its binding rows hold at 27 C after extraction at the tt, slow and fast corners.
+The specification is signoff/readout.limits.toml, an unchanged copy of the locked limits. Its binding rows hold at 27 C after extraction at the tt, slow and fast corners. At the crossing of ss transistors at 1.08 V with bcs resistors and capacitors, the tile fails snr_100k at code 77, because P0 is nearly cut off (signoff/pending).
 
 ### 2.1 CI time
 
@@ -296,7 +296,7 @@ In the same CI run all three were caught. The LVS of the cut mirror found the MS
 
 ## 12 Front end
 
-frontend is the integrating voltage amplifier that turns the sensor's 300 pA step into a step at VOUT for a later comparator. Q0, a group of 8 npn13G2 devices with its emitters on VSS, senses VIN. Its bias diode Qd, two devices at the centre of the same array, sets V_B, and Rb (1 MOhm of rppd) joins V_B to VIN, so Q0 carries about four times Qd's current less the drop of its base current across Rb. A PMOS mirror (2/8.5 um) turns the current that the DAC sinks out of IBIAS into Qd's current. R1 (182 kOhm of rhigh) loads Q0 and sets a first-stage gain of about 19, and C1 (0.155 pF) lets V1 settle within the reset. The second stage P0 (6.2/3.1 um) with its source degeneration Rs2 (100 kOhm) drives its current into R2 (1 MOhm) and C2 (10 pF), so R2 C2 is 10 us, one symbol. These sizes come from the front end's sizing ("Front end sizing"). A transmission gate resets VOUT to VRST while RST is high, and an inverter inside the block makes the gate's complement RSTB. VIN is not reset, because its time constant (about 0.23 us) is far shorter than a symbol.
+frontend is the integrating voltage amplifier that turns the sensor's 300 pA step into a step at VOUT for a later comparator. Q0, a group of 8 npn13G2 devices with its emitters on VSS, senses VIN. Its bias diode Qd, two devices at the centre of the same array, sets V_B, and Rb (1 MOhm of rppd) joins V_B to VIN, so Q0 carries about four times Qd's current less the drop of its base current across Rb. A PMOS mirror (2/8.5 um) turns the current that the DAC sinks out of IBIAS into Qd's current. R1 (182 kOhm of rhigh) loads Q0 and sets a first-stage gain of about 19, and C1 (0.155 pF) lets V1 settle within the reset. The second stage P0 (6.2/3.1 um) with its source degeneration Rs2 (100 kOhm) drives its current into R2 (1 MOhm) and C2 (10 pF), so R2 C2 is 10 us, one symbol. These sizes come from the front end's sizing ("Front end sizing"). A transmission gate resets VOUT to VRST while RST is high, and an inverter inside the block makes the gate's complement RSTB. VRST must be held by a low-impedance source. Every figure is for the testbenches' ideal 0.3 V source, and a source of 10 kOhm fails the SNR row at slow, because the reset then leaves part of each symbol on VOUT. VIN is not reset, because its time constant is far shorter than a symbol.
 
 The ports are listed below.
 
@@ -305,7 +305,7 @@ The ports are listed below.
 | VIN   | inout     | sensor node                                                      |
 | IBIAS | input     | bias current, 845 nA at the sized point at tt, sunk by bias_dac  |
 | RST   | input     | reset, active high, 0 V or VDD                                   |
-| VRST  | input     | reset level of VOUT (0.3 V in the testbenches)                   |
+| VRST  | input     | reset level of VOUT, from a low-impedance source (see above)     |
 | VOUT  | output    | integrator output, sampled at the end of each symbol             |
 | VDD   | supply    | R1, Rs2, the mirror, the reset gate's PMOS half and the inverter |
 | VSS   | supply    | emitters, R2, C1, C2, rings and substrate                        |
@@ -351,7 +351,7 @@ frontend_step runs eight 10 us symbols at 100 kHz with the sensor stepping betwe
 
 The step is negative, because more current out of VIN lowers Q0's current, raises V1 and cuts P0's current. The row fe_step_sense holds that sense at every corner, and fe_step_ratio holds the ratio at tt between 0.8 and 1.25, which a factor of 2 in the gain chain or an exchanged sense would leave. The hand figure leaves out the settling of VIN after each state change and P0's output resistance in parallel with R2, so the simulated step falls 9 to 12 % short of it. A sample keeps 0.8 to 1.7 % of the previous symbol's step (carry_over, section 13.2), and the order of the states cancels that share out of mu1 - mu0.
 
-The input pole of the sensor model, 1 / (2 pi (133 kOhm || 1 MOhm) 2 pF), is 677.9 kHz, beside the figure of about 600 kHz of "A SiGe BiCMOS amplifier for spin-qubits low-frequency readout" (section 3.3.3), which is a comparison only. With Q0's r_pi in parallel it is 690.9, 698.0 and 685.6 kHz at tt, slow and fast on the sized front end (the study "Input pole" holds the figures of the front end as first built).
+The input pole of the sensor model, 1 / (2 pi (133 kOhm || 1 MOhm) 2 pF), is 677.9 kHz, beside the figure of about 600 kHz of "A SiGe BiCMOS amplifier for spin-qubits low-frequency readout" (section 3.3.3), which is a comparison only. With Q0's r_pi in parallel it is 690.9, 698.0 and 685.6 kHz at tt, slow and fast on the sized front end (the study "Input pole" holds the figures of the front end as first built). These figures take the 2 pF alone. Q0's base capacitance and its collector-base capacitance, which the first stage's gain multiplies, put the pole of the tile lower.
 
 ### 12.2 Planted fault
 
@@ -363,16 +363,16 @@ readout_tile is the finished layout of the two blocks. bias_dac sits at the left
 
 The ports are listed below.
 
-| port   | direction | function                                                   |
-|--------|-----------|------------------------------------------------------------|
-| VDD    | supply    | both blocks                                                |
-| VSS    | supply    | both blocks and the tile's ring                            |
-| IREF   | input     | the DAC's reference current (640 nA in the testbenches)    |
-| D0..D6 | input     | the DAC's code, D0 the LSB                                 |
-| VIN    | inout     | sensor node                                                |
-| RST    | input     | reset, active high                                         |
-| VRST   | input     | reset level of VOUT                                        |
-| VOUT   | output    | integrator output                                          |
+| port   | direction | function                                                      |
+|--------|-----------|---------------------------------------------------------------|
+| VDD    | supply    | both blocks                                                   |
+| VSS    | supply    | both blocks and the tile's ring                               |
+| IREF   | input     | the DAC's reference current (640 nA in the testbenches)       |
+| D0..D6 | input     | the DAC's code, D0 the LSB                                    |
+| VIN    | inout     | sensor node                                                   |
+| RST    | input     | reset, active high                                            |
+| VRST   | input     | reset level of VOUT, from a low-impedance source (section 12) |
+| VOUT   | output    | integrator output                                             |
 
 The floorplan is drawn from the blocks' own sizes, as listed below. The tile's area is readout_tile.area_um2 from signoff's LVS.
 
